@@ -1,0 +1,209 @@
+Design review
+=============
+
+The block ``rect900`` is an n-stage Dickson multiplier in the gate-bulk
+variant that must hold 1.2 V into 400 kOhm in parallel with 10 pF from a
+0.65 V peak, 900 MHz input. The design review of the rect900 plan found ten
+cases (D1 to D10) in which that plan would have failed. The table below gives
+each case, the fix that the design takes and the test or run that covers it
+in this release, which is the first layout. A row that waits for a later part
+names that part, so you can see what must be built before the row is closed.
+The figures in the failing cases are those that the design review of the
+rect900 plan reports from its own short ngspice runs and from the studies in
+the architecture of argrectsizer, section Feasibility. None of them was rerun
+for this page.
+
+.. list-table:: Findings of the design review and their coverage
+   :header-rows: 1
+   :widths: 5 30 8 27 22 8
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix in the design
+     - Test or run
+     - Status
+   * - D1
+     - The only study point that met vout (n = 6, W = 40 um, Cc = Cs = 4 pF)
+       falls from 1.27 V to 1.10 V at ss -40 C once junction areas and the
+       cap-low corner are simulated. Seven stages give 1.22 V but need
+       28,000 um2 of MIM in a 22,500 um2 core.
+     - high
+     - The tool's own runs use the corners of the limits file and the
+       junction areas of the drawn fingers. The schematic already carries
+       ``ad``, ``as``, ``pd`` and ``ps`` of every device. A capacitor budget
+       is set from the layout rules, with stacked MIM as the first lever.
+       The first size (6 stages, W = 40 um in 8 fingers of 5 um,
+       L = 0.15 um, Cc and Cs as large as the single-MIM core allows) is a
+       placeholder and is recorded in the notes of the design file.
+     - A unit test that the ss deck loads cap low and res high, the study
+       rerun inside the capacitor budget, and ``steady`` on the extracted
+       ``rect900_gb``.
+     - waits for the steady bench and the capacitor-budget study
+   * - D2
+     - On 2 cores, 15-point transients from zero, their 2.4 GHz copies and
+       the ``cap_tenth`` rerun add up to 95 to 140 CPU-minutes, because an
+       extracted netlist with one device for each finger ran 3.4 to 7.6
+       times slower than the schematic.
+     - high
+     - Rows vout and pce come from the short held-output bench ``steady``.
+       Only ``tran`` starts from zero, at the five 27 C points, and it stops
+       at the 90 % crossing. Faults rerun only short benches, lengths are
+       counted in RF periods and the budget is a table of runs times cost.
+     - This release measures the run-time ratio of the extracted to the
+       schematic netlist for one 2 us (1800 period) transient of
+       ``rect900_gb`` at tt, and times ``.ci/run`` under
+       ``taskset -c 0,1``. The figures and their runs are given in the
+       page *CI budget*. The held-output benches are not timed yet.
+     - covered now in part, and the held-output benches wait for the
+       steady bench
+   * - D3
+     - ``size --stages auto`` took its first cut at ss -40 C, where Vth is
+       0.66 to 0.69 V. That gives 14 stages for ``gb`` and no solution for
+       ``trad`` and ``dc``, and the search then only goes upward.
+     - high
+     - Vth is taken at the load current with the variant's body bias and
+       the first cut is made at tt. The stage count runs from
+       max(2, n0 - 3) to n0 + 3, and an infeasible request stops with an
+       error that names ``--stages``.
+     - Unit cases in which ss thresholds above Vin give a finite range or
+       the named error, ``trad`` and ``dc`` get a first cut, and the range
+       contains n0 - 1.
+     - waits for ``size`` and the optimiser
+   * - D4
+     - The ``cap_tenth`` rerun of ``tran`` probed inner p-well nets for
+       ``pw_fwd_mv``. A layout fault leaves only the top cell's labels, so
+       ngspice aborts, a crash counts as no catch and CI fails on every
+       landing.
+     - high
+     - Benches that a fault reruns probe and precharge only RF, VOUT and
+       VSS. ``pw_fwd_mv`` moves to the bench ``wells``, which no fault
+       reruns.
+     - A template test that fails if a rerun bench names any other net, and
+       one fault run whose report shows ``spec:vout`` failing rather than
+       crashing. Note that no bench exists yet, so no bench names an inner
+       net.
+     - waits for the benches ``steady``, ``tran``, ``sense`` and ``wells``
+   * - D5
+     - The datasheet is made from ``report.json`` but was held by
+       ``[[rebuilt]]`` in the same run, which empties the report first, so
+       ``rebuilt`` could never pass.
+     - high
+     - ``[[rebuilt]]`` holds the symbol and the LEF. Verilog-A and
+       Touchstone join once their sweeps are built and budgeted. The
+       datasheet is written after the run and is never compared within it.
+     - ``.ci/run`` on a clean clone ends with ``rebuilt`` passed.
+     - waits for the views
+   * - D6
+     - Gear integration at T/20 reads the input power high on the reactive
+       RF current. PCE 18.7 % reads as 16.5 % at ss 27 C, and a lone 1 pF
+       reads 9 uW. The FFT cross-check cannot see this, because with an
+       ideal sine both figures are equal by construction.
+     - high
+     - Trapezoidal integration at T/20, which agreed with T/160 within
+       0.05 %. A run at half the step must move the input power by less
+       than 0.5 %. The FFT check is kept for the window and the current
+       sense only.
+     - Cases of ``power.py`` in which a lone 1 pF reads under 0.1 uW,
+       10 kOhm reads 21.1 uW and 0.65 pF with 15 kOhm reads 14.08 uW, each
+       within 1 %. A patched copy with Gear at T/20 must fail them.
+     - waits for the benches ``steady``, ``tran``, ``sense`` and ``wells``
+   * - D7
+     - The RF bus ran on met4 over the Cc top plates. Capm is reached only
+       through via3 and met4, so RF would short to every pump node.
+     - medium
+     - The RF bus runs on met3 beside the Cc row and reaches each bottom
+       plate on met3, at least the capm spacing away from every capm. Met4
+       over a Cc carries only that Cc's pump node.
+     - ``tests/test_router.py`` fails if any RF shape overlaps the capm of
+       a Cc, and LVS of ``rect900_gb`` runs in ``signoff run``.
+     - covered now
+   * - D8
+     - The guard-ring check accepted any closed ring of the right type. With
+       one n+ ring removed the device's p+ ring still passed, so the planted
+       ``guard_ring`` fault was not caught.
+     - medium
+     - The check takes the required rings from the primitive (p+ and n+
+       for ``nfet_iso``, p+ for ``nfet_sub``), and each must be unbroken and
+       contact metal.
+     - ``make check-layout``, with cases in ``tests/test_guard_ring.py``
+       that remove each required ring in turn and cut a gap in one, each
+       failing with ``guard ring``. The fault ``guard_ring`` is planted in
+       ``signoff/rect900.toml``.
+     - covered now
+   * - D9
+     - The optimiser scored PCE with VOUT held at 1.2 V, which reads 16.2 %
+       where the load point gives 23.3 %, so it could not tell a pce pass
+       from a fail. Sizing every stage apart gave 31 to 46 free parameters
+       for 120 trials, and the cost of a run was not stated.
+     - medium
+     - Each trial finds the load equilibrium by the held secant. Sizes are
+       shared by role with an optional taper. One trial costs about 25 s on
+       one core, and 120 trials take about 13 minutes on four workers.
+     - At the study point the optimiser's VOUT and PCE agree with
+       ``steady`` within 10 mV and 0.5 points, and a unit test of the
+       worst-corner pick uses unequal values in both orders.
+     - waits for ``size`` and the optimiser
+   * - D10
+     - A design that meets pce at ss needs VOUT(ss, 27 C) of at least 0.26 n
+       volts, which leaves 90 mV or more of vout margin at ss -40 C. The
+       ``cap_tenth`` fault moved VOUT there by 77 mV (1.273 V to 1.196 V),
+       so the fault is missed.
+     - medium
+     - The drop is predicted on the extracted netlist, and where the chosen
+       design's margin exceeds it the miss is listed up front. The design is
+       never narrowed to catch the fault.
+     - A recorded ``steady`` run of the faulted, extracted layout at
+       ss -40 C that prints the drop, and the ``cap_tenth`` fault entry.
+     - waits for the ``cap_tenth`` fault
+
+One suggestion of the design review was not taken. It proposed a smaller Cs,
+on the grounds that Cs only sets the ripple. In this chain every stage draws
+its charge from the storage capacitor below it, and a feasibility run (n = 6,
+ss -40 C, no junction areas) showed VOUT falling from 1.26 V to 1.12 V when
+Cs went from 4 pF to 1 pF. Cs therefore stays a free variable of the
+optimiser.
+
+Second review of the plan
+-------------------------
+
+1. **Junction to the deep n-well.** The p-well to deep n-well junction (kit
+   model ``sky130_fd_pr__model__parasitic__diode_pw2dn``) is in no netlist
+   that sign-off simulates. In ``gb`` each M2 p-well is tied to its pump node
+   ``a<k>`` and swings at RF inside a deep n-well held at VOUT. The junction
+   therefore loads every pump node in silicon but not in the benches, and it
+   flatters the margin row against ``trad``, which has no such well.
+
+   Status: open
+
+2. **Unlimited output.** Nothing limits VOUT. By the paper's equation a
+   block that passes can put about 2.0 to 2.3 V on the rail, which the next
+   block (a 1.8 V charge amplifier) expects at 1.2 V, and that is above the
+   1.95 V device maximum. Suggested fix: state the highest VOUT over the
+   fifteen points in the datasheet, and plan a limiter or regulator with its
+   own maximum-voltage row ahead of the charge amplifier.
+
+   Status: open
+
+3. **Touchstone from the schematic.** The Touchstone view is made from
+   schematic runs, which lack the met3 bottom-plate capacitance of every Cc
+   to the substrate (about 0.15 pF for six 4 pF capacitors). A conjugate
+   match designed from it is detuned. Suggested fix: sweep the band on the
+   extracted RC netlist.
+
+   Status: open
+
+4. **No load axis in Verilog-A.** The Verilog-A view has no load axis, so it
+   holds VOUT whatever the load. Suggested fix: tabulate the output current
+   and input power against amplitude and held VOUT, model VOUT as that
+   current source, and check the model at a second load.
+
+   Status: open
+
+5. **Limits for a retargeted design.** A retargeted design (for example
+   ``--vout 1.8``) has no limits of its own. The only limits file is the one
+   for ``rect900``, whose vdd = 1.2 V is the target of the benches. Suggested
+   fix: the tool writes a limits file for every new design from its request
+   and fails without one, while the locked file stays that of ``rect900``.
+
+   Status: open

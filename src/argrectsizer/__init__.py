@@ -1,0 +1,3 @@
+"""argrectsizer"""
+
+__version__ = "0.1.0"

@@ -1,0 +1,131 @@
+"""Command line"""
+
+import argparse
+import importlib
+import json
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+from . import __version__, design as designs, netlist
+from .design import DesignError
+from .request import RequestError
+
+LATER = ("size", "bench", "views")
+
+
+class Refusal(Exception):
+    """An error that ends the command with one line and status 2."""
+
+
+def project_root():
+    here = Path.cwd().resolve()
+    for folder in (here, *here.parents, Path(__file__).resolve().parents[2]):
+        if (folder / "pyproject.toml").is_file() and (folder / "src" / "argrectsizer").is_dir():
+            return folder
+    raise Refusal(f"signoff: no argrectsizer project found at or above {here}")
+
+
+def layout_module():
+    # Import on demand so that the other subcommands work without the layout generator
+    try:
+        return importlib.import_module("argrectsizer.layout.assembly")
+    except ModuleNotFoundError as error:
+        if not (error.name or "").startswith("argrectsizer.layout"):
+            raise
+        raise Refusal(f"layout: the layout generator is not available ({error.name} is missing)") from None
+
+
+def outputs(out, name):
+    out = Path(out)
+    return {"netlist": out / "netlist" / f"{name}.spice", "gds": out / "gds" / f"{name}.gds",
+            "pins": out / "pins" / f"{name}.json"}
+
+
+def run_netlist(arguments):
+    design = designs.load(arguments.design)
+    text = netlist.render(design, arguments.design)
+    path = outputs(arguments.out, design.name)["netlist"]
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(text)
+    print(f"wrote {path}")
+    return 0
+
+
+def run_layout(arguments):
+    # check everything before the first file is written
+    design = designs.load(arguments.design)
+    text = netlist.render(design, arguments.design)
+    assembly = layout_module()
+    paths = outputs(arguments.out, design.name)
+    for path in paths.values():
+        path.parent.mkdir(parents=True, exist_ok=True)
+
+    # draw the cell, removing a partial GDS if the generator refuses the design
+    try:
+        pins = assembly.write(design, str(paths["gds"]))
+    except DesignError:
+        paths["gds"].unlink(missing_ok=True)
+        raise
+
+    # write the schematic and the pin map
+    paths["netlist"].write_text(text)
+    paths["pins"].write_text(json.dumps(pins, indent=2) + "\n")
+    for key in ("netlist", "gds", "pins"):
+        print(f"wrote {paths[key]}")
+    return 0
+
+
+def run_signoff(arguments):
+    command = shutil.which("signoff")
+    if command is None:
+        raise Refusal("signoff: the signoff command is not on PATH")
+    root = project_root()
+    if not (root / arguments.config).is_file():
+        raise Refusal(f"signoff: no config {arguments.config} in {root}")
+    return subprocess.run([command, "run", arguments.config], cwd=root).returncode
+
+
+def run_later(arguments):
+    print(f"argrectsizer: {arguments.command} is not part of release {__version__}", file=sys.stderr)
+    return 2
+
+
+def parser():
+    top = argparse.ArgumentParser(prog="argrectsizer", description="Dickson RF rectifiers on SKY130")
+    top.add_argument("--version", action="version", version=f"argrectsizer {__version__}")
+    commands = top.add_subparsers(dest="command", required=True, metavar="COMMAND")
+
+    layout = commands.add_parser("layout", help="write the schematic, GDS and pin map of a design")
+    layout.add_argument("design", metavar="DESIGN")
+    layout.add_argument("--out", default="build")
+    layout.set_defaults(run=run_layout)
+
+    schematic = commands.add_parser("netlist", help="write the schematic netlist of a design")
+    schematic.add_argument("design", metavar="DESIGN")
+    schematic.add_argument("--out", default="build")
+    schematic.set_defaults(run=run_netlist)
+
+    signoff = commands.add_parser("signoff", help="run the signoff flow from the project root")
+    signoff.add_argument("--config", default="signoff/rect900.toml")
+    signoff.set_defaults(run=run_signoff)
+
+    for name in LATER:
+        later = commands.add_parser(name, help="not part of this release", add_help=False)
+        later.set_defaults(run=run_later)
+    return top
+
+
+def main(argv=None):
+    # let the subcommands of later releases take any arguments
+    top = parser()
+    arguments, rest = top.parse_known_args(argv)
+    if rest and arguments.command not in LATER:
+        top.error(f"unrecognized arguments: {' '.join(rest)}")
+
+    try:
+        return arguments.run(arguments)
+    except (DesignError, RequestError, Refusal) as error:
+        print(f"argrectsizer: {error}", file=sys.stderr)
+        return 2

@@ -1,0 +1,306 @@
+"""Device primitives"""
+
+import math
+from dataclasses import dataclass
+
+import klayout.db as db
+
+from . import tech
+
+SD = tech.SD_LENGTH
+
+
+def snap(value):
+    return round(round(value / tech.GRID) * tech.GRID, 3)
+
+
+class Canvas:
+    """A cell with layer lookup and micron boxes."""
+
+    def __init__(self, layout, name):
+        self.layout = layout
+        self.cell = layout.create_cell(name)
+
+    def layer(self, pair):
+        return self.layout.layer(*pair)
+
+    def box(self, pair, x0, y0, x1, y1):
+        left, right = sorted((snap(x0), snap(x1)))
+        bottom, top = sorted((snap(y0), snap(y1)))
+        if right > left and top > bottom:
+            self.cell.shapes(self.layer(pair)).insert(db.DBox(left, bottom, right, top))
+
+    def ring(self, pair, outer, width):
+        """A closed ring as one polygon with a hole; outer is (x0, y0, x1, y1)."""
+        x0, y0, x1, y1 = map(snap, outer)
+        width = snap(width)
+        polygon = db.DPolygon(db.DBox(x0, y0, x1, y1))
+        polygon.insert_hole(db.DBox(x0 + width, y0 + width, x1 - width, y1 - width))
+        self.cell.shapes(self.layer(pair)).insert(polygon)
+
+    def label(self, pair, text, x, y):
+        self.cell.shapes(self.layer(tech.LABEL[pair])).insert(db.DText(text, snap(x), snap(y)))
+        self.cell.shapes(self.layer(tech.PIN[pair])).insert(db.DBox(snap(x) - 0.05, snap(y) - 0.05, snap(x) + 0.05, snap(y) + 0.05))
+
+
+def cuts(start, stop, size, space, margin=0.0):
+    """Positions of the lower edges of as many cuts as fit in [start, stop], centred."""
+    length = stop - start - 2 * margin
+    count = int(math.floor((length - size) / (size + space) + 1e-9)) + 1
+    if count < 1:
+        return []
+    used = count * size + (count - 1) * space
+    first, low, high = snap(start + margin + (length - used) / 2), start + margin - 1e-9, stop - margin + 1e-9
+    if first < low:
+        first = round(first + tech.GRID, 3)
+    if first + used > high:
+        first = round(first - tech.GRID, 3)
+    if first < low:
+        return cuts(start, stop, size, space + 2 * tech.GRID, margin)[:count - 1]
+    pitch = snap(size + space)
+    return [round(first + index * pitch, 3) for index in range(count)]
+
+
+def cut_array(canvas, pair, x0, y0, x1, y1, size, space):
+    for x in cuts(x0, x1, size, space):
+        for y in cuts(y0, y1, size, space):
+            canvas.box(pair, x, y, x + size, y + size)
+
+
+def via1_array(canvas, x0, y0, x1, y1):
+    cut_array(canvas, tech.VIA1, x0, y0, x1, y1, tech.VIA1_SIZE, tech.VIA1_SPACE)
+
+
+def via_stack(canvas, x0, y0, x1, y1, low, high):
+    """Cuts and landing metal between metal levels low and high (1 to 4) over one box."""
+    metals = {1: tech.MET1, 2: tech.MET2, 3: tech.MET3, 4: tech.MET4}
+    vias = {1: (tech.VIA1, tech.VIA1_SIZE, tech.VIA1_SPACE, 0.085),
+            2: (tech.VIA2, tech.VIA2_SIZE, tech.VIA2_SPACE, 0.085),
+            3: (tech.VIA3, tech.VIA3_SIZE, tech.VIA3_SPACE, 0.09)}
+    for level in range(low, high + 1):
+        canvas.box(metals[level], x0, y0, x1, y1)
+    for level in range(low, high):
+        pair, size, space, margin = vias[level]
+        for x in cuts(x0, x1, size, space, margin):
+            for y in cuts(y0, y1, size, space, margin):
+                canvas.box(pair, x, y, x + size, y + size)
+
+
+@dataclass
+class TapRing:
+    """A closed tap ring: outer box, its kind ("p" or "n")."""
+
+    outer: tuple
+    kind: str
+    width: float = 0.29
+
+    def draw(self, canvas):
+        x0, y0, x1, y1 = self.outer
+        width = self.width
+        implant = tech.PSDM if self.kind == "p" else tech.NSDM
+        grow = tech.IMPLANT_OVER_TAP
+        canvas.ring(tech.TAP, self.outer, width)
+        canvas.ring(implant, (x0 - grow, y0 - grow, x1 + grow, y1 + grow), width + 2 * grow)
+
+        # contacts along each side, clear of the corners
+        inset = (width - tech.LICON_SIZE) / 2
+        canvas.ring(tech.LI, (x0 + inset, y0 + inset, x1 - inset, y1 - inset), tech.LI_WIDTH)
+        canvas.ring(tech.MET1, self.outer, width)
+        corner = width + 0.12
+        for pair, size, space in ((tech.LICON, tech.LICON_SIZE, tech.LICON_SPACE), (tech.MCON, tech.MCON_SIZE, tech.MCON_SPACE)):
+            for x in cuts(x0 + corner, x1 - corner, size, space):
+                canvas.box(pair, x, y0 + inset, x + size, y0 + inset + size)
+                canvas.box(pair, x, y1 - inset - size, x + size, y1 - inset)
+            for y in cuts(y0 + corner, y1 - corner, size, space):
+                canvas.box(pair, x0 + inset, y, x0 + inset + size, y + size)
+                canvas.box(pair, x1 - inset - size, y, x1 - inset, y + size)
+
+
+@dataclass
+class Nfet:
+    """A multi-finger nfet_01v8_lvt with the gate bar and drain bus on top, the source bus below.
+
+    Origin at the lower left corner of the diffusion. Columns of diffusion alternate between the outer
+    terminal (the end columns) and the inner one.
+    """
+
+    finger_w: float
+    fingers: int
+    length: float
+    outer: str = "drain"
+    isolated: bool = True
+
+    # clearances from the diffusion to the p+ ring, the ring to the hole in the n-well, the hole to the n+ ring
+    ring_gap: float = 0.4
+    well_gap: float = 0.2
+    ntap_gap: float = 0.25
+    cell_margin: float = 0.4
+
+    @property
+    def pitch(self):
+        return self.length + SD
+
+    @property
+    def diff_width(self):
+        return self.fingers * self.length + (self.fingers + 1) * SD
+
+    def column_x(self, index):
+        return index * self.pitch
+
+    def terminal(self, index):
+        inner = "source" if self.outer == "drain" else "drain"
+        return self.outer if index % 2 == 0 else inner
+
+    @property
+    def bar(self):
+        """Poly bar (y0, y1) above the diffusion."""
+        bottom = self.finger_w + 0.25
+        return bottom, bottom + 0.37
+
+    @property
+    def pring(self):
+        top = self.bar[1] + 0.3 + 0.29
+        bottom = -tech.POLY_ENDCAP - 0.3 - 0.29
+        gap = self.ring_gap + 0.29
+        return (-gap, bottom, self.diff_width + gap, top)
+
+    @property
+    def hole(self):
+        x0, y0, x1, y1 = self.pring
+        return (x0 - self.well_gap, y0 - self.well_gap, x1 + self.well_gap, y1 + self.well_gap)
+
+    @property
+    def nring(self):
+        x0, y0, x1, y1 = self.hole
+        grow = self.ntap_gap + 0.29
+        return (x0 - grow, y0 - grow, x1 + grow, y1 + grow)
+
+    @property
+    def outline(self):
+        x0, y0, x1, y1 = self.nring
+        return (x0 - self.cell_margin, y0 - self.cell_margin, x1 + self.cell_margin, y1 + self.cell_margin)
+
+    @property
+    def middle(self):
+        return (self.outline[1] + self.outline[3]) / 2
+
+    @property
+    def drain_bus(self):
+        """(y0, y1) of the met2 bus on the gate side; the source bus is its mirror about the middle."""
+        top = self.bar[1] + 0.04
+        return self.middle + 0.15, top
+
+    @property
+    def source_bus(self):
+        low, high = self.drain_bus
+        return 2 * self.middle - high, 2 * self.middle - low
+
+    def draw(self, canvas, nwell_ring=True):
+        width, finger_w = self.diff_width, self.finger_w
+        canvas.box(tech.DIFF, 0, 0, width, finger_w)
+        grow = tech.IMPLANT_OVER_DIFF
+        canvas.box(tech.NSDM, -grow, -grow, width + grow, finger_w + grow)
+        canvas.box(tech.LVTN, -tech.LVTN_OVER_GATE, -tech.LVTN_OVER_GATE, width + tech.LVTN_OVER_GATE,
+                   finger_w + tech.LVTN_OVER_GATE)
+
+        # gates and the bar that joins them
+        bar_bottom, bar_top = self.bar
+        for finger in range(self.fingers):
+            x = self.column_x(finger) + SD
+            canvas.box(tech.POLY, x, -tech.POLY_ENDCAP, x + self.length, bar_top)
+        canvas.box(tech.POLY, SD, bar_bottom, width - SD, bar_top)
+
+        # gate contacts
+        licon_y = bar_bottom + 0.1
+        canvas.box(tech.NPC, SD - 0.1, bar_bottom, width - SD + 0.1, bar_top)
+        for x in cuts(SD, width - SD, tech.LICON_SIZE, tech.LICON_SPACE, 0.05):
+            canvas.box(tech.LICON, x, licon_y, x + tech.LICON_SIZE, licon_y + tech.LICON_SIZE)
+        canvas.box(tech.LI, SD, licon_y - 0.08, width - SD, licon_y + tech.LICON_SIZE + 0.08)
+        for x in cuts(SD, width - SD, tech.MCON_SIZE, tech.MCON_SPACE, 0.06):
+            canvas.box(tech.MCON, x, licon_y, x + tech.MCON_SIZE, licon_y + tech.MCON_SIZE)
+        canvas.box(tech.MET1, SD - 0.06, licon_y - 0.06, width - SD + 0.06, licon_y + tech.MCON_SIZE + 0.06)
+
+        # source and drain columns
+        drain_low, drain_high = self.drain_bus
+        source_low, source_high = self.source_bus
+        first_cut = 0.06
+        for index in range(self.fingers + 1):
+            x = self.column_x(index)
+            centre = x + SD / 2
+            left = centre - tech.LICON_SIZE / 2
+            licons = cuts(first_cut, finger_w - first_cut, tech.LICON_SIZE, tech.LICON_SPACE)
+            for y in licons:
+                canvas.box(tech.LICON, left, y, left + tech.LICON_SIZE, y + tech.LICON_SIZE)
+            li_low, li_high = licons[0] - 0.08, licons[-1] + tech.LICON_SIZE + 0.08
+            canvas.box(tech.LI, left, li_low, left + tech.LI_WIDTH, li_high)
+            mcons = cuts(li_low, li_high, tech.MCON_SIZE, tech.MCON_SPACE)
+            for y in mcons:
+                canvas.box(tech.MCON, left, y, left + tech.MCON_SIZE, y + tech.MCON_SIZE)
+            strip_low, strip_high = mcons[0] - 0.06, mcons[-1] + tech.MCON_SIZE + 0.06
+            canvas.box(tech.MET1, centre - 0.13, strip_low, centre + 0.13, strip_high)
+            if self.terminal(index) == "drain":
+                span = (max(drain_low + 0.085, strip_low + 0.085), strip_high - 0.085)
+            else:
+                span = (strip_low + 0.085, min(source_high - 0.085, strip_high - 0.085))
+            for y in cuts(*span, tech.VIA1_SIZE, tech.VIA1_SPACE):
+                canvas.box(tech.VIA1, centre - 0.075, y, centre + 0.075, y + tech.VIA1_SIZE)
+
+        # gate bar to the drain bus
+        for x in cuts(SD, width - SD, tech.VIA1_SIZE, tech.VIA1_SPACE, 0.09):
+            canvas.box(tech.VIA1, x, licon_y + 0.01, x + tech.VIA1_SIZE, licon_y + 0.01 + tech.VIA1_SIZE)
+
+        # buses over the device
+        ring_x0, _, ring_x1, _ = self.pring
+        canvas.box(tech.MET2, ring_x0, drain_low, ring_x1, drain_high)
+        canvas.box(tech.MET2, ring_x0, source_low, ring_x1, source_high)
+
+        # rings
+        TapRing(self.pring, "p").draw(canvas)
+        if self.isolated and nwell_ring:
+            TapRing(self.nring, "n").draw(canvas)
+
+    def tie_body_to_drain(self, canvas):
+        x0, _, x1, _ = self.pring
+        low, high = self.drain_bus
+        for left in (x0, x1 - 0.29):
+            for y in cuts(low + 0.085, high - 0.085, tech.VIA1_SIZE, tech.VIA1_SPACE):
+                canvas.box(tech.VIA1, left + 0.07, y, left + 0.07 + tech.VIA1_SIZE, y + tech.VIA1_SIZE)
+
+
+@dataclass
+class TieDiode:
+    """The p+ in n-well diode that puts the deep n-well's net under LVS. Origin at the diffusion's lower left."""
+
+    side: float = 1.0
+
+    def draw(self, canvas):
+        side = self.side
+        canvas.box(tech.DIFF, 0, 0, side, side)
+        canvas.box(tech.DIODE, 0, 0, side, side)
+        grow = tech.IMPLANT_OVER_DIFF
+        canvas.box(tech.PSDM, -grow, -grow, side + grow, side + grow)
+        cut_array(canvas, tech.LICON, 0.06, 0.06, side - 0.06, side - 0.06, tech.LICON_SIZE, tech.LICON_SPACE)
+        canvas.box(tech.LI, 0, 0, side, side)
+        cut_array(canvas, tech.MCON, 0.06, 0.06, side - 0.06, side - 0.06, tech.MCON_SIZE, tech.MCON_SPACE)
+        canvas.box(tech.MET1, 0, 0, side, side)
+
+
+@dataclass
+class Mim:
+    """cap_mim_m3_1: met3 bottom plate, capm top plate, via3 to a met4 top electrode. Origin at the capm's lower left."""
+
+    width: float
+    height: float
+    via_pitch: float = 2.0
+
+    def draw(self, canvas):
+        width, height = self.width, self.height
+        enclosure = tech.MET3_OVER_CAPM
+        canvas.box(tech.MET3, -enclosure, -enclosure, width + enclosure, height + enclosure)
+        canvas.box(tech.CAPM, 0, 0, width, height)
+        canvas.box(tech.MET4, 0, 0, width, height)
+        margin = tech.CAPM_OVER_VIA3
+        size = tech.VIA3_SIZE
+        for x in cuts(margin, width - margin, size, self.via_pitch - size):
+            for y in cuts(margin, height - margin, size, self.via_pitch - size):
+                canvas.box(tech.VIA3, x, y, x + size, y + size)

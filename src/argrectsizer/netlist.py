@@ -1,0 +1,79 @@
+"""Schematic netlist"""
+
+from pathlib import Path
+
+from jinja2 import Environment, PackageLoader, StrictUndefined
+
+from . import __version__
+from .design import CAP_MODEL, MODEL, TIE_DIODE, DesignError, node
+from .layout.tech import SD_LENGTH
+
+ENVIRONMENT = Environment(loader=PackageLoader("argrectsizer", "templates"), undefined=StrictUndefined,
+                          trim_blocks=True, lstrip_blocks=True, keep_trailing_newline=True)
+
+
+def number(value):
+    text = f"{value:.4f}".rstrip("0").rstrip(".")
+    return "0" if text == "-0" else text
+
+
+def junctions(device):
+    """Areas (um^2) and perimeters (um) of drain and source as the fingers are drawn."""
+    columns = range(device.fingers + 1)
+    ends = (columns[0], columns[-1])
+    owner = {"outer": [column for column in columns if column % 2 == 0],
+             "inner": [column for column in columns if column % 2 == 1]}
+    geometry = {}
+    for side, owned in owner.items():
+        area = len(owned) * SD_LENGTH * device.finger_w_um
+        perimeter = len(owned) * 2 * SD_LENGTH + sum(device.finger_w_um for column in owned if column in ends)
+        geometry[side] = (area, perimeter)
+    inner = "source" if device.outer == "drain" else "drain"
+    return {device.outer: geometry["outer"], inner: geometry["inner"]}
+
+
+def chain_nets(stages):
+    return {"RF", "VOUT", "VSS"} | {f"a{stage}" for stage in range(1, stages + 1)} | \
+           {node(stage, stages) for stage in range(1, stages)}
+
+
+def check_nets(design):
+    nets = chain_nets(design.stages)
+    for kind, items, terminals in (("devices", design.devices, ("drain", "source", "body")),
+                                   ("capacitors", design.capacitors, ("top", "bottom"))):
+        for item in items:
+            for terminal in terminals:
+                net = getattr(item, terminal)
+                if net not in nets:
+                    raise DesignError(f"{kind}[{item.name}].{terminal}: {net!r} is no net of the {design.stages}-stage chain")
+
+
+def render(design, source=None):
+    check_nets(design)
+    devices = []
+    for device in design.devices:
+        geometry = junctions(device)
+        devices.append({"name": device.name, "drain": device.drain, "source": device.source, "body": device.body,
+                        "w": number(device.w_um), "l": number(device.l_um), "fingers": device.fingers,
+                        "ad": number(geometry["drain"][0]), "as_": number(geometry["source"][0]),
+                        "pd": number(geometry["drain"][1]), "ps": number(geometry["source"][1])})
+    capacitors = [{"name": capacitor.name, "top": capacitor.top, "bottom": capacitor.bottom,
+                   "w": number(capacitor.w_um), "l": number(capacitor.l_um)} for capacitor in design.capacitors]
+
+    # square tie diode of side tie_diode_um
+    tie = None
+    if design.isolated:
+        tie = {"area": number(design.tie_diode_um ** 2), "perim": number(4 * design.tie_diode_um)}
+
+    template = ENVIRONMENT.get_template("cell.spice.j2")
+    return template.render(name=design.name, version=__version__, source=source or f"designs/{design.name}.json",
+                           model=MODEL, cap_model=CAP_MODEL, tie_model=TIE_DIODE,
+                           devices=devices, capacitors=capacitors, tie=tie)
+
+
+def write(design, path, source=None):
+    text = render(design, source)
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(text)
+    return path

@@ -1,0 +1,87 @@
+"""Command line"""
+
+import json
+import os
+import subprocess
+import sys
+import types
+from pathlib import Path
+
+import pytest
+
+from argrectsizer import design
+from argrectsizer.cli import main
+
+SOURCE = Path(__file__).resolve().parents[1] / "src"
+
+
+@pytest.fixture
+def design_file(tmp_path):
+    built = design.build("rect900_gb", "gb", 6, {"m1": 40, "m2": 40}, {"m1": 0.15, "m2": 0.15},
+                         {"m1": 8, "m2": 8}, (23.0, 60.0), (23.0, 60.0))
+    path = tmp_path / "rect900_gb.json"
+    design.save(built, path)
+    return path
+
+
+@pytest.mark.parametrize("command", ["netlist", "layout"])
+def test_bad_design_writes_nothing(tmp_path, design_file, capsys, command):
+    record = json.loads(design_file.read_text())
+    record["devices"][0]["fingers"] = 0
+    design_file.write_text(json.dumps(record))
+    out = tmp_path / "build"
+    assert main([command, str(design_file), "--out", str(out)]) == 2
+    error = capsys.readouterr().err
+    assert error.count("\n") == 1
+    assert error.startswith("argrectsizer: devices[0].fingers: ")
+    assert not out.exists()
+
+
+def test_netlist(tmp_path, design_file, capsys):
+    out = tmp_path / "build"
+    assert main(["netlist", str(design_file), "--out", str(out)]) == 0
+    written = out / "netlist" / "rect900_gb.spice"
+    assert capsys.readouterr().out == f"wrote {written}\n"
+    assert ".subckt rect900_gb RF VOUT VSS" in written.read_text()
+
+
+def test_layout_with_stand_in_generator(tmp_path, design_file, capsys, monkeypatch):
+    def write(built, gds_path):
+        Path(gds_path).write_bytes(b"stand-in")
+        return {"RF": {"layer": "met3", "x": 0.0, "y": 1.0}}
+
+    monkeypatch.setitem(sys.modules, "argrectsizer.layout.assembly", types.SimpleNamespace(write=write))
+    out = tmp_path / "build"
+    assert main(["layout", str(design_file), "--out", str(out)]) == 0
+    names = ["netlist/rect900_gb.spice", "gds/rect900_gb.gds", "pins/rect900_gb.json"]
+    assert capsys.readouterr().out.splitlines() == [f"wrote {out / name}" for name in names]
+    assert json.loads((out / names[2]).read_text())["RF"]["layer"] == "met3"
+
+
+def test_layout_without_generator(tmp_path, design_file, capsys, monkeypatch):
+    monkeypatch.setitem(sys.modules, "argrectsizer.layout.assembly", None)
+    out = tmp_path / "build"
+    assert main(["layout", str(design_file), "--out", str(out)]) == 2
+    assert capsys.readouterr().err.startswith("argrectsizer: layout: the layout generator is not available")
+    assert not out.exists()
+
+
+@pytest.mark.parametrize("command", ["size", "bench", "views"])
+def test_later_subcommands(capsys, command):
+    assert main([command, "--load", "400k"]) == 2
+    error = capsys.readouterr().err
+    assert error.count("\n") == 1 and command in error
+
+
+def test_signoff_without_command(monkeypatch, tmp_path, capsys):
+    monkeypatch.setenv("PATH", str(tmp_path))
+    assert main(["signoff"]) == 2
+    assert capsys.readouterr().err == "argrectsizer: signoff: the signoff command is not on PATH\n"
+
+
+def test_python_module(tmp_path):
+    environment = {**os.environ, "PYTHONPATH": str(SOURCE)}
+    result = subprocess.run([sys.executable, "-m", "argrectsizer", "size"], capture_output=True, text=True,
+                            env=environment, cwd=tmp_path)
+    assert result.returncode == 2
+    assert "not part of release" in result.stderr
