@@ -1,0 +1,147 @@
+"""Fixed-track router of the stage row"""
+
+from ..design import DesignError
+from . import tech
+from .placer import STRAP, TAB, RING
+from .primitives import cuts, snap, via_stack
+
+METALS = {"met1": tech.MET1, "met2": tech.MET2, "met3": tech.MET3, "met4": tech.MET4}
+
+
+class Wires:
+    """Shapes drawn for each net, by metal name."""
+
+    def __init__(self, canvas):
+        self.canvas = canvas
+        self.shapes = {}
+
+    def box(self, net, metal, x0, y0, x1, y1):
+        box = (snap(min(x0, x1)), snap(min(y0, y1)), snap(max(x0, x1)), snap(max(y0, y1)))
+        self.canvas.box(METALS[metal], *box)
+        self.shapes.setdefault(net, []).append((metal, box))
+
+    def stack(self, net, box, low, high):
+        via_stack(self.canvas, *box, low, high)
+        for level in range(low, high + 1):
+            self.shapes.setdefault(net, []).append((f"met{level}", tuple(box)))
+
+    def via1(self, x0, y0, x1, y1):
+        """Via1 cuts over the overlap of a met1 and a met2 shape, with the end enclosure on every side."""
+        margin = tech.MET1_OVER_VIA1_END
+        for x in cuts(x0, x1, tech.VIA1_SIZE, tech.VIA1_SPACE, margin if x1 - x0 >= 0.32 else (x1 - x0 - tech.VIA1_SIZE) / 2):
+            for y in cuts(y0, y1, tech.VIA1_SIZE, tech.VIA1_SPACE, margin):
+                self.canvas.box(tech.VIA1, x, y, x + tech.VIA1_SIZE, y + tech.VIA1_SIZE)
+
+
+def _segment(placed, ring, side):
+    """(y0, y1) of the top or bottom side of a device's tap ring, in the cell."""
+    x0, y0, x1, y1 = placed.ring(ring)
+    return (snap(y1 - RING), y1) if side == "top" else (y0, snap(y0 + RING))
+
+
+def _bridge(wires, net, left, right, ring):
+    """Join the rings of two neighbouring devices in met1 along their top and bottom sides."""
+    for side in ("top", "bottom"):
+        low = max(_segment(left, ring, side)[0], _segment(right, ring, side)[0])
+        high = min(_segment(left, ring, side)[1], _segment(right, ring, side)[1])
+        if high - low < tech.MET1_WIDTH:
+            raise DesignError(f"layout: the {ring} of {left.device.name} and {right.device.name} do not line up")
+        wires.box(net, "met1", left.ring(ring)[2] - RING, low, right.ring(ring)[0] + RING, high)
+
+
+def route(canvas, floorplan):
+    """Draw every net of the row; returns {net: [(metal, box)]}."""
+    design, wires = floorplan.design, Wires(canvas)
+    top, bottom = floorplan.top_track, floorplan.bottom_track
+    cs_y0, cs_y1 = floorplan.caps["cs"]
+    cc_y0, cc_y1 = floorplan.caps["cc"]
+    capacitors = {capacitor.name: capacitor for capacitor in design.capacitors}
+
+    # the row joins only what the chain joins
+    for index, row in enumerate(floorplan.stages):
+        one, two = row["m1"].device, row["m2"].device
+        if one.source != two.drain:
+            raise DesignError(f"devices[{one.name}].source: the row joins it to {two.name}'s drain {two.drain!r}")
+        if index + 1 < len(floorplan.stages) and floorplan.stages[index + 1]["m1"].device.drain != two.source:
+            raise DesignError(f"devices[{two.name}].source: the row joins it to the next stage's input")
+    if floorplan.stages[-1]["m2"].device.source != "VOUT":
+        raise DesignError("devices: the last stage must end on VOUT")
+
+    # pump nodes: met2 join, stack to met4, strap up into the coupling capacitor's top plate
+    for row in floorplan.stages:
+        stage = row["stage"]
+        pump = row["m1"].device.source
+        wires.box(pump, "met2", *row["pump_join"])
+        wires.stack(pump, row["pump_stack"], 2, 4)
+        x0, y0, x1, _ = row["pump_stack"]
+        wires.box(pump, "met4", x0, y0, x1, cc_y0 + 1.0)
+
+        # stage output: met2 join to the next stage, stack, strap down into the storage capacitor
+        output = row["m2"].device.source
+        wires.box(output, "met2", *row["output_join"])
+        wires.stack(output, row["output_stack"], 2, 4)
+        x0, _, x1, y1 = row["output_stack"]
+        wires.box(output, "met4", x0, cs_y1 - 1.0, x1, y1)
+
+        # bottom plates: tabs to the RF bus above and the VSS bus below
+        left, right = row["cap_x"]
+        centre = (left + right) / 2
+        cc = capacitors[f"cc{stage}"]
+        wires.box("RF", "met3", centre - TAB / 2, cc_y0 + cc.l_um, centre + TAB / 2, floorplan.rf_bus[1])
+        wires.box("VSS", "met3", centre - TAB / 2, floorplan.vss_bus[1], centre + TAB / 2, cs_y0)
+    wires.box("RF", "met3", *floorplan.rf_bus)
+    wires.box("VSS", "met3", *floorplan.vss_bus)
+
+    # VSS: strap up from the bus, stack to met2, track into the first device's drain bus
+    wires.box("VSS", "met3", *floorplan.vss_strap)
+    x0, _, x1, _ = floorplan.vss_strap
+    wires.stack("VSS", (x0, snap(bottom[0] + 0.1), x1, snap(bottom[1] - 0.1)), 2, 3)
+    first = floorplan.device("m1_1")
+    wires.box("VSS", "met2", x0, bottom[0], first.bus_x[0], bottom[1])
+
+    # substrate ring to VSS under the track
+    ring_x0 = floorplan.band[0]
+    wires.via1(ring_x0, bottom[0], ring_x0 + RING, bottom[1])
+
+    if design.isolated:
+        # tie diode anode to VSS, n+ rings to each other and to VOUT
+        wires.via1(*floorplan.diode)
+        for left, right in zip(floorplan.placed, floorplan.placed[1:]):
+            _bridge(wires, "VOUT", left, right, "nring")
+        last = floorplan.placed[-1]
+        x1 = last.ring("nring")[2]
+        wires.via1(x1 - RING, bottom[0], x1, bottom[1])
+    else:
+        # p+ rings are the substrate contact: join them and tie them to VSS through the first device
+        for left, right in zip(floorplan.placed, floorplan.placed[1:]):
+            _bridge(wires, "VSS", left, right, "pring")
+
+    # bodies
+    for placed in floorplan.placed:
+        device = placed.device
+        if device.body == device.drain:
+            continue
+        if not design.isolated and device.body == "VSS":
+            continue
+        raise DesignError(f"devices[{device.name}].body: the layout ties a body only to its drain, or to VSS in trad")
+    if not design.isolated and first.device.drain != "VSS":
+        raise DesignError("devices[m1_1].drain: the layout takes VSS from the first device's drain")
+    return wires.shapes
+
+
+def labels(canvas, floorplan):
+    """Port labels on metal in the top cell; returns the pin map."""
+    bottom = floorplan.bottom_track
+    rf_x0, rf_y0, rf_x1, rf_y1 = floorplan.rf_bus
+    vss_x0, _, vss_x1, _ = floorplan.vss_strap
+    out_x0, _, out_x1, _ = floorplan.stages[-1]["output_stack"]
+    pins = {
+        "RF": (tech.MET3, "met3", (rf_x0 + rf_x1) / 2, (rf_y0 + rf_y1) / 2),
+        "VSS": (tech.MET2, "met2", (vss_x0 + vss_x1) / 2, (bottom[0] + bottom[1]) / 2),
+        "VOUT": (tech.MET2, "met2", (out_x0 + out_x1) / 2, (bottom[0] + bottom[1]) / 2),
+    }
+    found = {}
+    for name, (pair, metal, x, y) in pins.items():
+        canvas.label(pair, name, x, y)
+        found[name] = {"layer": metal, "x": snap(x), "y": snap(y)}
+    return found
