@@ -279,7 +279,8 @@ class TieDiode:
         canvas.box(tech.DIODE, 0, 0, side, side)
         grow = tech.IMPLANT_OVER_DIFF
         canvas.box(tech.PSDM, -grow, -grow, side + grow, side + grow)
-        cut_array(canvas, tech.LICON, 0.06, 0.06, side - 0.06, side - 0.06, tech.LICON_SIZE, tech.LICON_SPACE)
+        inset = tech.LI_OVER_LICON_END + 0.02
+        cut_array(canvas, tech.LICON, inset, inset, side - inset, side - inset, tech.LICON_SIZE, tech.LICON_SPACE)
         canvas.box(tech.LI, 0, 0, side, side)
         cut_array(canvas, tech.MCON, 0.06, 0.06, side - 0.06, side - 0.06, tech.MCON_SIZE, tech.MCON_SPACE)
         canvas.box(tech.MET1, 0, 0, side, side)
