@@ -13,17 +13,17 @@ all: build
 build: $(GDS)
 
 build/gds/%.gds: designs/%.json $(shell find src/argrectsizer -name '*.py' -o -name '*.j2')
-	$(PYTHON) -m argrectsizer layout $< --out build
+	PYTHONPATH=src $(PYTHON) -m argrectsizer layout $< --out build
 
 # regenerate the committed design files from their script
 designs:
-	$(PYTHON) designs/rect900.py
+	PYTHONPATH=src $(PYTHON) designs/rect900.py
 
 test:
-	$(PYTHON) -m pytest -q tests
+	PYTHONPATH=src $(PYTHON) -m pytest -q tests
 
 check-layout: build
-	$(PYTHON) -m argrectsizer.checks.guard_ring $(GDS)
+	PYTHONPATH=src $(PYTHON) -m argrectsizer.checks.guard_ring $(GDS)
 
 signoff: build
 	signoff run signoff/rect900.toml
