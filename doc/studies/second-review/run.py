@@ -22,7 +22,7 @@ MODEL = "sky130_fd_pr__nfet_01v8_lvt"
 CAP_MODEL = "sky130_fd_pr__cap_mim_m3_1"
 WELL_DIODE = "sky130_fd_pr__model__parasitic__diode_pw2dn"
 WIDTH_UM, LENGTH_UM, FINGERS = 40, 0.15, 8
-CAP_W_UM, CAP_L_UM = 23, 60
+CAP_W_UM, CAP_L_UM = 22.68, 64
 JUNCTIONS = {
     "m1": "ad=7.25 as=5.8 pd=12.9 ps=2.32",
     "m2": "ad=5.8 as=7.25 pd=2.32 ps=12.9",
@@ -40,9 +40,9 @@ PERIODS = 27000
 WINDOW = 900
 SETTLED_V = 1e-3
 
-# p-well of one device, first estimate before the layout
-PWELL_AREA_UM2 = 48.0
-PWELL_PERIMETER_UM = 28.0
+# p-well of one device as drawn: the hole in the n-well, 5.59 x 7.33 um
+PWELL_AREA_UM2 = 40.97
+PWELL_PERIMETER_UM = 25.84
 
 # units check bias and frequency
 UNITS_BIAS_V = 1.2

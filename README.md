@@ -1,0 +1,59 @@
+# argrectsizer
+
+argrectsizer sizes, draws and signs off an n-stage Dickson RF rectifier on the SKY130 1.8 V devices, for passive sensor nodes. Every transistor is a diode-connected `sky130_fd_pr__nfet_01v8_lvt` and every capacitor a kit MIM device. The built-in design is `rect900`, which must deliver 1.2 V into 400 kOhm in parallel with 10 pF from a 900 MHz sine of 0.65 V peak.
+
+| port | direction | use |
+|---|---|---|
+| RF | in | antenna side, bottom plate of every coupling capacitor |
+| VOUT | out | rectified rail, also the deep n-well bias of `gb` |
+| VSS | supply | substrate, storage capacitors, first stage reference |
+
+Two variants of equal size are drawn. `rect900_gb` puts each transistor in its own p-well inside one deep n-well and ties the body to the gate. `rect900_trad` keeps every transistor in the p-substrate with its body on VSS.
+
+## Set-up
+
+You need Python 3.11, GNU make, and these tools of the machine on PATH: `signoff` (the project's sign-off command), `ngspice`, `magic`, `netgen` and `klayout`, with the sky130A kit in `$PDK_ROOT`. Install the package in a venv:
+
+```
+python3.11 -m venv .venv
+.venv/bin/pip install -e '.[test]'
+export PATH=$PWD/.venv/bin:$PATH PYTHON=python
+```
+
+Then two commands do the main work:
+
+```
+make test      # the unit tests, which must pass
+make signoff   # builds the rect900 layouts and schematics, then runs signoff run signoff/rect900.toml
+```
+
+Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending` with its reason, and the block is not signed off. The current state is `SIGNOFF OPEN`, because the benches that measure rows vout, pce, margin and t90 are not built yet.
+
+## Commands
+
+| command | does |
+|---|---|
+| `make build` | every layout (`build/gds/{cell}.gds`), schematic (`build/netlist/{cell}.spice`) and pin map (`build/pins/{cell}.json`) from `designs/*.json` |
+| `make check-layout` | the guard-ring check on every built layout |
+| `make designs` | rewrites `designs/rect900_*.json` from `designs/rect900.py` |
+| `argrectsizer layout DESIGN` | one design's GDS, schematic and pin map |
+| `argrectsizer netlist DESIGN` | one design's schematic |
+| `argrectsizer signoff` | `signoff run signoff/rect900.toml` from the project root |
+
+`size`, `bench` and `views` are not part of this release. A bad design file stops with one line that names the field, before anything is written.
+
+## Layout
+
+The layout is drawn with `klayout.db` from the project's own primitives (`nfet_iso`, `nfet_sub`, `mim`, `pd2nw`, `via_stack`), and every rule value lives in `src/argrectsizer/layout/tech.py` with its rule name. The stages sit in one row. M1 of every stage is mirrored about the band's middle, so the pump node `a<k>` lies on the upper met2 track of both devices of a stage and the stage output `v<k>` on the lower track that runs on into the next stage. Storage capacitors lie below the band, coupling capacitors above it. The RF bus runs on met3 above the coupling row and reaches each bottom plate through a met3 tab, and met4 over a coupling capacitor carries only its pump node. VSS and VOUT are met2 rails at the row ends, and the ports are labelled on metal in the top cell.
+
+In `rect900_gb` the n-well strips between the p-wells form the deep n-well tap, tied to VOUT. A reverse-biased `sky130_fd_pr__diode_pd2nw_05v5` from VSS to that tap is drawn and in the schematic, so that LVS sees where the deep n-well is tied.
+
+## Checks
+
+`signoff` judges DRC (the kit's KLayout deck and Magic's full rules), LVS, extraction, the specification and the planted faults of `signoff/rect900.toml`. The project's own check is the guard-ring check of `make check-layout`. It finds every gate in the GDS and requires a closed, contacted p+ ring for an `nfet_sub` device, and a p+ ring in its p-well with an n+ ring on the n-well around it for an `nfet_iso` device.
+
+The planted faults are patches in `tests/faults/`, which `signoff` applies to a copy of the project. `dnw_to_vss` routes the deep n-well tap to VSS and must fail LVS. `guard_ring` drops one n+ ring and must fail `make check-layout`.
+
+## CI
+
+`.ci/run` installs what it uses, runs `make test`, `make build`, `make check-layout` and the whole `signoff run signoff/rect900.toml`, and prints `signoff/pending`. It passes with an empty HOME. Its run time on two cores is in `doc/budget.rst`.
