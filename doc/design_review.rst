@@ -50,13 +50,14 @@ for this page.
        Only ``tran`` starts from zero, at the five 27 C points, and it stops
        at the 90 % crossing. Faults rerun only short benches, lengths are
        counted in RF periods and the budget is a table of runs times cost.
-     - This release measures the run-time ratio of the extracted to the
-       schematic netlist for one 2 us (1800 period) transient of
-       ``rect900_gb`` at tt, and times ``.ci/run`` under
-       ``taskset -c 0,1``. The figures and their runs are given in the
-       page *CI budget*. The held-output benches are not timed yet.
-     - covered now in part, and the held-output benches wait for the
-       steady bench
+     - One 2 us (1800 period) transient of ``rect900_gb`` at tt took
+       9.9 s on the schematic and 111.0 s on the extracted RC netlist, a
+       ratio of 11.25 against the five that the plan assumed. ``.ci/run``
+       is timed on a clean clone under ``taskset -c 0,1``. Both figures and
+       their runs are on the page *CI budget*. The held-output benches are
+       not timed yet, and the budget does not close at this ratio.
+     - covered now in part; the held-output benches wait for the steady
+       bench
    * - D3
      - ``size --stages auto`` took its first cut at ss -40 C, where Vth is
        0.66 to 0.69 V. That gives 14 stages for ``gb`` and no solution for
@@ -116,7 +117,9 @@ for this page.
        plate on met3, at least the capm spacing away from every capm. Met4
        over a Cc carries only that Cc's pump node.
      - ``tests/test_router.py`` fails if any RF shape overlaps the capm of
-       a Cc, and LVS of ``rect900_gb`` runs in ``signoff run``.
+       a Cc, or if met4 over a capacitor carries any net but its top plate,
+       and it finds a planted RF strap over a capm. LVS of ``rect900_gb``
+       and ``rect900_trad`` passes in ``signoff run signoff/rect900.toml``.
      - covered now
    * - D8
      - The guard-ring check accepted any closed ring of the right type. With
@@ -127,9 +130,11 @@ for this page.
        for ``nfet_iso``, p+ for ``nfet_sub``), and each must be unbroken and
        contact metal.
      - ``make check-layout``, with cases in ``tests/test_guard_ring.py``
-       that remove each required ring in turn and cut a gap in one, each
-       failing with ``guard ring``. The fault ``guard_ring`` is planted in
-       ``signoff/rect900.toml``.
+       that remove each required ring in turn, cut a gap in each, drop its
+       contacts and swap its implant, each failing with ``guard ring``,
+       while both drawn layouts pass. The fault ``guard_ring`` of
+       ``signoff/rect900.toml`` removes the n+ ring of ``m2_3`` and is
+       caught by ``make check-layout``.
      - covered now
    * - D9
      - The optimiser scored PCE with VOUT held at 1.2 V, which reads 16.2 %

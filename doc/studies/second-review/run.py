@@ -61,7 +61,11 @@ RUNS = [
 PAIRS = [("gb-tt-27c", "gb-tt-27c-pw2dn"), ("gb-ss-m40c", "gb-ss-m40c-pw2dn")]
 HIGHEST = ["gb-ff-m40c", "gb-ff-27c", "gb-ff-85c", "gb-tt-27c"]
 
-TRAN_MEASURES = ("vout_prev", "vout_last", "pin", "pce")
+TRAN_MEASURES = ("vout_prev", "vout_last", "pin", "pce") + tuple(f"over_a{stage}" for stage in range(1, STAGES + 1))
+
+# The runs with pw2dn stopped on a too small time step at the trap defaults; these options
+# let the tt run finish and are used on every run so that the pairs compare alike.
+OPTIONS = "method=trap itl4=100 gmin=1e-10"
 UNITS_MEASURES = ("c_base", "c_area", "c_perim")
 
 # The kit's spinit asks for hsa so that w is the total width over nf fingers.
@@ -111,7 +115,7 @@ def chain(pwell):
 def tran_deck(name, corner, temperature, pwell):
     junction = f"pw2dn {pwell[0]:g} um2 {pwell[1]:g} um per device" if pwell else "no p-well junction"
     lines = header(f"rect900 gb {corner} {temperature} C, {junction}", corner, temperature)
-    lines += [".options method=trap", "", f"vrf rf 0 sin(0 {AMPLITUDE} {FREQUENCY:g})", ""]
+    lines += [f".options {OPTIONS}", "", f"vrf rf 0 sin(0 {AMPLITUDE} {FREQUENCY:g})", ""]
     lines += chain(pwell)
     lines += ["", f"rload vout 0 {LOAD_OHM:g}", f"cload vout 0 {LOAD_F:g}", ""]
 
@@ -120,14 +124,21 @@ def tran_deck(name, corner, temperature, pwell):
     lines += [
         ".control",
         "set num_threads=1",
-        "save v(vout) v(rf) i(vrf)",
+        "save v(vout) v(rf) i(vrf) " + " ".join(f"v(a{stage})" for stage in range(1, STAGES + 1)),
         f"tran {step} {seconds(PERIODS)} 0 {step}",
         f"meas tran vout_prev avg v(vout) from={seconds(previous)} to={seconds(last)}",
         f"meas tran vout_last avg v(vout) from={seconds(last)} to={seconds(PERIODS)}",
         "let rf_power = -v(rf)*i(vrf)",
         f"meas tran pin avg rf_power from={seconds(last)} to={seconds(PERIODS)}",
         f"let pce = vout_last^2/{LOAD_OHM:g}/pin",
-        "print vout_prev vout_last pin pce",
+    ]
+
+    # how far each pump node, the p-well of its M2, rises above VOUT
+    for stage in range(1, STAGES + 1):
+        lines += [f"let over{stage} = v(a{stage}) - v(vout)",
+                  f"meas tran over_a{stage} max over{stage} from={seconds(last)} to={seconds(PERIODS)}"]
+    lines += [
+        "print " + " ".join(TRAN_MEASURES),
         ".endc",
         ".end",
     ]
@@ -161,7 +172,7 @@ def parse(text, names, where):
     return {name: found[name] for name in names}
 
 
-def simulate(name, deck, names):
+def simulate(name, deck, names, tolerate=False):
     folder = BUILD / name
     folder.mkdir(parents=True, exist_ok=True)
     (folder / ".spiceinit").write_text(SPICEINIT)
@@ -176,9 +187,16 @@ def simulate(name, deck, names):
     elapsed = time.monotonic() - start
     if not log.exists():
         raise StudyError(f"{name}: ngspice wrote no log (exit {result.returncode})")
-    if result.returncode != 0:
+    if result.returncode != 0 and not tolerate:
         raise StudyError(f"{name}: ngspice exit {result.returncode}, see {log}")
-    values = parse(log.read_text(errors="replace"), names, name)
+    text = log.read_text(errors="replace")
+    stopped = re.search(r"Timestep too small; time = (\S+)", text)
+    if stopped and not tolerate:
+        raise StudyError(f"{name}: ngspice stopped at {stopped.group(1)} s on a too small time step")
+    if stopped:
+        print(f"{name}: did not converge, stopped at {stopped.group(1)} s after {elapsed:.0f} s", flush=True)
+        return {"converged": False, "stopped_s": float(stopped.group(1).rstrip(",")), "seconds": round(elapsed, 1)}
+    values = parse(text, names, name)
     print(f"{name}: done in {elapsed:.0f} s", flush=True)
     return values | {"seconds": round(elapsed, 1)}
 
@@ -203,33 +221,47 @@ def units(pwell):
 
 def transient(run, pwell):
     name, corner, temperature, junction = run
-    values = simulate(name, tran_deck(name, corner, temperature, pwell if junction else None), TRAN_MEASURES)
+    values = simulate(name, tran_deck(name, corner, temperature, pwell if junction else None), TRAN_MEASURES, True)
+    if not values.get("converged", True):
+        return values | {"corner": corner, "temperature": temperature, "pw2dn": junction}
     drift = values["vout_last"] - values["vout_prev"]
     values |= {"corner": corner, "temperature": temperature, "pw2dn": junction,
                "drift_mv": drift * 1e3, "settled": abs(drift) <= SETTLED_V}
     state = "settled" if values["settled"] else "UNSETTLED"
     print(f"{name}: VOUT {values['vout_last']:.4f} V, Pin {values['pin'] * 1e6:.2f} uW, "
-          f"PCE {values['pce'] * 100:.2f} %, {state} ({drift * 1e3:+.2f} mV)", flush=True)
+          f"PCE {values['pce'] * 100:.2f} %, {state} ({drift * 1e3:+.2f} mV), "
+          f"a5 and a6 peak {values['over_a5'] * 1e3:.0f} and {values['over_a6'] * 1e3:.0f} mV above VOUT", flush=True)
+    values["converged"] = True
     return values
 
 
 def report(results):
     print(f"\nresults ({COMMAND}, folders in {BUILD.relative_to(ROOT)})")
-    print("| run | VOUT (V) | previous window (V) | settled | Pin (uW) | PCE (%) |")
-    print("| --- | --- | --- | --- | --- | --- |")
+    print("| run | VOUT (V) | previous window (V) | settled | Pin (uW) | PCE (%) | a5 - VOUT (mV) | a6 - VOUT (mV) |")
+    print("| --- | --- | --- | --- | --- | --- | --- | --- |")
     for name, *_ in RUNS:
         values = results[name]
+        if not values["converged"]:
+            print(f"| {name} | did not converge (stopped at {values['stopped_s'] * 1e6:.2f} us) | | | | | | |")
+            continue
         settled = "yes" if values["settled"] else f"no ({values['drift_mv']:+.2f} mV)"
         print(f"| {name} | {values['vout_last']:.4f} | {values['vout_prev']:.4f} | {settled} | "
-              f"{values['pin'] * 1e6:.2f} | {values['pce'] * 100:.2f} |")
+              f"{values['pin'] * 1e6:.2f} | {values['pce'] * 100:.2f} | {values['over_a5'] * 1e3:.0f} | "
+              f"{values['over_a6'] * 1e3:.0f} |")
 
     print()
     for plain, junction in PAIRS:
+        if not (results[plain]["converged"] and results[junction]["converged"]):
+            print(f"VOUT drop from {plain} to {junction}: not known, a run did not converge")
+            continue
         drop = (results[plain]["vout_last"] - results[junction]["vout_last"]) * 1e3
         results[junction]["drop_mv"] = drop
         print(f"VOUT drop from {plain} to {junction}: {drop:.1f} mV")
 
-    best = max(HIGHEST, key=lambda name: results[name]["vout_last"])
+    converged = [name for name in HIGHEST if results[name]["converged"]]
+    if len(converged) < len(HIGHEST):
+        raise StudyError(f"the highest VOUT needs every run of {', '.join(HIGHEST)}")
+    best = max(converged, key=lambda name: results[name]["vout_last"])
     print(f"highest VOUT of {', '.join(HIGHEST)}: {results[best]['vout_last']:.4f} V in {best}")
     return best
 

@@ -1,0 +1,60 @@
+Parts not built yet
+===================
+
+These parts follow from the second review of the plan. Each has a row in
+``signoff/pending`` until it is built, and each comes with its own test or
+bench when it is.
+
+Output limiter
+--------------
+
+The rectifier has no maximum output. The schematic study of the second
+review put 2.35 V on VOUT at ff and 85 C, above the 1.95 V maximum of the
+1.8 V devices of the charge amplifier that runs from this rail. A shunt
+limiter is therefore placed on VOUT ahead of the charge amplifier. It takes
+the excess load current above a set voltage, so the multiplier itself keeps
+its size. The limiter gets its own limits file with a maximum-voltage row over
+all fifteen points and at the highest input amplitude the node is specified
+for, and a row for its leakage at 1.2 V, which adds to the 400 kOhm load.
+Until it exists, the datasheet of ``rect900_gb`` must state the highest VOUT
+over the fifteen points.
+
+P-well junctions in the benches
+-------------------------------
+
+Magic extracts no p-well to deep n-well junction, so LVS cannot hold a
+``sky130_fd_pr__model__parasitic__diode_pw2dn`` in the schematic. The benches
+of ``gb`` add one such diode from each p-well to VOUT, with the area and
+perimeter of the drawn hole in the n-well (5.59 um by 7.33 um for the first
+size, 40.97 um2 and 25.84 um), so that the tool's own runs see the junction
+that the silicon has. Only ``wells`` may name the inner nets, so the diodes
+go into the deck's copy of the cell, never into the signed-off schematic.
+Note that the first study run of this junction at ss and -40 C did not
+converge (see the design review page).
+
+Touchstone view
+---------------
+
+The input impedance is swept over the band on the extracted RC netlist and
+not on the schematic. The extraction of the first layout has 139.7 fF from
+RF to VSS and 124.6 fF from RF to each pump node, which a schematic sweep
+would leave out.
+
+Verilog-A view
+--------------
+
+The behavioural model has a load axis. It tabulates the output current and
+the input power against the input amplitude and the held VOUT, from held
+runs of the tool's own benches, and models VOUT as that current source into
+whatever load the integrator connects. The model is checked against the
+transistor level at a second load as well as at 400 kOhm.
+
+Limits of a retargeted design
+-----------------------------
+
+A design retargeted with ``size`` (for example ``--vout 1.8``) cannot be
+judged against the limits of ``rect900``, whose corner vdd of 1.2 V is the
+benches' target. ``size`` therefore writes ``signoff/<name>.limits.toml``
+from the request, with the rows of the ``rect900`` specification at the new
+target, load and band, and ``signoff`` of a design without its own limits
+file stops with an error. The locked file stays that of ``rect900``.
