@@ -172,43 +172,116 @@ optimiser.
 Second review of the plan
 -------------------------
 
+A second review of the plan raised five cases. Each held, and none is closed
+by this release. The study runs are schematic runs of ``rect900_gb`` at the
+first size (6 stages, W = 40 um, Cc = Cs = 22.68 um by 64 um), 27,000 RF
+periods from zero with the real load, trapezoidal integration at T/20, made
+by ``python3 doc/studies/second-review/run.py`` (folders in
+``build/studies/second-review/``).
+
+.. list-table:: Second-review runs
+   :header-rows: 1
+
+   * - Run
+     - VOUT
+     - PCE
+     - a5 above VOUT
+     - a6 above VOUT
+   * - tt, 27 C
+     - 1.7731 V
+     - 23.77 %
+     - 189 mV
+     - 481 mV
+   * - tt, 27 C, with p-well junctions
+     - 1.9459 V
+     - 24.65 %
+     - 234 mV
+     - 489 mV
+   * - ss, -40 C
+     - 1.1553 V
+     - 15.17 %
+     - 343 mV
+     - 532 mV
+   * - ss, -40 C, with p-well junctions
+     - did not converge
+     -
+     -
+     -
+   * - ff, -40 C
+     - 1.7143 V
+     - 22.89 %
+     - 206 mV
+     - 488 mV
+   * - ff, 27 C
+     - 2.0634 V
+     - 27.85 %
+     - 118 mV
+     - 459 mV
+   * - ff, 85 C
+     - 2.3525 V
+     - 31.94 %
+     - 40 mV
+     - 429 mV
+
 1. **Junction to the deep n-well.** The p-well to deep n-well junction (kit
    model ``sky130_fd_pr__model__parasitic__diode_pw2dn``) is in no netlist
-   that sign-off simulates. In ``gb`` each M2 p-well is tied to its pump node
-   ``a<k>`` and swings at RF inside a deep n-well held at VOUT. The junction
-   therefore loads every pump node in silicon but not in the benches, and it
-   flatters the margin row against ``trad``, which has no such well.
+   that sign-off simulates, and Magic's extraction of ``rect900_gb`` has no
+   such device either. The case holds. The p-well of M2 in the last two
+   stages is its pump node, and it rises above VOUT at every RF peak, by
+   481 mV in stage 6 at tt and 532 mV at ss and -40 C, so that junction is
+   forward biased in silicon. With one junction of the drawn p-well
+   (40.97 um2, 25.84 um) from every p-well to VOUT, the tt run finished only
+   with ``gmin=1e-10`` and ``itl4=100``, which leave the run without the
+   junctions unchanged. It read 173 mV more VOUT than the run without them,
+   with the peaks of the pump nodes spread over the window instead of one per
+   period, so that figure is not used. The ss -40 C run stopped on a too
+   small time step at 0.64 us. The effect on vout and on the margin row is
+   therefore not known yet.
 
-   Status: open
+   Resolution: still open (listed as ``rect900-gb:review:pwell_junction``).
+   The benches will carry the junctions, as the page *Parts not built yet*
+   describes, and the wells bench prints the forward bias.
 
-2. **Unlimited output.** Nothing limits VOUT. By the paper's equation a
-   block that passes can put about 2.0 to 2.3 V on the rail, which the next
-   block (a 1.8 V charge amplifier) expects at 1.2 V, and that is above the
-   1.95 V device maximum. Suggested fix: state the highest VOUT over the
-   fifteen points in the datasheet, and plan a limiter or regulator with its
-   own maximum-voltage row ahead of the charge amplifier.
+2. **Unlimited output.** Nothing limits VOUT. The case holds. At ff and 85 C
+   the schematic gives 2.3525 V, above the 1.95 V maximum of the 1.8 V
+   devices of the charge amplifier that runs from this rail. Four of the
+   fifteen points were run (tt at 27 C and ff at -40, 27 and 85 C), so the
+   highest VOUT over all fifteen is not known yet.
 
-   Status: open
+   Resolution: still open (listed as ``rect900-gb:review:vout_maximum``). A
+   shunt limiter with its own maximum-voltage row is planned ahead of the
+   charge amplifier (page *Parts not built yet*), and the datasheet will
+   state the highest VOUT over the fifteen points.
 
-3. **Touchstone from the schematic.** The Touchstone view is made from
-   schematic runs, which lack the met3 bottom-plate capacitance of every Cc
-   to the substrate (about 0.15 pF for six 4 pF capacitors). A conjugate
-   match designed from it is detuned. Suggested fix: sweep the band on the
-   extracted RC netlist.
+3. **Touchstone from the schematic.** The case holds. The extracted RC
+   netlist of the first layout has 139.7 fF from RF to VSS, mostly the met3
+   bottom plates of the coupling capacitors over the substrate, and 124.6 fF
+   from RF to each pump node beside the drawn Cc, and the schematic has
+   neither. From Magic's coefficients for met3 over the substrate
+   (12.37 aF/um2 and 40.99 aF/um) the 9172 um2 of RF met3 give 113 fF from
+   the area alone and 167 fF with every edge counted, so the extracted
+   figure lies between. The sums come from
+   ``PYTHONPATH=src python3 doc/studies/second-review/rf_c.py`` on
+   ``build/extracted/rect900_gb.spice``.
 
-   Status: open
+   Resolution: not built yet (listed as
+   ``rect900-gb:review:touchstone_rf_c``). The Touchstone view is swept on
+   the extracted RC netlist when it is built.
 
-4. **No load axis in Verilog-A.** The Verilog-A view has no load axis, so it
-   holds VOUT whatever the load. Suggested fix: tabulate the output current
-   and input power against amplitude and held VOUT, model VOUT as that
-   current source, and check the model at a second load.
+4. **No load axis in Verilog-A.** A model that holds VOUT whatever the load
+   is wrong for an integrator who changes the load, so the case holds.
 
-   Status: open
+   Resolution: not built yet (listed as
+   ``rect900-gb:review:veriloga_load``). The view will tabulate output
+   current and input power against amplitude and held VOUT and be checked
+   at a second load.
 
-5. **Limits for a retargeted design.** A retargeted design (for example
-   ``--vout 1.8``) has no limits of its own. The only limits file is the one
-   for ``rect900``, whose vdd = 1.2 V is the target of the benches. Suggested
-   fix: the tool writes a limits file for every new design from its request
-   and fails without one, while the locked file stays that of ``rect900``.
+5. **Limits for a retargeted design.** The only limits file is that of
+   ``rect900``, whose vdd of 1.2 V is the target of the benches, so a
+   retargeted design would be judged against the wrong target. The case
+   holds.
 
-   Status: open
+   Resolution: not built yet (listed as
+   ``rect900-gb:review:design_limits``). ``size`` will write a limits file
+   for each new design from its request, and sign-off of a design without
+   one will stop with an error.

@@ -331,7 +331,7 @@ def main(arguments=None):
             print(f"{name}: {count} devices, {len(problems)} guard ring {noun}", flush=True)
             status = status or 1
         else:
-            print(f"{name}: {count} devices, every guard ring closed", flush=True)
+            print(f"{name}: {count} devices, each ring closed and contacted", flush=True)
     return status
 
 
