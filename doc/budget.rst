@@ -20,49 +20,74 @@ for each finger (96 transistors, 2494 resistors).
    :header-rows: 1
 
    * - Netlist
-     - Run time
+     - Run time in all
+     - Transient analysis
      - VOUT at 2 us
    * - schematic (``build/netlist/rect900_gb.spice``)
-     - 9.9 s
+     - 5.5 s
+     - 2.1 s
      - 1.502 V
    * - extracted (``build/extracted/rect900_gb.spice``)
-     - 111.0 s
+     - 81.3 s
+     - 77.5 s
      - 1.369 V
 
-The extracted run took 11.25 times as long as the schematic run. The plan
-had assumed five times, from two earlier measurements of 3.4 and 7.6. The
-two runs were made one after the other by::
+The extracted run took 14.8 times as long in all and 37.5 times as long in
+the transient analysis itself, which ngspice's ``rusage`` reports apart from
+the 3.4 s that loading the models takes. The plan had assumed five times,
+from two earlier measurements of 3.4 and 7.6. The two runs were made one
+after the other on an otherwise idle machine by::
 
     make build
     signoff extract signoff/rect900.toml rect900_gb
     python3 doc/studies/budget/run.py
 
-The decks and logs are in ``build/studies/budget/``. Another process of the
-project was running on the second core at the time.
+The decks and logs are in ``build/studies/budget/``. An earlier run of the
+same script, made while another process of the project shared the machine,
+gave 9.9 s and 111.0 s.
 
-Note that the extracted netlist also charges 133 mV slower over the first
-2 us, which is the first sign that the layout's parasitics cost output.
+The extracted netlist has one transistor for each finger (96 in all) and
+2494 resistors, whose values run from 0.07 Ohm to 530 MOhm with a median of
+8 kOhm, on the nets ``v<k>`` and ``a<k>`` above all. That spread is the
+likely cause of the slow steps. Note that the extracted netlist also charges
+133 mV slower over the first 2 us, which is the first sign that the layout's
+parasitics cost output.
 
 What the ratio does to the plan
 -------------------------------
 
-With a ratio of 11.25, one extracted ``steady`` run of the plan's length
-costs about 90 s instead of 40 s, and the benches of the plan add up to about
-2.25 times the CPU time of its table. That does not close in 45 minutes on two
-cores. The plan's levers are run lengths, step counts and finger counts, and
-never corners or rows. The steady bench must therefore be sized against this
-ratio when it is built, and the budget is set again from its own timed runs.
+The plan's table costs one extracted ``steady`` run at 40 s, five times a
+schematic run. At the measured analysis ratio it costs several minutes, and
+the benches of the plan would not finish in 45 minutes on two cores. The
+plan's levers are run lengths, step counts and finger counts, and never
+corners or rows. Fewer, wider fingers cut the transistor count, and the held
+runs need fewer periods when they start from the held state. The steady bench
+must therefore be sized against this ratio when it is built, and the budget
+is set again from its own timed runs.
 
 CI run time
 -----------
 
+``.ci/run`` took 38 s on a clean clone with an empty HOME under
+``taskset -c 0,1``, and ended with ``SIGNOFF OPEN`` and exit 0. No bench
+exists yet, so the time is that of the build, the tests and the drawn checks.
+
 .. list-table::
    :header-rows: 1
 
-   * - Run
-     - Wall time
-   * - ``.ci/run`` on a clean clone, empty HOME, ``taskset -c 0,1``
-     - see below
+   * - Step
+     - Time
+   * - packages and venv
+     - 14 s
+   * - ``make test`` (120 cases)
+     - 8 s
+   * - ``make build`` and ``make check-layout``
+     - 2 s
+   * - ``signoff run signoff/rect900.toml``
+     - 14 s
+
+The items of the sign-off run overlap on its two threads. Its log gives DRC
+of both cells 7 s, LVS 2 s, extraction 10 s and the two faults 4 s.
 
 The clean-clone run was made by::
 

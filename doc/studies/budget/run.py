@@ -41,6 +41,7 @@ def deck(view, netlist):
         f"tran {step:.6e} {stop:.6e} 0 {step:.6e}",
         f"meas tran vout_end avg v(vout) from={stop - 90 * PERIOD:.6e} to={stop:.6e}",
         "print vout_end",
+        "rusage all",
         ".endc",
         ".end",
     ]) + "\n"
@@ -62,10 +63,13 @@ def run(view, netlist):
     elapsed = time.monotonic() - start
     text = log.read_text(errors="replace") if log.exists() else ""
     match = re.search(r"^vout_end\s*=\s*([-+0-9.eE]+)", text, re.MULTILINE)
-    if result.returncode != 0 or match is None:
+    analysis = re.search(r"^Transient analysis time\s*=\s*([0-9.eE+-]+)", text, re.MULTILINE)
+    if result.returncode != 0 or match is None or analysis is None:
         sys.exit(f"error: {view} run failed (exit {result.returncode}), see {log.relative_to(ROOT)}")
-    print(f"{view}: {elapsed:.1f} s, VOUT at 2 us {float(match.group(1)):.4f} V", flush=True)
-    return elapsed
+    transient = float(analysis.group(1))
+    print(f"{view}: {elapsed:.1f} s in all, {transient:.1f} s of transient analysis, "
+          f"VOUT at 2 us {float(match.group(1)):.4f} V", flush=True)
+    return elapsed, transient
 
 
 def main():
@@ -74,7 +78,9 @@ def main():
 
     # one run at a time so that both see the same machine
     times = {view: run(view, netlist) for view, netlist in NETLISTS.items()}
-    print(f"extracted / schematic: {times['extracted'] / times['schematic']:.2f} ({COMMAND})")
+    whole = times["extracted"][0] / times["schematic"][0]
+    analysis = times["extracted"][1] / times["schematic"][1]
+    print(f"extracted / schematic: {whole:.2f} in all, {analysis:.2f} in the transient analysis ({COMMAND})")
 
 
 if __name__ == "__main__":
