@@ -51,11 +51,12 @@ for this page.
        at the 90 % crossing. Faults rerun only short benches, lengths are
        counted in RF periods and the budget is a table of runs times cost.
      - One 2 us (1800 period) transient of ``rect900_gb`` at tt took
-       9.9 s on the schematic and 111.0 s on the extracted RC netlist, a
-       ratio of 11.25 against the five that the plan assumed. ``.ci/run``
-       is timed on a clean clone under ``taskset -c 0,1``. Both figures and
-       their runs are on the page *CI budget*. The held-output benches are
-       not timed yet, and the budget does not close at this ratio.
+       5.5 s on the schematic and 81.3 s on the extracted RC netlist, and
+       its transient analysis alone 2.1 s against 77.5 s, a ratio of 37.5
+       where the plan assumed five. ``.ci/run`` took 38 s on a clean clone
+       under ``taskset -c 0,1``. Both figures and their runs are on the page
+       *CI budget*. The held-output benches are not timed yet, and the
+       plan's budget does not close at this ratio.
      - covered now in part; the held-output benches wait for the steady
        bench
    * - D3
