@@ -9,7 +9,7 @@ from .primitives import Nfet, snap
 EDGE = 0.5                    # cell edge to the outermost shapes
 STRAP = 2.0                   # width of met3 and met4 straps and via stacks
 BUS = 2.0                     # width of the RF and VSS met3 buses
-RING = 0.29                   # tap ring width
+RING = tech.TAP_RING_WIDTH
 RING_TO_NWELL = 0.5           # substrate ring to the n-well, above difftap.11
 DIODE_INSET = 0.5             # tie diode inside the deep n-well edge
 DIODE_TO_NTAP = 0.45          # tie diode to the first n+ ring, implants apart

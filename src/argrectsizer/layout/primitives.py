@@ -74,9 +74,9 @@ def via1_array(canvas, x0, y0, x1, y1):
 def via_stack(canvas, x0, y0, x1, y1, low, high):
     """Cuts and landing metal between metal levels low and high (1 to 4) over one box."""
     metals = {1: tech.MET1, 2: tech.MET2, 3: tech.MET3, 4: tech.MET4}
-    vias = {1: (tech.VIA1, tech.VIA1_SIZE, tech.VIA1_SPACE, 0.085),
-            2: (tech.VIA2, tech.VIA2_SIZE, tech.VIA2_SPACE, 0.085),
-            3: (tech.VIA3, tech.VIA3_SIZE, tech.VIA3_SPACE, 0.09)}
+    vias = {1: (tech.VIA1, tech.VIA1_SIZE, tech.VIA1_SPACE, tech.MET1_OVER_VIA1_END),
+            2: (tech.VIA2, tech.VIA2_SIZE, tech.VIA2_SPACE, tech.MET2_OVER_VIA2_END),
+            3: (tech.VIA3, tech.VIA3_SIZE, tech.VIA3_SPACE, tech.MET3_OVER_VIA3_END)}
     for level in range(low, high + 1):
         canvas.box(metals[level], x0, y0, x1, y1)
     for level in range(low, high):
@@ -92,7 +92,7 @@ class TapRing:
 
     outer: tuple
     kind: str
-    width: float = 0.29
+    width: float = tech.TAP_RING_WIDTH
 
     def draw(self, canvas):
         x0, y0, x1, y1 = self.outer
@@ -159,9 +159,10 @@ class Nfet:
 
     @property
     def pring(self):
-        top = self.bar[1] + 0.3 + 0.29
-        bottom = -tech.POLY_ENDCAP - 0.3 - 0.29
-        gap = self.ring_gap + 0.29
+        ring = tech.TAP_RING_WIDTH
+        top = self.bar[1] + 0.3 + ring
+        bottom = -tech.POLY_ENDCAP - 0.3 - ring
+        gap = self.ring_gap + ring
         return (-gap, bottom, self.diff_width + gap, top)
 
     @property
@@ -172,7 +173,7 @@ class Nfet:
     @property
     def nring(self):
         x0, y0, x1, y1 = self.hole
-        grow = self.ntap_gap + 0.29
+        grow = self.ntap_gap + tech.TAP_RING_WIDTH
         return (x0 - grow, y0 - grow, x1 + grow, y1 + grow)
 
     @property
@@ -212,18 +213,21 @@ class Nfet:
 
         # gate contacts
         licon_y = bar_bottom + 0.1
-        canvas.box(tech.NPC, SD - 0.1, bar_bottom, width - SD + 0.1, bar_top)
-        for x in cuts(SD, width - SD, tech.LICON_SIZE, tech.LICON_SPACE, 0.05):
+        npc = tech.NPC_OVER_LICON
+        canvas.box(tech.NPC, SD - npc, bar_bottom, width - SD + npc, bar_top)
+        for x in cuts(SD, width - SD, tech.LICON_SIZE, tech.LICON_SPACE, tech.POLY_OVER_LICON):
             canvas.box(tech.LICON, x, licon_y, x + tech.LICON_SIZE, licon_y + tech.LICON_SIZE)
-        canvas.box(tech.LI, SD, licon_y - 0.08, width - SD, licon_y + tech.LICON_SIZE + 0.08)
-        for x in cuts(SD, width - SD, tech.MCON_SIZE, tech.MCON_SPACE, 0.06):
+        li, met1 = tech.LI_OVER_LICON_END, tech.MET1_OVER_MCON_END
+        canvas.box(tech.LI, SD, licon_y - li, width - SD, licon_y + tech.LICON_SIZE + li)
+        for x in cuts(SD, width - SD, tech.MCON_SIZE, tech.MCON_SPACE, met1):
             canvas.box(tech.MCON, x, licon_y, x + tech.MCON_SIZE, licon_y + tech.MCON_SIZE)
-        canvas.box(tech.MET1, SD - 0.06, licon_y - 0.06, width - SD + 0.06, licon_y + tech.MCON_SIZE + 0.06)
+        canvas.box(tech.MET1, SD - met1, licon_y - met1, width - SD + met1, licon_y + tech.MCON_SIZE + met1)
 
         # source and drain columns
         drain_low, drain_high = self.drain_bus
         source_low, source_high = self.source_bus
-        first_cut = 0.06
+        first_cut = tech.DIFF_OVER_LICON_END
+        via = tech.MET1_OVER_VIA1_END
         for index in range(self.fingers + 1):
             x = self.column_x(index)
             centre = x + SD / 2
@@ -231,19 +235,19 @@ class Nfet:
             licons = cuts(first_cut, finger_w - first_cut, tech.LICON_SIZE, tech.LICON_SPACE)
             for y in licons:
                 canvas.box(tech.LICON, left, y, left + tech.LICON_SIZE, y + tech.LICON_SIZE)
-            li_low, li_high = licons[0] - 0.08, licons[-1] + tech.LICON_SIZE + 0.08
+            li_low, li_high = licons[0] - li, licons[-1] + tech.LICON_SIZE + li
             canvas.box(tech.LI, left, li_low, left + tech.LI_WIDTH, li_high)
             mcons = cuts(li_low, li_high, tech.MCON_SIZE, tech.MCON_SPACE)
             for y in mcons:
                 canvas.box(tech.MCON, left, y, left + tech.MCON_SIZE, y + tech.MCON_SIZE)
-            strip_low, strip_high = mcons[0] - 0.06, mcons[-1] + tech.MCON_SIZE + 0.06
+            strip_low, strip_high = mcons[0] - met1, mcons[-1] + tech.MCON_SIZE + met1
             canvas.box(tech.MET1, centre - 0.13, strip_low, centre + 0.13, strip_high)
             if self.terminal(index) == "drain":
-                span = (max(drain_low + 0.085, strip_low + 0.085), strip_high - 0.085)
+                span = (max(drain_low + via, strip_low + via), strip_high - via)
             else:
-                span = (strip_low + 0.085, min(source_high - 0.085, strip_high - 0.085))
+                span = (strip_low + via, min(source_high - via, strip_high - via))
             for y in cuts(*span, tech.VIA1_SIZE, tech.VIA1_SPACE):
-                canvas.box(tech.VIA1, centre - 0.075, y, centre + 0.075, y + tech.VIA1_SIZE)
+                canvas.box(tech.VIA1, centre - tech.VIA1_SIZE / 2, y, centre + tech.VIA1_SIZE / 2, y + tech.VIA1_SIZE)
 
         # gate bar to the drain bus
         for x in cuts(SD, width - SD, tech.VIA1_SIZE, tech.VIA1_SPACE, 0.09):
@@ -262,8 +266,9 @@ class Nfet:
     def tie_body_to_drain(self, canvas):
         x0, _, x1, _ = self.pring
         low, high = self.drain_bus
-        for left in (x0, x1 - 0.29):
-            for y in cuts(low + 0.085, high - 0.085, tech.VIA1_SIZE, tech.VIA1_SPACE):
+        via = tech.MET1_OVER_VIA1_END
+        for left in (x0, x1 - tech.TAP_RING_WIDTH):
+            for y in cuts(low + via, high - via, tech.VIA1_SIZE, tech.VIA1_SPACE):
                 canvas.box(tech.VIA1, left + 0.07, y, left + 0.07 + tech.VIA1_SIZE, y + tech.VIA1_SIZE)
 
 
@@ -282,7 +287,8 @@ class TieDiode:
         inset = tech.LI_OVER_LICON_END + 0.02
         cut_array(canvas, tech.LICON, inset, inset, side - inset, side - inset, tech.LICON_SIZE, tech.LICON_SPACE)
         canvas.box(tech.LI, 0, 0, side, side)
-        cut_array(canvas, tech.MCON, 0.06, 0.06, side - 0.06, side - 0.06, tech.MCON_SIZE, tech.MCON_SPACE)
+        met1 = tech.MET1_OVER_MCON_END
+        cut_array(canvas, tech.MCON, met1, met1, side - met1, side - met1, tech.MCON_SIZE, tech.MCON_SPACE)
         canvas.box(tech.MET1, 0, 0, side, side)
 
 

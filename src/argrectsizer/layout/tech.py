@@ -52,6 +52,7 @@ POLY_TO_TAP = 0.055           # poly.5
 DIFF_PAST_POLY = 0.25         # poly.7
 POLY_ENDCAP = 0.13            # poly.8
 SD_LENGTH = 0.29              # contacted diffusion column between gates
+TAP_RING_WIDTH = 0.29         # licon.1 with licon.5a on both sides, rounded up
 
 # contacts
 LICON_SIZE = 0.17             # licon.1
