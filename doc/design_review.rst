@@ -235,9 +235,11 @@ by ``python3 doc/studies/second-review/run.py`` (folders in
    with ``gmin=1e-10`` and ``itl4=100``, which leave the run without the
    junctions unchanged. It read 173 mV more VOUT than the run without them,
    with the peaks of the pump nodes spread over the window instead of one per
-   period, so that figure is not used. The ss -40 C run stopped on a too
-   small time step at 0.64 us. The effect on vout and on the margin row is
-   therefore not known yet.
+   period. A DC sweep of one such junction in the same study reads under
+   1 pA up to 550 mV of forward bias and 7.6 uA at 600 mV, so the peaks of
+   about 0.49 V conduct no charge that could raise VOUT, and that figure is
+   not used. The ss -40 C run stopped on a too small time step at 0.64 us.
+   The effect on vout and on the margin row is therefore not known yet.
 
    Resolution: still open (listed as ``rect900-gb:review:pwell_junction``).
    The benches will carry the junctions, as the page *Parts not built yet*

@@ -67,3 +67,18 @@ def test_body_nets(variant, stage, m1, m2):
     assert (built.device(f"m1_{stage}").body, built.device(f"m2_{stage}").body) == (m1, m2)
     assert design.body_net(variant, "m1", stage, 6) == m1
     assert design.body_net(variant, "m2", stage, 6) == m2
+
+
+@pytest.mark.parametrize("value, accepted", [(0.5, True), (0.495, False), (2.0, True), ("1u", False), (0, False)])
+def test_tie_diode_side(tmp_path, value, accepted):
+    path = write_record(tmp_path, lambda record: record.update(tie_diode_um=value))
+    if accepted:
+        assert design.load(path).tie_diode_um == value
+    else:
+        with pytest.raises(DesignError, match="tie_diode_um"):
+            design.load(path)
+
+
+def test_tie_diode_default(tmp_path):
+    path = write_record(tmp_path, lambda record: record.pop("tie_diode_um"))
+    assert design.load(path).tie_diode_um == 1.0

@@ -163,8 +163,11 @@ def from_dict(record):
             raise DesignError(f"{where}: capm sides must be at least 1 um")
     if len(capacitors) != 2 * stages:
         raise DesignError(f"capacitors: expected {2 * stages} capacitors for {stages} stages, got {len(capacitors)}")
+    tie_diode_um = _number(record, "tie_diode_um", "design", 0) if "tie_diode_um" in record else 1.0
+    if tie_diode_um < 0.5:
+        raise DesignError(f"design.tie_diode_um: {tie_diode_um} um is below 0.5 um, the smallest tie diode that the layout draws")
     design = Design(name, variant, stages, devices, capacitors, record.get("request") or {}, record.get("notes", ""),
-                    record.get("tool_version", __version__), record.get("tie_diode_um", 1.0))
+                    record.get("tool_version", __version__), tie_diode_um)
     chain = {"RF", "VOUT", "VSS"} | {net for device in devices for net in (device.drain, device.source)}
     for device in devices:
         if device.body not in chain:

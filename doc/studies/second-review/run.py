@@ -68,6 +68,9 @@ TRAN_MEASURES = ("vout_prev", "vout_last", "pin", "pce") + tuple(f"over_a{stage}
 OPTIONS = "method=trap itl4=100 gmin=1e-10"
 UNITS_MEASURES = ("c_base", "c_area", "c_perim")
 
+# forward bias of one p-well junction, around the peaks that the pump nodes reach above VOUT
+FORWARD_MV = (400, 450, 500, 550, 600)
+
 # The kit's spinit asks for hsa so that w is the total width over nf fingers.
 SPICEINIT = """set ngbehavior=hsa
 set ng_nomodcheck
@@ -159,6 +162,17 @@ def units_deck(pwell):
     lines += ["", ".control", "set num_threads=1", f"ac lin 1 {UNITS_FREQUENCY:g} {UNITS_FREQUENCY:g}"]
     lines += [f"let c_{label} = -imag(i(v{label}))/{omega:.9e}" for label in ("base", "area", "perim")]
     lines += ["print c_base c_area c_perim", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def forward_deck(pwell):
+    area, perimeter = pwell
+    lines = header("pw2dn forward current", "tt", 27)
+    lines += ["", "vfwd anode 0 dc 0.5", f"xfwd anode 0 {WELL_DIODE} area={area:g} perim={perimeter:g}", ""]
+    low, high = FORWARD_MV[0] / 1000, FORWARD_MV[-1] / 1000
+    lines += [".control", "set num_threads=1", f"dc vfwd {low:g} {high:g} 0.01", "let forward = -i(vfwd)"]
+    lines += [f"meas dc i_{millivolts}mv find forward at={millivolts / 1000:g}" for millivolts in FORWARD_MV]
+    lines += ["print " + " ".join(f"i_{millivolts}mv" for millivolts in FORWARD_MV), ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
@@ -279,6 +293,10 @@ def main():
 
     BUILD.mkdir(parents=True, exist_ok=True)
     results = {"pwell": {"area_um2": pwell[0], "perimeter_um": pwell[1]}, "pw2dn-units": units(pwell)}
+    forward = simulate("pw2dn-forward", forward_deck(pwell), tuple(f"i_{millivolts}mv" for millivolts in FORWARD_MV))
+    results["pw2dn-forward"] = forward
+    print("pw2dn-forward: " + ", ".join(f"{forward[f'i_{millivolts}mv'] * 1e9:.3g} nA at {millivolts} mV"
+                                      for millivolts in FORWARD_MV), flush=True)
 
     # at most two ngspice processes at a time
     with ThreadPoolExecutor(max_workers=2) as pool:
