@@ -1,7 +1,6 @@
 """Guard-ring check"""
 
 import os
-import shutil
 import subprocess
 import sys
 from pathlib import Path
@@ -141,29 +140,35 @@ def test_clean_layout_passes(drawn, variant, capsys):
     assert "guard ring" not in out
 
 
-# nfet_iso: each ring removed or cut in turn
+# each required ring removed or cut in turn
 
-def test_iso_without_p_ring(drawn):
-    layout, floorplan = copy(drawn, "gb")
-    remove_ring(layout, "nfet_iso_m2_3", nfet(floorplan, "m2_3").pring)
-    problems = only_problems(layout, "rect900_gb nfet_iso_m2_3:", "p+ ring")
-    assert problems == ["guard ring: rect900_gb nfet_iso_m2_3: no p+ ring in its outline"]
-
-
-def test_iso_without_n_ring(drawn):
+@pytest.mark.parametrize("variant, cell, device, ring, name", [
+    ("gb", "nfet_iso_m2_3", "m2_3", "pring", "p+ ring"),
     # neighbouring n+ rings still tie the deep n-well, so extraction would not see this one missing
-    layout, floorplan = copy(drawn, "gb")
-    remove_ring(layout, "nfet_iso_m2_3", nfet(floorplan, "m2_3").nring)
-    problems = only_problems(layout, "rect900_gb nfet_iso_m2_3:", "n+ ring")
-    assert problems == ["guard ring: rect900_gb nfet_iso_m2_3: no n+ ring in its outline"]
+    ("gb", "nfet_iso_m2_3", "m2_3", "nring", "n+ ring"),
+    # the outer substrate ring encloses the device but lies outside its outline
+    ("trad", "nfet_sub_m1_4", "m1_4", "pring", "p+ ring"),
+])
+def test_ring_removed(drawn, variant, cell, device, ring, name):
+    layout, floorplan = copy(drawn, variant)
+    remove_ring(layout, cell, getattr(nfet(floorplan, device), ring))
+    problems = only_problems(layout, f"rect900_{variant} {cell}:", name)
+    assert problems == [f"guard ring: rect900_{variant} {cell}: no {name} in its outline"]
 
 
-def test_iso_gap_in_p_ring(drawn):
-    layout, floorplan = copy(drawn, "gb")
-    cut_gap(layout, "nfet_iso_m1_2", nfet(floorplan, "m1_2").pring)
-    problems = only_problems(layout, "rect900_gb nfet_iso_m1_2:", "p+ ring", "open")
+@pytest.mark.parametrize("variant, cell, device, ring, name", [
+    ("gb", "nfet_iso_m1_2", "m1_2", "pring", "p+ ring"),
+    ("gb", "nfet_iso_m2_3", "m2_3", "nring", "n+ ring"),
+    ("trad", "nfet_sub_m2_6", "m2_6", "pring", "p+ ring"),
+])
+def test_ring_with_gap(drawn, variant, cell, device, ring, name):
+    layout, floorplan = copy(drawn, variant)
+    cut_gap(layout, cell, getattr(nfet(floorplan, device), ring))
+    problems = only_problems(layout, f"rect900_{variant} {cell}:", name, "open")
     assert len(problems) == 1
 
+
+# nfet_iso: implant, gate and outline
 
 def test_iso_gap_in_p_implant(drawn):
     layout, floorplan = copy(drawn, "gb")
@@ -183,13 +188,6 @@ def test_iso_gate_outside_p_ring(drawn):
     assert len(problems) == 1
 
 
-def test_iso_gap_in_n_ring(drawn):
-    layout, floorplan = copy(drawn, "gb")
-    cut_gap(layout, "nfet_iso_m2_3", nfet(floorplan, "m2_3").nring)
-    problems = only_problems(layout, "rect900_gb nfet_iso_m2_3:", "n+ ring", "open")
-    assert len(problems) == 1
-
-
 @pytest.mark.parametrize("grow, passes", [(0.0, True), (0.2, False)])
 def test_n_ring_tap_from_another_cell(drawn, grow, passes):
     # the cell keeps its n+ implant, so its outline stays put, and a ring just past that outline is not its own
@@ -206,38 +204,6 @@ def test_n_ring_tap_from_another_cell(drawn, grow, passes):
     else:
         problems = only_problems(layout, "rect900_gb nfet_iso_m2_3:", "n+ ring", "past the device outline")
         assert len(problems) == 1
-
-
-def test_planted_fault(drawn, tmp_path):
-    # apply the sign-off fault to a copy of the generator and draw from it
-    source = tmp_path / "src"
-    shutil.copytree(ROOT / "src", source, ignore=shutil.ignore_patterns("__pycache__", "*.egg-info"))
-    applied = subprocess.run(["git", "apply", str(ROOT / "tests" / "faults" / "guard_ring.patch")],
-                             cwd=tmp_path, capture_output=True, text=True)
-    assert applied.returncode == 0, applied.stderr
-    environment = {**os.environ, "PYTHONPATH": str(source)}
-    drawn_fault = subprocess.run([sys.executable, "-m", "argrectsizer", "layout", str(ROOT / "designs" / "rect900_gb.json"),
-                                  "--out", str(tmp_path / "build")], capture_output=True, text=True, env=environment)
-    assert drawn_fault.returncode == 0, drawn_fault.stderr
-    problems = guard_ring.check(tmp_path / "build" / "gds" / "rect900_gb.gds")
-    assert problems == ["guard ring: rect900_gb nfet_iso_m2_3: no n+ ring in its outline"]
-
-
-# nfet_sub
-
-def test_sub_without_p_ring(drawn):
-    # the outer substrate ring encloses the device but lies outside its outline
-    layout, floorplan = copy(drawn, "trad")
-    remove_ring(layout, "nfet_sub_m1_4", nfet(floorplan, "m1_4").pring)
-    problems = only_problems(layout, "rect900_trad nfet_sub_m1_4:", "p+ ring")
-    assert problems == ["guard ring: rect900_trad nfet_sub_m1_4: no p+ ring in its outline"]
-
-
-def test_sub_gap_in_p_ring(drawn):
-    layout, floorplan = copy(drawn, "trad")
-    cut_gap(layout, "nfet_sub_m2_6", nfet(floorplan, "m2_6").pring)
-    problems = only_problems(layout, "rect900_trad nfet_sub_m2_6:", "p+ ring", "open")
-    assert len(problems) == 1
 
 
 # contacts

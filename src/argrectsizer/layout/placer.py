@@ -86,6 +86,7 @@ def plan(design):
         for name in (f"cc{stage}", f"cs{stage}"):
             if name not in caps:
                 raise DesignError(f"capacitors: no {name}")
+    check_chain(design)
 
     # capacitor columns
     cap_w = max(capacitor.w_um for capacitor in design.capacitors)
@@ -95,8 +96,6 @@ def plan(design):
     cc_h = max(caps[f"cc{stage}"].l_um for stage in range(1, stages + 1))
 
     # band height from the device rings out to the substrate ring
-    sample = nfets[design.devices[0].name]
-    middle = sample.middle
     hole_low = min(nfet.hole[1] - nfet.middle for nfet in nfets.values())
     hole_high = max(nfet.hole[3] - nfet.middle for nfet in nfets.values())
     well_out = tech.DNWELL_OVER_HOLE + tech.NWELL_OVER_DNWELL + RING_TO_NWELL
@@ -148,11 +147,9 @@ def plan(design):
         row["pump_stack"] = _stack(centre, top)
         after = rows[index + 1]["m1"].bus_x[0] if index + 1 < len(rows) else None
         gap_left = two.bus_x[1]
-        if after is not None:
-            centre = snap((gap_left + after) / 2)
-        else:
-            # the output stack keeps the offset of the other stages
-            centre = snap(gap_left + (pitch - (two.bus_x[1] - one.bus_x[0])) / 2)
+
+        # midway to where the next stage's input starts, also after the last stage
+        centre = snap((gap_left + one.bus_x[0] + pitch) / 2)
         row["output_stack"] = _stack(centre, bottom)
         row["output_join"] = (gap_left, bottom[0], after if after is not None else row["output_stack"][2], bottom[1])
         for name in ("pump_stack", "output_stack"):
@@ -185,10 +182,28 @@ def plan(design):
                      {"cs": (cs_y0, cs_y1), "cc": (cc_y0, cc_y1), "pitch": pitch})
 
 
+def check_chain(design):
+    """Refuse, before anything is drawn, a chain that the fixed tracks would wire otherwise."""
+    stages = design.stages
+    for stage in range(1, stages + 1):
+        one, two = design.device(f"m1_{stage}"), design.device(f"m2_{stage}")
+        if one.source != two.drain:
+            raise DesignError(f"devices[{one.name}].source: the row joins it to {two.name}'s drain {two.drain!r}")
+        if stage < stages and design.device(f"m1_{stage + 1}").drain != two.source:
+            raise DesignError(f"devices[{two.name}].source: the row joins it to the next stage's input")
+    if design.device(f"m2_{stages}").source != "VOUT":
+        raise DesignError("devices: the last stage must end on VOUT")
+    if design.device("m1_1").drain != "VSS":
+        raise DesignError("devices[m1_1].drain: the layout takes VSS from the first device's drain")
+    for device in design.devices:
+        if device.body != device.drain and (design.isolated or device.body != "VSS"):
+            raise DesignError(f"devices[{device.name}].body: the layout ties a body only to its drain, or to VSS in trad")
+
+
 def _bus(item, side):
     """(y0, y1) of the device's met2 bus on the top or bottom track, in the cell."""
-    boxes = sorted((item.shift((0, *getattr(item.nfet, name)[:1], 1, getattr(item.nfet, name)[1]))
-                    for name in ("drain_bus", "source_bus")), key=lambda box: box[1])
+    spans = (getattr(item.nfet, name) for name in ("drain_bus", "source_bus"))
+    boxes = sorted((item.shift((0, low, 1, high)) for low, high in spans), key=lambda box: box[1])
     box = boxes[1] if side == "top" else boxes[0]
     return box[1], box[3]
 

@@ -2,7 +2,7 @@
 
 from ..design import DesignError
 from . import tech
-from .placer import STRAP, TAB, RING
+from .placer import TAB, RING
 from .primitives import cuts, snap, via_stack
 
 METALS = {"met1": tech.MET1, "met2": tech.MET2, "met3": tech.MET3, "met4": tech.MET4}
@@ -35,7 +35,7 @@ class Wires:
 
 def _segment(placed, ring, side):
     """(y0, y1) of the top or bottom side of a device's tap ring, in the cell."""
-    x0, y0, x1, y1 = placed.ring(ring)
+    _, y0, _, y1 = placed.ring(ring)
     return (snap(y1 - RING), y1) if side == "top" else (y0, snap(y0 + RING))
 
 
@@ -52,20 +52,10 @@ def _bridge(wires, net, left, right, ring):
 def route(canvas, floorplan):
     """Draw every net of the row; returns {net: [(metal, box)]}."""
     design, wires = floorplan.design, Wires(canvas)
-    top, bottom = floorplan.top_track, floorplan.bottom_track
+    bottom = floorplan.bottom_track
     cs_y0, cs_y1 = floorplan.caps["cs"]
     cc_y0, cc_y1 = floorplan.caps["cc"]
     capacitors = {capacitor.name: capacitor for capacitor in design.capacitors}
-
-    # the row joins only what the chain joins
-    for index, row in enumerate(floorplan.stages):
-        one, two = row["m1"].device, row["m2"].device
-        if one.source != two.drain:
-            raise DesignError(f"devices[{one.name}].source: the row joins it to {two.name}'s drain {two.drain!r}")
-        if index + 1 < len(floorplan.stages) and floorplan.stages[index + 1]["m1"].device.drain != two.source:
-            raise DesignError(f"devices[{two.name}].source: the row joins it to the next stage's input")
-    if floorplan.stages[-1]["m2"].device.source != "VOUT":
-        raise DesignError("devices: the last stage must end on VOUT")
 
     # pump nodes: met2 join, stack to met4, strap up into the coupling capacitor's top plate
     for row in floorplan.stages:
@@ -116,16 +106,6 @@ def route(canvas, floorplan):
         for left, right in zip(floorplan.placed, floorplan.placed[1:]):
             _bridge(wires, "VSS", left, right, "pring")
 
-    # bodies
-    for placed in floorplan.placed:
-        device = placed.device
-        if device.body == device.drain:
-            continue
-        if not design.isolated and device.body == "VSS":
-            continue
-        raise DesignError(f"devices[{device.name}].body: the layout ties a body only to its drain, or to VSS in trad")
-    if not design.isolated and first.device.drain != "VSS":
-        raise DesignError("devices[m1_1].drain: the layout takes VSS from the first device's drain")
     return wires.shapes
 
 
