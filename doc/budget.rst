@@ -68,7 +68,7 @@ is set again from its own timed runs.
 CI run time
 -----------
 
-``.ci/run`` took 53 s on a clean clone with an empty HOME under
+``.ci/run`` took 44 s on a clean clone with an empty HOME under
 ``taskset -c 0,1``, and ended with ``SIGNOFF OPEN`` and exit 0. No bench
 exists yet, so the time is that of the build, the tests and the drawn checks.
 
@@ -78,16 +78,16 @@ exists yet, so the time is that of the build, the tests and the drawn checks.
    * - Step
      - Time
    * - packages and venv
-     - 15 s
-   * - ``make test`` (130 cases)
-     - 22 s
+     - 13 s
+   * - ``make test`` (129 cases)
+     - 17 s
    * - ``make build`` and ``make check-layout``
      - 1 s
    * - ``signoff run signoff/rect900.toml``
-     - 15 s
+     - 13 s
 
 The items of the sign-off run overlap on its two threads. Its log gives DRC
-of both cells 8 s, LVS 2 s, extraction 10 s and the two faults 4 s.
+of both cells 7 s, LVS 2 s, extraction 9 s and the two faults 4 s.
 
 The clean-clone run was made by::
 

@@ -53,7 +53,7 @@ for this page.
      - One 2 us (1800 period) transient of ``rect900_gb`` at tt took
        5.5 s on the schematic and 81.3 s on the extracted RC netlist, and
        its transient analysis alone 2.1 s against 77.5 s, a ratio of 37.5
-       where the plan assumed five. ``.ci/run`` took 53 s on a clean clone
+       where the plan assumed five. ``.ci/run`` took 44 s on a clean clone
        under ``taskset -c 0,1``. Both figures and their runs are on the page
        *CI budget*. The held-output benches are not timed yet, and the
        plan's budget does not close at this ratio.
