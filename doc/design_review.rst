@@ -80,11 +80,14 @@ for this page.
      - high
      - Benches that a fault reruns probe and precharge only RF, VOUT and
        VSS. ``pw_fwd_mv`` moves to the bench ``wells``, which no fault
-       reruns.
-     - A template test that fails if a rerun bench names any other net, and
-       one fault run whose report shows ``spec:vout`` failing rather than
-       crashing. Note that no bench exists yet, so no bench names an inner
-       net.
+       reruns. Since the reduced netlist (D11, D12), a fault that a bench
+       must catch is applied to the design file and every rerun simulates a
+       reduced netlist with the schematic's net names, so a bench may name
+       an inner net in its probes and generated junction lines.
+     - A test that fails if a net that a bench names is not a node of the
+       cell's reduced netlist, and one fault run whose report shows
+       ``spec:vout`` failing rather than crashing. Note that no bench exists
+       yet, so no bench names an inner net.
      - waits for the benches ``steady``, ``tran``, ``sense`` and ``wells``
    * - D5
      - The datasheet is made from ``report.json`` but was held by
@@ -288,3 +291,89 @@ by ``python3 doc/studies/second-review/run.py`` (folders in
    ``rect900-gb:review:design_limits``). ``size`` will write a limits file
    for each new design from its request, and sign-off of a design without
    one will stop with an error.
+
+Review of the changed plan
+--------------------------
+
+After the first layout, the plan gained a reduced netlist for the benches,
+the well junctions in the judged netlists and a new budget. A review of the
+changed plan found five more cases (D11 to D15), whose figures come from
+that review's short runs on the first layout and were not rerun for this
+page. The reduced netlist is built in this release, as the page *Reduced
+netlist* describes, and the other fixes wait for the benches.
+
+.. list-table:: Findings of the review of the changed plan and their coverage
+   :header-rows: 1
+   :widths: 5 30 8 27 22 8
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix in the design
+     - Test or run
+     - Status
+   * - D11
+     - With ``extracted = "path"`` a layout fault cannot reach the benches.
+       ``signoff extract`` wrote no netlist for the ``dnw_to_vss`` copy, so
+       a build line that rebuilt the reduced netlist failed, and a Cc cut
+       only in the layout was refused by ``extract`` and by ``pex``. A stale
+       clean netlist would pass vout instead.
+     - high
+     - Every fault that a bench must catch is applied to the design file, so
+       that schematic and layout follow, and its build reruns
+       ``make reduced``. ``dnw_to_vss`` keeps ``make -B build`` and is
+       caught by ``lvs`` on the GDS.
+     - ``tests/test_reduced_faults.py`` runs ``make build reduced`` on a
+       patched copy for each fault that keeps LVS matching (``guard_ring``
+       today) and requires both reduced netlists, and it requires that
+       ``make reduced`` fails on the ``dnw_to_vss`` copy because the layout
+       does not match. The faults check of ``signoff run`` catches both
+       faults with ``extracted`` set.
+     - covered now for ``dnw_to_vss`` and ``guard_ring``; ``cap_tenth`` and
+       ``bulk_to_source`` wait for the steady and sense benches
+   * - D12
+     - The junction diodes can live only as deck lines on inner nets,
+       because ``pex`` refused a netlist with one pw2dn diode in it, and
+       ngspice leaves a diode on a misspelt node floating without an error.
+       The junctions cost 43 mV at tt and 53 mV at ss -40 C.
+     - high
+     - Junction lines are generated from the design file's body nets and
+       well geometry. A bench names inner nets only there and in its
+       probes, and the reduced netlist keeps the schematic's net names.
+     - ``tests/test_reduced_faults.py`` requires every net of the chain
+       (``RF``, ``VOUT``, ``VSS``, ``a1`` to ``a6``, ``v1`` to ``v5``) to
+       be a node of both reduced netlists. The test that every node that a
+       bench names is such a node comes with the benches.
+     - waits for the junction lines and the benches
+   * - D13
+     - ``sky130_fd_pr__model__parasitic__diode_pw2dn`` on the twelve wells
+       aborted ngspice at ss -40 C with a too small time step, from zero and
+       held, so row vout would fail for a simulator reason.
+     - high
+     - The kit's ``noresistor`` model, brought in through
+       ``[spice] include``.
+     - A held run at ss -40 C with the junctions, kept as a test.
+     - waits for the junction lines
+   * - D14
+     - With the junctions, a held run starts with the inner nodes near VOUT
+       (v1 at 1.00 V against 0.20 V), and its current settles only after
+       about 6 us (4.60 uA at 1 us, 1.54 uA at 6 us), so a 900-period held
+       run reads a false pass. Settling each secant step from scratch would
+       cost four times the budget, and ``tran24`` costs 2.4 times ``tran``.
+     - high
+     - One continuous transient per secant with the held source altered
+       between steps, a step accepted when two windows agree within 0.5 %,
+       the comparison with a run from zero made at ss -40 C with the
+       junctions, and the budget priced again.
+     - The comparison of ``steady`` with a run from zero at ss -40 C with
+       the junctions, and the CI time from the sign-off logs.
+     - waits for the steady bench and the junction lines
+   * - D15
+     - ``wells`` ran only at tt, ss and ff at 27 C, but the last M2's well
+       carried 143 nA at ss 85 C, 3.5 % of the load, and the largest forward
+       bias (532 mV) was at ss -40 C.
+     - medium
+     - ``wells`` runs at all fifteen points of row vout, and a junction
+       current above 1 % of the load current is a design fault.
+     - The wells bench at fifteen points.
+     - waits for the wells bench

@@ -26,7 +26,10 @@ def test_structure(variant):
     assert lines[-1] == ".ends"
     assert len(instances(text, design.MODEL)) == 12
     assert len(instances(text, design.CAP_MODEL)) == 12
-    assert not re.search(r"\bm=", text)
+    # m only on kit transistors, never on a capacitor, the tie diode or an own subcircuit
+    for line in text.splitlines():
+        if re.search(r"\bm=", line):
+            assert line.split()[5] == design.MODEL
     diodes = instances(text, design.TIE_DIODE)
     assert diodes == ([["xdnw", "VSS", "VOUT", design.TIE_DIODE, "area=1", "perim=4"]] if variant == "gb" else [])
 
@@ -41,21 +44,21 @@ def test_top_plate_first():
 def test_junctions_drain_outside():
     line = next(line for line in instances(netlist.render(make("gb")), design.MODEL) if line[0] == "xm1_1")
     assert line[1:5] == ["VSS", "VSS", "a1", "VSS"]
-    assert line[6:] == ["w=40", "l=0.15", "nf=8", "ad=7.25", "as=5.8", "pd=12.9", "ps=2.32"]
+    assert line[6:] == ["w=5", "l=0.15", "m=8", "ad=0.90625", "as=0.725", "pd=6.6125", "ps=5.29"]
 
 
 def test_junctions_source_outside():
     device = make("gb").device("m2_1")
     assert device.outer == "source"
     junctions = netlist.junctions(device)
-    assert junctions["source"] == pytest.approx((7.25, 12.9))
-    assert junctions["drain"] == pytest.approx((5.8, 2.32))
+    assert junctions["source"] == pytest.approx((7.25, 52.9))
+    assert junctions["drain"] == pytest.approx((5.8, 42.32))
 
 
 def test_junctions_odd_fingers():
     # 5 fingers: 6 columns, 3 each, one end column each
     junctions = netlist.junctions(make("gb", fingers=5).device("m1_1"))
-    assert junctions["drain"] == pytest.approx((3 * 0.29 * 8, 3 * 0.58 + 8))
+    assert junctions["drain"] == pytest.approx((3 * 0.29 * 8, 3 * 2 * (0.29 + 8)))
     assert junctions["source"] == pytest.approx(junctions["drain"])
 
 

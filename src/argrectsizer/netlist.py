@@ -13,20 +13,20 @@ ENVIRONMENT = Environment(loader=PackageLoader("argrectsizer", "templates"), und
 
 
 def number(value):
-    text = f"{value:.4f}".rstrip("0").rstrip(".")
+    text = f"{value:.6f}".rstrip("0").rstrip(".")
     return "0" if text == "-0" else text
 
 
 def junctions(device):
     """Areas (um^2) and perimeters (um) of drain and source as the fingers are drawn."""
     columns = range(device.fingers + 1)
-    ends = (columns[0], columns[-1])
     owner = {"outer": [column for column in columns if column % 2 == 0],
              "inner": [column for column in columns if column % 2 == 1]}
     geometry = {}
     for side, owned in owner.items():
+        # The perimeter takes in the gate edges, because the kit's models set permod = 1 and Magic extracts it so
         area = len(owned) * SD_LENGTH * device.finger_w_um
-        perimeter = len(owned) * 2 * SD_LENGTH + sum(device.finger_w_um for column in owned if column in ends)
+        perimeter = len(owned) * 2 * (SD_LENGTH + device.finger_w_um)
         geometry[side] = (area, perimeter)
     inner = "source" if device.outer == "drain" else "drain"
     return {device.outer: geometry["outer"], inner: geometry["inner"]}
@@ -50,13 +50,15 @@ def check_nets(design):
 
 def render(design, source=None):
     check_nets(design)
+    # one finger's width and areas, with m as the finger count, as the extraction writes a device
     devices = []
     for device in design.devices:
         geometry = junctions(device)
+        share = {terminal: tuple(value / device.fingers for value in values) for terminal, values in geometry.items()}
         devices.append({"name": device.name, "drain": device.drain, "source": device.source, "body": device.body,
-                        "w": number(device.w_um), "l": number(device.l_um), "fingers": device.fingers,
-                        "ad": number(geometry["drain"][0]), "as_": number(geometry["source"][0]),
-                        "pd": number(geometry["drain"][1]), "ps": number(geometry["source"][1])})
+                        "w": number(device.finger_w_um), "l": number(device.l_um), "fingers": device.fingers,
+                        "ad": number(share["drain"][0]), "as_": number(share["source"][0]),
+                        "pd": number(share["drain"][1]), "ps": number(share["source"][1])})
     capacitors = [{"name": capacitor.name, "top": capacitor.top, "bottom": capacitor.bottom,
                    "w": number(capacitor.w_um), "l": number(capacitor.l_um)} for capacitor in design.capacitors]
 

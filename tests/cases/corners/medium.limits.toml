@@ -1,0 +1,7 @@
+[[corner]]
+name = "ss"
+process = "ss"
+vdd = 1.2
+temp = 27
+res = "medium"
+cap = "low"

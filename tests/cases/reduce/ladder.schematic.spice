@@ -1,0 +1,4 @@
+* ladder schematic
+.subckt ladder A B
+xc1 A B sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+.ends

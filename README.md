@@ -12,7 +12,7 @@ Two variants of equal size are drawn. `rect900_gb` puts each transistor in its o
 
 ## Set-up
 
-You need Python 3.11, GNU make, and these tools of the machine on PATH: `signoff` (the project's sign-off command), `ngspice`, `magic`, `netgen` and `klayout`, with the sky130A kit in `$PDK_ROOT`. Install the package in a venv:
+You need Python 3.11, GNU make, and these tools of the machine on PATH: `signoff` (the project's sign-off command), `ngspice`, `magic`, `netgen` and `klayout`, with the sky130A kit in `$PDK_ROOT`. Install the package in a venv, which also brings Jinja2, KLayout's Python module, NumPy and SciPy from PyPI:
 
 ```
 python3.11 -m venv .venv
@@ -24,7 +24,7 @@ Then two commands do the main work:
 
 ```
 make test      # the unit tests, which must pass
-make signoff   # builds the rect900 layouts and schematics, then runs signoff run signoff/rect900.toml
+make signoff   # builds and reduces the rect900 layouts, then runs signoff run signoff/rect900.toml
 ```
 
 Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending` with its reason, and the block is not signed off. The current state is `SIGNOFF OPEN`, because the benches that measure rows vout, pce, margin and t90 are not built yet.
@@ -35,10 +35,14 @@ Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means
 |---|---|
 | `make build` | every layout (`build/gds/{cell}.gds`), schematic (`build/netlist/{cell}.spice`) and pin map (`build/pins/{cell}.json`) from `designs/*.json` |
 | `make check-layout` | the guard-ring check on every built layout |
+| `make reduced` | Magic's R+C netlist of each cell (`build/extracted/{cell}.spice`, from `signoff extract`) and the reduced netlist that the benches simulate (`build/reduced/{cell}.spice`) |
+| `make compare` | a 1 us transient from zero on Magic's and the reduced netlist, which fails if VOUT differs by more than 3 mV (`CELL=rect900_gb POINTS="tt:27"` by default) |
 | `make designs` | rewrites `designs/rect900_*.json` from `designs/rect900.py` |
 | `argrectsizer layout DESIGN` | one design's GDS, schematic and pin map |
 | `argrectsizer netlist DESIGN` | one design's schematic |
 | `argrectsizer signoff` | `signoff run signoff/rect900.toml` from the project root |
+| `python -m argrectsizer.reduce EXTRACTED SCHEMATIC -o OUT` | reduces one Magic netlist against its schematic |
+| `python -m argrectsizer.compare --cell CELL --point tt:27 ss:-40` | the comparison at the given corners and temperatures, with `--views` to add the schematic and Magic's netlist on the default solver |
 
 `size`, `bench` and `views` are not part of this release. A bad design file stops with one line that names the field, before anything is written.
 
@@ -52,8 +56,10 @@ In `rect900_gb` the n-well strips between the p-wells form the deep n-well tap, 
 
 `signoff` judges DRC (the kit's KLayout deck and Magic's full rules), LVS, extraction, the specification and the planted faults of `signoff/rect900.toml`. The project's own check is the guard-ring check of `make check-layout`. It finds every gate in the GDS and requires a closed, contacted p+ ring for an `nfet_sub` device, and a p+ ring in its p-well with an n+ ring on the n-well around it for an `nfet_iso` device.
 
+The benches simulate the reduced netlist, which `signoff run` finds through `extracted` in `signoff/rect900.toml`, matches against the schematic in `lvs` and checks for Magic's wiring capacitance in `pex`. It keeps every capacitor and device of Magic's netlist and reduces each net's resistors exactly at DC onto the port, the node that carries the net's name and one node for each terminal of each drawn device. Inner nets keep their schematic names (`a1`, `v1`), so a bench can probe them. The schematic writes every transistor as the extraction does, as the width of one finger with `m` equal to the finger count and one finger's areas and perimeters. The page `doc/reduced.rst` gives the method and its comparison with Magic's netlist.
+
 The planted faults are patches in `tests/faults/`, which `signoff` applies to a copy of the project. `dnw_to_vss` routes the deep n-well tap to VSS and must fail LVS. `guard_ring` drops one n+ ring and must fail `make check-layout`.
 
 ## CI
 
-`.ci/run` installs what it uses, runs `make test`, `make build`, `make check-layout` and the whole `signoff run signoff/rect900.toml`, and prints `signoff/pending`. It passes with an empty HOME. Its run time on two cores is in `doc/budget.rst`.
+`.ci/run` installs what it uses, runs `make test`, `make build`, `make check-layout`, `make reduced`, `make compare` and the whole `signoff run signoff/rect900.toml`, and prints `signoff/pending`. It passes with an empty HOME. Its run time on two cores is in `doc/budget.rst`.
