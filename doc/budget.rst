@@ -65,12 +65,27 @@ runs need fewer periods when they start from the held state. The steady bench
 must therefore be sized against this ratio when it is built, and the budget
 is set again from its own timed runs.
 
+Reduced netlist
+---------------
+
+The benches simulate the reduced netlist of ``make reduced`` instead of
+Magic's, and the page *Reduced netlist* gives its comparison with Magic's
+netlist. A 1 us transient of ``rect900_gb`` (900 RF periods, the deck of
+``make compare``) took 1.9 s of transient analysis on the reduced netlist against
+20 s on Magic's netlist with KLU and 33 s with ngspice's default solver, at
+tt 27 C, ss -40 C and ff 85 C alike, and 2.5 s against 37 s and 124 s for
+``rect900_trad`` at tt. Those runs shared an 8-core machine four at a time.
+The plan prices the benches at 3.5 s for each simulated us on the reduced
+netlist, so the measured 1.9 to 2.5 s leave that price on the safe side
+until the benches time their own runs.
+
 CI run time
 -----------
 
-``.ci/run`` took 44 s on a clean clone with an empty HOME under
+``.ci/run`` took 100 s on a clean clone with an empty HOME under
 ``taskset -c 0,1``, and ended with ``SIGNOFF OPEN`` and exit 0. No bench
-exists yet, so the time is that of the build, the tests and the drawn checks.
+exists yet, so the time is that of the tests, the build, the reduction, the
+comparison at one point and the drawn checks.
 
 .. list-table::
    :header-rows: 1
@@ -78,18 +93,25 @@ exists yet, so the time is that of the build, the tests and the drawn checks.
    * - Step
      - Time
    * - packages and venv
-     - 13 s
-   * - ``make test`` (129 cases)
-     - 17 s
+     - 19 s
+   * - ``make test`` (229 cases)
+     - 37 s
    * - ``make build`` and ``make check-layout``
      - 1 s
+   * - ``make reduced`` (both cells)
+     - 11 s
+   * - ``make compare`` (``rect900_gb`` at tt 27 C, Magic on KLU and
+       reduced, two runs at once)
+     - 21 s
    * - ``signoff run signoff/rect900.toml``
-     - 13 s
+     - 11 s
 
 The items of the sign-off run overlap on its two threads. Its log gives DRC
-of both cells 7 s, LVS 2 s, extraction 9 s and the two faults 4 s.
+of both cells 6 s, LVS 2 s, pex 2 s and the two faults 4 s. The unit tests
+include ``tests/test_reduced_faults.py``, which builds and reduces two
+patched copies of the project (about 15 s).
 
-The clean-clone run was made by::
+The clean-clone run was made on commit ``0f22dd7`` by::
 
     rm -rf ../clean && git clone -q . ../clean && cd ../clean
     HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run

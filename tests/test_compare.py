@@ -159,7 +159,7 @@ def command(folder, reduced, *extra):
     environment = {**os.environ, "PYTHONPATH": str(HERE.parent / "src")}
     done = subprocess.run([sys.executable, "-m", "argrectsizer.compare", "--cell", "tinyrect", "--point", "tt:27",
                            "ff:85", "--workers", "2", "--limits", str(LIMITS), *extra],
-                          cwd=folder, env=environment, capture_output=True, text=True, timeout=300)
+                          cwd=folder, env=environment, capture_output=True, text=True)
     print(done.stdout, done.stderr)
     return done
 

@@ -14,10 +14,10 @@ def text(name):
     return (CASES / name).read_text()
 
 
-def reduced(name, **values):
+def reduced(name, *changes, **values):
     extracted = text(f"{name}.spice")
-    for key, value in values.items():
-        extracted = extracted.replace(key, value)
+    for old, new in (*changes, *values.items()):
+        extracted = extracted.replace(old, new)
     return reduce.reduce(reduce.parse(extracted, f"{name}.spice"), reduce.read(CASES / f"{name}.schematic.spice"))
 
 
@@ -46,7 +46,7 @@ def test_capacitor_moves_whole_to_nearest_kept_node():
 
 def test_capacitor_follows_the_shorter_side():
     # 500 Ohm to the capacitor is now shorter than 600.5 Ohm to the port
-    result = reduced("ladder", **{"A__n3 A__t1 1k": "A__n3 A__t1 500"})
+    result = reduced("ladder", ("A__n3 A__t1 1k", "A__n3 A__t1 500"))
     assert capacitors(result)["C1"][:2] == ("A__c1_1", "B__c1_2")
     assert resistors(result)[("A", "A__c1_1")] == pytest.approx(1100.5, rel=1e-9)
 
@@ -76,14 +76,23 @@ def test_fingers_join_into_one_device():
 
 def test_fingers_on_different_nets_fail():
     with pytest.raises(ReduceError, match=r"X1 \(sky130_fd_pr__nfet_01v8_lvt on S D E S\) is no device of the schematic"):
-        reduced("pair", **{"D__t3 D__t4 S__t4": "D__t3 E__t4 S__t4"})
+        reduced("pair", ("D__t3 D__t4 S__t4", "D__t3 E__t4 S__t4"))
+
+
+@pytest.mark.parametrize("change, message", [
+    (("ps=4.6 w=2 l=0.15", "ps=4.6 w=3 l=0.15"), r"m1: its fingers differ in w \(2, 3\)"),
+    (("ps=4.6 w=2 l=0.15", "ps=4.6 w=2 l=0.15 m=2"), "m1: finger X1 has m=2"),
+    (("ad=0.2 pd=2.2 ", ""), "m1: finger X1 has no ad"),
+])
+def test_fingers_that_can_not_merge_fail(change, message):
+    with pytest.raises(ReduceError, match=message):
+        reduced("pair", change)
 
 
 def test_missing_finger_fails():
-    extracted = text("star.spice").replace("FIRST", "1k").replace("SECOND", "1k")
-    extracted = extracted.replace("X1 A__t2 C sky130_fd_pr__cap_mim_m3_1 l=10 w=10", "C9 A__t2 C 1f")
+    change = ("X1 A__t2 C sky130_fd_pr__cap_mim_m3_1 l=10 w=10", "C9 A__t2 C 1f")
     with pytest.raises(ReduceError, match="c2 of the schematic has no device in the extraction"):
-        reduce.reduce(reduce.parse(extracted, "star.spice"), reduce.read(CASES / "star.schematic.spice"))
+        reduced("star", change, FIRST="1k", SECOND="1k")
 
 
 @pytest.mark.parametrize("line, message", [
@@ -95,9 +104,8 @@ def test_missing_finger_fails():
     (".param x=1", ".param is a card that the reduction does not know"),
 ])
 def test_unknown_or_garbled_line_fails(line, message):
-    extracted = text("ladder.spice").replace(".ends ladder", f"{line}\n.ends ladder")
     with pytest.raises(ReduceError) as caught:
-        reduce.reduce(reduce.parse(extracted, "ladder.spice"), reduce.read(CASES / "ladder.schematic.spice"))
+        reduced("ladder", (".ends ladder", f"{line}\n.ends ladder"))
     assert message in str(caught.value)
     assert "\n" not in str(caught.value)
 
@@ -109,15 +117,13 @@ def test_unknown_or_garbled_line_fails(line, message):
     (("C1 A__n3 B__t1 2.5e-15", "C1 A__n3 2.5e-15"), "C1 needs two nodes and a value"),
 ])
 def test_garbled_netlist_fails(change, message):
-    extracted = text("ladder.spice").replace(*change)
     with pytest.raises(ReduceError, match=message):
-        reduce.reduce(reduce.parse(extracted, "ladder.spice"), reduce.read(CASES / "ladder.schematic.spice"))
+        reduced("ladder", change)
 
 
 def test_node_that_reaches_nothing_fails():
-    extracted = text("ladder.spice").replace("C0 A__n1 B 1.5f", "C0 A__lost B 1.5f")
     with pytest.raises(ReduceError, match="node A__lost of net A reaches no device terminal or port"):
-        reduce.reduce(reduce.parse(extracted, "ladder.spice"), reduce.read(CASES / "ladder.schematic.spice"))
+        reduced("ladder", ("C0 A__n1 B 1.5f", "C0 A__lost B 1.5f"))
 
 
 def test_missing_netlist_fails(tmp_path):

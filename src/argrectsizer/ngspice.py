@@ -87,7 +87,7 @@ def parse(text):
     return figures, usage
 
 
-def run(deck, folder, figures=(), usage=USAGE, timeout=None):
+def run(deck, folder, figures=(), usage=USAGE):
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     program = shutil.which("ngspice")
@@ -106,9 +106,7 @@ def run(deck, folder, figures=(), usage=USAGE, timeout=None):
     try:
         done = subprocess.run([program, "-b", "-o", "run.log", "deck.sp"], cwd=folder, env=environment,
                               stdin=subprocess.DEVNULL, stdout=subprocess.PIPE, stderr=subprocess.STDOUT,
-                              text=True, errors="replace", timeout=timeout)
-    except subprocess.TimeoutExpired:
-        raise NgspiceError(f"{folder}: ngspice still running after {timeout} s, stopped") from None
+                              text=True, errors="replace")
     except OSError as error:
         raise NgspiceError(f"{folder}: ngspice did not start ({error.strerror})") from None
     wall_s = time.monotonic() - start

@@ -245,6 +245,14 @@ def merged(device):
     if device.terminals != MOS_TERMINALS:
         return device.fingers[0].text
     fingers = [oriented(device, finger)[1] for finger in device.fingers]
+    for finger, params in zip(device.fingers, fingers):
+        for key in ("ad", "as", "pd", "ps"):
+            if key not in finger.params:
+                raise ReduceError(f"{device.name}: finger {finger.name} has no {key}")
+        for key in ("m", "nf"):
+            if params.get(key, 1) != 1:
+                raise ReduceError(f"{device.name}: finger {finger.name} has {key}={number(params[key])}, "
+                                  "where the extraction writes one device a finger")
     for key in ("w", "l"):
         values = {finger[key] for finger in fingers}
         if max(values) - min(values) > 1e-9 * max(values):
@@ -252,9 +260,7 @@ def merged(device):
     count = len(fingers)
     words = [f"w={number(fingers[0]['w'])}", f"l={number(fingers[0]['l'])}", f"m={count}"]
     for key in ("ad", "as", "pd", "ps"):
-        values = [finger.get(key) for finger in fingers]
-        if any(value is None for value in values):
-            raise ReduceError(f"{device.name}: a finger has no {key}")
+        values = [finger[key] for finger in fingers]
         words.append(f"{key}={number(sum(values) / count)}")
     return " ".join(words)
 
