@@ -121,6 +121,13 @@ def test_garbled_netlist_fails(change, message):
         reduced("ladder", change)
 
 
+def test_schematic_net_with_double_underscore_fails(tmp_path):
+    schematic = tmp_path / "ladder.schematic.spice"
+    schematic.write_text(text("ladder.schematic.spice").replace("xc1 A B", "xc1 A B__x"))
+    with pytest.raises(ReduceError, match="net B__x of xc1 holds __"):
+        reduce.reduce(reduce.parse(text("ladder.spice"), "ladder.spice"), reduce.read(schematic))
+
+
 def test_node_that_reaches_nothing_fails():
     with pytest.raises(ReduceError, match="node A__lost of net A reaches no device terminal or port"):
         reduced("ladder", ("C0 A__n1 B 1.5f", "C0 A__lost B 1.5f"))

@@ -301,6 +301,11 @@ def check_cell(extracted, schematic):
     for element in schematic.elements:
         if element.name[0].upper() != "X":
             raise ReduceError(f"{schematic.path}:{element.line}: {element.name} is no kit device")
+
+        # Magic names the pieces of net a1 a1__*, so a schematic net with __ in it would be read as two nets
+        for node in element.nodes:
+            if net(node) != node:
+                raise ReduceError(f"{schematic.path}:{element.line}: net {node} of {element.name} holds __")
     every = {node for element in extracted.elements for node in element.nodes}
     for port in extracted.ports:
         if port not in every:
