@@ -1,9 +1,11 @@
 # argrectsizer: build, test and sign off the rect900 reference designs
 
 PYTHON ?= python3
-DESIGNS := $(wildcard designs/*.json)
+# the reference designs and the fixed spread of sizes that every layout change is judged on
+DESIGNS := $(wildcard designs/*.json) $(wildcard designs/sizes/*.json)
 CELLS := $(basename $(notdir $(DESIGNS)))
 GDS := $(CELLS:%=build/gds/%.gds)
+SOURCES := $(shell find src/argrectsizer -name '*.py' -o -name '*.j2')
 
 .PHONY: all build reduced compare test check-layout signoff designs clean
 
@@ -12,7 +14,10 @@ all: build
 # every layout, schematic and pin map from the design files
 build: $(GDS)
 
-build/gds/%.gds: designs/%.json $(shell find src/argrectsizer -name '*.py' -o -name '*.j2')
+build/gds/%.gds: designs/%.json $(SOURCES)
+	PYTHONPATH=src $(PYTHON) -m argrectsizer layout $< --out build
+
+build/gds/%.gds: designs/sizes/%.json $(SOURCES)
 	PYTHONPATH=src $(PYTHON) -m argrectsizer layout $< --out build
 
 # Magic's R+C netlist of each cell, reduced onto its device terminals for the benches
@@ -28,15 +33,17 @@ POINTS ?= tt:27
 compare: reduced
 	PYTHONPATH=src $(PYTHON) -m argrectsizer.compare --cell $(CELL) --point $(POINTS)
 
-# regenerate the committed design files from their script
+# regenerate the committed design files from their scripts
 designs:
 	PYTHONPATH=src $(PYTHON) designs/rect900.py
+	PYTHONPATH=src $(PYTHON) designs/sizes.py
 
 test:
 	PYTHONPATH=src $(PYTHON) -m pytest -q tests
 
 check-layout: build
 	PYTHONPATH=src $(PYTHON) -m argrectsizer.checks.guard_ring $(GDS)
+	PYTHONPATH=src $(PYTHON) -m argrectsizer.checks.plates $(GDS)
 
 signoff: reduced
 	signoff run signoff/rect900.toml

@@ -238,10 +238,63 @@ by ``python3 doc/studies/second-review/run.py`` (folders in
    with ``gmin=1e-10`` and ``itl4=100``, which leave the run without the
    junctions unchanged. It read 173 mV more VOUT than the run without them,
    with the peaks of the pump nodes spread over the window instead of one per
-   period. A DC sweep of one such junction in the same study reads under
-   1 pA up to 550 mV of forward bias and 7.6 uA at 600 mV, so the peaks of
-   about 0.49 V conduct no charge that could raise VOUT, and that figure is
-   not used. The ss -40 C run stopped on a too small time step at 0.64 us.
+   period. The forward current of one such junction is given in the table
+   below, made by ``python3 doc/studies/second-review/run.py --forward``,
+   which sweeps the bias in 1 mV steps and reads the current of the junction
+   itself. An earlier sweep read the current of the voltage source, which
+   moves in steps of 2^-18 A because the model's series resistance of about
+   20 pOhm makes it the difference of two terms near 2e10 A (a copy of the
+   model without rs gives a source current equal to the junction current).
+
+   .. list-table:: Forward current of one p-well junction (40.97 um2, 25.84 um)
+      :header-rows: 1
+
+      * - Forward bias
+        - tt, 27 C
+        - ss, -40 C
+        - ff, 85 C
+      * - 300 mV
+        - 23.5 pA
+        - 1.28 fA
+        - 7.08 nA
+      * - 350 mV
+        - 141 pA
+        - 12.8 fA
+        - 31.8 nA
+      * - 400 mV
+        - 847 pA
+        - 129 fA
+        - 143 nA
+      * - 450 mV
+        - 5.08 nA
+        - 1.29 pA
+        - 640 nA
+      * - 490 mV
+        - 21.3 nA
+        - 8.17 pA
+        - 2.13 uA
+      * - 500 mV
+        - 30.5 nA
+        - 13.0 pA
+        - 2.87 uA
+      * - 550 mV
+        - 183 nA
+        - 130 pA
+        - 12.9 uA
+      * - 600 mV
+        - 1.10 uA
+        - 1.31 nA
+        - 57.9 uA
+
+   At tt and 27 C the peaks of about 0.49 V drive 21.3 nA through the
+   junction, 0.7 % of the 3 uA load current (1.2 V into 400 kOhm) even if it
+   flowed for the whole period. That forward current is negligible, so it
+   can't account for the 173 mV more VOUT, and that figure is not used. At
+   ss and -40 C the 532 mV peak gives at most 130 pA, which is negligible
+   too. At ff and 85 C the same 490 mV would drive 2.13 uA, 71 % of the load
+   current, and the 429 mV peak of the run without junctions lies between
+   143 nA and 640 nA, so the junction is not negligible at that corner.
+   The ss -40 C run stopped on a too small time step at 0.64 us.
    The effect on vout and on the margin row is therefore not known yet.
 
    Resolution: still open (listed as ``rect900-gb:review:pwell_junction``).

@@ -117,104 +117,109 @@ analysis, without loading the models.
      - tt 27 C
      - schematic
      - 1.2229 V
-     - 1.15 s
+     - 2.03 s
      - 76
    * -
      -
      - Magic, default solver
-     - 1.0876 V
-     - 33.08 s
+     - 1.0866 V
+     - 40.74 s
      - 995
    * -
      -
      - Magic, KLU
-     - 1.0876 V
-     - 20.10 s
+     - 1.0866 V
+     - 24.18 s
      - 995
    * -
      -
      - reduced
-     - 1.0884 V
-     - 1.92 s
+     - 1.0874 V
+     - 3.43 s
      - 139
    * - ``rect900_gb``
      - ss -40 C
      - schematic
      - 0.6864 V
-     - 1.07 s
+     - 1.53 s
      - 76
    * -
      -
      - Magic, default solver
-     - 0.5697 V
-     - 32.82 s
+     - 0.5687 V
+     - 38.80 s
      - 995
    * -
      -
      - Magic, KLU
-     - 0.5697 V
-     - 19.01 s
+     - 0.5687 V
+     - 24.51 s
      - 995
    * -
      -
      - reduced
-     - 0.5701 V
-     - 1.92 s
+     - 0.5691 V
+     - 1.98 s
      - 139
    * - ``rect900_gb``
      - ff 85 C
      - schematic
      - 1.7281 V
-     - 1.03 s
+     - 1.14 s
      - 76
    * -
      -
      - Magic, default solver
-     - 1.5829 V
-     - 33.51 s
+     - 1.5820 V
+     - 39.51 s
      - 995
    * -
      -
      - Magic, KLU
-     - 1.5829 V
-     - 20.01 s
+     - 1.5820 V
+     - 22.75 s
      - 995
    * -
      -
      - reduced
-     - 1.5840 V
-     - 1.89 s
+     - 1.5831 V
+     - 2.03 s
      - 139
    * - ``rect900_trad``
      - tt 27 C
      - schematic
      - 0.6129 V
-     - 1.07 s
+     - 1.11 s
      - 75
    * -
      -
      - Magic, default solver
-     - 0.5578 V
-     - 123.65 s
-     - 1087
+     - 0.5576 V
+     - 164.23 s
+     - 1099
    * -
      -
      - Magic, KLU
-     - 0.5578 V
-     - 37.03 s
-     - 1087
+     - 0.5576 V
+     - 40.09 s
+     - 1099
    * -
      -
      - reduced
-     - 0.5581 V
-     - 2.46 s
+     - 0.5578 V
+     - 3.06 s
      - 136
 
-The reduced netlist lies 0.71 mV above Magic's at tt, 0.39 mV at ss -40 C
+The reduced netlist lies 0.73 mV above Magic's at tt, 0.39 mV at ss -40 C
 and 1.11 mV at ff 85 C for ``rect900_gb``, and 0.23 mV above at tt for
 ``rect900_trad``, so all four points hold the 3 mV limit. Every run took
 18,100 to 18,500 timepoints, so the gain is the cost of one step: the
-reduced netlist runs about 10 times faster than Magic's on KLU and 17 to 50
-times faster than on the default solver. The schematic reads 135 mV more
+reduced netlist runs 7 to 13 times faster than Magic's on KLU and 12 to 54
+times faster than on the default solver. The schematic reads 136 mV more
 than the extraction at tt after 1 us for ``rect900_gb``, which is the cost
 of the wiring that the benches now see.
+
+The table was made on the layout of the current generator, in which drain
+columns join the gate bar and each capacitor is placed against its own
+strap (page *Layout generator*). The first layout, compared in the same way,
+gave VOUT up to 1.0 mV higher and the same differences within 0.03 mV.

@@ -12,13 +12,16 @@ import pytest
 from argrectsizer import design
 from argrectsizer.cli import main
 
-SOURCE = Path(__file__).resolve().parents[1] / "src"
+ROOT = Path(__file__).resolve().parents[1]
+SOURCE = ROOT / "src"
+CASES = ROOT / "tests" / "cases" / "designs"
 
 
 @pytest.fixture
 def design_file(tmp_path):
+    request = {"load": "400k", "vout": 1.2, "freq": 900e6, "variant": "gate-bulk"}
     built = design.build("rect900_gb", "gb", 6, {"m1": 40, "m2": 40}, {"m1": 0.15, "m2": 0.15},
-                         {"m1": 8, "m2": 8}, (23.0, 60.0), (23.0, 60.0))
+                         {"m1": 8, "m2": 8}, (23.0, 60.0), (23.0, 60.0), request)
     path = tmp_path / "rect900_gb.json"
     design.save(built, path)
     return path
@@ -46,16 +49,55 @@ def test_netlist(tmp_path, design_file, capsys):
 
 
 def test_layout_with_stand_in_generator(tmp_path, design_file, capsys, monkeypatch):
-    def write(built, gds_path):
-        Path(gds_path).write_bytes(b"stand-in")
-        return {"RF": {"layer": "met3", "x": 0.0, "y": 1.0}}
+    class StandIn:
+        def write(self, gds_path):
+            Path(gds_path).write_bytes(b"stand-in")
 
-    monkeypatch.setitem(sys.modules, "argrectsizer.layout.assembly", types.SimpleNamespace(write=write))
+    def build(built):
+        return StandIn(), {"cell": built.name, "width_um": 120.5, "height_um": 98.25,
+                           "ports": {"RF": {"layer": "met3", "x": 0.0, "y": 1.0}}}
+
+    monkeypatch.setitem(sys.modules, "argrectsizer.layout.assembly", types.SimpleNamespace(build=build))
     out = tmp_path / "build"
     assert main(["layout", str(design_file), "--out", str(out)]) == 0
     names = ["netlist/rect900_gb.spice", "gds/rect900_gb.gds", "pins/rect900_gb.json"]
-    assert capsys.readouterr().out.splitlines() == [f"wrote {out / name}" for name in names]
-    assert json.loads((out / names[2]).read_text())["RF"]["layer"] == "met3"
+    printed = capsys.readouterr().out.splitlines()
+    assert printed == [f"wrote {out / name}" for name in names] + ["core 120.5 um wide and 98.25 um high"]
+    assert json.loads((out / names[2]).read_text())["ports"]["RF"]["layer"] == "met3"
+
+
+@pytest.mark.parametrize("case", sorted(path.name for path in CASES.glob("*.json")))
+def test_bad_design_file_writes_nothing(tmp_path, capsys, case):
+    # every case file is refused in one line, and no folder is made, also for names that point outside
+    work = tmp_path / "work"
+    work.mkdir()
+    out = work / "build"
+    assert main(["layout", str(CASES / case), "--out", str(out)]) == 2
+    error = capsys.readouterr().err
+    assert error.count("\n") == 1 and error.startswith("argrectsizer: ")
+    assert list(tmp_path.rglob("*")) == [work]
+
+
+def test_placer_refusal_writes_nothing(tmp_path, capsys):
+    # a 5 um tie diode has no room in the deep n-well beside 0.42 um fingers
+    record = json.loads((ROOT / "designs" / "sizes" / "size_gb_n4_min_finger.json").read_text())
+    record["tie_diode_um"] = 5.0
+    path = tmp_path / "design.json"
+    path.write_text(json.dumps(record))
+    out = tmp_path / "build"
+    assert main(["layout", str(path), "--out", str(out)]) == 2
+    error = capsys.readouterr().err
+    assert error.count("\n") == 1 and error.startswith("argrectsizer: tie_diode_um: a 5 um tie diode does not fit")
+    assert not out.exists()
+
+
+def test_layout_prints_the_core(tmp_path, capsys):
+    out = tmp_path / "build"
+    assert main(["layout", str(ROOT / "designs" / "sizes" / "size_gb_n2_w10.json"), "--out", str(out)]) == 0
+    pins = json.loads((out / "pins" / "size_gb_n2_w10.json").read_text())
+    last = capsys.readouterr().out.splitlines()[-1]
+    assert last == f"core {pins['width_um']:g} um wide and {pins['height_um']:g} um high"
+    assert 20 < pins["width_um"] < 150 and 20 < pins["height_um"] < 150
 
 
 def test_layout_without_generator(tmp_path, design_file, capsys, monkeypatch):

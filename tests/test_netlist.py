@@ -9,8 +9,9 @@ from argrectsizer.design import DesignError
 
 
 def make(variant, fingers=8):
+    request = {"load": "400k", "vout": 1.2, "freq": 900e6, "variant": "gate-bulk" if variant == "gb" else "traditional"}
     return design.build(f"rect900_{variant}", variant, 6, {"m1": 40, "m2": 40}, {"m1": 0.15, "m2": 0.15},
-                        {"m1": fingers, "m2": fingers}, (23.0, 60.0), (23.0, 60.0))
+                        {"m1": fingers, "m2": fingers}, (23.0, 60.0), (23.0, 60.0), request)
 
 
 def instances(text, model):
@@ -56,8 +57,9 @@ def test_junctions_source_outside():
 
 
 def test_junctions_odd_fingers():
-    # 5 fingers: 6 columns, 3 each, one end column each
-    junctions = netlist.junctions(make("gb", fingers=5).device("m1_1"))
+    # 5 fingers, which a design file refuses: 6 columns, 3 each, one end column each
+    device = design.Device("m1_1", "m1", 1, 40, 0.15, 5, "VSS", "a1", "VSS", "drain")
+    junctions = netlist.junctions(device)
     assert junctions["drain"] == pytest.approx((3 * 0.29 * 8, 3 * 2 * (0.29 + 8)))
     assert junctions["source"] == pytest.approx(junctions["drain"])
 

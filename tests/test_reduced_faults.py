@@ -19,9 +19,9 @@ CELLS = {"rect900_gb": 6, "rect900_trad": 6}
 
 
 def project_copy(folder, patch=None):
-    # copy what the build reads, then plant the fault as signoff does
+    # copy what the build reads, then plant the fault as signoff does; the spread of sizes is left out to save time
     for part in ("src", "designs", "signoff", "tests/faults"):
-        shutil.copytree(ROOT / part, folder / part, ignore=shutil.ignore_patterns("__pycache__", "*.egg-info"))
+        shutil.copytree(ROOT / part, folder / part, ignore=shutil.ignore_patterns("__pycache__", "*.egg-info", "sizes"))
     for part in ("Makefile", "pyproject.toml"):
         shutil.copy(ROOT / part, folder / part)
     if patch:

@@ -54,3 +54,11 @@ def test_from_dict_names_missing_and_unknown_fields():
         Request.from_dict({**VALID, "power": "1u"})
     with pytest.raises(RequestError, match=r"^request: "):
         Request.from_dict(["400k"])
+
+
+@pytest.mark.parametrize("record, field", [({"stages": "\u00b2"}, "stages"), ({"load": 10 ** 400}, "load"),
+                                           ({"variant": []}, "variant"), ({"variant": {"gb": 1}}, "variant")])
+def test_odd_values_are_one_line_refusals(record, field):
+    fields = {"load": "400k", "vout": 1.2, "freq": 900e6} | record
+    with pytest.raises(RequestError, match=rf"^{field}: "):
+        Request.from_dict(fields)

@@ -54,26 +54,22 @@ def run_netlist(arguments):
 
 
 def run_layout(arguments):
-    # check everything before the first file is written
+    # check and draw everything before the first folder is made
     design = designs.load(arguments.design)
     text = netlist.render(design, arguments.design)
     assembly = layout_module()
+    layout, pins = assembly.build(design)
+
+    # write the GDS, the schematic and the pin map
     paths = outputs(arguments.out, design.name)
     for path in paths.values():
         path.parent.mkdir(parents=True, exist_ok=True)
-
-    # draw the cell, removing a partial GDS if the generator refuses the design
-    try:
-        pins = assembly.write(design, str(paths["gds"]))
-    except DesignError:
-        paths["gds"].unlink(missing_ok=True)
-        raise
-
-    # write the schematic and the pin map
+    layout.write(str(paths["gds"]))
     paths["netlist"].write_text(text)
     paths["pins"].write_text(json.dumps(pins, indent=2) + "\n")
     for key in ("netlist", "gds", "pins"):
         print(f"wrote {paths[key]}")
+    print(f"core {pins['width_um']:g} um wide and {pins['height_um']:g} um high")
     return 0
 
 

@@ -1,6 +1,9 @@
 """Design file"""
 
+import copy
 import json
+import math
+import re
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -11,6 +14,44 @@ ROLES = ("m1", "m2")
 MODEL = "sky130_fd_pr__nfet_01v8_lvt"
 CAP_MODEL = "sky130_fd_pr__cap_mim_m3_1"
 TIE_DIODE = "sky130_fd_pr__diode_pd2nw_05v5"
+
+DESIGN_KEYS = ("name", "tool_version", "variant", "stages", "request", "notes", "tie_diode_um", "devices", "capacitors")
+DEVICE_KEYS = ("name", "role", "stage", "w_um", "l_um", "fingers", "drain", "source", "body", "outer")
+CAPACITOR_KEYS = ("name", "stage", "top", "bottom", "w_um", "l_um")
+
+# The name becomes the .subckt name and the stem of every output file
+NAME = re.compile(r"[A-Za-z_][A-Za-z0-9_]*")
+
+# smallest drawn sizes
+L_MIN_UM = 0.15
+FINGER_W_MIN_UM = 0.42
+CAP_SIDE_MIN_UM = 1.0
+TIE_DIODE_MIN_UM = 0.5
+
+# largest counts and sides that the generator draws
+STAGES_MAX = 32
+FINGERS_MAX = 200
+CAP_SIDE_MAX_UM = 1000.0
+TIE_DIODE_MAX_UM = 20.0
+
+# The upper edges of the nfet_01v8_lvt bins are exclusive, because ngspice takes a bin only for
+# wmin <= w < wmax and lmin <= l < lmax, and stops with "could not find a valid modelname" otherwise.
+# The continuous bins leave no gaps between 0.42 um and their top edges. The combined library that
+# the benches and sign-off load ends at W = 1010 um and L = 20.2 um, the per-corner model files
+# (libs.ref, loaded by libs.tech/ngspice) at 100 um for both, so the lower edge of the two applies.
+FINGER_W_MAX_UM = 100.0
+L_MAX_UM = 20.2
+
+# Sizes are compared as the netlist writes them, to 6 decimals, because ngspice bins on that number
+DIGITS = 6
+
+# drawn sizes lie on the manufacturing grid (x.1b), or the layout would be off grid
+GRID_UM = 0.005
+
+
+def _on_grid(value):
+    steps = value / GRID_UM
+    return math.isfinite(steps) and abs(round(steps) * GRID_UM - value) < 1e-9
 
 
 class DesignError(ValueError):
@@ -94,112 +135,321 @@ def body_net(variant, role, stage, stages):
     raise DesignError(f"variant: unknown variant '{variant}'")
 
 
-def build(name, variant, stages, w_um, l_um, fingers, cc_um, cs_um, request=None, notes=""):
-    """A design with sizes shared by role: w_um, l_um, fingers as {role: value}, capacitors as (w, l)."""
+def chain(role, stage, stages):
+    """Drain, source and outer terminal of a device of the chain."""
+    below, pump, above = node(stage - 1, stages), f"a{stage}", node(stage, stages)
+    # keep the end columns off the pump node, which swings at RF
+    if role == "m1":
+        return below, pump, "drain"
+    return pump, above, "source"
+
+
+def plates(stage, stages):
+    """Top and bottom plate of each capacitor of a stage."""
+    return {f"cc{stage}": (f"a{stage}", "RF"), f"cs{stage}": (node(stage, stages), "VSS")}
+
+
+def build(name, variant, stages, w_um, l_um, fingers, cc_um, cs_um, request, notes=""):
+    """A checked design with sizes shared by role: w_um, l_um, fingers as {role: value}, capacitors as (w, l)."""
     devices, capacitors = [], []
     for stage in range(1, stages + 1):
-        below, pump, above = node(stage - 1, stages), f"a{stage}", node(stage, stages)
-        for role, drain, source in (("m1", below, pump), ("m2", pump, above)):
-            # keep the end columns off the pump node, which swings at RF
-            outer = "drain" if role == "m1" else "source"
+        for role in ROLES:
+            drain, source, outer = chain(role, stage, stages)
             devices.append(Device(f"{role}_{stage}", role, stage, w_um[role], l_um[role], fingers[role],
                                   drain, source, body_net(variant, role, stage, stages), outer))
-        capacitors.append(Capacitor(f"cc{stage}", stage, pump, "RF", *cc_um))
-        capacitors.append(Capacitor(f"cs{stage}", stage, above, "VSS", *cs_um))
-    return Design(name, variant, stages, devices, capacitors, request or {}, notes)
+        for capacitor, (top, bottom) in plates(stage, stages).items():
+            sides = cc_um if capacitor.startswith("cc") else cs_um
+            capacitors.append(Capacitor(capacitor, stage, top, bottom, *sides))
+    built = Design(name, variant, stages, devices, capacitors, request, notes)
+
+    # Pass the design through the file checks, so that a design in memory is always one that loads
+    return from_dict(to_dict(built))
 
 
-def _number(record, key, where, low=None, integer=False):
+def _show(value):
+    if isinstance(value, dict):
+        return "an object"
+    if isinstance(value, list):
+        return "a list"
+    if value is None:
+        return "null"
+    if isinstance(value, bool):
+        return "true" if value else "false"
+    try:
+        text = repr(value)
+    except ValueError:
+        return "a number too long to print"
+    return text if len(text) <= 40 else f"{text[:37]}..."
+
+
+def _key(key):
+    return key if isinstance(key, str) and NAME.fullmatch(key) else repr(key)
+
+
+def _known(record, keys, where, kind):
+    for key in record:
+        if key not in keys:
+            raise DesignError(f"{where}.{_key(key)}: not a {kind} field (expected {', '.join(keys)})")
+
+
+def _number(record, key, where, integer=False):
     if key not in record:
         raise DesignError(f"{where}.{key}: missing")
     value = record[key]
-    if isinstance(value, bool) or not isinstance(value, (int, float)) or (integer and not isinstance(value, int)):
-        raise DesignError(f"{where}.{key}: expected a {'whole ' if integer else ''}number, got {value!r}")
-    if low is not None and value <= low:
-        raise DesignError(f"{where}.{key}: must be above {low}, got {value}")
+    if isinstance(value, bool) or not isinstance(value, int if integer else (int, float)):
+        raise DesignError(f"{where}.{key}: expected {'a whole' if integer else 'a'} number, got {_show(value)}")
+    try:
+        finite = math.isfinite(value)
+    except OverflowError:
+        raise DesignError(f"{where}.{key}: number too large") from None
+    if not finite:
+        raise DesignError(f"{where}.{key}: {value} is not a finite number")
     return value
 
 
-def _text(record, key, where, choices=None):
-    if key not in record or not isinstance(record[key], str) or not record[key]:
-        raise DesignError(f"{where}.{key}: missing or not a name")
-    if choices is not None and record[key] not in choices:
-        raise DesignError(f"{where}.{key}: must be one of {', '.join(choices)}, got {record[key]!r}")
+def _text(record, key, where, empty=False):
+    if key not in record:
+        raise DesignError(f"{where}.{key}: missing")
+    value = record[key]
+    if not isinstance(value, str):
+        raise DesignError(f"{where}.{key}: expected text, got {_show(value)}")
+    if not value and not empty:
+        raise DesignError(f"{where}.{key}: empty")
+    return value
+
+
+def _list(record, key, stages):
+    if key not in record:
+        raise DesignError(f"{key}: missing")
+    if not isinstance(record[key], list):
+        raise DesignError(f"{key}: expected a list of {2 * stages} objects, got {_show(record[key])}")
     return record[key]
+
+
+def _object(item, where):
+    if not isinstance(item, dict):
+        raise DesignError(f"{where}: expected an object, got {_show(item)}")
+    return item
+
+
+def _stage(item, where, stages):
+    stage = _number(item, "stage", where, integer=True)
+    if not 1 <= stage <= stages:
+        raise DesignError(f"{where}.stage: must be within 1 to {stages}, got {stage}")
+    return stage
+
+
+def _once(name, index, seen, kind):
+    if name in seen:
+        raise DesignError(f"{kind}[{index}].name: {name} is given twice (also {kind}[{seen[name]}])")
+    seen[name] = index
+
+
+def _missing(seen, names, count, stages, kind):
+    if len(seen) != 2 * stages:
+        # the names are unique and valid, so the first absent one lies within the first count // 2 + 1 stages
+        absent = next(name for name in names if name not in seen)
+        raise DesignError(f"{kind}: {absent} missing, expected {2 * stages} {kind} for {stages} stages, got {count}")
+
+
+def _device(item, where, variant, stages, seen, index):
+    _known(item, DEVICE_KEYS, where, "device")
+
+    # check the name, role and stage
+    name = _text(item, "name", where)
+    role = _text(item, "role", where)
+    if role not in ROLES:
+        raise DesignError(f"{where}.role: must be m1 or m2, got {role!r}")
+    stage = _stage(item, where, stages)
+    if name != f"{role}_{stage}":
+        raise DesignError(f"{where}.name: {name!r} must be {role}_{stage}, the {role} of stage {stage}")
+    _once(name, index, seen, "devices")
+
+    # check the sizes
+    w_um = _number(item, "w_um", where)
+    l_um = _number(item, "l_um", where)
+    fingers = _number(item, "fingers", where, integer=True)
+    if not 2 <= fingers <= FINGERS_MAX:
+        raise DesignError(f"{where}.fingers: must be within 2 to {FINGERS_MAX}, got {fingers}")
+    if fingers % 2:
+        raise DesignError(f"{where}.fingers: {fingers} is odd, but both end columns of diffusion must carry "
+                          f"the outer terminal, which takes an even count")
+    finger_um = round(w_um / fingers, DIGITS)
+    if finger_um < FINGER_W_MIN_UM:
+        raise DesignError(f"{where}.w_um: {finger_um:g} um a finger is below the lvt model's {FINGER_W_MIN_UM} um")
+    if finger_um >= FINGER_W_MAX_UM:
+        raise DesignError(f"{where}.w_um: {finger_um:g} um a finger has no lvt model bin, "
+                          f"the bins end below {FINGER_W_MAX_UM:g} um")
+    if not _on_grid(finger_um):
+        raise DesignError(f"{where}.w_um: {w_um:g} um in {fingers} fingers gives {finger_um:g} um a finger, "
+                          f"off the {GRID_UM} um grid")
+    length_um = round(l_um, DIGITS)
+    if not _on_grid(length_um):
+        raise DesignError(f"{where}.l_um: {length_um:g} um is off the {GRID_UM} um grid")
+    if length_um < L_MIN_UM:
+        raise DesignError(f"{where}.l_um: {length_um:g} um is below the kit's {L_MIN_UM} um")
+    if length_um >= L_MAX_UM:
+        raise DesignError(f"{where}.l_um: {length_um:g} um has no lvt model bin, the bins end below {L_MAX_UM:g} um")
+
+    # check the nets against the chain
+    drain, source, outer = chain(role, stage, stages)
+    for key, expected in (("drain", drain), ("source", source)):
+        net = _text(item, key, where)
+        if net != expected:
+            raise DesignError(f"{where}.{key}: {net!r} must be {expected}, the {key} of {name} in the chain")
+    body = _text(item, "body", where)
+    expected = body_net(variant, role, stage, stages)
+    if body != expected:
+        raise DesignError(f"devices[{name}].body: {body!r} must be {expected} in the {variant} variant")
+    terminal = _text(item, "outer", where)
+    if terminal != outer:
+        raise DesignError(f"{where}.outer: {terminal!r} must be {outer}, to keep the end columns off the pump node a{stage}")
+    return Device(name, role, stage, w_um, l_um, fingers, drain, source, body, outer)
+
+
+def _capacitor(item, where, stages, seen, index):
+    _known(item, CAPACITOR_KEYS, where, "capacitor")
+
+    # check the name and stage
+    name = _text(item, "name", where)
+    stage = _stage(item, where, stages)
+    nets = plates(stage, stages)
+    if name not in nets:
+        raise DesignError(f"{where}.name: {name!r} must be cc{stage} or cs{stage}, the capacitors of stage {stage}")
+    _once(name, index, seen, "capacitors")
+
+    # check the plates and sides
+    for key, expected in zip(("top", "bottom"), nets[name]):
+        net = _text(item, key, where)
+        if net != expected:
+            raise DesignError(f"{where}.{key}: {net!r} must be {expected}, the {key} plate of {name}")
+    sides = []
+    for key in ("w_um", "l_um"):
+        side = _number(item, key, where)
+        if round(side, DIGITS) < CAP_SIDE_MIN_UM:
+            raise DesignError(f"{where}.{key}: {side:g} um is below the smallest capm side of {CAP_SIDE_MIN_UM:g} um")
+        if side > CAP_SIDE_MAX_UM:
+            raise DesignError(f"{where}.{key}: {side:g} um is above the largest capm side of {CAP_SIDE_MAX_UM:g} um")
+        if not _on_grid(side):
+            raise DesignError(f"{where}.{key}: {side:g} um is off the {GRID_UM} um grid")
+        sides.append(side)
+    return Capacitor(name, stage, *nets[name], *sides)
+
+
+def _request(record, variant, stages):
+    # request.py reads VARIANTS from this module, so it is imported here
+    from .request import Request, RequestError
+
+    if "request" not in record:
+        raise DesignError("request: missing")
+    value = _object(record["request"], "request")
+    try:
+        request = Request.from_dict(value)
+    except RequestError as error:
+        raise DesignError("request." + " ".join(str(error).splitlines())) from None
+    except (TypeError, ValueError, OverflowError) as error:
+        raise DesignError(f"request: can't be read ({' '.join(str(error).splitlines())})") from None
+
+    # match the design
+    if request.short_variant != variant:
+        raise DesignError(f"request.variant: {request.variant} is the {request.short_variant} variant, "
+                          f"but the design is {variant}")
+    if request.stages not in ("auto", stages):
+        raise DesignError(f"request.stages: {request.stages} differs from the design's {stages} stages")
+    return dict(value)
+
+
+def _tie_diode(record, variant):
+    if "tie_diode_um" not in record:
+        return 1.0
+    if variant == "trad":
+        raise DesignError("design.tie_diode_um: the trad variant has no tie diode, leave the key out")
+    side = _number(record, "tie_diode_um", "design")
+    if side < TIE_DIODE_MIN_UM:
+        raise DesignError(f"design.tie_diode_um: {side:g} um is below {TIE_DIODE_MIN_UM} um, "
+                          f"the smallest tie diode that the layout draws")
+    if side > TIE_DIODE_MAX_UM:
+        raise DesignError(f"design.tie_diode_um: {side:g} um is above {TIE_DIODE_MAX_UM:g} um")
+    if not _on_grid(side):
+        raise DesignError(f"design.tie_diode_um: {side:g} um is off the {GRID_UM} um grid")
+    return side
 
 
 def from_dict(record):
     if not isinstance(record, dict):
-        raise DesignError("design: expected an object")
+        raise DesignError(f"design: expected an object, got {_show(record)}")
+    _known(record, DESIGN_KEYS, "design", "design")
+
+    # check the header
     name = _text(record, "name", "design")
-    variant = _text(record, "variant", "design", ("gb", "trad", "dc"))
-    stages = _number(record, "stages", "design", 0, integer=True)
-    devices = []
-    for at, item in enumerate(record.get("devices") or []):
-        where = f"devices[{at}]"
-        if not isinstance(item, dict):
-            raise DesignError(f"{where}: expected an object")
-        device = Device(_text(item, "name", where), _text(item, "role", where, ROLES), _number(item, "stage", where, 0, True),
-                        _number(item, "w_um", where, 0), _number(item, "l_um", where, 0), _number(item, "fingers", where, 0, True),
-                        _text(item, "drain", where), _text(item, "source", where), _text(item, "body", where),
-                        item.get("outer", "drain"))
-        if device.l_um < 0.15:
-            raise DesignError(f"{where}.l_um: {device.l_um} is below the kit's 0.15 um")
-        if device.finger_w_um < 0.42:
-            raise DesignError(f"{where}.w_um: {device.finger_w_um:.3f} um a finger is below the lvt model's 0.42 um")
-        if device.outer not in ("drain", "source"):
-            raise DesignError(f"{where}.outer: must be drain or source, got {device.outer!r}")
-        devices.append(device)
-    if len(devices) != 2 * stages:
-        raise DesignError(f"devices: expected {2 * stages} devices for {stages} stages, got {len(devices)}")
-    capacitors = []
-    for at, item in enumerate(record.get("capacitors") or []):
-        where = f"capacitors[{at}]"
-        if not isinstance(item, dict):
-            raise DesignError(f"{where}: expected an object")
-        capacitors.append(Capacitor(_text(item, "name", where), _number(item, "stage", where, 0, True), _text(item, "top", where),
-                                    _text(item, "bottom", where), _number(item, "w_um", where, 0), _number(item, "l_um", where, 0)))
-        if min(capacitors[-1].w_um, capacitors[-1].l_um) < 1.0:
-            raise DesignError(f"{where}: capm sides must be at least 1 um")
-    if len(capacitors) != 2 * stages:
-        raise DesignError(f"capacitors: expected {2 * stages} capacitors for {stages} stages, got {len(capacitors)}")
-    tie_diode_um = _number(record, "tie_diode_um", "design", 0) if "tie_diode_um" in record else 1.0
-    if tie_diode_um < 0.5:
-        raise DesignError(f"design.tie_diode_um: {tie_diode_um} um is below 0.5 um, the smallest tie diode that the layout draws")
-    design = Design(name, variant, stages, devices, capacitors, record.get("request") or {}, record.get("notes", ""),
-                    record.get("tool_version", __version__), tie_diode_um)
-    chain = {"RF", "VOUT", "VSS"} | {net for device in devices for net in (device.drain, device.source)}
-    for device in devices:
-        if device.body not in chain:
-            raise DesignError(f"devices[{device.name}].body: {device.body!r} is no net of the chain")
-    return design
+    if not NAME.fullmatch(name):
+        raise DesignError(f"design.name: {name!r} is not a SPICE identifier "
+                          f"(letters, digits and _, not starting with a digit)")
+    variant = _text(record, "variant", "design")
+    if variant not in VARIANTS.values():
+        raise DesignError(f"design.variant: must be one of {', '.join(VARIANTS.values())}, got {variant!r}")
+    stages = _number(record, "stages", "design", integer=True)
+    if not 1 <= stages <= STAGES_MAX:
+        raise DesignError(f"design.stages: must be within 1 to {STAGES_MAX}, got {stages}")
+    tool_version = _text(record, "tool_version", "design") if "tool_version" in record else __version__
+    notes = _text(record, "notes", "design", empty=True) if "notes" in record else ""
+    request = _request(record, variant, stages)
+    tie_diode_um = _tie_diode(record, variant)
+
+    # check the devices, one m1 and one m2 a stage
+    seen = {}
+    items = _list(record, "devices", stages)
+    devices = [_device(_object(item, f"devices[{index}]"), f"devices[{index}]", variant, stages, seen, index)
+               for index, item in enumerate(items)]
+    names = (f"{role}_{stage}" for stage in range(1, stages + 1) for role in ROLES)
+    _missing(seen, names, len(items), stages, "devices")
+
+    # check the capacitors, one cc and one cs a stage
+    seen = {}
+    items = _list(record, "capacitors", stages)
+    capacitors = [_capacitor(_object(item, f"capacitors[{index}]"), f"capacitors[{index}]", stages, seen, index)
+                  for index, item in enumerate(items)]
+    names = (name for stage in range(1, stages + 1) for name in (f"cc{stage}", f"cs{stage}"))
+    _missing(seen, names, len(items), stages, "capacitors")
+
+    return Design(name, variant, stages, devices, capacitors, request, notes, tool_version, tie_diode_um)
 
 
 def load(path):
     path = Path(path)
     try:
-        record = json.loads(path.read_text())
+        record = json.loads(path.read_text(encoding="utf-8"))
     except FileNotFoundError:
         raise DesignError(f"design: no file {path}") from None
+    except OSError as error:
+        raise DesignError(f"design: can't read {path} ({error.strerror})") from None
     except json.JSONDecodeError as error:
         raise DesignError(f"design: {path} is not JSON ({error.msg} at line {error.lineno})") from None
     except UnicodeDecodeError:
         raise DesignError(f"design: {path} is not JSON (not UTF-8 text)") from None
+    except RecursionError:
+        raise DesignError(f"design: {path} is not JSON that can be read (nested too deeply)") from None
+    except ValueError as error:
+        raise DesignError(f"design: {path} is not JSON that can be read ({error})") from None
     return from_dict(record)
 
 
 def to_dict(design):
-    return {
+    record = {
         "name": design.name,
         "tool_version": design.tool_version,
         "variant": design.variant,
         "stages": design.stages,
-        "request": design.request,
+        "request": copy.deepcopy(design.request),
         "notes": design.notes,
-        "tie_diode_um": design.tie_diode_um,
-        "devices": [vars(device) for device in design.devices],
-        "capacitors": [vars(capacitor) for capacitor in design.capacitors],
     }
+
+    # the trad variant has no tie diode
+    if design.isolated:
+        record["tie_diode_um"] = design.tie_diode_um
+    record["devices"] = [dict(vars(device)) for device in design.devices]
+    record["capacitors"] = [dict(vars(capacitor)) for capacitor in design.capacitors]
+    return record
 
 
 def save(design, path):

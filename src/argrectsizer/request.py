@@ -19,7 +19,10 @@ def parse_value(text, field="value"):
     if isinstance(text, bool):
         raise RequestError(f"{field}: {text!r} is not a number with an engineering unit")
     if isinstance(text, (int, float)):
-        value = float(text)
+        try:
+            value = float(text)
+        except OverflowError:
+            raise RequestError(f"{field}: number too large") from None
     else:
         match = NUMBER.fullmatch(str(text))
         if not match:
@@ -51,7 +54,7 @@ def format_value(value):
 def _stages(value):
     if value == "auto":
         return value
-    if isinstance(value, str) and value.strip().isdigit():
+    if isinstance(value, str) and re.fullmatch(r"\s*[0-9]+\s*", value):
         value = int(value)
     if isinstance(value, bool) or not isinstance(value, int) or value < 1:
         raise RequestError(f"stages: {value!r} is neither auto nor a whole number of at least 1")
@@ -80,7 +83,7 @@ class Request:
             object.__setattr__(self, name, value)
 
         # check the choices
-        if self.variant not in VARIANTS:
+        if not isinstance(self.variant, str) or self.variant not in VARIANTS:
             raise RequestError(f"variant: {self.variant!r} is not one of {', '.join(VARIANTS)}")
         object.__setattr__(self, "stages", _stages(self.stages))
 

@@ -69,7 +69,19 @@ OPTIONS = "method=trap itl4=100 gmin=1e-10"
 UNITS_MEASURES = ("c_base", "c_area", "c_perim")
 
 # forward bias of one p-well junction, around the peaks that the pump nodes reach above VOUT
-FORWARD_MV = (400, 450, 500, 550, 600)
+FORWARD_MV = (300, 350, 400, 450, 490, 500, 550, 600)
+FORWARD_STEP_MV = 1
+FORWARD_POINTS = (FORWARD_MV[-1] - FORWARD_MV[0]) // FORWARD_STEP_MV + 1
+FORWARD_CORNERS = (("tt", 27), ("ss", -40), ("ff", 85))
+FORWARD_DATA = "forward.txt"
+VOUT_TARGET = 1.2
+
+# Read the junction's own current, not the source's. The kit's rs (about 20 pOhm at this
+# area) makes the source current the difference of two node terms near 2e10 A, so it moves
+# in steps of 2^-18 A. Keep gmin, which ngspice adds to the junction current, and abstol
+# far below the 1e-15 A that the sweep reads at ss -40 C.
+FORWARD_OPTIONS = "abstol=1e-18 reltol=1e-6 gmin=1e-18"
+JUNCTION_CURRENT = f"@d.xfwd.d{WELL_DIODE}[id]"
 
 # The kit's spinit asks for hsa so that w is the total width over nf fingers.
 SPICEINIT = """set ngbehavior=hsa
@@ -165,14 +177,24 @@ def units_deck(pwell):
     return "\n".join(lines) + "\n"
 
 
-def forward_deck(pwell):
+def forward_deck(pwell, corner, temperature):
     area, perimeter = pwell
-    lines = header("pw2dn forward current", "tt", 27)
-    lines += ["", "vfwd anode 0 dc 0.5", f"xfwd anode 0 {WELL_DIODE} area={area:g} perim={perimeter:g}", ""]
-    low, high = FORWARD_MV[0] / 1000, FORWARD_MV[-1] / 1000
-    lines += [".control", "set num_threads=1", f"dc vfwd {low:g} {high:g} 0.01", "let forward = -i(vfwd)"]
-    lines += [f"meas dc i_{millivolts}mv find forward at={millivolts / 1000:g}" for millivolts in FORWARD_MV]
-    lines += ["print " + " ".join(f"i_{millivolts}mv" for millivolts in FORWARD_MV), ".endc", ".end"]
+    lines = header(f"pw2dn forward current, {corner} {temperature} C", corner, temperature)
+    lines += [f".options {FORWARD_OPTIONS}", "", "vfwd anode 0 dc 0",
+              f"xfwd anode 0 {WELL_DIODE} area={area:g} perim={perimeter:g}", ""]
+    low, high, step = (millivolts / 1000 for millivolts in (FORWARD_MV[0], FORWARD_MV[-1], FORWARD_STEP_MV))
+    lines += [
+        ".control",
+        "set num_threads=1",
+        f"save {JUNCTION_CURRENT}",
+        f"dc vfwd {low:g} {high:g} {step:g}",
+        f"let forward = {JUNCTION_CURRENT}",
+        "set wr_vecnames",
+        "set wr_singlescale",
+        f"wrdata {FORWARD_DATA} forward",
+        ".endc",
+        ".end",
+    ]
     return "\n".join(lines) + "\n"
 
 
@@ -186,8 +208,8 @@ def parse(text, names, where):
     return {name: found[name] for name in names}
 
 
-def simulate(name, deck, names, tolerate=False):
-    folder = BUILD / name
+def simulate(name, deck, names, tolerate=False, root=BUILD):
+    folder = root / name
     folder.mkdir(parents=True, exist_ok=True)
     (folder / ".spiceinit").write_text(SPICEINIT)
     (folder / "deck.cir").write_text(deck)
@@ -231,6 +253,89 @@ def units(pwell):
     print(f"pw2dn-units: {readings['um']['area_ff_um2']:.3f} fF/um2 and {readings['um']['perim_ff_um']:.3f} fF/um "
           f"at {UNITS_BIAS_V} V reverse, so area is in um2 and perim in um", flush=True)
     return values | {"readings": readings, "unit": picked[0]}
+
+
+def accept_sweep(path, points):
+    if not path.exists():
+        raise StudyError(f"{path}: ngspice wrote no sweep")
+    lines = path.read_text(errors="replace").split("\n")
+    if lines[0].split() != ["v-sweep", "forward"]:
+        raise StudyError(f"{path}: not a forward sweep, first line {lines[0][:60]!r}")
+
+    # read volts and amps
+    rows = []
+    for number, line in enumerate(lines[1:], start=2):
+        if not line.strip():
+            continue
+        fields = line.split()
+        try:
+            row = tuple(float(field) for field in fields)
+        except ValueError:
+            row = ()
+        if len(row) != 2 or not all(math.isfinite(value) for value in row):
+            raise StudyError(f"{path}:{number}: unparsed line {line[:60]!r}")
+        rows.append(row)
+
+    # refuse a short, long or non-monotonic sweep
+    if len(rows) != points:
+        raise StudyError(f"{path}: {len(rows)} points where {points} were asked")
+    if rows[0][1] <= 0:
+        raise StudyError(f"{path}: {rows[0][1]:g} A at {rows[0][0]:g} V, expected a forward current")
+    for (volts_before, amps_before), (volts, amps) in zip(rows, rows[1:]):
+        if volts <= volts_before:
+            raise StudyError(f"{path}: bias falls from {volts_before:g} V to {volts:g} V")
+        if amps <= amps_before:
+            raise StudyError(f"{path}: current does not rise from {volts_before:g} V to {volts:g} V "
+                             f"({amps_before:g} A, then {amps:g} A)")
+    return rows
+
+
+def pick_currents(rows, where):
+    found = {}
+    for millivolts in FORWARD_MV:
+        near = [amps for volts, amps in rows if abs(volts * 1000 - millivolts) < FORWARD_STEP_MV / 10]
+        if len(near) != 1:
+            raise StudyError(f"{where}: no single point at {millivolts} mV")
+        found[millivolts] = near[0]
+    return found
+
+
+def label(corner, temperature):
+    sign = "m" if temperature < 0 else ""
+    return f"{corner}-{sign}{abs(temperature)}c"
+
+
+def forward_run(corner, temperature, pwell, root=BUILD):
+    name = f"pw2dn-forward-{label(corner, temperature)}"
+    data = root / name / FORWARD_DATA
+    data.unlink(missing_ok=True)
+    simulate(name, forward_deck(pwell, corner, temperature), (), root=root)
+    return pick_currents(accept_sweep(data, FORWARD_POINTS), name)
+
+
+def current_text(amps):
+    for scale, unit in ((1e-6, "uA"), (1e-9, "nA"), (1e-12, "pA")):
+        if abs(amps) >= scale:
+            return f"{amps / scale:.3g} {unit}"
+    return f"{amps / 1e-15:.3g} fA"
+
+
+def forward(pwell, root=BUILD):
+    results = {}
+    for corner, temperature in FORWARD_CORNERS:
+        results[label(corner, temperature)] = forward_run(corner, temperature, pwell, root)
+
+    # table, then the 490 mV current against the load current
+    load = VOUT_TARGET / LOAD_OHM
+    print(f"\npw2dn forward current of one junction, {pwell[0]:g} um2 and {pwell[1]:g} um")
+    print("| corner | " + " | ".join(f"{millivolts} mV" for millivolts in FORWARD_MV) + " |")
+    print("| --- " * (len(FORWARD_MV) + 1) + "|")
+    for name, found in results.items():
+        print(f"| {name} | " + " | ".join(current_text(found[millivolts]) for millivolts in FORWARD_MV) + " |")
+    for name, found in results.items():
+        print(f"{name}: {current_text(found[490])} at 490 mV is {found[490] / load * 100:.3g} % of the "
+              f"{current_text(load)} load current")
+    return {name: {str(millivolts): amps for millivolts, amps in found.items()} for name, found in results.items()}
 
 
 def transient(run, pwell):
@@ -284,6 +389,7 @@ def main():
     parser = argparse.ArgumentParser(description="rect900 second-review studies")
     parser.add_argument("--pwell-area", type=float, default=PWELL_AREA_UM2, help="p-well area of one device (um2)")
     parser.add_argument("--pwell-perimeter", type=float, default=PWELL_PERIMETER_UM, help="p-well perimeter (um)")
+    parser.add_argument("--forward", action="store_true", help="run only the forward sweeps of one p-well junction")
     arguments = parser.parse_args()
     pwell = (arguments.pwell_area, arguments.pwell_perimeter)
     if min(pwell) <= 0:
@@ -292,11 +398,17 @@ def main():
         raise StudyError(f"no model library at {LIBRARY}")
 
     BUILD.mkdir(parents=True, exist_ok=True)
-    results = {"pwell": {"area_um2": pwell[0], "perimeter_um": pwell[1]}, "pw2dn-units": units(pwell)}
-    forward = simulate("pw2dn-forward", forward_deck(pwell), tuple(f"i_{millivolts}mv" for millivolts in FORWARD_MV))
-    results["pw2dn-forward"] = forward
-    print("pw2dn-forward: " + ", ".join(f"{forward[f'i_{millivolts}mv'] * 1e9:.3g} nA at {millivolts} mV"
-                                      for millivolts in FORWARD_MV), flush=True)
+    results = {"pwell": {"area_um2": pwell[0], "perimeter_um": pwell[1]}}
+
+    # forward sweeps alone
+    if arguments.forward:
+        results["pw2dn-forward"] = forward(pwell)
+        (BUILD / "forward.json").write_text(json.dumps(results, indent=2) + "\n")
+        print(f"wrote {(BUILD / 'forward.json').relative_to(ROOT)}")
+        return
+
+    results["pw2dn-units"] = units(pwell)
+    results["pw2dn-forward"] = forward(pwell)
 
     # at most two ngspice processes at a time
     with ThreadPoolExecutor(max_workers=2) as pool:

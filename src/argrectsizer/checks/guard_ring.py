@@ -3,10 +3,10 @@
 import re
 import sys
 from dataclasses import dataclass, field
-from pathlib import Path
 
 import klayout.db as db
 
+from . import read_layout, run
 from ..layout import tech
 
 PRIMITIVE = re.compile(r"^(nfet_iso|nfet_sub)_(.+)$")
@@ -62,16 +62,7 @@ class Flat:
 
 
 def read(path):
-    path = Path(path)
-    if not path.is_file():
-        raise GuardRingError(f"guard ring: {path}: no such file")
-    layout = db.Layout()
-    try:
-        layout.read(str(path))
-    except RuntimeError as error:
-        reason = str(error).splitlines()[0] if str(error) else type(error).__name__
-        raise GuardRingError(f"guard ring: {path}: cannot read the layout ({reason})") from None
-    return layout
+    return read_layout(path, "guard ring", GuardRingError)
 
 
 def top_cell(layout, source):
@@ -306,33 +297,15 @@ def check(path):
     return survey(read(path), path)[2]
 
 
+def verdict(count, problems):
+    if problems:
+        return f"{count} devices, {len(problems)} guard ring {'problem' if len(problems) == 1 else 'problems'}"
+    return f"{count} devices, each ring closed and contacted"
+
+
 def main(arguments=None):
     paths = sys.argv[1:] if arguments is None else list(arguments)
-    if not paths:
-        print("guard ring: usage: python -m argrectsizer.checks.guard_ring GDS [GDS ...]", file=sys.stderr)
-        return 2
-    status = 0
-    for path in paths:
-        try:
-            name, count, problems = survey(read(path), path)
-        except GuardRingError as error:
-            print(error, file=sys.stderr, flush=True)
-            status = 2
-            continue
-        except Exception as error:
-            # A crash must never read as a pass, so it ends the run with a failure like any other.
-            print(f"guard ring: {path}: internal error, {type(error).__name__}: {error}", file=sys.stderr, flush=True)
-            status = 2
-            continue
-        for problem in problems:
-            print(problem, flush=True)
-        if problems:
-            noun = "problem" if len(problems) == 1 else "problems"
-            print(f"{name}: {count} devices, {len(problems)} guard ring {noun}", flush=True)
-            status = status or 1
-        else:
-            print(f"{name}: {count} devices, each ring closed and contacted", flush=True)
-    return status
+    return run(paths, "guard ring", read, survey, GuardRingError, verdict)
 
 
 if __name__ == "__main__":

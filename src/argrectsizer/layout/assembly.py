@@ -32,11 +32,10 @@ def draw(design):
 
     # capacitors
     for capacitor in design.capacitors:
-        row = floorplan.stages[capacitor.stage - 1]
         canvas = Canvas(layout, f"mim_{capacitor.name}")
         Mim(capacitor.w_um, capacitor.l_um).draw(canvas)
-        y = floorplan.caps["cc" if capacitor.name.startswith("cc") else "cs"][0]
-        top.cell.insert(db.DCellInstArray(canvas.cell.cell_index(), db.DTrans(db.DVector(row["cap_x"][0], y))))
+        x0, y0, _, _ = floorplan.capm[capacitor.name]
+        top.cell.insert(db.DCellInstArray(canvas.cell.cell_index(), db.DTrans(db.DVector(x0, y0))))
 
     # wells and the tie diode
     if design.isolated:
@@ -59,7 +58,13 @@ def draw(design):
     return layout, top, floorplan, shapes, pins
 
 
-def write(design, path):
+def build(design):
+    """The drawn layout and its pin map, nothing written yet."""
     layout, top, floorplan, shapes, pins = draw(design)
+    return layout, {"cell": design.name, "width_um": floorplan.width, "height_um": floorplan.height, "ports": pins}
+
+
+def write(design, path):
+    layout, pins = build(design)
     layout.write(path)
-    return {"cell": design.name, "width_um": floorplan.width, "height_um": floorplan.height, "ports": pins}
+    return pins

@@ -1,5 +1,6 @@
 """Floorplan of the stage row"""
 
+import math
 from dataclasses import dataclass, field
 
 from ..design import DesignError
@@ -13,10 +14,17 @@ RING = tech.TAP_RING_WIDTH
 RING_TO_NWELL = 0.5           # substrate ring to the n-well, above difftap.11
 DIODE_INSET = 0.5             # tie diode inside the deep n-well edge
 DIODE_TO_NTAP = 0.45          # tie diode to the first n+ ring, implants apart
+DIODE_UNDER_TRACK = 0.2       # tie diode top below the top of the VSS track
 TAB = 4.0                     # width of the met3 tab from a bottom plate to its bus
+STAGE_GAP = 0.5               # outline of one stage's M2 to the next stage's M1
+STACK_INSET = 0.1             # via stack inside its met2 track
+STRAP_INSET = 0.5             # met4 strap inside the capm that it lands on
 
 # a bottom plate stays a plate space from foreign met3, and the plate spreads past the capm
 CAPM_CLEARANCE = tech.PLATE_SPACE + tech.MET3_OVER_CAPM
+
+# capm to capm of the neighbouring column in one row of capacitors
+CAPM_PITCH_GAP = 2 * tech.MET3_OVER_CAPM + tech.PLATE_SPACE
 
 
 @dataclass
@@ -61,14 +69,35 @@ class Floorplan:
     vss_strap: tuple = None
     vss_bus: tuple = None
     rf_bus: tuple = None
+    vss_pad: tuple = None           # met2 from the VSS strap over the tie diode to the first device
     caps: dict = field(default_factory=dict)
+    capm: dict = field(default_factory=dict)   # capacitor name: capm box in the cell
 
     def device(self, name):
         return next(placed for placed in self.placed if placed.device.name == name)
 
+    @property
+    def core(self):
+        return self.width, self.height
+
 
 def nfet_of(device, isolated):
     return Nfet(device.finger_w_um, device.fingers, device.l_um, device.outer, isolated)
+
+
+def _pair(m1, m2, x, middle):
+    """M1 (mirrored, so that a<k> lies on the top track of both devices) and M2 to its right, from x."""
+    one = Placed(m1.device, m1.nfet, x, snap(middle - m1.nfet.middle), True)
+    two = Placed(m2.device, m2.nfet, snap(x + m1.nfet.outline[2] - m2.nfet.outline[0]), snap(middle - m2.nfet.middle), False)
+    return one, two
+
+
+def _centres(one, two):
+    """Centres of the pump stack (between M1 and M2) and of the output stack (after M2)."""
+    pump = (one.bus_x[1] + two.bus_x[0]) / 2
+    outline_right = two.x + two.nfet.outline[2]
+    next_bus = outline_right + STAGE_GAP + (two.nfet.pring[0] - two.nfet.outline[0])
+    return snap(pump), snap((two.bus_x[1] + next_bus) / 2)
 
 
 def plan(design):
@@ -77,21 +106,11 @@ def plan(design):
         raise DesignError(f"variant: the layout of variant {design.variant!r} is not drawn yet")
     isolated = design.isolated
     stages = design.stages
-    nfets = {device.name: nfet_of(device, isolated) for device in design.devices}
-    for device in design.devices:
-        if device.outer != ("drain" if device.role == "m1" else "source"):
-            raise DesignError(f"devices[{device.name}].outer: the placer keeps the end columns off the pump node")
+    devices = {device.name: device for device in design.devices}
     caps = {capacitor.name: capacitor for capacitor in design.capacitors}
-    for stage in range(1, stages + 1):
-        for name in (f"cc{stage}", f"cs{stage}"):
-            if name not in caps:
-                raise DesignError(f"capacitors: no {name}")
-    check_chain(design)
+    nfets = {name: nfet_of(device, isolated) for name, device in devices.items()}
 
-    # capacitor columns
-    cap_w = max(capacitor.w_um for capacitor in design.capacitors)
-    pitch = snap(cap_w + 2 * tech.MET3_OVER_CAPM + tech.PLATE_SPACE)
-    cap_x0 = snap(EDGE + STRAP + CAPM_CLEARANCE)
+    # rows of capacitors: storage capacitors hang from the band, coupling capacitors stand on it
     cs_h = max(caps[f"cs{stage}"].l_um for stage in range(1, stages + 1))
     cc_h = max(caps[f"cc{stage}"].l_um for stage in range(1, stages + 1))
 
@@ -114,25 +133,42 @@ def plan(design):
     rf_bus = (snap(cc_y1 + CAPM_CLEARANCE), snap(cc_y1 + CAPM_CLEARANCE + BUS))
     height = snap(rf_bus[1] + EDGE)
 
-    # left end: substrate ring, wells, tie diode, then the first device
-    ring_x0 = EDGE
+    # left end with the substrate ring at the cell edge: wells, tie diode, then the first device
+    left_span = RING + RING_TO_NWELL + tech.NWELL_OVER_DNWELL + DIODE_INSET + design.tie_diode_um + DIODE_TO_NTAP
+    first = nfets["m1_1"]
+    x = EDGE + left_span - first.nring[0]
+
+    # stages left to right: each device pair as far left as its capacitors allow, and each capacitor as far
+    # left as its row allows while it still covers the strap that comes down or up to it
+    cap_x0 = snap(EDGE + STRAP + CAPM_CLEARANCE)
+    unit = {name: Placed(devices[name], nfet, 0.0, 0.0, False) for name, nfet in nfets.items()}
+    free = {"cc": cap_x0, "cs": cap_x0}
+    rows = []
+    for stage in range(1, stages + 1):
+        cc, cs = caps[f"cc{stage}"], caps[f"cs{stage}"]
+        one, two = _pair(unit[f"m1_{stage}"], unit[f"m2_{stage}"], 0.0, 0.0)
+        pump, output = _centres(one, two)
+        if rows:
+            x = rows[-1]["outline_right"] + STAGE_GAP - one.nfet.outline[0]
+        x = snap_up(max(x, free["cc"] + reach(cc.w_um) - pump, free["cs"] + reach(cs.w_um) - output))
+
+        one, two = _pair(unit[f"m1_{stage}"], unit[f"m2_{stage}"], x, band_middle)
+        pump, output = _centres(one, two)
+        cc_x0 = snap_up(max(free["cc"], pump + reach(cc.w_um) - cc.w_um))
+        cs_x0 = snap_up(max(free["cs"], output + reach(cs.w_um) - cs.w_um))
+        row = {"stage": stage, "m1": one, "m2": two, "pump": pump, "output": output,
+               "cc": (cc_x0, snap(cc_y0), snap(cc_x0 + cc.w_um), snap(cc_y0 + cc.l_um)),
+               "cs": (cs_x0, snap(cs_y1 - cs.l_um), snap(cs_x0 + cs.w_um), cs_y1),
+               "outline_right": snap(two.x + two.nfet.outline[2])}
+        free = {"cc": snap(row["cc"][2] + CAPM_PITCH_GAP), "cs": snap(row["cs"][2] + CAPM_PITCH_GAP)}
+        rows.append(row)
+    placed = [item for row in rows for item in (row["m1"], row["m2"])]
+
+    # the wells and the diode follow the first device where the capacitors pushed it right
+    ring_x0 = snap(rows[0]["m1"].x + first.nring[0] - left_span)
     dnwell_x0 = snap(ring_x0 + RING + RING_TO_NWELL + tech.NWELL_OVER_DNWELL)
     diode_x0 = snap(dnwell_x0 + DIODE_INSET)
     diode_x1 = snap(diode_x0 + design.tie_diode_um)
-    first = nfets[design.device("m1_1").name]
-    x = snap(diode_x1 + DIODE_TO_NTAP - first.nring[0])
-
-    # devices: M1 mirrored so that a<k> lies on the top track of both devices of a stage
-    placed, rows = [], []
-    for stage in range(1, stages + 1):
-        m1, m2 = design.device(f"m1_{stage}"), design.device(f"m2_{stage}")
-        one = Placed(m1, nfets[m1.name], x, snap(band_middle - nfets[m1.name].middle), True)
-        x2 = snap(x + nfets[m1.name].outline[2] - nfets[m2.name].outline[0])
-        two = Placed(m2, nfets[m2.name], x2, snap(band_middle - nfets[m2.name].middle), False)
-        placed += [one, two]
-        cap_left = snap(cap_x0 + (stage - 1) * pitch)
-        rows.append({"stage": stage, "m1": one, "m2": two, "cap_x": (cap_left, snap(cap_left + cap_w))})
-        x = snap(x + pitch)
 
     # tracks are the overlap of every device's bus
     top = (max(_bus(item, "top")[0] for item in placed), min(_bus(item, "top")[1] for item in placed))
@@ -140,64 +176,63 @@ def plan(design):
 
     # stacks: a<k> between the two devices of a stage, v<k> in the gap after M2
     for index, row in enumerate(rows):
-        one, two, (cap_left, cap_right) = row["m1"], row["m2"], row["cap_x"]
-        join = (one.bus_x[1], two.bus_x[0])
-        centre = (join[0] + join[1]) / 2
-        row["pump_join"] = (join[0], top[0], join[1], top[1])
-        row["pump_stack"] = _stack(centre, top)
-        after = rows[index + 1]["m1"].bus_x[0] if index + 1 < len(rows) else None
-        gap_left = two.bus_x[1]
-
-        # midway to where the next stage's input starts, also after the last stage
-        centre = snap((gap_left + one.bus_x[0] + pitch) / 2)
-        row["output_stack"] = _stack(centre, bottom)
-        row["output_join"] = (gap_left, bottom[0], after if after is not None else row["output_stack"][2], bottom[1])
-        for name in ("pump_stack", "output_stack"):
-            stack = row[name]
-            if stack[0] < cap_left + 1.0 or stack[2] > cap_right - 1.0:
-                raise DesignError(f"layout: stage {row['stage']} {name.replace('_', ' ')} falls outside its capacitor column;"
-                                  " widen the capacitors or narrow the devices")
+        one, two = row["m1"], row["m2"]
+        row["pump_join"] = (one.bus_x[1], top[0], two.bus_x[0], top[1])
+        row["pump_stack"] = _stack(row["pump"], top)
+        after = rows[index + 1]["m1"].bus_x[0] if index + 1 < len(rows) else row["pump_stack"][2]
+        row["output_stack"] = _stack(row["output"], bottom)
+        row["output_join"] = (two.bus_x[1], bottom[0], max(after, row["output_stack"][2]), bottom[1])
+        row["cap_x"] = (min(row["cc"][0], row["cs"][0]), max(row["cc"][2], row["cs"][2]))
 
     # right end of the band
-    last = rows[-1]["m2"]
-    dnwell_x1 = snap(max(placed_device.ring("hole")[2] for placed_device in placed) + tech.DNWELL_OVER_HOLE)
+    dnwell_x1 = snap(max(item.ring("hole")[2] for item in placed) + tech.DNWELL_OVER_HOLE)
     ring_x1 = snap(dnwell_x1 + tech.NWELL_OVER_DNWELL + RING_TO_NWELL + RING)
-    cap_right = rows[-1]["cap_x"][1]
+    cap_left = min(min(row["cc"][0], row["cs"][0]) for row in rows)
+    cap_right = max(max(row["cc"][2], row["cs"][2]) for row in rows)
+    cc_left = min(row["cc"][0] for row in rows)
+    cc_right = max(row["cc"][2] for row in rows)
     width = snap(max(cap_right + tech.MET3_OVER_CAPM, ring_x1 + implant, rows[-1]["output_stack"][2]) + EDGE)
-    if last.ring("outline")[2] > ring_x1:
-        raise DesignError("layout: placer lost the last device")
 
-    hole_y0 = min(placed_device.ring("hole")[1] for placed_device in placed)
-    hole_y1 = max(placed_device.ring("hole")[3] for placed_device in placed)
+    hole_y0 = min(item.ring("hole")[1] for item in placed)
+    hole_y1 = max(item.ring("hole")[3] for item in placed)
     dnwell = (dnwell_x0, snap(hole_y0 - tech.DNWELL_OVER_HOLE), dnwell_x1, snap(hole_y1 + tech.DNWELL_OVER_HOLE))
-    diode_y0 = snap(bottom[0] + 0.2)
-    diode = (diode_x0, diode_y0, diode_x1, snap(diode_y0 + design.tie_diode_um))
-    if diode[3] > bottom[1] - 0.1:
-        raise DesignError("tie_diode_um: the tie diode does not fit under the VSS track")
+
+    # tie diode under the VSS track, inside the deep n-well
+    diode_y1 = snap(bottom[1] - DIODE_UNDER_TRACK)
+    diode = (diode_x0, snap(diode_y1 - design.tie_diode_um), diode_x1, diode_y1)
+    if isolated and diode[1] < dnwell[1] + DIODE_INSET:
+        room = snap(diode_y1 - dnwell[1] - DIODE_INSET)
+        raise DesignError(f"tie_diode_um: a {design.tie_diode_um:g} um tie diode does not fit in the deep n-well under"
+                          f" the VSS track (at most {room:g} um beside these devices)")
+    vss_strap = (EDGE, vss_bus[0], EDGE + STRAP, bottom[1])
+    pad_low = min(bottom[0], snap(diode[1] - tech.MET2_OVER_VIA1_END)) if isolated else bottom[0]
+    vss_pad = (EDGE, pad_low, rows[0]["m1"].bus_x[0], bottom[1])
+
+    capm = {}
+    for row in rows:
+        capm[f"cc{row['stage']}"], capm[f"cs{row['stage']}"] = row["cc"], row["cs"]
+    if cap_left < cap_x0 - 1e-9:
+        raise DesignError("layout: placer put a capacitor over the VSS strap")
 
     return Floorplan(design, width, height, placed, rows, top, bottom,
                      (ring_x0, band_y0, ring_x1, band_y1), dnwell if isolated else None, diode if isolated else None,
-                     (EDGE, vss_bus[0], EDGE + STRAP, bottom[1]), (EDGE, vss_bus[0], snap(cap_right + tech.MET3_OVER_CAPM), vss_bus[1]),
-                     (snap(cap_x0 - tech.MET3_OVER_CAPM), rf_bus[0], snap(cap_right + tech.MET3_OVER_CAPM), rf_bus[1]),
-                     {"cs": (cs_y0, cs_y1), "cc": (cc_y0, cc_y1), "pitch": pitch})
+                     vss_strap, (EDGE, vss_bus[0], snap(cap_right + tech.MET3_OVER_CAPM), vss_bus[1]),
+                     (snap(min(cc_left, cap_x0) - tech.MET3_OVER_CAPM), rf_bus[0], snap(cc_right + tech.MET3_OVER_CAPM), rf_bus[1]),
+                     vss_pad, {"cs": (cs_y0, cs_y1), "cc": (cc_y0, cc_y1)}, capm)
 
 
-def check_chain(design):
-    """Refuse, before anything is drawn, a chain that the fixed tracks would wire otherwise."""
-    stages = design.stages
-    for stage in range(1, stages + 1):
-        one, two = design.device(f"m1_{stage}"), design.device(f"m2_{stage}")
-        if one.source != two.drain:
-            raise DesignError(f"devices[{one.name}].source: the row joins it to {two.name}'s drain {two.drain!r}")
-        if stage < stages and design.device(f"m1_{stage + 1}").drain != two.source:
-            raise DesignError(f"devices[{two.name}].source: the row joins it to the next stage's input")
-    if design.device(f"m2_{stages}").source != "VOUT":
-        raise DesignError("devices: the last stage must end on VOUT")
-    if design.device("m1_1").drain != "VSS":
-        raise DesignError("devices[m1_1].drain: the layout takes VSS from the first device's drain")
-    for device in design.devices:
-        if device.body != device.drain and (design.isolated or device.body != "VSS"):
-            raise DesignError(f"devices[{device.name}].body: the layout ties a body only to its drain, or to VSS in trad")
+def strap_width(capm_width):
+    return min(STRAP, capm_width)
+
+
+def reach(capm_width):
+    """Least distance from a strap's centre to the far edge of the capm that it lands on."""
+    half = strap_width(capm_width) / 2
+    return half + min(STRAP_INSET, capm_width / 2 - half)
+
+
+def snap_up(value):
+    return snap(math.ceil(value / tech.GRID - 1e-6) * tech.GRID)
 
 
 def _bus(item, side):
@@ -209,11 +244,9 @@ def _bus(item, side):
 
 
 def _stack(centre, track):
-    inset = 0.1
-    return (snap(centre - STRAP / 2), snap(track[0] + inset), snap(centre + STRAP / 2), snap(track[1] - inset))
+    return (snap(centre - STRAP / 2), snap(track[0] + STACK_INSET), snap(centre + STRAP / 2), snap(track[1] - STACK_INSET))
 
 
 def footprint(design):
     """Width and height of the drawn cell in um, without drawing it."""
-    floorplan = plan(design)
-    return floorplan.width, floorplan.height
+    return plan(design).core

@@ -9,6 +9,16 @@ from . import tech
 
 SD = tech.SD_LENGTH
 
+# met2 buses: half the gap between them, and the least height, which keeps a via stack on narrow fingers
+BUS_OFF_MIDDLE = 0.15
+BUS_MIN_HEIGHT = 0.8
+
+# a source column reaches down past the diffusion to the source bus, a met1 space from the p+ ring
+SOURCE_STRIP_REACH = 0.25
+
+# drain column vias stop a via space below the vias of the gate bar
+GATE_VIA_CLEARANCE = 0.11
+
 
 def snap(value):
     return round(round(value / tech.GRID) * tech.GRID, 3)
@@ -188,8 +198,8 @@ class Nfet:
     @property
     def drain_bus(self):
         """(y0, y1) of the met2 bus on the gate side; the source bus is its mirror about the middle."""
-        top = self.bar[1] + 0.04
-        return self.middle + 0.15, top
+        low = self.middle + BUS_OFF_MIDDLE
+        return low, max(self.bar[1] + 0.04, low + BUS_MIN_HEIGHT)
 
     @property
     def source_bus(self):
@@ -221,7 +231,8 @@ class Nfet:
         canvas.box(tech.LI, SD, licon_y - li, width - SD, licon_y + tech.LICON_SIZE + li)
         for x in cuts(SD, width - SD, tech.MCON_SIZE, tech.MCON_SPACE, met1):
             canvas.box(tech.MCON, x, licon_y, x + tech.MCON_SIZE, licon_y + tech.MCON_SIZE)
-        canvas.box(tech.MET1, SD - met1, licon_y - met1, width - SD + met1, licon_y + tech.MCON_SIZE + met1)
+        gate_met1 = (licon_y - met1, licon_y + tech.MCON_SIZE + met1)
+        canvas.box(tech.MET1, SD - met1, gate_met1[0], width - SD + met1, gate_met1[1])
 
         # source and drain columns
         drain_low, drain_high = self.drain_bus
@@ -241,11 +252,16 @@ class Nfet:
             for y in mcons:
                 canvas.box(tech.MCON, left, y, left + tech.MCON_SIZE, y + tech.MCON_SIZE)
             strip_low, strip_high = mcons[0] - met1, mcons[-1] + tech.MCON_SIZE + met1
-            canvas.box(tech.MET1, centre - 0.13, strip_low, centre + 0.13, strip_high)
+
+            # drain columns join the gate bar, which is their own net; source columns reach down to their bus
             if self.terminal(index) == "drain":
-                span = (max(drain_low + via, strip_low + via), strip_high - via)
+                strip_high = gate_met1[1]
+                span = (max(drain_low + tech.MET2_OVER_VIA1, strip_low + via), gate_met1[0] - GATE_VIA_CLEARANCE)
             else:
-                span = (strip_low + via, min(source_high - via, strip_high - via))
+                strip_low = min(strip_low, -SOURCE_STRIP_REACH)
+                span = (max(strip_low + via, source_low + tech.MET2_OVER_VIA1),
+                        min(source_high - tech.MET2_OVER_VIA1, strip_high - via))
+            canvas.box(tech.MET1, centre - 0.13, strip_low, centre + 0.13, strip_high)
             for y in cuts(*span, tech.VIA1_SIZE, tech.VIA1_SPACE):
                 canvas.box(tech.VIA1, centre - tech.VIA1_SIZE / 2, y, centre + tech.VIA1_SIZE / 2, y + tech.VIA1_SIZE)
 

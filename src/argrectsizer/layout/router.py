@@ -1,8 +1,7 @@
 """Fixed-track router of the stage row"""
 
-from ..design import DesignError
 from . import tech
-from .placer import TAB, RING
+from .placer import RING, TAB, strap_width
 from .primitives import cuts, snap, via_stack
 
 METALS = {"met1": tech.MET1, "met2": tech.MET2, "met3": tech.MET3, "met4": tech.MET4}
@@ -42,10 +41,9 @@ def _segment(placed, ring, side):
 def _bridge(wires, net, left, right, ring):
     """Join the rings of two neighbouring devices in met1 along their top and bottom sides."""
     for side in ("top", "bottom"):
-        low = max(_segment(left, ring, side)[0], _segment(right, ring, side)[0])
-        high = min(_segment(left, ring, side)[1], _segment(right, ring, side)[1])
-        if high - low < tech.MET1_WIDTH:
-            raise DesignError(f"layout: the {ring} of {left.device.name} and {right.device.name} do not line up")
+        # span both sides where the devices differ in height
+        low = min(_segment(left, ring, side)[0], _segment(right, ring, side)[0])
+        high = max(_segment(left, ring, side)[1], _segment(right, ring, side)[1])
         wires.box(net, "met1", left.ring(ring)[2] - RING, low, right.ring(ring)[0] + RING, high)
 
 
@@ -53,32 +51,34 @@ def route(canvas, floorplan):
     """Draw every net of the row; returns {net: [(metal, box)]}."""
     design, wires = floorplan.design, Wires(canvas)
     bottom = floorplan.bottom_track
-    cs_y0, cs_y1 = floorplan.caps["cs"]
-    cc_y0, cc_y1 = floorplan.caps["cc"]
-    capacitors = {capacitor.name: capacitor for capacitor in design.capacitors}
 
     # pump nodes: met2 join, stack to met4, strap up into the coupling capacitor's top plate
     for row in floorplan.stages:
-        stage = row["stage"]
         pump = row["m1"].device.source
         wires.box(pump, "met2", *row["pump_join"])
         wires.stack(pump, row["pump_stack"], 2, 4)
-        x0, y0, x1, _ = row["pump_stack"]
-        wires.box(pump, "met4", x0, y0, x1, cc_y0 + 1.0)
+        cc = row["cc"]
+        _, y0, _, _ = row["pump_stack"]
+        half = strap_width(cc[2] - cc[0]) / 2
+        wires.box(pump, "met4", row["pump"] - half, y0, row["pump"] + half, cc[1] + min(1.0, cc[3] - cc[1]))
 
         # stage output: met2 join to the next stage, stack, strap down into the storage capacitor
         output = row["m2"].device.source
         wires.box(output, "met2", *row["output_join"])
         wires.stack(output, row["output_stack"], 2, 4)
-        x0, _, x1, y1 = row["output_stack"]
-        wires.box(output, "met4", x0, cs_y1 - 1.0, x1, y1)
+        cs = row["cs"]
+        _, _, _, y1 = row["output_stack"]
+        half = strap_width(cs[2] - cs[0]) / 2
+        wires.box(output, "met4", row["output"] - half, cs[3] - min(1.0, cs[3] - cs[1]), row["output"] + half, y1)
 
-        # bottom plates: tabs to the RF bus above and the VSS bus below
-        left, right = row["cap_x"]
-        centre = (left + right) / 2
-        cc = capacitors[f"cc{stage}"]
-        wires.box("RF", "met3", centre - TAB / 2, cc_y0 + cc.l_um, centre + TAB / 2, floorplan.rf_bus[1])
-        wires.box("VSS", "met3", centre - TAB / 2, floorplan.vss_bus[1], centre + TAB / 2, cs_y0)
+        # bottom plates: tabs no wider than the plate, to the RF bus above and the VSS bus below
+        enclosure = tech.MET3_OVER_CAPM
+        half = min(TAB, cc[2] - cc[0] + 2 * enclosure) / 2
+        centre = (cc[0] + cc[2]) / 2
+        wires.box("RF", "met3", centre - half, cc[3], centre + half, floorplan.rf_bus[1])
+        half = min(TAB, cs[2] - cs[0] + 2 * enclosure) / 2
+        centre = (cs[0] + cs[2]) / 2
+        wires.box("VSS", "met3", centre - half, floorplan.vss_bus[1], centre + half, cs[1])
     wires.box("RF", "met3", *floorplan.rf_bus)
     wires.box("VSS", "met3", *floorplan.vss_bus)
 
@@ -86,8 +86,7 @@ def route(canvas, floorplan):
     wires.box("VSS", "met3", *floorplan.vss_strap)
     x0, _, x1, _ = floorplan.vss_strap
     wires.stack("VSS", (x0, snap(bottom[0] + 0.1), x1, snap(bottom[1] - 0.1)), 2, 3)
-    first = floorplan.device("m1_1")
-    wires.box("VSS", "met2", x0, bottom[0], first.bus_x[0], bottom[1])
+    wires.box("VSS", "met2", *floorplan.vss_pad)
 
     # substrate ring to VSS under the track
     ring_x0 = floorplan.band[0]

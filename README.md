@@ -33,28 +33,28 @@ Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means
 
 | command | does |
 |---|---|
-| `make build` | every layout (`build/gds/{cell}.gds`), schematic (`build/netlist/{cell}.spice`) and pin map (`build/pins/{cell}.json`) from `designs/*.json` |
-| `make check-layout` | the guard-ring check on every built layout |
+| `make build` | every layout (`build/gds/{cell}.gds`), schematic (`build/netlist/{cell}.spice`) and pin map (`build/pins/{cell}.json`) from `designs/*.json` and the spread of sizes in `designs/sizes/*.json` |
+| `make check-layout` | the guard-ring check and the plate check on every built layout |
 | `make reduced` | Magic's R+C netlist of each cell (`build/extracted/{cell}.spice`, from `signoff extract`) and the reduced netlist that the benches simulate (`build/reduced/{cell}.spice`) |
 | `make compare` | a 1 us transient from zero on Magic's and the reduced netlist, which fails if VOUT differs by more than 3 mV (`CELL=rect900_gb POINTS="tt:27"` by default) |
-| `make designs` | rewrites `designs/rect900_*.json` from `designs/rect900.py` |
-| `argrectsizer layout DESIGN` | one design's GDS, schematic and pin map |
+| `make designs` | rewrites `designs/rect900_*.json` from `designs/rect900.py` and `designs/sizes/*.json` from `designs/sizes.py` |
+| `argrectsizer layout DESIGN` | one design's GDS, schematic and pin map, and prints the width and height of its core |
 | `argrectsizer netlist DESIGN` | one design's schematic |
 | `argrectsizer signoff` | `signoff run signoff/rect900.toml` from the project root |
 | `python -m argrectsizer.reduce EXTRACTED SCHEMATIC -o OUT` | reduces one Magic netlist against its schematic |
 | `python -m argrectsizer.compare --cell CELL --point tt:27 ss:-40` | the comparison at the given corners and temperatures, with `--views` to add the schematic and Magic's netlist on the default solver |
 
-`size`, `bench` and `views` are not part of this release. A bad design file stops with one line that names the field, before anything is written.
+`size`, `bench` and `views` are not part of this release. A design file that can't be drawn stops with one line that names the field and exit status 2, before any file or folder is written. The page `doc/layout.rst` lists the rules of the design file.
 
 ## Layout
 
-The layout is drawn with `klayout.db` from the project's own primitives (`nfet_iso`, `nfet_sub`, `mim`, `pd2nw`, `via_stack`), and every rule value lives in `src/argrectsizer/layout/tech.py` with its rule name. The stages sit in one row. M1 of every stage is mirrored about the band's middle, so the pump node `a<k>` lies on the upper met2 track of both devices of a stage and the stage output `v<k>` on the lower track that runs on into the next stage. Storage capacitors lie below the band, coupling capacitors above it. The RF bus runs on met3 above the coupling row and reaches each bottom plate through a met3 tab, and met4 over a coupling capacitor carries only its pump node. VSS and VOUT are met2 rails at the row ends, and the ports are labelled on metal in the top cell.
+The layout is drawn with `klayout.db` from the project's own primitives (`nfet_iso`, `nfet_sub`, `mim`, `pd2nw`, `via_stack`), and every rule value lives in `src/argrectsizer/layout/tech.py` with its rule name. The stages sit in one row. M1 of every stage is mirrored about the band's middle, so the pump node `a<k>` lies on the upper met2 track of both devices of a stage and the stage output `v<k>` on the lower track that runs on into the next stage. Storage capacitors lie below the band, coupling capacitors above it. The RF bus runs on met3 above the coupling row and reaches each bottom plate through a met3 tab, and met4 over a coupling capacitor carries only its pump node. VSS and VOUT are met2 rails at the row ends, and the ports are labelled on metal in the top cell. Each part of a column is placed against its own outline, so Cc and Cs of other sizes, a taper along the chain and fingers down to 0.42 um are drawn clean. Eighteen cells are judged in every `signoff run`: the two reference cells and a fixed spread of sixteen sizes of both variants (2 to 8 stages, 10 to 60 um devices in 2 to 12 fingers, L of 0.15 to 0.5 um, Cc and Cs of 1 to 5 pF in both orders, and tapers), which `doc/layout.rst` lists.
 
 In `rect900_gb` the n-well strips between the p-wells form the deep n-well tap, tied to VOUT. A reverse-biased `sky130_fd_pr__diode_pd2nw_05v5` from VSS to that tap is drawn and in the schematic, so that LVS sees where the deep n-well is tied.
 
 ## Checks
 
-`signoff` judges DRC (the kit's KLayout deck and Magic's full rules), LVS, extraction, the specification and the planted faults of `signoff/rect900.toml`. The project's own check is the guard-ring check of `make check-layout`. It finds every gate in the GDS and requires a closed, contacted p+ ring for an `nfet_sub` device, and a p+ ring in its p-well with an n+ ring on the n-well around it for an `nfet_iso` device.
+`signoff` judges DRC (the kit's KLayout deck and Magic's full rules), LVS, extraction, the specification and the planted faults of `signoff/rect900.toml`. The project's own checks are those of `make check-layout`. The guard-ring check finds every gate in the GDS and requires a closed, contacted p+ ring for an `nfet_sub` device, and a p+ ring in its p-well with an n+ ring on the n-well around it for an `nfet_iso` device. The plate check traces the nets of the flattened GDS up to met4 and fails a MIM capacitor whose plates are shorted, whose top plate is on RF or VSS or shared with another capacitor, or that has met4 of another net over it, and ports that are missing or joined.
 
 The benches simulate the reduced netlist, which `signoff run` finds through `extracted` in `signoff/rect900.toml`, matches against the schematic in `lvs` and checks for Magic's wiring capacitance in `pex`. It keeps every capacitor and device of Magic's netlist and reduces each net's resistors exactly at DC onto the port, the node that carries the net's name and one node for each terminal of each drawn device. Inner nets keep their schematic names (`a1`, `v1`), so a bench can probe them. The schematic writes every transistor as the extraction does, as the width of one finger with `m` equal to the finger count and one finger's areas and perimeters. The page `doc/reduced.rst` gives the method and its comparison with Magic's netlist.
 
@@ -62,4 +62,4 @@ The planted faults are patches in `tests/faults/`, which `signoff` applies to a 
 
 ## CI
 
-`.ci/run` installs what it uses, runs `make test`, `make build`, `make check-layout`, `make reduced`, `make compare` and the whole `signoff run signoff/rect900.toml`, and prints `signoff/pending`. It passes with an empty HOME. Its run time on two cores is in `doc/budget.rst`.
+`.ci/run` installs what it uses (make, patch, git, python3-venv and python3-pip from Debian, the package and its test extras from PyPI), runs `make test`, `make build`, `make check-layout`, `make -j2 reduced`, `make compare` and the whole `signoff run signoff/rect900.toml`, and prints `signoff/pending`. It passes with an empty HOME. Its run time on two cores is in `doc/budget.rst`.
