@@ -82,10 +82,11 @@ until the benches time their own runs.
 CI run time
 -----------
 
-``.ci/run`` took 100 s on a clean clone with an empty HOME under
+``.ci/run`` took 210 s on a clean clone with an empty HOME under
 ``taskset -c 0,1``, and ended with ``SIGNOFF OPEN`` and exit 0. No bench
 exists yet, so the time is that of the tests, the build, the reduction, the
-comparison at one point and the drawn checks.
+comparison at one point and the drawn checks of eighteen cells (the two
+reference cells and the spread of sizes of the page *Layout generator*).
 
 .. list-table::
    :header-rows: 1
@@ -93,25 +94,28 @@ comparison at one point and the drawn checks.
    * - Step
      - Time
    * - packages and venv
-     - 19 s
-   * - ``make test`` (229 cases)
-     - 37 s
-   * - ``make build`` and ``make check-layout``
-     - 1 s
-   * - ``make reduced`` (both cells)
-     - 11 s
+     - 20 s
+   * - ``make test`` (704 cases)
+     - 53 s
+   * - ``make build`` and ``make check-layout`` (18 cells)
+     - 9 s
+   * - ``make -j2 reduced`` (18 cells)
+     - 49 s
    * - ``make compare`` (``rect900_gb`` at tt 27 C, Magic on KLU and
        reduced, two runs at once)
-     - 21 s
+     - 26 s
    * - ``signoff run signoff/rect900.toml``
-     - 11 s
+     - 53 s
 
 The items of the sign-off run overlap on its two threads. Its log gives DRC
-of both cells 6 s, LVS 2 s, pex 2 s and the two faults 4 s. The unit tests
-include ``tests/test_reduced_faults.py``, which builds and reduces two
-patched copies of the project (about 15 s).
+of the eighteen cells 23 s, LVS 28 s, pex 28 s and the two faults 24 s. The
+unit tests include ``tests/test_reduced_faults.py``, which builds and
+reduces the two reference cells of two patched copies of the project (about
+15 s). The run took 100 s before the spread of sizes and its tests, and most
+of the 110 s added go to the reduction and sign-off of sixteen more cells
+and to the new unit tests.
 
-The clean-clone run was made on commit ``0f22dd7`` by::
+The clean-clone run was made on commit ``84da117`` by::
 
     rm -rf ../clean && git clone -q . ../clean && cd ../clean
     HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run
