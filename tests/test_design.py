@@ -96,6 +96,14 @@ def refused(tmp_path, change, pattern, variant="gb"):
     assert "\n" not in str(caught.value)
 
 
+def judged(tmp_path, change, accepted, read, value, pattern):
+    """An accepted change loads with the value it set; any other is refused in one line that matches."""
+    if accepted:
+        assert read(design.load(write_record(tmp_path, change))) == value
+    else:
+        refused(tmp_path, change, pattern)
+
+
 # bad design files
 
 @pytest.mark.parametrize("case", sorted(REFUSALS))
@@ -278,94 +286,64 @@ def test_folder_as_file(tmp_path):
 def test_finger_width_limits(tmp_path, w_um, accepted):
     # 8 fingers: 3.36 um is 0.42 um a finger, 3.32 um is 0.415 um, 799.96 um is 99.995 um, 800 um is 100 um
     change = lambda record: record["devices"][0].update(w_um=w_um)
-    if accepted:
-        assert design.load(write_record(tmp_path, change)).devices[0].w_um == w_um
-    else:
-        refused(tmp_path, change, r"^devices\[0\]\.w_um: .*(0\.42|100) um")
+    judged(tmp_path, change, accepted, lambda loaded: loaded.devices[0].w_um, w_um, r"^devices\[0\]\.w_um: .*(0\.42|100) um")
 
 
 @pytest.mark.parametrize("l_um, accepted", [(0.15, True), (0.145, False), (20.195, True), (20.2, False)])
 def test_length_limits(tmp_path, l_um, accepted):
     change = lambda record: record["devices"][3].update(l_um=l_um)
-    if accepted:
-        assert design.load(write_record(tmp_path, change)).devices[3].l_um == l_um
-    else:
-        refused(tmp_path, change, r"^devices\[3\]\.l_um: .*(0\.15|20\.2) um")
+    judged(tmp_path, change, accepted, lambda loaded: loaded.devices[3].l_um, l_um, r"^devices\[3\]\.l_um: .*(0\.15|20\.2) um")
 
 
 @pytest.mark.parametrize("fingers, accepted", [(2, True), (8, True), (7, False), (9, False), (0, False), (-2, False)])
 def test_finger_count(tmp_path, fingers, accepted):
     change = lambda record: record["devices"][1].update(fingers=fingers, w_um=4.0)
-    if accepted:
-        assert design.load(write_record(tmp_path, change)).devices[1].fingers == fingers
-    else:
-        refused(tmp_path, change, r"^devices\[1\]\.fingers: ")
+    judged(tmp_path, change, accepted, lambda loaded: loaded.devices[1].fingers, fingers, r"^devices\[1\]\.fingers: ")
 
 
 @pytest.mark.parametrize("key", ["w_um", "l_um"])
 @pytest.mark.parametrize("side, accepted", [(1.0, True), (0.995, False)])
 def test_capacitor_side(tmp_path, key, side, accepted):
     change = lambda record: record["capacitors"][4].update({key: side})
-    if accepted:
-        assert getattr(design.load(write_record(tmp_path, change)).capacitors[4], key) == side
-    else:
-        refused(tmp_path, change, rf"^capacitors\[4\]\.{key}: 0\.995 um is below")
+    judged(tmp_path, change, accepted, lambda loaded: getattr(loaded.capacitors[4], key), side, rf"^capacitors\[4\]\.{key}: 0\.995 um is below")
 
 
 @pytest.mark.parametrize("value, accepted", [(0.5, True), (0.495, False), (2.0, True), ("1u", False), (0, False),
                                              (float("nan"), False), (True, False)])
 def test_tie_diode_side(tmp_path, value, accepted):
     change = lambda record: record.update(tie_diode_um=value)
-    if accepted:
-        assert design.load(write_record(tmp_path, change)).tie_diode_um == value
-    else:
-        refused(tmp_path, change, r"^design\.tie_diode_um: ")
+    judged(tmp_path, change, accepted, lambda loaded: loaded.tie_diode_um, value, r"^design\.tie_diode_um: ")
 
 
 @pytest.mark.parametrize("value, accepted", [(20.0, True), (20.005, False), (0.505, True), (0.502, False)])
 def test_tie_diode_largest_and_grid(tmp_path, value, accepted):
     change = lambda record: record.update(tie_diode_um=value)
-    if accepted:
-        assert design.load(write_record(tmp_path, change)).tie_diode_um == value
-    else:
-        refused(tmp_path, change, r"^design\.tie_diode_um: .*(above 20|grid)")
+    judged(tmp_path, change, accepted, lambda loaded: loaded.tie_diode_um, value, r"^design\.tie_diode_um: .*(above 20|grid)")
 
 
 @pytest.mark.parametrize("w_um, accepted", [(3.36, True), (3.4, True), (3.38, False), (3.364, False)])
 def test_finger_on_grid(tmp_path, w_um, accepted):
     # 8 fingers: 3.4 um is 0.425 um a finger, 3.38 um is 0.4225 um and 3.364 um 0.4205 um
     change = lambda record: record["devices"][0].update(w_um=w_um)
-    if accepted:
-        assert design.load(write_record(tmp_path, change)).devices[0].w_um == w_um
-    else:
-        refused(tmp_path, change, r"^devices\[0\]\.w_um: .* off the 0\.005 um grid")
+    judged(tmp_path, change, accepted, lambda loaded: loaded.devices[0].w_um, w_um, r"^devices\[0\]\.w_um: .* off the 0\.005 um grid")
 
 
 @pytest.mark.parametrize("l_um, accepted", [(0.155, True), (0.152, False), (0.5, True), (0.5001, False)])
 def test_length_on_grid(tmp_path, l_um, accepted):
     change = lambda record: record["devices"][3].update(l_um=l_um)
-    if accepted:
-        assert design.load(write_record(tmp_path, change)).devices[3].l_um == l_um
-    else:
-        refused(tmp_path, change, r"^devices\[3\]\.l_um: .* off the 0\.005 um grid")
+    judged(tmp_path, change, accepted, lambda loaded: loaded.devices[3].l_um, l_um, r"^devices\[3\]\.l_um: .* off the 0\.005 um grid")
 
 
 @pytest.mark.parametrize("side, accepted", [(1000.0, True), (1000.005, False), (22.685, True), (22.682, False)])
 def test_capacitor_largest_side_and_grid(tmp_path, side, accepted):
     change = lambda record: record["capacitors"][2].update(l_um=side)
-    if accepted:
-        assert design.load(write_record(tmp_path, change)).capacitors[2].l_um == side
-    else:
-        refused(tmp_path, change, r"^capacitors\[2\]\.l_um: .*(above the largest|grid)")
+    judged(tmp_path, change, accepted, lambda loaded: loaded.capacitors[2].l_um, side, r"^capacitors\[2\]\.l_um: .*(above the largest|grid)")
 
 
 @pytest.mark.parametrize("fingers, accepted", [(200, True), (202, False)])
 def test_most_fingers(tmp_path, fingers, accepted):
     change = lambda record: record["devices"][1].update(fingers=fingers, w_um=fingers * 0.5)
-    if accepted:
-        assert design.load(write_record(tmp_path, change)).devices[1].fingers == fingers
-    else:
-        refused(tmp_path, change, r"^devices\[1\]\.fingers: must be within 2 to 200")
+    judged(tmp_path, change, accepted, lambda loaded: loaded.devices[1].fingers, fingers, r"^devices\[1\]\.fingers: must be within 2 to 200")
 
 
 @pytest.mark.parametrize("stages, accepted", [(32, True), (33, False)])
@@ -433,10 +411,7 @@ def test_unknown_key_lists_expected(tmp_path):
                                             ("rect_gb\n", False), ("réct", False)])
 def test_design_name(tmp_path, name, accepted):
     change = lambda record: record.update(name=name)
-    if accepted:
-        assert design.load(write_record(tmp_path, change)).name == name
-    else:
-        refused(tmp_path, change, r"^design\.name: ")
+    judged(tmp_path, change, accepted, lambda loaded: loaded.name, name, r"^design\.name: ")
 
 
 @pytest.mark.parametrize("variant, long_name", [("gb", "gate-bulk"), ("trad", "traditional"), ("dc", "dc-bulk")])

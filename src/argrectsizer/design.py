@@ -347,8 +347,6 @@ def _request(record, variant, stages):
         request = Request.from_dict(value)
     except RequestError as error:
         raise DesignError("request." + " ".join(str(error).splitlines())) from None
-    except (TypeError, ValueError, OverflowError) as error:
-        raise DesignError(f"request: can't be read ({' '.join(str(error).splitlines())})") from None
 
     # match the design
     if request.short_variant != variant:

@@ -62,9 +62,3 @@ def build(design):
     """The drawn layout and its pin map, nothing written yet."""
     layout, top, floorplan, shapes, pins = draw(design)
     return layout, {"cell": design.name, "width_um": floorplan.width, "height_um": floorplan.height, "ports": pins}
-
-
-def write(design, path):
-    layout, pins = build(design)
-    layout.write(path)
-    return pins

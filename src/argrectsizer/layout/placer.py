@@ -70,7 +70,6 @@ class Floorplan:
     vss_bus: tuple = None
     rf_bus: tuple = None
     vss_pad: tuple = None           # met2 from the VSS strap over the tie diode to the first device
-    caps: dict = field(default_factory=dict)
     capm: dict = field(default_factory=dict)   # capacitor name: capm box in the cell
 
     def device(self, name):
@@ -182,14 +181,11 @@ def plan(design):
         after = rows[index + 1]["m1"].bus_x[0] if index + 1 < len(rows) else row["pump_stack"][2]
         row["output_stack"] = _stack(row["output"], bottom)
         row["output_join"] = (two.bus_x[1], bottom[0], max(after, row["output_stack"][2]), bottom[1])
-        row["cap_x"] = (min(row["cc"][0], row["cs"][0]), max(row["cc"][2], row["cs"][2]))
 
     # right end of the band
     dnwell_x1 = snap(max(item.ring("hole")[2] for item in placed) + tech.DNWELL_OVER_HOLE)
     ring_x1 = snap(dnwell_x1 + tech.NWELL_OVER_DNWELL + RING_TO_NWELL + RING)
-    cap_left = min(min(row["cc"][0], row["cs"][0]) for row in rows)
     cap_right = max(max(row["cc"][2], row["cs"][2]) for row in rows)
-    cc_left = min(row["cc"][0] for row in rows)
     cc_right = max(row["cc"][2] for row in rows)
     width = snap(max(cap_right + tech.MET3_OVER_CAPM, ring_x1 + implant, rows[-1]["output_stack"][2]) + EDGE)
 
@@ -208,17 +204,13 @@ def plan(design):
     pad_low = min(bottom[0], snap(diode[1] - tech.MET2_OVER_VIA1_END)) if isolated else bottom[0]
     vss_pad = (EDGE, pad_low, rows[0]["m1"].bus_x[0], bottom[1])
 
-    capm = {}
-    for row in rows:
-        capm[f"cc{row['stage']}"], capm[f"cs{row['stage']}"] = row["cc"], row["cs"]
-    if cap_left < cap_x0 - 1e-9:
-        raise DesignError("layout: placer put a capacitor over the VSS strap")
+    capm = {f"{kind}{row['stage']}": row[kind] for row in rows for kind in ("cc", "cs")}
 
     return Floorplan(design, width, height, placed, rows, top, bottom,
                      (ring_x0, band_y0, ring_x1, band_y1), dnwell if isolated else None, diode if isolated else None,
                      vss_strap, (EDGE, vss_bus[0], snap(cap_right + tech.MET3_OVER_CAPM), vss_bus[1]),
-                     (snap(min(cc_left, cap_x0) - tech.MET3_OVER_CAPM), rf_bus[0], snap(cc_right + tech.MET3_OVER_CAPM), rf_bus[1]),
-                     vss_pad, {"cs": (cs_y0, cs_y1), "cc": (cc_y0, cc_y1)}, capm)
+                     (snap(cap_x0 - tech.MET3_OVER_CAPM), rf_bus[0], snap(cc_right + tech.MET3_OVER_CAPM), rf_bus[1]),
+                     vss_pad, capm)
 
 
 def strap_width(capm_width):

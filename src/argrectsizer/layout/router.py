@@ -1,7 +1,7 @@
 """Fixed-track router of the stage row"""
 
 from . import tech
-from .placer import RING, TAB, strap_width
+from .placer import RING, STACK_INSET, TAB, strap_width
 from .primitives import cuts, snap, via_stack
 
 METALS = {"met1": tech.MET1, "met2": tech.MET2, "met3": tech.MET3, "met4": tech.MET4}
@@ -47,6 +47,19 @@ def _bridge(wires, net, left, right, ring):
         wires.box(net, "met1", left.ring(ring)[2] - RING, low, right.ring(ring)[0] + RING, high)
 
 
+def _strap(wires, net, centre, capm, y0, y1):
+    """A met4 strap at centre, no wider than the capm it lands on."""
+    half = strap_width(capm[2] - capm[0]) / 2
+    wires.box(net, "met4", centre - half, y0, centre + half, y1)
+
+
+def _tab(wires, net, capm, y0, y1):
+    """A met3 tab from a bottom plate to its bus, no wider than the plate."""
+    half = min(TAB, capm[2] - capm[0] + 2 * tech.MET3_OVER_CAPM) / 2
+    centre = (capm[0] + capm[2]) / 2
+    wires.box(net, "met3", centre - half, y0, centre + half, y1)
+
+
 def route(canvas, floorplan):
     """Draw every net of the row; returns {net: [(metal, box)]}."""
     design, wires = floorplan.design, Wires(canvas)
@@ -54,38 +67,27 @@ def route(canvas, floorplan):
 
     # pump nodes: met2 join, stack to met4, strap up into the coupling capacitor's top plate
     for row in floorplan.stages:
-        pump = row["m1"].device.source
+        pump, cc = row["m1"].device.source, row["cc"]
         wires.box(pump, "met2", *row["pump_join"])
         wires.stack(pump, row["pump_stack"], 2, 4)
-        cc = row["cc"]
-        _, y0, _, _ = row["pump_stack"]
-        half = strap_width(cc[2] - cc[0]) / 2
-        wires.box(pump, "met4", row["pump"] - half, y0, row["pump"] + half, cc[1] + min(1.0, cc[3] - cc[1]))
+        _strap(wires, pump, row["pump"], cc, row["pump_stack"][1], cc[1] + min(1.0, cc[3] - cc[1]))
 
         # stage output: met2 join to the next stage, stack, strap down into the storage capacitor
-        output = row["m2"].device.source
+        output, cs = row["m2"].device.source, row["cs"]
         wires.box(output, "met2", *row["output_join"])
         wires.stack(output, row["output_stack"], 2, 4)
-        cs = row["cs"]
-        _, _, _, y1 = row["output_stack"]
-        half = strap_width(cs[2] - cs[0]) / 2
-        wires.box(output, "met4", row["output"] - half, cs[3] - min(1.0, cs[3] - cs[1]), row["output"] + half, y1)
+        _strap(wires, output, row["output"], cs, cs[3] - min(1.0, cs[3] - cs[1]), row["output_stack"][3])
 
-        # bottom plates: tabs no wider than the plate, to the RF bus above and the VSS bus below
-        enclosure = tech.MET3_OVER_CAPM
-        half = min(TAB, cc[2] - cc[0] + 2 * enclosure) / 2
-        centre = (cc[0] + cc[2]) / 2
-        wires.box("RF", "met3", centre - half, cc[3], centre + half, floorplan.rf_bus[1])
-        half = min(TAB, cs[2] - cs[0] + 2 * enclosure) / 2
-        centre = (cs[0] + cs[2]) / 2
-        wires.box("VSS", "met3", centre - half, floorplan.vss_bus[1], centre + half, cs[1])
+        # bottom plates: tabs to the RF bus above and the VSS bus below
+        _tab(wires, "RF", cc, cc[3], floorplan.rf_bus[1])
+        _tab(wires, "VSS", cs, floorplan.vss_bus[1], cs[1])
     wires.box("RF", "met3", *floorplan.rf_bus)
     wires.box("VSS", "met3", *floorplan.vss_bus)
 
     # VSS: strap up from the bus, stack to met2, track into the first device's drain bus
     wires.box("VSS", "met3", *floorplan.vss_strap)
     x0, _, x1, _ = floorplan.vss_strap
-    wires.stack("VSS", (x0, snap(bottom[0] + 0.1), x1, snap(bottom[1] - 0.1)), 2, 3)
+    wires.stack("VSS", (x0, snap(bottom[0] + STACK_INSET), x1, snap(bottom[1] - STACK_INSET)), 2, 3)
     wires.box("VSS", "met2", *floorplan.vss_pad)
 
     # substrate ring to VSS under the track
