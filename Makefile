@@ -7,7 +7,7 @@ CELLS := $(basename $(notdir $(DESIGNS)))
 GDS := $(CELLS:%=build/gds/%.gds)
 SOURCES := $(shell find src/argrectsizer -name '*.py' -o -name '*.j2')
 
-.PHONY: all build reduced compare test check-layout signoff designs clean
+.PHONY: all build reduced benches compare test check-layout signoff designs clean
 
 all: build
 
@@ -27,6 +27,12 @@ build/reduced/%.spice: build/gds/%.gds src/argrectsizer/reduce.py
 	signoff extract -D reduced= signoff/rect900.toml $*
 	PYTHONPATH=src $(PYTHON) -m argrectsizer.reduce build/extracted/$*.spice build/netlist/$*.spice -o $@
 
+# the sign-off decks of the benches, written from the reference design
+benches: build/benches/steady.sp
+
+build/benches/steady.sp: designs/rect900_gb.json $(SOURCES)
+	PYTHONPATH=src $(PYTHON) -m argrectsizer bench $< --decks build/benches
+
 # VOUT of the reduced netlist against Magic's after 1 us from zero, within 3 mV
 CELL ?= rect900_gb
 POINTS ?= tt:27
@@ -45,7 +51,7 @@ check-layout: build
 	PYTHONPATH=src $(PYTHON) -m argrectsizer.checks.guard_ring $(GDS)
 	PYTHONPATH=src $(PYTHON) -m argrectsizer.checks.plates $(GDS)
 
-signoff: reduced
+signoff: reduced benches
 	signoff run signoff/rect900.toml
 
 clean:

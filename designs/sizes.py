@@ -40,10 +40,17 @@ SPREAD = {
                             "the traditional twin of size_gb_n6_w10_f8, which has no tie diode"),
     "size_gb_n7_w40": ("gb", 7, (40, 8, 0.15), (40, 8, 0.15), (4, 25), (1.5, 25),
                        "seven stages of the reference devices, tall Cc"),
+    "size_gb_n4_stacked": ("gb", 4, (20, 4, 0.15), (20, 4, 0.15), (1, 4), (3, 25),
+                           "Cc and Cs stacked, cap_mim_m3_2 over cap_mim_m3_1, and Cc only 4 um wide"),
+    "size_trad_n3_stacked_cs": ("trad", 3, (30, 6, 0.15), (30, 6, 0.15), (1.5, 20), (4, 20),
+                                "only Cs stacked, at more than twice Cc"),
 }
 
 # tie diodes other than the default
 TIE_DIODES = {"size_gb_n6_w10_f8": 0.5}
+
+# stacked capacitors, which hold their capacitance on half the area
+STACKED = {"size_gb_n4_stacked": {"cc": True, "cs": True}, "size_trad_n3_stacked_cs": {"cs": True}}
 
 # tapers: name: variant, stages, (W first, W last, fingers, L), (Cc first, Cc last, width), (Cs first, Cs last, width)
 TAPERS = {
@@ -54,9 +61,9 @@ TAPERS = {
 }
 
 
-def side(picofarads, width):
+def side(picofarads, width, layers=1):
     """Height of a capm of the given width that holds the capacitance at the kit's nominal density."""
-    return round(picofarads * 1000 / MIM_FF_PER_UM2 / width, 2)
+    return round(picofarads * 1000 / MIM_FF_PER_UM2 / layers / width, 2)
 
 
 def request(variant, stages):
@@ -68,9 +75,11 @@ def notes(text):
 
 
 def spread_design(name, variant, stages, m1, m2, cc, cs, text):
+    stacked = STACKED.get(name, {})
+    layers = {kind: 2 if stacked.get(kind) else 1 for kind in ("cc", "cs")}
     built = design.build(name, variant, stages, {"m1": m1[0], "m2": m2[0]}, {"m1": m1[2], "m2": m2[2]},
-                         {"m1": m1[1], "m2": m2[1]}, (cc[1], side(*cc)), (cs[1], side(*cs)),
-                         request=request(variant, stages), notes=notes(text))
+                         {"m1": m1[1], "m2": m2[1]}, (cc[1], side(*cc, layers["cc"])), (cs[1], side(*cs, layers["cs"])),
+                         request=request(variant, stages), notes=notes(text), stacked=stacked)
     built.tie_diode_um = TIE_DIODES.get(name, built.tie_diode_um)
     return built
 

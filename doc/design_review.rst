@@ -33,13 +33,15 @@ for this page.
        junction areas of the drawn fingers. The schematic already carries
        ``ad``, ``as``, ``pd`` and ``ps`` of every device. A capacitor budget
        is set from the layout rules, with stacked MIM as the first lever.
-       The first size (6 stages, W = 40 um in 8 fingers of 5 um,
-       L = 0.15 um, Cc and Cs as large as the single-MIM core allows) is a
-       placeholder and is recorded in the notes of the design file.
+       The first reference size (8 stages, W = 40 um in 8 fingers of
+       5 um, L = 0.15 um, every Cc and Cs stacked MIM as large as the core
+       allows) comes from the study of the page *Sizing study*.
      - A unit test that the ss deck loads cap low and res high, the study
-       rerun inside the capacitor budget, and ``steady`` on the extracted
-       ``rect900_gb``.
-     - waits for the steady bench and the capacitor-budget study
+       rerun inside the capacitor budget on the extracted layout, and
+       ``steady`` on the extracted ``rect900_gb``.
+     - covered now. No point of the study meets rows vout and pce
+       together, and row pce stays on ``signoff/pending`` with its best
+       figure
    * - D2
      - On 2 cores, 15-point transients from zero, their 2.4 GHz copies and
        the ``cap_tenth`` rerun add up to 95 to 140 CPU-minutes, because an
@@ -112,7 +114,10 @@ for this page.
      - Cases of ``power.py`` in which a lone 1 pF reads under 0.1 uW,
        10 kOhm reads 21.1 uW and 0.65 pF with 15 kOhm reads 14.08 uW, each
        within 1 %. A patched copy with Gear at T/20 must fail them.
-     - waits for the benches ``steady``, ``tran``, ``sense`` and ``wells``
+     - covered for ``steady``: ``tests/test_power.py`` reads 21.123 uW and
+       14.075 uW, and 9.10 uW for the 1 pF under the gear patch, and a run
+       at T/40 moved the input power at ss 27 C by -0.121 % (page
+       *Steady bench*). The benches ``tran``, ``sense`` and ``wells`` wait
    * - D7
      - The RF bus ran on met4 over the Cc top plates. Capm is reached only
        through via3 and met4, so RF would short to every pump node.
@@ -164,7 +169,12 @@ for this page.
        never narrowed to catch the fault.
      - A recorded ``steady`` run of the faulted, extracted layout at
        ss -40 C that prints the drop, and the ``cap_tenth`` fault entry.
-     - waits for the ``cap_tenth`` fault
+     - covered now. On the reduced netlist of the faulted layout of the
+       8-stage reference, VOUT fell from 1.3565 V to 1.2104 V at ss -40 C
+       (146 mV) and from 1.2234 V to 1.0994 V at fs -40 C (124 mV), runs in
+       ``build/studies/cap-tenth/``. The margin at fs -40 C is 23 mV, under
+       the drop, so the fault is expected to be caught there, and no miss is
+       listed
 
 One suggestion of the design review was not taken. It proposed a smaller Cs,
 on the grounds that Cs only sets the ripple. In this chain every stage draws

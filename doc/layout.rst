@@ -45,6 +45,9 @@ these rules, and each refusal names the field that breaks one.
    * - ``capacitors``
      - exactly ``cc<k>`` (top ``a<k>``, bottom RF) and ``cs<k>`` (top
        ``v<k>``, bottom VSS) for each stage, sides 1 um to 1000 um
+   * - ``stacked``
+     - on a capacitor, ``true`` or ``false`` (left out when false), and a
+       stacked capacitor at least 1.8 um on each side
    * - ``tie_diode_um``
      - ``gb`` and ``dc`` only, 0.5 um to 20 um, 1 um when left out
    * - ``request``
@@ -69,8 +72,24 @@ column is therefore as wide as its widest part, and Cc and Cs of a stage can
 differ in width and height in either order. Storage capacitors hang from the
 band with their top edges in line, and coupling capacitors stand on it with
 their bottom edges in line, so each strap reaches its plate whatever the
-height. Each bottom plate is tied to its bus by a met3 tab no wider than the
+height. Each bottom plate is tied to its bus by a met3 tab as wide as the
 plate.
+
+A stacked capacitor has a ``cap_mim_m3_2`` over its ``cap_mim_m3_1`` on the
+same footprint. The met4 plate is then the bottom plate of a capm2 of the same
+size, and met5 over the capm2 is on the capacitor's bottom net. The met5 of
+every run of stacked capacitors in a row is one sheet (RF over the coupling
+row, VSS over the storage row), tied to the met3 bus under it by via stacks
+along the whole bus. The VSS sheet runs on over the VSS strap to a met2 to
+met5 tower over the VSS track, where the VSS port is labelled. These paths
+carry the reactive RF current of every stage, which flows from RF through
+each Cc and the device capacitances into Cs and back to VSS. On the 2 um met3
+buses alone the extracted ``rect900_gb`` read an input power of 88 uW at tt
+27 C, and with the sheets and towers 64.7 uW (steady bench on the reduced
+netlist, of which 44.3 uW remains with every resistor scaled by 0.001).
+Stacking costs no area, because the buses already lie a met4 plate space
+(cap2m.2b) from the plates. Where the tracks are tall enough, the met4 of
+``a<k>`` and ``v<k>`` covers their whole span.
 
 Narrow fingers are contacted in every column. A drain column's met1 strip
 joins the gate bar, which carries the same net, and the bar joins the drain
@@ -92,12 +111,14 @@ Layout checks of the project
 ``make check-layout`` runs two checks on every built GDS. The guard-ring check
 is described in the README. The plate check
 (``python -m argrectsizer.checks.plates GDS ...``) reads the flattened GDS,
-traces the nets from li to met4 with the MIM connectivity of SKY130 (a via3
-inside a capm reaches the top plate, one outside every capm reaches met3),
-and names them from the port labels. It fails a capacitor whose plates are
-one net, a top plate on RF or VSS, met4 over a capm on another net than its
-top plate, two capacitors sharing one top-plate net, and ports that are
-missing, off metal or joined. It cannot tell a capacitor split into parallel
+traces the nets from li to met5 with the MIM connectivity of SKY130 (a via3
+inside a capm reaches the top plate, one outside every capm reaches met3,
+and via4 inside a capm2 reaches its top plate), and names them from the port
+labels. It fails a capacitor whose plates are one net, a top plate on RF or
+VSS, met4 over a capm on another net than its top plate, two capacitors
+sharing one top-plate net, a capm2 that is not in parallel with the capm
+under it or has met5 of another net over it, and ports that are missing, off
+metal or joined. It cannot tell a capacitor split into parallel
 capms, which this chain never draws, from two capacitors shorted at their
 top plates.
 

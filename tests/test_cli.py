@@ -108,11 +108,33 @@ def test_layout_without_generator(tmp_path, design_file, capsys, monkeypatch):
     assert not out.exists()
 
 
-@pytest.mark.parametrize("command", ["size", "bench", "views"])
+@pytest.mark.parametrize("command", ["size", "views"])
 def test_later_subcommands(capsys, command):
     assert main([command, "--load", "400k"]) == 2
     error = capsys.readouterr().err
     assert error.count("\n") == 1 and command in error
+
+
+def test_bench_writes_the_signoff_deck(tmp_path, capsys):
+    out = tmp_path / "benches"
+    assert main(["bench", str(ROOT / "designs" / "rect900_gb.json"), "--decks", str(out)]) == 0
+    deck = (out / "steady.sp").read_text()
+    assert deck.startswith("* steady: rect900_gb") and "xdut rf vout 0 rect900_gb" in deck
+    assert capsys.readouterr().out == f"wrote {out / 'steady.sp'}\n"
+
+
+def test_bench_without_netlist(tmp_path, capsys):
+    out = tmp_path / "runs"
+    assert main(["bench", str(ROOT / "designs" / "rect900_gb.json"), "--netlist", str(tmp_path / "none.spice"),
+                 "--corners", "tt", "--temps", "27", "--out", str(out)]) == 1
+    error = capsys.readouterr().err
+    assert error.count("\n") == 1 and "none.spice: missing" in error
+
+
+def test_bench_of_a_refused_design_writes_nothing(tmp_path, capsys):
+    out = tmp_path / "benches"
+    assert main(["bench", str(CASES / "odd_fingers.json"), "--decks", str(out)]) == 2
+    assert capsys.readouterr().err.startswith("argrectsizer: ") and not out.exists()
 
 
 def test_signoff_without_command(monkeypatch, tmp_path, capsys):

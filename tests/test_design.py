@@ -28,13 +28,13 @@ REFUSALS = {
     "design_not_an_object": "design: ",
     "duplicate_device": "devices[3].name: ",
     "renamed_device": "devices[4].name: ",
-    "device_stage_out_of_range": "devices[11].stage: ",
-    "missing_device": "devices: m2_6 missing",
+    "device_stage_out_of_range": "devices[13].stage: ",
+    "missing_device": "devices: m2_8 missing",
     "device_not_an_object": "devices[0]: ",
     "devices_not_a_list": "devices: ",
     "devices_as_object": "devices: ",
     "capacitors_not_a_list": "capacitors: ",
-    "cap_stage_out_of_range": "capacitors[10].stage: ",
+    "cap_stage_out_of_range": "capacitors[12].stage: ",
     "cc_on_other_stage": "capacitors[2].top: 'a3' must be a2",
     "cs_plates_swapped": "capacitors[1].top: 'VSS' must be v1",
     "small_capacitor": "capacitors[0].w_um: ",
@@ -66,6 +66,10 @@ REFUSALS = {
     "length_past_bin": "devices[1].l_um: ",
     "short_length": "devices[3].l_um: ",
     "narrow_finger": "devices[6].w_um: ",
+    "stacked_as_text": "capacitors[0].stacked: expected true or false, got 'true'",
+    "stacked_as_number": "capacitors[3].stacked: expected true or false, got 1",
+    "stacked_null": "capacitors[7].stacked: expected true or false, got null",
+    "stacked_narrow": "capacitors[4].w_um: 1.75 um is below 1.8 um",
 }
 
 
@@ -73,9 +77,9 @@ def request(variant, stages="auto"):
     return {"load": "400k", "vout": 1.2, "freq": "900meg", "variant": LONG_NAMES[variant], "stages": stages}
 
 
-def make(variant="gb", stages=6):
+def make(variant="gb", stages=6, stacked=None):
     return design.build(f"rect_{variant}", variant, stages, {"m1": 40, "m2": 40}, {"m1": 0.15, "m2": 0.15},
-                        {"m1": 8, "m2": 8}, (23.0, 60.0), (23.0, 60.0), request(variant))
+                        {"m1": 8, "m2": 8}, (23.0, 60.0), (23.0, 60.0), request(variant), stacked=stacked)
 
 
 def record_of(variant="gb"):
@@ -143,7 +147,7 @@ def test_non_finite_cases_use_bare_tokens(case, token):
 @pytest.mark.parametrize("variant", ["gb", "trad"])
 def test_reference_design_loads(variant):
     loaded = design.load(ROOT / "designs" / f"rect900_{variant}.json")
-    assert (loaded.name, loaded.variant, loaded.stages) == (f"rect900_{variant}", variant, 6)
+    assert (loaded.name, loaded.variant, loaded.stages) == (f"rect900_{variant}", variant, 8)
 
 
 @pytest.mark.parametrize("variant", ["gb", "trad", "dc"])
@@ -367,6 +371,61 @@ def test_trad_refuses_tie_diode(tmp_path):
     refused(tmp_path, lambda record: record.update(tie_diode_um=1.0), r"^design\.tie_diode_um: the trad", "trad")
 
 
+# stacked capacitors
+
+@pytest.mark.parametrize("value, accepted", [(True, True), (False, True), (1, False), (0, False), ("true", False),
+                                             (None, False), ([], False), ({}, False)])
+def test_stacked_flag(tmp_path, value, accepted):
+    change = lambda record: record["capacitors"][2].update(stacked=value)
+    judged(tmp_path, change, accepted, lambda loaded: loaded.capacitors[2].stacked, value,
+           r"^capacitors\[2\]\.stacked: expected true or false, got ")
+
+
+@pytest.mark.parametrize("key", ["w_um", "l_um"])
+@pytest.mark.parametrize("side, accepted", [(1.8, True), (1.795, False)])
+def test_stacked_side(tmp_path, key, side, accepted):
+    change = lambda record: record["capacitors"][5].update({key: side, "stacked": True})
+    judged(tmp_path, change, accepted, lambda loaded: getattr(loaded.capacitors[5], key), side,
+           rf"^capacitors\[5\]\.{key}: 1\.795 um is below 1\.8 um, the smallest side of a stacked capacitor$")
+
+
+def test_plain_capacitor_below_the_stacked_side(tmp_path):
+    path = write_record(tmp_path, lambda record: record["capacitors"][5].update(w_um=1.0, stacked=False))
+    assert design.load(path).capacitors[5].w_um == 1.0
+
+
+@pytest.mark.parametrize("stacked, expected", [(None, ""), ({"cc": True}, "cc"), ({"cs": True}, "cs"),
+                                               ({"cc": True, "cs": True}, "cc cs"), ({"cc": False}, "")])
+def test_build_stacks_by_kind(stacked, expected):
+    built = make("trad", stacked=stacked)
+    assert all(capacitor.stacked == (capacitor.kind in expected.split()) for capacitor in built.capacitors)
+
+
+def test_build_refuses_unknown_kind():
+    with pytest.raises(DesignError, match=r"^stacked: cx is no capacitor kind \(expected cc, cs\)$"):
+        make(stacked={"cc": True, "cx": True})
+
+
+def test_stacked_written_only_where_set():
+    built = make("gb", stacked={"cs": True})
+    record = design.to_dict(built)
+    assert [item.get("stacked") for item in record["capacitors"]] == [None, True] * 6
+    assert list(record["capacitors"][1])[-1] == "stacked"
+    assert design.from_dict(record) == built
+
+
+def test_stacked_false_reads_back_as_left_out(tmp_path):
+    path = write_record(tmp_path, lambda record: [item.update(stacked=False) for item in record["capacitors"]])
+    assert design.to_dict(design.load(path)) == record_of()
+
+
+@pytest.mark.parametrize("variant", ["gb", "trad"])
+def test_stacked_round_trip(tmp_path, variant):
+    original = make(variant, stacked={"cc": True, "cs": True})
+    design.save(original, tmp_path / "design.json")
+    assert design.load(tmp_path / "design.json") == original
+
+
 # chain and names
 
 def test_unknown_body_net(tmp_path):
@@ -403,7 +462,7 @@ def test_missing_capacitor_named(tmp_path):
 
 def test_unknown_key_lists_expected(tmp_path):
     refused(tmp_path, lambda record: record["capacitors"][0].update(area=5.0),
-            r"^capacitors\[0\]\.area: not a capacitor field \(expected name, stage, top, bottom, w_um, l_um\)$")
+            r"^capacitors\[0\]\.area: not a capacitor field \(expected name, stage, top, bottom, w_um, l_um, stacked\)$")
 
 
 @pytest.mark.parametrize("name, accepted", [("rect900_gb", True), ("_r", True), ("R9", True), ("9r", False),
@@ -450,6 +509,7 @@ def places(record):
         for key in list(record[kind][index]):
             yield record[kind][index], key
         yield record[kind], index
+    yield record["capacitors"][2], "stacked"
     for key in list(record["request"]) + ["cload"]:
         yield record["request"], key
 

@@ -61,7 +61,8 @@ def test_spread_covers_the_ranges():
     variants = {item.variant for item in spread}
     stages = {item.stages for item in spread}
     devices = [device for item in spread for device in item.devices]
-    capacitance = lambda capacitor: capacitor.w_um * capacitor.l_um * tech.MIM_FF_PER_UM2 / 1000
+    layers = lambda capacitor: 2 if capacitor.stacked else 1
+    capacitance = lambda capacitor: capacitor.w_um * capacitor.l_um * tech.MIM_FF_PER_UM2 * layers(capacitor) / 1000
     pairs = [(capacitance(item.capacitors[2 * index]), capacitance(item.capacitors[2 * index + 1]))
              for item in spread for index in range(item.stages)]
     assert len(spread) >= 12 and variants == {"gb", "trad"}
@@ -74,6 +75,13 @@ def test_spread_covers_the_ranges():
     assert max(max(pair) for pair in pairs) == pytest.approx(5, abs=0.01)
     assert any(cc > 4 * cs for cc, cs in pairs) and any(cs > 4 * cc for cc, cs in pairs)
     assert any(len({device.w_um for device in item.devices}) > 2 for item in spread)
+
+
+def test_spread_covers_stacking():
+    # both kinds stacked together in gb, and Cs alone in trad next to a plain Cc
+    kinds = {(item.variant, tuple(sorted({capacitor.kind for capacitor in item.capacitors if capacitor.stacked})))
+             for item in spread_script().designs()}
+    assert ("gb", ("cc", "cs")) in kinds and ("trad", ("cs",)) in kinds
 
 
 def test_spread_listed_for_signoff():

@@ -134,7 +134,7 @@ def test_clean_layout_passes(drawn, variant, capsys):
     assert guard_ring.check(path) == []
     assert guard_ring.main([str(path)]) == 0
     out = capsys.readouterr().out
-    assert out == f"rect900_{variant}: 12 devices, each ring closed and contacted\n"
+    assert out == f"rect900_{variant}: 16 devices, each ring closed and contacted\n"
 
     # the planted fault is judged by the words 'guard ring', so a pass must not print them
     assert "guard ring" not in out
@@ -273,7 +273,7 @@ def test_iso_without_deep_n_well(drawn):
     layout, floorplan = copy(drawn, "gb")
     layout.top_cell().shapes(layout.layer(*tech.DNWELL)).clear()
     problems = guard_ring.check_layout(layout)
-    assert len(problems) == 12
+    assert len(problems) == 16
     assert all(problem.endswith("the p+ ring is not entirely on deep n-well") for problem in problems)
 
 
@@ -376,9 +376,9 @@ def test_command_reports_each_file(drawn, tmp_path, capsys):
     layout.write(str(faulty))
     assert guard_ring.main([str(drawn["trad"][0]), str(faulty)]) == 1
     assert capsys.readouterr().out.splitlines() == [
-        "rect900_trad: 12 devices, each ring closed and contacted",
+        "rect900_trad: 16 devices, each ring closed and contacted",
         "guard ring: rect900_gb nfet_iso_m2_3: no n+ ring in its outline",
-        "rect900_gb: 12 devices, 1 guard ring problem",
+        "rect900_gb: 16 devices, 1 guard ring problem",
     ]
     assert guard_ring.main([str(drawn["gb"][0]), str(tmp_path / "absent.gds")]) == 2
     assert guard_ring.main([]) == 2
@@ -389,5 +389,5 @@ def test_python_module(drawn, tmp_path):
     command = [sys.executable, "-m", "argrectsizer.checks.guard_ring", str(drawn["gb"][0]), str(tmp_path / "absent.gds")]
     result = subprocess.run(command, capture_output=True, text=True, env=environment, cwd=tmp_path)
     assert result.returncode == 2
-    assert result.stdout == "rect900_gb: 12 devices, each ring closed and contacted\n"
+    assert result.stdout == "rect900_gb: 16 devices, each ring closed and contacted\n"
     assert "guard ring" in result.stderr

@@ -8,10 +8,10 @@ from argrectsizer import design, netlist
 from argrectsizer.design import DesignError
 
 
-def make(variant, fingers=8):
+def make(variant, fingers=8, stacked=None):
     request = {"load": "400k", "vout": 1.2, "freq": 900e6, "variant": "gate-bulk" if variant == "gb" else "traditional"}
     return design.build(f"rect900_{variant}", variant, 6, {"m1": 40, "m2": 40}, {"m1": 0.15, "m2": 0.15},
-                        {"m1": fingers, "m2": fingers}, (23.0, 60.0), (23.0, 60.0), request)
+                        {"m1": fingers, "m2": fingers}, (23.0, 60.0), (23.0, 60.0), request, stacked=stacked)
 
 
 def instances(text, model):
@@ -40,6 +40,29 @@ def test_top_plate_first():
     rendered = {line[0]: line[1:3] for line in instances(netlist.render(built), design.CAP_MODEL)}
     for capacitor in built.capacitors:
         assert rendered[f"x{capacitor.name}"] == [capacitor.top, capacitor.bottom]
+
+
+@pytest.mark.parametrize("stacked", [{"cc": True, "cs": True}, {"cs": True}])
+def test_stacked_capacitor_adds_an_upper_instance(stacked):
+    # the cap_mim_m3_2 is written top plate first as well, and that plate is the capacitor's bottom net
+    built = make("trad", stacked=stacked)
+    text = netlist.render(built)
+    upper = {line[0]: line[1:] for line in instances(text, design.STACKED_CAP_MODEL)}
+    expected = {f"x{capacitor.name}_m5": [capacitor.bottom, capacitor.top, design.STACKED_CAP_MODEL, "w=23", "l=60"]
+                for capacitor in built.capacitors if capacitor.stacked}
+    assert upper == expected
+    lines = text.splitlines()
+    for name in expected:
+        below = next(index for index, line in enumerate(lines) if line.startswith(f"{name[:-3]} "))
+        assert lines[below + 1].startswith(f"{name} ")
+
+    # every other line is the unstacked netlist's
+    plain = netlist.render(make("trad"))
+    assert [line for line in lines if not re.match(r"x\w+_m5 ", line)] == plain.splitlines()
+
+
+def test_unstacked_netlist_has_no_upper_instance():
+    assert design.STACKED_CAP_MODEL not in netlist.render(make("gb"))
 
 
 def test_junctions_drain_outside():

@@ -12,14 +12,30 @@ import pytest
 from argrectsizer import design
 from argrectsizer.checks import plates
 from argrectsizer.checks.plates import PlateError
-from argrectsizer.layout import assembly, tech
+from argrectsizer.layout import assembly, placer, tech
 from argrectsizer.layout.primitives import Canvas, via_stack
 
 ROOT = Path(__file__).resolve().parents[1]
 
 
 def load(variant):
-    return design.load(ROOT / "designs" / f"rect900_{variant}.json")
+    """A reference design as written, or with every capacitor stacked (gb_stacked) or none (gb_flat)."""
+    variant, _, how = variant.partition("_")
+    built = design.load(ROOT / "designs" / f"rect900_{variant}.json")
+    if how:
+        for capacitor in built.capacitors:
+            capacitor.stacked = how == "stacked"
+    return built
+
+
+def counted(built):
+    """The capacitor count that the command prints for a design."""
+    stacked = sum(capacitor.stacked for capacitor in built.capacitors)
+    return f"{len(built.capacitors)} capacitors" + (f", {stacked} stacked" if stacked else "")
+
+
+def clean_line(variant):
+    return f"rect900_{variant.partition('_')[0]}: {counted(load(variant))}, each plate and port on its own net"
 
 
 def capms(layout):
@@ -87,15 +103,15 @@ def remove_label(layout, text):
 
 # reference cells
 
-@pytest.mark.parametrize("variant", ["gb", "trad"])
+@pytest.mark.parametrize("variant", ["gb", "trad", "gb_flat", "trad_flat"])
 def test_reference_cell_passes(clean, variant, capsys):
     assert plates.main([str(clean[variant])]) == 0
     out = capsys.readouterr().out
-    assert out == f"rect900_{variant}: 12 capacitors, each plate and port on its own net\n"
+    assert out == clean_line(variant) + "\n"
     assert "plates:" not in out
 
 
-@pytest.mark.parametrize("variant", ["gb", "trad"])
+@pytest.mark.parametrize("variant", ["gb_flat", "trad_flat"])
 def test_plates_carry_the_design_nets(clean, variant):
     # the last storage capacitor's top plate is VOUT, and that alone is not a fault
     built = load(variant)
@@ -118,6 +134,29 @@ def test_plates_carry_the_design_nets(clean, variant):
     assert len({plate.top for plate in found}) == len(found)
 
 
+@pytest.mark.parametrize("variant", ["gb", "trad"])
+def test_stacked_reference_cell_passes(clean, variant, capsys):
+    assert plates.main([str(clean[f"{variant}_stacked"])]) == 0
+    assert capsys.readouterr().out == clean_line(f"{variant}_stacked") + "\n"
+
+
+@pytest.mark.parametrize("variant", ["gb", "trad"])
+def test_stacked_plates_carry_the_design_nets(clean, variant):
+    # each capm2 lies on its capm's top plate and carries its bottom net, RF or VSS
+    built = load(f"{variant}_stacked")
+    name, found, problems = plates.survey(plates.read(clean[f"{variant}_stacked"]))
+    assert problems == []
+    lower = {plate.cell: plate for plate in found if plate.kind == "capm"}
+    upper = {plate.cell: plate for plate in found if plate.kind == "capm2"}
+    assert set(upper) == set(lower) == {f"mim_{capacitor.name}" for capacitor in built.capacitors}
+    for capacitor in built.capacitors:
+        plate, under = upper[f"mim_{capacitor.name}"], lower[f"mim_{capacitor.name}"]
+        assert (plate.x, plate.y) == (under.x, under.y)
+        assert plate.top_name == capacitor.bottom
+        assert plate.bottoms == [under.top]
+        assert plate.over == [plate.top]
+
+
 # faults planted through the top canvas
 
 def rf_stack_onto_cc1(layout, top, floorplan, built, boxes):
@@ -128,12 +167,15 @@ def rf_stack_onto_cc1(layout, top, floorplan, built, boxes):
     top.box(tech.MET4, centre - 1.0, capm.top - 1.0, centre + 1.0, y1)
 
 
-@pytest.mark.parametrize("variant", ["gb", "trad"])
+@pytest.mark.parametrize("variant", ["gb_flat", "trad_flat", "gb_stacked"])
 def test_rf_via_stack_onto_a_coupling_top_plate(tmp_path, variant):
     problems, boxes = planted(tmp_path, rf_stack_onto_cc1, variant)
-    prefix = f"plates: rect900_{variant} {where(boxes['cc1'], 'cc1')}:"
-    assert problems == [f"{prefix} its top and bottom plates are one net (RF)",
-                        f"{prefix} its top plate is on RF, which is only ever a bottom plate"]
+    prefix = f"plates: rect900_{variant.partition('_')[0]} {where(boxes['cc1'], 'cc1')}:"
+    expected = [f"{prefix} its top and bottom plates are one net (RF)",
+                f"{prefix} its top plate is on RF, which is only ever a bottom plate"]
+    if variant.endswith("stacked"):
+        expected.append(f"{prefix.replace('capm', 'capm2', 1)} its top and bottom plates are one net (RF)")
+    assert problems == expected
 
 
 def rf_around_to_storage(layout, top, floorplan, built, boxes):
@@ -163,9 +205,10 @@ def vout_over_last_coupling(layout, top, floorplan, built, boxes):
 
 
 def test_vout_met4_across_a_coupling_capacitor(tmp_path):
-    problems, boxes = planted(tmp_path, vout_over_last_coupling)
+    problems, boxes = planted(tmp_path, vout_over_last_coupling, "gb_flat")
     assert len(problems) == 1
-    first, second = sorted(("cc6", "cs6"), key=lambda name: (boxes[name].left, boxes[name].bottom))
+    last = load("gb").stages
+    first, second = sorted((f"cc{last}", f"cs{last}"), key=lambda name: (boxes[name].left, boxes[name].bottom))
     assert problems[0] == (f"plates: rect900_gb {where(boxes[first], first)} and {where(boxes[second], second)}:"
                            f" their top plates are one net (VOUT)")
 
@@ -175,10 +218,61 @@ def cc2_without_via3(layout, top, floorplan, built, boxes):
 
 
 def test_top_plate_without_via3(tmp_path):
-    problems, boxes = planted(tmp_path, cc2_without_via3)
+    problems, boxes = planted(tmp_path, cc2_without_via3, "gb_flat")
     assert len(problems) == 1
     assert re.fullmatch(re.escape(f"plates: rect900_gb {where(boxes['cc2'], 'cc2')}: met4 over it is on ") +
                         r"net \d+, not on its top plate \(net \d+\)", problems[0])
+
+
+def rf_bus_without_via4(layout, top, floorplan, built, boxes):
+    # the RF sheet then hangs on no via stack and floats over every coupling capacitor
+    x0, y0, x1, y1 = floorplan.rf_bus
+    shapes = top.cell.shapes(top.layer(tech.VIA4))
+    cuts = [shape for shape in shapes.each() if db.DBox(x0, y0, x1, y1).contains(shape.dbbox().center())]
+    assert cuts, "the RF bus has no via4"
+    for shape in cuts:
+        shapes.erase(shape)
+
+
+def test_sheet_left_floating(tmp_path):
+    problems, boxes = planted(tmp_path, rf_bus_without_via4, "gb_stacked")
+    coupling = sorted((name for name in boxes if name.startswith("cc")), key=lambda name: boxes[name].left)
+    assert len(problems) == len(coupling)
+    for name, problem in zip(coupling, problems):
+        upper = where(boxes[name], name).replace("capm", "capm2", 1)
+        assert re.fullmatch(re.escape(f"plates: rect900_gb {upper}: its top plate is on ") +
+                            r"net \d+, not on the bottom plate of the capm under it \(RF\)", problem)
+
+
+def cc3_upper_plate_without_via4(layout, top, floorplan, built, boxes):
+    layout.cell("mim_cc3").shapes(layout.layer(*tech.VIA4)).clear()
+
+
+def test_sheet_over_a_capm2_of_another_net(tmp_path):
+    # the sheet still passes over the capm2 that lost its contacts, which is now a net of its own
+    problems, boxes = planted(tmp_path, cc3_upper_plate_without_via4, "gb_stacked")
+    upper = re.escape(f"plates: rect900_gb {where(boxes['cc3'], 'cc3').replace('capm', 'capm2', 1)}:")
+    assert len(problems) == 2
+    assert re.fullmatch(upper + r" met5 over it is on RF, not on its top plate \(net \d+\)", problems[0])
+    assert re.fullmatch(upper + r" its top plate is on net \d+, not on the bottom plate of the capm under it \(RF\)",
+                        problems[1])
+
+
+def cc1_upper_plate_onto_its_pump_strap(layout, top, floorplan, built, boxes):
+    # a via4 outside the capm2 lands on the pump strap below the capacitor, and met5 runs up into the capm2
+    capm = boxes["cc1"]
+    centre = floorplan.stages[0]["pump"]
+    top.box(tech.VIA4, centre - 0.4, capm.bottom - 1.6, centre + 0.4, capm.bottom - 0.8)
+    top.box(tech.MET5, centre - 0.8, capm.bottom - 2.0, centre + 0.8, capm.bottom + 1.0)
+
+
+def test_upper_plate_shorted_to_the_pump_node(tmp_path):
+    problems, boxes = planted(tmp_path, cc1_upper_plate_onto_its_pump_strap, "gb_stacked")
+    prefix = f"plates: rect900_gb {where(boxes['cc1'], 'cc1')}:"
+    upper = prefix.replace("capm", "capm2", 1)
+    assert problems == [f"{prefix} its top and bottom plates are one net (RF)",
+                        f"{prefix} its top plate is on RF, which is only ever a bottom plate",
+                        f"{upper} its top and bottom plates are one net (RF)"]
 
 
 # port labels
@@ -189,7 +283,7 @@ def test_missing_label(clean, tmp_path, capsys):
     path = written(layout, tmp_path)
     assert problems_of(path) == ["plates: rect900_gb: port label VOUT is missing from the top cell"]
     assert plates.main([str(path)]) == 1
-    assert capsys.readouterr().out.splitlines()[-1] == "rect900_gb: 12 capacitors, 1 plate problem"
+    assert capsys.readouterr().out.splitlines()[-1] == f"rect900_gb: {counted(load('gb'))}, 1 plate problem"
 
 
 @pytest.mark.parametrize("past, lost", [(0.0, False), (0.005, True)])
@@ -221,6 +315,18 @@ def mini(plate=True):
     canvas.label(tech.MET4, "VOUT", 5.0, 5.0)
     canvas.box(tech.MET1, 20.0, 0.0, 22.0, 2.0)
     canvas.label(tech.MET1, "VSS", 21.0, 1.0)
+    return layout, canvas
+
+
+def mini_stacked():
+    """The small capacitor with a capm2 over it, whose met5 reaches the RF plate through a stack beside it."""
+    layout, canvas = mini()
+    canvas.box(tech.MET4, -0.14, -0.14, 10.14, 10.14)
+    canvas.box(tech.CAPM2, 0.0, 0.0, 10.0, 10.0)
+    canvas.box(tech.VIA4, 4.6, 4.6, 5.4, 5.4)
+    canvas.box(tech.MET3, 10.0, 4.0, 16.0, 6.0)
+    via_stack(canvas, 14.0, 4.0, 16.0, 6.0, 3, 5)
+    canvas.box(tech.MET5, 4.0, 4.0, 16.0, 6.0)
     return layout, canvas
 
 
@@ -256,6 +362,106 @@ def test_foreign_met4_at_the_capm_edge(tmp_path, left, over):
     if over:
         assert re.fullmatch(r"plates: mini capm at \(0\.000, 0\.000\) um: met4 over it is on net \d+,"
                             r" not on its top plate \(VOUT\)", problems[0])
+
+
+def test_small_stacked_capacitor_passes(tmp_path, capsys):
+    layout, _ = mini_stacked()
+    path = written(layout, tmp_path)
+    assert problems_of(path) == []
+    assert plates.main([str(path)]) == 0
+    assert capsys.readouterr().out == "mini: 1 capacitor, 1 stacked, each plate and port on its own net\n"
+
+
+@pytest.mark.parametrize("left, shorted", [(0.0, False), (-0.005, True)])
+def test_via4_at_the_capm2_edge(tmp_path, left, shorted):
+    # a via4 cut that pokes out of the capm2 joins the met4 plate to met5, which carries RF
+    layout, canvas = mini_stacked()
+    canvas.box(tech.VIA4, left, 4.6, left + 0.8, 5.4)
+    canvas.box(tech.MET5, -0.5, 4.0, 4.0, 6.0)
+    problems = problems_of(written(layout, tmp_path))
+    prefix = "plates: mini capm at (0.000, 0.000) um:"
+    upper = "plates: mini capm2 at (0.000, 0.000) um:"
+    expected = [f"{prefix} its top and bottom plates are one net (RF/VOUT)",
+                f"{prefix} its top plate is on RF, which is only ever a bottom plate",
+                f"{upper} its top and bottom plates are one net (RF/VOUT)",
+                "plates: mini: port labels RF and VOUT are on one net"
+                " (label RF at (5.000, 5.000) um, label VOUT at (5.000, 5.000) um)"]
+    assert problems == (expected if shorted else [])
+
+
+def test_foreign_met5_over_a_capm2(tmp_path):
+    layout, canvas = mini_stacked()
+    canvas.box(tech.MET5, 1.0, 7.0, 3.0, 9.0)
+    problems = problems_of(written(layout, tmp_path))
+    assert len(problems) == 1
+    assert re.fullmatch(r"plates: mini capm2 at \(0\.000, 0\.000\) um: met5 over it is on net \d+,"
+                        r" not on its top plate \(RF\)", problems[0])
+
+
+def mini_pair(bottom):
+    """The small stacked capacitor and a second one at x = 30 um, its bottom plate on RF or VSS, under one sheet."""
+    layout, canvas = mini_stacked()
+    canvas.box(tech.MET3, 29.86, -0.14, 40.14, 10.14)
+    canvas.box(tech.CAPM, 30.0, 0.0, 40.0, 10.0)
+    canvas.box(tech.VIA3, 34.9, 4.9, 35.1, 5.1)
+    canvas.box(tech.MET4, 29.86, -0.14, 40.14, 10.14)
+    canvas.box(tech.CAPM2, 30.0, 0.0, 40.0, 10.0)
+    canvas.box(tech.VIA4, 34.6, 4.6, 35.4, 5.4)
+    canvas.box(tech.MET5, 0.5, 0.5, 39.5, 9.5)
+    if bottom == "RF":
+        canvas.box(tech.MET3, 16.0, 4.0, 29.86, 6.0)
+    else:
+        # a tab out to the right and down to the VSS island in met1
+        canvas.box(tech.MET3, 40.14, 0.0, 44.0, 2.0)
+        via_stack(canvas, 42.0, 0.0, 44.0, 2.0, 1, 3)
+        canvas.box(tech.MET1, 21.0, -1.0, 44.0, 0.5)
+    return layout, canvas
+
+
+def test_one_sheet_over_two_capacitors_of_one_bottom_net(tmp_path, capsys):
+    layout, _ = mini_pair("RF")
+    path = written(layout, tmp_path)
+    assert problems_of(path) == []
+    assert plates.main([str(path)]) == 0
+    assert capsys.readouterr().out == "mini: 2 capacitors, 2 stacked, each plate and port on its own net\n"
+
+
+def test_one_sheet_over_two_bottom_nets(tmp_path):
+    # the sheet on RF reaches the capm2 of a storage capacitor, whose capm has its bottom plate on VSS
+    layout, _ = mini_pair("VSS")
+    assert problems_of(written(layout, tmp_path)) == [
+        "plates: mini capm2 at (30.000, 0.000) um: its top plate is on RF, not on the bottom plate of the capm"
+        " under it (VSS)"]
+
+
+def test_capm2_off_its_bottom_net(tmp_path):
+    # the stack beside the capacitor lost its via3, so met5 no longer reaches RF
+    layout, canvas = mini_stacked()
+    canvas.cell.shapes(canvas.layer(tech.VIA3)).clear()
+    canvas.box(tech.VIA3, 4.9, 4.9, 5.1, 5.1)
+    problems = problems_of(written(layout, tmp_path))
+    assert len(problems) == 1
+    assert re.fullmatch(r"plates: mini capm2 at \(0\.000, 0\.000\) um: its top plate is on net \d+,"
+                        r" not on the bottom plate of the capm under it \(RF\)", problems[0])
+
+
+def test_capm2_on_no_capacitor(tmp_path):
+    layout, canvas = mini()
+    canvas.box(tech.CAPM2, 30.0, 0.0, 32.0, 2.0)
+    assert problems_of(written(layout, tmp_path)) == [
+        "plates: mini capm2 at (30.000, 0.000) um: no met4 under it, so it has no bottom plate",
+        "plates: mini capm2 at (30.000, 0.000) um: no capm under it, so it is stacked on no capacitor"]
+
+
+def test_capm2_over_two_capms(tmp_path):
+    # a second capacitor to the left, which the capm2 reaches over to
+    layout, canvas = mini_stacked()
+    canvas.box(tech.MET3, -22.14, -0.14, -11.86, 10.14)
+    canvas.box(tech.CAPM, -22.0, 0.0, -12.0, 10.0)
+    canvas.box(tech.CAPM2, -13.0, 7.0, 0.0, 9.0)
+    problems = problems_of(written(layout, tmp_path))
+    assert "plates: mini capm2 at (-13.000, 0.000) um: it lies over 2 capms (capm at (-22.000, 0.000) um," \
+           " capm at (0.000, 0.000) um)" in problems
 
 
 def test_capm_without_bottom_plate(tmp_path):
@@ -365,9 +571,9 @@ def test_command_reports_each_file(clean, tmp_path, capsys):
     capsys.readouterr()
     assert plates.main([str(clean["gb"]), str(faulty)]) == 1
     assert capsys.readouterr().out.splitlines() == [
-        "rect900_gb: 12 capacitors, each plate and port on its own net",
+        clean_line("gb"),
         *problems,
-        "rect900_gb: 12 capacitors, 2 plate problems",
+        f"rect900_gb: {counted(load('gb'))}, {len(problems)} plate problems",
     ]
     assert plates.main([str(faulty), str(tmp_path / "absent.gds")]) == 2
     assert plates.main([]) == 2
@@ -380,6 +586,6 @@ def test_python_module(clean, tmp_path):
     result = subprocess.run(command, capture_output=True, text=True, env=environment, cwd=tmp_path)
     print(result.stdout, result.stderr)
     assert result.returncode == 1
-    assert result.stdout.splitlines() == ["rect900_gb: 12 capacitors, each plate and port on its own net", *problems,
-                                          "rect900_gb: 12 capacitors, 2 plate problems"]
+    assert result.stdout.splitlines() == [clean_line("gb"), *problems,
+                                          f"rect900_gb: {counted(load('gb'))}, {len(problems)} plate problems"]
     assert result.stderr == ""

@@ -74,6 +74,34 @@ def test_fingers_join_into_one_device():
     assert capacitors(result) == {"C0": ("D__m1_d", "S__m1_s", pytest.approx(1e-15))}
 
 
+STACKED_SCHEMATIC = """* stacked pair schematic
+.subckt stacked A B
+xc1 A B sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+xc1_m5 B A sky130_fd_pr__cap_mim_m3_2 w=10 l=10
+.ends
+"""
+
+STACKED_EXTRACTED = """* stacked pair, the upper capacitor written top plate first as Magic does
+.subckt stacked A B
+X0 A__t1 B__t2 sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+X1 B__t3 A__t4 sky130_fd_pr__cap_mim_m3_2 w=10 l=10
+R0 A A__t1 2
+R1 A__t1 A__t4 3
+R2 B B__t2 5
+R3 B B__t3 7
+.ends stacked
+"""
+
+
+def test_stacked_capacitors_keep_both_models():
+    result = reduce.reduce(reduce.parse(STACKED_EXTRACTED, "stacked.spice"),
+                           reduce.parse(STACKED_SCHEMATIC, "stacked.schematic.spice"))
+    assert result.devices == [("Xc1", ["A__c1_1", "B__c1_2"], "sky130_fd_pr__cap_mim_m3_1", "w=10 l=10"),
+                              ("Xc1_m5", ["B__c1_m5_1", "A__c1_m5_2"], "sky130_fd_pr__cap_mim_m3_2", "w=10 l=10")]
+    assert resistors(result) == {("A", "A__c1_1"): pytest.approx(2), ("A__c1_1", "A__c1_m5_2"): pytest.approx(3),
+                                 ("B", "B__c1_2"): pytest.approx(5), ("B", "B__c1_m5_1"): pytest.approx(7)}
+
+
 def test_fingers_on_different_nets_fail():
     with pytest.raises(ReduceError, match=r"X1 \(sky130_fd_pr__nfet_01v8_lvt on S D E S\) is no device of the schematic"):
         reduced("pair", ("D__t3 D__t4 S__t4", "D__t3 E__t4 S__t4"))

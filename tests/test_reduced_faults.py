@@ -9,13 +9,13 @@ from pathlib import Path
 
 import pytest
 
-from argrectsizer import reduce
+from argrectsizer import design, reduce
 from argrectsizer.netlist import chain_nets
 
 ROOT = Path(__file__).resolve().parents[1]
 CONFIG = ROOT / "signoff" / "rect900.toml"
 FAULTS = tomllib.loads(CONFIG.read_text())["fault"]
-CELLS = {"rect900_gb": 6, "rect900_trad": 6}
+CELLS = {name: design.load(ROOT / "designs" / f"{name}.json").stages for name in ("rect900_gb", "rect900_trad")}
 
 
 def project_copy(folder, patch=None):

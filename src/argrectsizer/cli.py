@@ -9,10 +9,13 @@ import sys
 from pathlib import Path
 
 from . import __version__, design as designs, netlist
+from .bench import BenchError
+from .corners import CornerError
 from .design import DesignError
+from .ngspice import NgspiceError
 from .request import RequestError
 
-LATER = ("size", "bench", "views")
+LATER = ("size", "views")
 
 
 class Refusal(Exception):
@@ -73,6 +76,33 @@ def run_layout(arguments):
     return 0
 
 
+def run_bench(arguments):
+    from . import bench, corners
+
+    design = designs.load(arguments.design)
+
+    # write the sign-off deck alone
+    if arguments.decks:
+        folder = Path(arguments.decks)
+        folder.mkdir(parents=True, exist_ok=True)
+        path = folder / "steady.sp"
+        path.write_text(bench.steady(design, source=arguments.design))
+        print(f"wrote {path}")
+        return 0
+
+    # run steady at every corner and temperature on the tool's own decks
+    netlist_path = Path(arguments.netlist or f"build/reduced/{design.name}.spice")
+    points = [corners.corner(name, temp) for name in arguments.corners for temp in arguments.temps]
+    rows = bench.run_points(design, netlist_path, points, Path(arguments.out) / design.name, arguments.workers)
+    table = bench.table(rows)
+    out = Path(arguments.out) / design.name
+    (out / "steady.md").write_text(table + "\n")
+    bench.write_csv(out / "steady.csv", rows)
+    print(table)
+    print(f"wrote {out / 'steady.csv'} and {out / 'steady.md'}")
+    return 0
+
+
 def run_signoff(arguments):
     command = shutil.which("signoff")
     if command is None:
@@ -103,6 +133,16 @@ def parser():
     schematic.add_argument("--out", default="build")
     schematic.set_defaults(run=run_netlist)
 
+    steady = commands.add_parser("bench", help="run the steady bench of a design, or write its sign-off deck")
+    steady.add_argument("design", metavar="DESIGN")
+    steady.add_argument("--decks", metavar="FOLDER", help="only write the sign-off deck into FOLDER")
+    steady.add_argument("--netlist", help="netlist of the cell (default build/reduced/NAME.spice)")
+    steady.add_argument("--corners", nargs="+", default=["tt", "ss", "ff", "sf", "fs"])
+    steady.add_argument("--temps", nargs="+", type=float, default=[-40.0, 27.0, 85.0])
+    steady.add_argument("--workers", type=int, default=None)
+    steady.add_argument("--out", default="build/bench")
+    steady.set_defaults(run=run_bench)
+
     signoff = commands.add_parser("signoff", help="run the signoff flow from the project root")
     signoff.add_argument("--config", default="signoff/rect900.toml")
     signoff.set_defaults(run=run_signoff)
@@ -125,3 +165,6 @@ def main(argv=None):
     except (DesignError, RequestError, Refusal) as error:
         print(f"argrectsizer: {error}", file=sys.stderr)
         return 2
+    except (BenchError, CornerError, NgspiceError) as error:
+        print(f"argrectsizer: {error}", file=sys.stderr)
+        return 1

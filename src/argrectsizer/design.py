@@ -13,11 +13,13 @@ VARIANTS = {"gate-bulk": "gb", "traditional": "trad", "dc-bulk": "dc"}
 ROLES = ("m1", "m2")
 MODEL = "sky130_fd_pr__nfet_01v8_lvt"
 CAP_MODEL = "sky130_fd_pr__cap_mim_m3_1"
+STACKED_CAP_MODEL = "sky130_fd_pr__cap_mim_m3_2"
 TIE_DIODE = "sky130_fd_pr__diode_pd2nw_05v5"
 
 DESIGN_KEYS = ("name", "tool_version", "variant", "stages", "request", "notes", "tie_diode_um", "devices", "capacitors")
 DEVICE_KEYS = ("name", "role", "stage", "w_um", "l_um", "fingers", "drain", "source", "body", "outer")
-CAPACITOR_KEYS = ("name", "stage", "top", "bottom", "w_um", "l_um")
+CAPACITOR_KEYS = ("name", "stage", "top", "bottom", "w_um", "l_um", "stacked")
+CAPACITOR_KINDS = ("cc", "cs")
 
 # The name becomes the .subckt name and the stem of every output file
 NAME = re.compile(r"[A-Za-z_][A-Za-z0-9_]*")
@@ -27,6 +29,10 @@ L_MIN_UM = 0.15
 FINGER_W_MIN_UM = 0.42
 CAP_SIDE_MIN_UM = 1.0
 TIE_DIODE_MIN_UM = 0.5
+
+# The met5 over a stacked capacitor is at least 1.6 um wide (met5.1) and stays inside its capm2,
+# so a stacked capacitor needs more than the least capm side.
+STACKED_SIDE_MIN_UM = 1.8
 
 # largest counts and sides that the generator draws
 STAGES_MAX = 32
@@ -85,6 +91,12 @@ class Capacitor:
     bottom: str
     w_um: float
     l_um: float
+    # a cap_mim_m3_2 over the cap_mim_m3_1 on the same footprint, in parallel
+    stacked: bool = False
+
+    @property
+    def kind(self):
+        return self.name[:2]
 
 
 @dataclass
@@ -105,6 +117,9 @@ class Design:
 
     def device(self, name):
         return next(device for device in self.devices if device.name == name)
+
+    def capacitor(self, name):
+        return next(capacitor for capacitor in self.capacitors if capacitor.name == name)
 
     def nets(self):
         found = ["RF", "VOUT", "VSS"]
@@ -149,8 +164,15 @@ def plates(stage, stages):
     return {f"cc{stage}": (f"a{stage}", "RF"), f"cs{stage}": (node(stage, stages), "VSS")}
 
 
-def build(name, variant, stages, w_um, l_um, fingers, cc_um, cs_um, request, notes=""):
-    """A checked design with sizes shared by role: w_um, l_um, fingers as {role: value}, capacitors as (w, l)."""
+def build(name, variant, stages, w_um, l_um, fingers, cc_um, cs_um, request, notes="", stacked=None):
+    """A checked design with sizes shared by role: w_um, l_um, fingers as {role: value}, capacitors as (w, l).
+
+    stacked gives {"cc": bool, "cs": bool}, and a kind left out is not stacked.
+    """
+    stacked = dict(stacked or {})
+    unknown = sorted(str(kind) for kind in stacked if kind not in CAPACITOR_KINDS)
+    if unknown:
+        raise DesignError(f"stacked: {', '.join(unknown)} is no capacitor kind (expected cc, cs)")
     devices, capacitors = [], []
     for stage in range(1, stages + 1):
         for role in ROLES:
@@ -158,8 +180,9 @@ def build(name, variant, stages, w_um, l_um, fingers, cc_um, cs_um, request, not
             devices.append(Device(f"{role}_{stage}", role, stage, w_um[role], l_um[role], fingers[role],
                                   drain, source, body_net(variant, role, stage, stages), outer))
         for capacitor, (top, bottom) in plates(stage, stages).items():
-            sides = cc_um if capacitor.startswith("cc") else cs_um
-            capacitors.append(Capacitor(capacitor, stage, top, bottom, *sides))
+            kind = capacitor[:2]
+            sides = cc_um if kind == "cc" else cs_um
+            capacitors.append(Capacitor(capacitor, stage, top, bottom, *sides, stacked.get(kind, False)))
     built = Design(name, variant, stages, devices, capacitors, request, notes)
 
     # Pass the design through the file checks, so that a design in memory is always one that loads
@@ -230,6 +253,15 @@ def _object(item, where):
     if not isinstance(item, dict):
         raise DesignError(f"{where}: expected an object, got {_show(item)}")
     return item
+
+
+def _flag(record, key, where):
+    if key not in record:
+        return False
+    value = record[key]
+    if not isinstance(value, bool):
+        raise DesignError(f"{where}.{key}: expected true or false, got {_show(value)}")
+    return value
 
 
 def _stage(item, where, stages):
@@ -333,7 +365,15 @@ def _capacitor(item, where, stages, seen, index):
         if not _on_grid(side):
             raise DesignError(f"{where}.{key}: {side:g} um is off the {GRID_UM} um grid")
         sides.append(side)
-    return Capacitor(name, stage, *nets[name], *sides)
+
+    # check the room for the met5 of a stacked capacitor
+    stacked = _flag(item, "stacked", where)
+    if stacked:
+        for key, side in zip(("w_um", "l_um"), sides):
+            if round(side, DIGITS) < STACKED_SIDE_MIN_UM:
+                raise DesignError(f"{where}.{key}: {side:g} um is below {STACKED_SIDE_MIN_UM:g} um, "
+                                  f"the smallest side of a stacked capacitor")
+    return Capacitor(name, stage, *nets[name], *sides, stacked)
 
 
 def _request(record, variant, stages):
@@ -446,7 +486,15 @@ def to_dict(design):
     if design.isolated:
         record["tie_diode_um"] = design.tie_diode_um
     record["devices"] = [dict(vars(device)) for device in design.devices]
-    record["capacitors"] = [dict(vars(capacitor)) for capacitor in design.capacitors]
+    record["capacitors"] = [_capacitor_record(capacitor) for capacitor in design.capacitors]
+    return record
+
+
+def _capacitor_record(capacitor):
+    # write stacked only where it is set, so that files from before stacking read back unchanged
+    record = dict(vars(capacitor))
+    if not record["stacked"]:
+        del record["stacked"]
     return record
 
 

@@ -5,7 +5,7 @@ from pathlib import Path
 from jinja2 import Environment, PackageLoader, StrictUndefined
 
 from . import __version__
-from .design import CAP_MODEL, MODEL, TIE_DIODE, DesignError, node
+from .design import CAP_MODEL, MODEL, STACKED_CAP_MODEL, TIE_DIODE, DesignError, node
 from .layout.tech import SD_LENGTH
 
 ENVIRONMENT = Environment(loader=PackageLoader("argrectsizer", "templates"), undefined=StrictUndefined,
@@ -60,7 +60,8 @@ def render(design, source=None):
                         "ad": number(share["drain"][0]), "as_": number(share["source"][0]),
                         "pd": number(share["drain"][1]), "ps": number(share["source"][1])})
     capacitors = [{"name": capacitor.name, "top": capacitor.top, "bottom": capacitor.bottom,
-                   "w": number(capacitor.w_um), "l": number(capacitor.l_um)} for capacitor in design.capacitors]
+                   "w": number(capacitor.w_um), "l": number(capacitor.l_um), "stacked": capacitor.stacked}
+                  for capacitor in design.capacitors]
 
     # square tie diode of side tie_diode_um
     tie = None
@@ -69,7 +70,7 @@ def render(design, source=None):
 
     template = ENVIRONMENT.get_template("cell.spice.j2")
     return template.render(name=design.name, version=__version__, source=source or f"designs/{design.name}.json",
-                           model=MODEL, cap_model=CAP_MODEL, tie_model=TIE_DIODE,
+                           model=MODEL, cap_model=CAP_MODEL, stacked_model=STACKED_CAP_MODEL, tie_model=TIE_DIODE,
                            devices=devices, capacitors=capacitors, tie=tie)
 
 

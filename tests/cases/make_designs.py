@@ -51,6 +51,11 @@ def wrap(record):
     record["notes"] = [record["notes"]]
 
 
+def stack_narrow(record):
+    capacitor = record["capacitors"][4]
+    capacitor.update(w_um=1.75, stacked=True)
+
+
 def drop_request(record):
     del record["request"]
 
@@ -72,13 +77,13 @@ CASES = {
     "design_not_an_object": ("gb", "the design is wrapped in a list", in_list),
     "duplicate_device": ("gb", "devices[3] is a second m1_2", duplicate_device),
     "renamed_device": ("gb", "devices[4] is named mx_3", setter("devices", 4, "name", value="mx_3")),
-    "device_stage_out_of_range": ("gb", "devices[11].stage is 7", setter("devices", 11, "stage", value=7)),
-    "missing_device": ("trad", "m2_6 is left out", drop_device),
+    "device_stage_out_of_range": ("gb", "devices[13].stage is 99", setter("devices", 13, "stage", value=99)),
+    "missing_device": ("trad", "the m2 of the last stage is left out", drop_device),
     "device_not_an_object": ("gb", "devices[0] is the text m1_1", setter("devices", 0, value="m1_1")),
     "devices_not_a_list": ("gb", "devices is 5", setter("devices", value=5)),
     "devices_as_object": ("gb", "devices is an object keyed by name", devices_as_object),
     "capacitors_not_a_list": ("trad", "capacitors is the text cc1", setter("capacitors", value="cc1")),
-    "cap_stage_out_of_range": ("gb", "capacitors[10].stage is 7", setter("capacitors", 10, "stage", value=7)),
+    "cap_stage_out_of_range": ("gb", "capacitors[12].stage is 99", setter("capacitors", 12, "stage", value=99)),
     "cc_on_other_stage": ("gb", "capacitors[2] (cc2) has its top plate on a3", setter("capacitors", 2, "top", value="a3")),
     "cs_plates_swapped": ("trad", "capacitors[1] (cs1) has its plates swapped", swap_plates),
     "small_capacitor": ("gb", "capacitors[0].w_um is 0.995", setter("capacitors", 0, "w_um", value=0.995)),
@@ -111,10 +116,14 @@ CASES = {
                           setter("devices", 5, "body", value="v3")),
     "trad_with_tie_diode": ("trad", "tie_diode_um is 1.0", setter("tie_diode_um", value=1.0)),
     "small_tie_diode": ("gb", "tie_diode_um is 0.495", setter("tie_diode_um", value=0.495)),
-    "finger_past_bin": ("gb", "devices[0].w_um is 800, 100 um a finger", setter("devices", 0, "w_um", value=800.0)),
+    "finger_past_bin": ("gb", "devices[0].w_um is 2000, at least 100 um a finger", setter("devices", 0, "w_um", value=2000.0)),
     "length_past_bin": ("trad", "devices[1].l_um is 20.2", setter("devices", 1, "l_um", value=20.2)),
     "short_length": ("gb", "devices[3].l_um is 0.145", setter("devices", 3, "l_um", value=0.145)),
     "narrow_finger": ("gb", "devices[6].w_um is 3.32, 0.415 um a finger", setter("devices", 6, "w_um", value=3.32)),
+    "stacked_as_text": ("gb", "capacitors[0].stacked is the text true", setter("capacitors", 0, "stacked", value="true")),
+    "stacked_as_number": ("trad", "capacitors[3].stacked is 1", setter("capacitors", 3, "stacked", value=1)),
+    "stacked_null": ("gb", "capacitors[7].stacked is null", setter("capacitors", 7, "stacked", value=None)),
+    "stacked_narrow": ("gb", "capacitors[4] (cc3) is stacked and 1.75 um wide", stack_narrow),
 }
 
 

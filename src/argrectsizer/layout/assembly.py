@@ -33,7 +33,7 @@ def draw(design):
     # capacitors
     for capacitor in design.capacitors:
         canvas = Canvas(layout, f"mim_{capacitor.name}")
-        Mim(capacitor.w_um, capacitor.l_um).draw(canvas)
+        Mim(capacitor.w_um, capacitor.l_um, stacked=capacitor.stacked).draw(canvas)
         x0, y0, _, _ = floorplan.capm[capacitor.name]
         top.cell.insert(db.DCellInstArray(canvas.cell.cell_index(), db.DTrans(db.DVector(x0, y0))))
 

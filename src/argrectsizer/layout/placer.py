@@ -15,13 +15,14 @@ RING_TO_NWELL = 0.5           # substrate ring to the n-well, above difftap.11
 DIODE_INSET = 0.5             # tie diode inside the deep n-well edge
 DIODE_TO_NTAP = 0.45          # tie diode to the first n+ ring, implants apart
 DIODE_UNDER_TRACK = 0.2       # tie diode top below the top of the VSS track
-TAB = 4.0                     # width of the met3 tab from a bottom plate to its bus
 STAGE_GAP = 0.5               # outline of one stage's M2 to the next stage's M1
 STACK_INSET = 0.1             # via stack inside its met2 track
 STRAP_INSET = 0.5             # met4 strap inside the capm that it lands on
 
-# a bottom plate stays a plate space from foreign met3, and the plate spreads past the capm
-CAPM_CLEARANCE = tech.PLATE_SPACE + tech.MET3_OVER_CAPM
+# A bottom plate stays a plate space from foreign met3, and the plate spreads past the capm. The same
+# clearance keeps the met4 along each bus, which ties the met5 sheets down to met3, a met4 plate space
+# from every met4 plate.
+CAPM_CLEARANCE = max(tech.PLATE_SPACE + tech.MET3_OVER_CAPM, tech.PLATE2_SPACE + tech.MET4_OVER_CAPM2)
 
 # capm to capm of the neighbouring column in one row of capacitors
 CAPM_PITCH_GAP = 2 * tech.MET3_OVER_CAPM + tech.PLATE_SPACE
@@ -70,6 +71,7 @@ class Floorplan:
     vss_bus: tuple = None
     rf_bus: tuple = None
     vss_pad: tuple = None           # met2 from the VSS strap over the tie diode to the first device
+    vss_tower: tuple = None         # via stack over the VSS met2 of the bottom track, from the edge to the first device
     capm: dict = field(default_factory=dict)   # capacitor name: capm box in the cell
 
     def device(self, name):
@@ -182,6 +184,36 @@ def plan(design):
         row["output_stack"] = _stack(row["output"], bottom)
         row["output_join"] = (two.bus_x[1], bottom[0], max(after, row["output_stack"][2]), bottom[1])
 
+        # met3 over all the met2 of a<k> on the top track and of v<k> on the bottom track
+        row["pump_span"] = _span(one.bus_x[0], two.bus_x[1], top)
+        end = rows[index + 1]["m1"].bus_x[1] if index + 1 < len(rows) else row["output_join"][2]
+        row["output_span"] = _span(two.bus_x[0], end, bottom)
+
+    # Land the met4 of a<k> and v<k> across their whole spans where the tracks are tall enough, each held
+    # back from the gap between the tracks. In a stacked row both are met4 plates under a capm2, which keep
+    # cap2m.2b from each other. Short tracks keep one strap-wide stack per node instead.
+    inset = max(STACK_INSET, (tech.PLATE2_SPACE - (top[0] - bottom[1])) / 2)
+    least = tech.VIA3_SIZE + 2 * tech.MET3_OVER_VIA3_END
+    wide = min(top[1] - STACK_INSET - top[0] - inset, bottom[1] - inset - bottom[0] - STACK_INSET) >= least - 1e-9
+    for row in rows:
+        cc, cs = row["cc"], row["cs"]
+        cc_reach, cs_reach = cc[1] + min(1.0, cc[3] - cc[1]), cs[3] - min(1.0, cs[3] - cs[1])
+        if wide:
+            x0, x1 = strap_span(cc, row["pump_span"])
+            row["pump_landing"] = (x0, snap(top[0] + inset), x1, row["pump_span"][3])
+            row["pump_strap"] = (x0, row["pump_landing"][1], x1, cc_reach)
+            x0, x1 = strap_span(cs, row["output_span"])
+            row["output_landing"] = (x0, row["output_span"][1], x1, snap(bottom[1] - inset))
+            row["output_strap"] = (x0, cs_reach, x1, row["output_landing"][3])
+        else:
+            half = strap_width(cc[2] - cc[0]) / 2
+            row["pump_landing"] = row["pump_stack"]
+            row["pump_strap"] = (snap(row["pump"] - half), row["pump_stack"][1], snap(row["pump"] + half), cc_reach)
+            half = strap_width(cs[2] - cs[0]) / 2
+            row["output_landing"] = row["output_stack"]
+            row["output_strap"] = (snap(row["output"] - half), cs_reach, snap(row["output"] + half),
+                                   row["output_stack"][3])
+
     # right end of the band
     dnwell_x1 = snap(max(item.ring("hole")[2] for item in placed) + tech.DNWELL_OVER_HOLE)
     ring_x1 = snap(dnwell_x1 + tech.NWELL_OVER_DNWELL + RING_TO_NWELL + RING)
@@ -203,6 +235,7 @@ def plan(design):
     vss_strap = (EDGE, vss_bus[0], EDGE + STRAP, bottom[1])
     pad_low = min(bottom[0], snap(diode[1] - tech.MET2_OVER_VIA1_END)) if isolated else bottom[0]
     vss_pad = (EDGE, pad_low, rows[0]["m1"].bus_x[0], bottom[1])
+    vss_tower = _span(EDGE, rows[0]["m1"].bus_x[1], bottom)
 
     capm = {f"{kind}{row['stage']}": row[kind] for row in rows for kind in ("cc", "cs")}
 
@@ -210,11 +243,34 @@ def plan(design):
                      (ring_x0, band_y0, ring_x1, band_y1), dnwell if isolated else None, diode if isolated else None,
                      vss_strap, (EDGE, vss_bus[0], snap(cap_right + tech.MET3_OVER_CAPM), vss_bus[1]),
                      (snap(cap_x0 - tech.MET3_OVER_CAPM), rf_bus[0], snap(cc_right + tech.MET3_OVER_CAPM), rf_bus[1]),
-                     vss_pad, capm)
+                     vss_pad, vss_tower, capm)
 
 
 def strap_width(capm_width):
     return min(STRAP, capm_width)
+
+
+def strap_span(capm, span):
+    """x0, x1 of a wide strap from a stack span into a capm, inside both."""
+    return max(capm[0], span[0]), min(capm[2], span[2])
+
+
+def stacked_runs(design, kind):
+    """Runs of neighbouring stacked capacitors of one row, as lists of stage numbers."""
+    runs, run = [], []
+    for stage in range(1, design.stages + 1):
+        if design.capacitor(f"{kind}{stage}").stacked:
+            run.append(stage)
+        elif run:
+            runs.append(run)
+            run = []
+    return runs + [run] if run else runs
+
+
+def reaches_met5(box):
+    """True when a via stack over a box is tall and wide enough for via4 and met5."""
+    least = max(tech.MET5_WIDTH, tech.VIA4_SIZE + 2 * tech.MET5_OVER_VIA4)
+    return box[2] - box[0] >= least - 1e-9 and box[3] - box[1] >= least - 1e-9
 
 
 def reach(capm_width):
@@ -237,6 +293,10 @@ def _bus(item, side):
 
 def _stack(centre, track):
     return (snap(centre - STRAP / 2), snap(track[0] + STACK_INSET), snap(centre + STRAP / 2), snap(track[1] - STACK_INSET))
+
+
+def _span(x0, x1, track):
+    return (snap(x0), snap(track[0] + STACK_INSET), snap(x1), snap(track[1] - STACK_INSET))
 
 
 def footprint(design):

@@ -19,6 +19,13 @@ SOURCE_STRIP_REACH = 0.25
 # drain column vias stop a via space below the vias of the gate bar
 GATE_VIA_CLEARANCE = 0.11
 
+# Met5 over a capm2 stays this far inside it, because stacked neighbours in a row lie only a plate space
+# and two enclosures apart, which is less than the met5 space.
+MET5_INSET = round((tech.MET5_SPACE - tech.PLATE_SPACE) / 2 - tech.MET3_OVER_CAPM, 3)
+
+# via4 onto a capm2, clear of its edge and inside the inset met5
+CAPM2_VIA4_MARGIN = max(tech.CAPM2_OVER_VIA4, MET5_INSET + tech.MET5_OVER_VIA4)
+
 
 def snap(value):
     return round(round(value / tech.GRID) * tech.GRID, 3)
@@ -81,13 +88,14 @@ def via1_array(canvas, x0, y0, x1, y1):
     cut_array(canvas, tech.VIA1, x0, y0, x1, y1, tech.VIA1_SIZE, tech.VIA1_SPACE)
 
 
-def via_stack(canvas, x0, y0, x1, y1, low, high):
-    """Cuts and landing metal between metal levels low and high (1 to 4) over one box."""
-    metals = {1: tech.MET1, 2: tech.MET2, 3: tech.MET3, 4: tech.MET4}
+def via_stack(canvas, x0, y0, x1, y1, low, high, metal=True):
+    """Cuts and landing metal between metal levels low and high (1 to 5) over one box."""
+    metals = {1: tech.MET1, 2: tech.MET2, 3: tech.MET3, 4: tech.MET4, 5: tech.MET5}
     vias = {1: (tech.VIA1, tech.VIA1_SIZE, tech.VIA1_SPACE, tech.MET1_OVER_VIA1_END),
             2: (tech.VIA2, tech.VIA2_SIZE, tech.VIA2_SPACE, tech.MET2_OVER_VIA2_END),
-            3: (tech.VIA3, tech.VIA3_SIZE, tech.VIA3_SPACE, tech.MET3_OVER_VIA3_END)}
-    for level in range(low, high + 1):
+            3: (tech.VIA3, tech.VIA3_SIZE, tech.VIA3_SPACE, tech.MET3_OVER_VIA3_END),
+            4: (tech.VIA4, tech.VIA4_SIZE, tech.VIA4_SPACE, tech.MET5_OVER_VIA4)}
+    for level in range(low, high + 1 if metal else low):
         canvas.box(metals[level], x0, y0, x1, y1)
     for level in range(low, high):
         pair, size, space, margin = vias[level]
@@ -310,20 +318,38 @@ class TieDiode:
 
 @dataclass
 class Mim:
-    """cap_mim_m3_1: met3 bottom plate, capm top plate, via3 to a met4 top electrode. Origin at the capm's lower left."""
+    """cap_mim_m3_1: met3 bottom plate, capm top plate, via3 to a met4 top electrode. Origin at the capm's lower left.
+
+    A stacked one adds cap_mim_m3_2 on the same footprint: the met4 electrode is its bottom plate, and a capm2
+    over it reaches met5 through via4.
+    """
 
     width: float
     height: float
     via_pitch: float = 2.0
+    stacked: bool = False
 
     def draw(self, canvas):
         width, height = self.width, self.height
         enclosure = tech.MET3_OVER_CAPM
         canvas.box(tech.MET3, -enclosure, -enclosure, width + enclosure, height + enclosure)
         canvas.box(tech.CAPM, 0, 0, width, height)
-        canvas.box(tech.MET4, 0, 0, width, height)
+        grow = tech.MET4_OVER_CAPM2 if self.stacked else 0.0
+        canvas.box(tech.MET4, -grow, -grow, width + grow, height + grow)
         margin = tech.CAPM_OVER_VIA3
         size = tech.VIA3_SIZE
         for x in cuts(margin, width - margin, size, self.via_pitch - size):
             for y in cuts(margin, height - margin, size, self.via_pitch - size):
                 canvas.box(tech.VIA3, x, y, x + size, y + size)
+        if self.stacked:
+            self.draw_upper(canvas)
+
+    def draw_upper(self, canvas):
+        width, height = self.width, self.height
+        canvas.box(tech.CAPM2, 0, 0, width, height)
+        inset = MET5_INSET
+        canvas.box(tech.MET5, inset, inset, width - inset, height - inset)
+        margin, size = CAPM2_VIA4_MARGIN, tech.VIA4_SIZE
+        for x in cuts(margin, width - margin, size, self.via_pitch - size):
+            for y in cuts(margin, height - margin, size, self.via_pitch - size):
+                canvas.box(tech.VIA4, x, y, x + size, y + size)

@@ -1,10 +1,15 @@
 """Fixed-track router of the stage row"""
 
 from . import tech
-from .placer import RING, STACK_INSET, TAB, strap_width
-from .primitives import cuts, snap, via_stack
+from .placer import RING, reaches_met5, stacked_runs
+from .primitives import MET5_INSET, cuts, snap, via_stack
 
-METALS = {"met1": tech.MET1, "met2": tech.MET2, "met3": tech.MET3, "met4": tech.MET4}
+METALS = {"met1": tech.MET1, "met2": tech.MET2, "met3": tech.MET3, "met4": tech.MET4, "met5": tech.MET5}
+
+# Magic merges a cut array at its least spacing into one contact, which its resistance extraction joins
+# to the metals at the array's middle. Long stacks are drawn as square pieces this far apart instead, so
+# that the extracted netlist ties the metals where the cuts are.
+PIECE_GAP = 0.4
 
 
 class Wires:
@@ -19,10 +24,13 @@ class Wires:
         self.canvas.box(METALS[metal], *box)
         self.shapes.setdefault(net, []).append((metal, box))
 
-    def stack(self, net, box, low, high):
-        via_stack(self.canvas, *box, low, high)
+    def stack(self, net, box, low, high, inner=None, pieces=False):
+        """Metal from level low to high over a box, with the cuts over an inner box or in square pieces of it."""
         for level in range(low, high + 1):
-            self.shapes.setdefault(net, []).append((f"met{level}", tuple(box)))
+            self.box(net, f"met{level}", *box)
+        inner = inner or box
+        for part in (split(inner) if pieces else [inner]):
+            via_stack(self.canvas, *part, low, high, metal=False)
 
     def via1(self, x0, y0, x1, y1):
         """Via1 cuts over the overlap of a met1 and a met2 shape, with the end enclosure on every side."""
@@ -30,6 +38,22 @@ class Wires:
         for x in cuts(x0, x1, tech.VIA1_SIZE, tech.VIA1_SPACE, margin if x1 - x0 >= 0.32 else (x1 - x0 - tech.VIA1_SIZE) / 2):
             for y in cuts(y0, y1, tech.VIA1_SIZE, tech.VIA1_SPACE, margin):
                 self.canvas.box(tech.VIA1, x, y, x + tech.VIA1_SIZE, y + tech.VIA1_SIZE)
+
+
+def split(box):
+    """Square pieces of a long box, centred along it, each a piece gap from the next."""
+    x0, y0, x1, y1 = box
+    along = x1 - x0 >= y1 - y0
+    start, stop, side = (x0, x1, y1 - y0) if along else (y0, y1, x1 - x0)
+    if side <= 0 or stop - start <= side:
+        return [box]
+    count = int((stop - start + PIECE_GAP) // (side + PIECE_GAP))
+    first = snap(start + (stop - start - count * side - (count - 1) * PIECE_GAP) / 2)
+    parts = []
+    for index in range(count):
+        low = snap(first + index * (side + PIECE_GAP))
+        parts.append((low, y0, snap(low + side), y1) if along else (x0, low, x1, snap(low + side)))
+    return parts
 
 
 def _segment(placed, ring, side):
@@ -47,50 +71,77 @@ def _bridge(wires, net, left, right, ring):
         wires.box(net, "met1", left.ring(ring)[2] - RING, low, right.ring(ring)[0] + RING, high)
 
 
-def _strap(wires, net, centre, capm, y0, y1):
-    """A met4 strap at centre, no wider than the capm it lands on."""
-    half = strap_width(capm[2] - capm[0]) / 2
-    wires.box(net, "met4", centre - half, y0, centre + half, y1)
-
-
 def _tab(wires, net, capm, y0, y1):
-    """A met3 tab from a bottom plate to its bus, no wider than the plate."""
-    half = min(TAB, capm[2] - capm[0] + 2 * tech.MET3_OVER_CAPM) / 2
-    centre = (capm[0] + capm[2]) / 2
-    wires.box(net, "met3", centre - half, y0, centre + half, y1)
+    """A met3 tab from a bottom plate to its bus, as wide as the plate."""
+    enclosure = tech.MET3_OVER_CAPM
+    wires.box(net, "met3", capm[0] - enclosure, y0, capm[2] + enclosure, y1)
+
+
+def _sheets(wires, floorplan):
+    """One met5 sheet on the bottom net over each run of stacked capacitors in a row, joined to its bus."""
+    design = floorplan.design
+    for kind, net, bus in (("cc", "RF", floorplan.rf_bus), ("cs", "VSS", floorplan.vss_bus)):
+        for run in stacked_runs(design, kind):
+            boxes = [floorplan.capm[f"{kind}{stage}"] for stage in run]
+            x0, x1 = boxes[0][0] + MET5_INSET, boxes[-1][2] - MET5_INSET
+
+            # the storage sheet runs on over the VSS strap at the left end
+            if kind == "cs" and run[0] == 1:
+                x0 = floorplan.vss_strap[0]
+            if bus[1] > boxes[0][3]:
+                wires.box(net, "met5", x0, min(box[1] for box in boxes) + MET5_INSET, x1, bus[1])
+            else:
+                wires.box(net, "met5", x0, bus[3], x1, max(box[3] for box in boxes) - MET5_INSET)
 
 
 def route(canvas, floorplan):
     """Draw every net of the row; returns {net: [(metal, box)]}."""
     design, wires = floorplan.design, Wires(canvas)
-    bottom = floorplan.bottom_track
 
-    # pump nodes: met2 join, stack to met4, strap up into the coupling capacitor's top plate
+    # pump nodes: met2 join, met3 over the node's met2, met4 landing and strap up into the coupling capacitor
     for row in floorplan.stages:
-        pump, cc = row["m1"].device.source, row["cc"]
+        pump = row["m1"].device.source
         wires.box(pump, "met2", *row["pump_join"])
-        wires.stack(pump, row["pump_stack"], 2, 4)
-        _strap(wires, pump, row["pump"], cc, row["pump_stack"][1], cc[1] + min(1.0, cc[3] - cc[1]))
+        wires.stack(pump, row["pump_span"], 2, 3)
+        wires.stack(pump, row["pump_landing"], 3, 4)
+        wires.box(pump, "met4", *row["pump_strap"])
 
-        # stage output: met2 join to the next stage, stack, strap down into the storage capacitor
-        output, cs = row["m2"].device.source, row["cs"]
+        # stage output: met2 join to the next stage, the same stacks, strap down into the storage capacitor
+        output = row["m2"].device.source
         wires.box(output, "met2", *row["output_join"])
-        wires.stack(output, row["output_stack"], 2, 4)
-        _strap(wires, output, row["output"], cs, cs[3] - min(1.0, cs[3] - cs[1]), row["output_stack"][3])
+        wires.stack(output, row["output_span"], 2, 3)
+        wires.stack(output, row["output_landing"], 3, 4)
+        wires.box(output, "met4", *row["output_strap"])
 
         # bottom plates: tabs to the RF bus above and the VSS bus below
+        cc, cs = row["cc"], row["cs"]
         _tab(wires, "RF", cc, cc[3], floorplan.rf_bus[1])
         _tab(wires, "VSS", cs, floorplan.vss_bus[1], cs[1])
-    wires.box("RF", "met3", *floorplan.rf_bus)
-    wires.box("VSS", "met3", *floorplan.vss_bus)
 
-    # VSS: strap up from the bus, stack to met2, track into the first device's drain bus
+    # double both buses in met4 and met5, then lay a met5 sheet over each stacked row
+    wires.stack("RF", floorplan.rf_bus, 3, 5, pieces=True)
+    wires.stack("VSS", floorplan.vss_bus, 3, 5, pieces=True)
+    _sheets(wires, floorplan)
+
+    # double the VSS strap up from the bus the same way
+    tower = floorplan.vss_tower
+    x0, y0, x1, _ = floorplan.vss_strap
     wires.box("VSS", "met3", *floorplan.vss_strap)
-    x0, _, x1, _ = floorplan.vss_strap
-    wires.stack("VSS", (x0, snap(bottom[0] + STACK_INSET), x1, snap(bottom[1] - STACK_INSET)), 2, 3)
+    # Keep the strap's cuts a via4 space clear of the bus and the tower, because their own cut arrays are
+    # centred on other boxes and would crowd those in the corners.
+    space = tech.VIA4_SPACE
+    wires.stack("VSS", (x0, y0, x1, tower[3]), 3, 5, inner=(x0, floorplan.vss_bus[3] + space, x1, tower[1] - space),
+                pieces=True)
+
+    # stack up over the VSS met2 of the track, and join the storage sheet to the top
+    top_level = 5 if reaches_met5(tower) else 3
+    wires.stack("VSS", tower, 2, top_level)
+    if top_level == 5 and design.capacitor("cs1").stacked:
+        wires.box("VSS", "met5", tower[0], floorplan.stages[0]["cs"][3] - MET5_INSET, tower[2], tower[1])
     wires.box("VSS", "met2", *floorplan.vss_pad)
 
     # substrate ring to VSS under the track
+    bottom = floorplan.bottom_track
     ring_x0 = floorplan.band[0]
     wires.via1(ring_x0, bottom[0], ring_x0 + RING, bottom[1])
 
@@ -114,8 +165,10 @@ def labels(canvas, floorplan):
     """Port labels on metal in the top cell; returns the pin map."""
     bottom = floorplan.bottom_track
     rf_x0, rf_y0, rf_x1, rf_y1 = floorplan.rf_bus
-    vss_x0, _, vss_x1, _ = floorplan.vss_strap
+    vss_x0, _, vss_x1, _ = floorplan.vss_tower
     out_x0, _, out_x1, _ = floorplan.stages[-1]["output_stack"]
+
+    # VSS sits in the middle of its tower, where Magic joins each cut array of the tower to its metals
     pins = {
         "RF": (tech.MET3, "met3", (rf_x0 + rf_x1) / 2, (rf_y0 + rf_y1) / 2),
         "VSS": (tech.MET2, "met2", (vss_x0 + vss_x1) / 2, (bottom[0] + bottom[1]) / 2),

@@ -20,7 +20,10 @@ VIA2 = (69, 44)
 MET3 = (70, 20)
 VIA3 = (70, 44)
 MET4 = (71, 20)
+VIA4 = (71, 44)
+MET5 = (72, 20)
 CAPM = (89, 44)
+CAPM2 = (97, 44)
 DIODE = (81, 23)
 BOUNDARY = (235, 4)
 
@@ -117,6 +120,13 @@ MET4_OVER_VIA3 = 0.065        # met4.3
 MET4_WIDTH = 0.3              # met4.1
 MET4_SPACE = 0.3              # met4.2
 MET4_WIDE_SPACE = 0.4         # met4.5ab
+VIA4_SIZE = 0.8               # via4.1a, also the largest (via4.1b)
+VIA4_SPACE = 0.8              # via4.2
+MET4_OVER_VIA4 = 0.19         # via4.4
+MET5_WIDTH = 1.6              # met5.1
+MET5_SPACE = 1.6              # met5.2
+MET5_OVER_VIA4 = 0.31         # met5.3
+MET5_AREA = 4.0               # met5.4
 
 # MIM capacitor
 CAPM_WIDTH = 1.0              # capm.1
@@ -127,8 +137,18 @@ CAPM_OVER_VIA3 = 0.14         # capm.4
 CAPM_TO_VIA3 = 0.14           # capm.5
 CAPM_TO_MET3 = 0.5            # capm.11
 
+# stacked MIM capacitor, named cap2m in the kit's decks
+CAPM2_WIDTH = 1.0             # cap2m.1
+CAPM2_SPACE = 0.84            # cap2m.2a
+PLATE2_SPACE = 1.2            # cap2m.2b, between met4 bottom plates, and in Magic to any other met4
+MET4_OVER_CAPM2 = 0.14        # cap2m.3
+CAPM2_OVER_VIA4 = 0.2         # cap2m.4
+CAPM2_TO_VIA4 = 0.2           # cap2m.5
+CAPM2_TO_VIA3 = 0.14          # cap2m.8 in Magic's deck, via3 outside capm
+CAPM2_TO_MET4 = 0.5           # cap2m.11
+
 # kit figures used for the budget
-MIM_FF_PER_UM2 = 2.0          # cap_mim_m3_1, nominal
+MIM_FF_PER_UM2 = 2.0          # cap_mim_m3_1 and cap_mim_m3_2 alike, nominal
 
 # core
 CORE_MAX_UM = 150.0

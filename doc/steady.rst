@@ -1,0 +1,266 @@
+Steady bench
+============
+
+Rows vout and pce are measured by the ``steady`` bench of
+``signoff/rect900.toml``. It drives ``rect900_gb`` with a 0.65 V peak sine
+at 900 MHz from an ideal source at RF and finds the output at which the cell
+delivers exactly the load current, without simulating the whole charge-up
+from zero.
+
+Method
+------
+
+The deck ``build/benches/steady.sp`` is written by ``make benches``
+(``argrectsizer bench designs/rect900_gb.json --decks build/benches``) from
+the template ``src/argrectsizer/templates/steady.sp.j2``. It is one
+continuous transient with trapezoidal integration and a largest step of
+T/20, whose lengths are all counts of RF periods:
+
+1. VOUT is held by a voltage source (through 1 mOhm) at the corner's
+   ``vdd`` of 1.2 V, and the transient starts from the operating point with
+   RF at 0 V. The 10 pF load capacitor stays on VOUT, and the 400 kOhm
+   load resistor is 1e15 Ohm.
+2. The held current is averaged over windows of 270 periods. A held voltage
+   is settled once two successive windows agree within 0.5 %.
+3. Once settled, the held current is compared with VOUT / 400 kOhm. Within
+   1 % the search ends. Otherwise the held voltage moves by a secant step
+   (the first step uses a slope of 50 kOhm), of at most 1 V, and the
+   transient resumes from where it stopped.
+4. The hold is released (1e15 Ohm) and the load resistor set to 400 kOhm,
+   and the run goes on for three more windows from that state.
+5. VOUT is averaged over each of the last two windows. ``drift_mv`` is their
+   difference. ``vout`` is printed only when the difference is at most
+   1 mV, so an unsettled run fails its row instead of passing low.
+
+A search that has not ended within 100 windows prints neither figure. The
+last 270 whole periods are written to ``steady.window`` and ``steady.rf``
+in the run folder, and the bench's ``post`` script
+(``python3 -m argrectsizer.power``) computes the input power from them.
+
+The deck names only the cell's ports (``rf``, ``vout`` and ``0`` for VSS)
+and its own hold node ``held``. It probes and precharges no inner net, so
+that a fault of the layout can never make it name a node that is missing.
+``tests/test_bench.py`` fails if the deck names any other net or sets an
+initial condition.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Unit
+     - Meaning
+   * - ``vout``
+     - V
+     - VOUT with the real load, averaged over the last window
+   * - ``drift_mv``
+     - mV
+     - change of that average from the window before
+   * - ``pin_uw``
+     - uW
+     - time average of v times i at RF over the last 270 whole periods
+   * - ``pin_fft_uw``
+     - uW
+     - 0.5 Re(V1 I1*) from the FFT fundamentals of the same window
+   * - ``pce``
+     - %
+     - VOUT squared over 400 kOhm, divided by ``pin_uw``
+
+Rows vout and pce of the reference
+----------------------------------
+
+The table gives the figures of ``rect900_gb`` (8 stages of 40 um, stacked
+MIM) on its reduced extracted netlist at the fifteen points of row vout, from
+the whole ``signoff run signoff/rect900.toml -j 3`` of this release
+(``build/signoff/rect900/spec/steady/``). Row vout is judged at every point,
+row pce at 27 C. Row vout holds everywhere, with 23 mV to spare at fs -40 C.
+Row pce is missed at ss and fs, and the page *Sizing study* explains why no
+size inside the core reaches it. The well junctions are not in these runs.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Temperature (C)
+     - VOUT (V)
+     - PCE (%)
+     - Input power (uW)
+     - drift (mV)
+   * - tt
+     - -40
+     - 1.7491
+     - 16.15
+     - 47.34
+     - 0.056
+   * - tt
+     - 27
+     - 2.1935
+     - 20.74
+     - 58.01
+     - -0.038
+   * - tt
+     - 85
+     - 2.5674
+     - 24.55
+     - 67.12
+     - 0.124
+   * - ss
+     - -40
+     - 1.3565
+     - 12.17
+     - 37.81
+     - -0.051
+   * - ss
+     - 27
+     - 1.8000
+     - 16.64
+     - 48.68
+     - 0.078
+   * - ss
+     - 85
+     - 2.1832
+     - 20.49
+     - 58.16
+     - 0.380
+   * - ff
+     - -40
+     - 2.1810
+     - 20.60
+     - 57.72
+     - -0.010
+   * - ff
+     - 27
+     - 2.6162
+     - 24.96
+     - 68.56
+     - 0.227
+   * - ff
+     - 85
+     - 2.9808
+     - 28.79
+     - 77.15
+     - 0.158
+   * - sf
+     - -40
+     - 2.3209
+     - 22.11
+     - 60.92
+     - 0.222
+   * - sf
+     - 27
+     - 2.7685
+     - 26.76
+     - 71.62
+     - 0.118
+   * - sf
+     - 85
+     - 3.1382
+     - 30.54
+     - 80.63
+     - 0.279
+   * - fs
+     - -40
+     - 1.2234
+     - 10.69
+     - 34.99
+     - -0.144
+   * - fs
+     - 27
+     - 1.6541
+     - 14.97
+     - 45.70
+     - 0.017
+   * - fs
+     - 85
+     - 2.0349
+     - 18.82
+     - 55.00
+     - 0.117
+
+Each run took 6 to 18 us of simulated time (21 to 67 windows), most of it in
+secant steps of the 0.25 V limit at the hot and fast corners, where VOUT is
+far above the 1.2 V start.
+
+Input power
+-----------
+
+``power.py`` reads the two files strictly: a missing or empty file, a
+garbled number, a missing column or a window that is not written as whole
+periods fails. The average is a trapezoidal integral of -v i over the
+window, with both ends interpolated, because the source current of ngspice
+flows into its positive terminal. The fundamental is taken from a cubic
+spline resampled at 64 points a period. The two must agree within 2 % of
+the average, or the script prints no figure and fails. A negative input
+power beyond 1e-4 of the apparent power means a swapped current sense and
+fails too. With an ideal sine source the two figures are equal by
+construction, so their agreement catches a wrong window or sense but not
+integration error.
+
+The unit tests run three loads through a check deck with the bench's own
+integration settings (10 periods after 20 of settling).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Load
+     - Hand calculation
+     - Average
+     - Fundamental
+     - Under gear at T/20
+   * - 1 pF
+     - 0
+     - -0.010 uW
+     - -0.001 uW
+     - 9.10 uW
+   * - 10 kOhm
+     - 21.125 uW
+     - 21.123 uW
+     - 21.124 uW
+     - 21.12 uW
+   * - 0.65 pF in parallel with 15 kOhm
+     - 14.083 uW
+     - 14.075 uW
+     - 14.082 uW
+     - 20.0 uW
+
+The last column comes from ``tests/cases/power/gear_t20.patch``, a
+deliberate test bug that switches the integration method in a copy of the
+package to gear, and which a test applies to check that the bounds of the
+first two columns then fail.
+
+Checks of the method
+--------------------
+
+Two one-off comparisons were run on the reduced netlist of the reference
+``rect900_gb`` (8 stages) with ``python3 doc/studies/steady-checks/run.py
+--held-point fs:-40 --step-point ss:27``, whose runs are in
+``build/studies/steady-checks/rect900_gb/``. The held point is fs -40 C,
+where VOUT is lowest. The run from zero starts with every node at 0 V
+(``uic``, the deck of ``bench.from_zero``) and runs 54,000 periods (60 us)
+with the real load, and its last 270 periods are measured as the steady
+bench measures its own.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Comparison
+     - Steady bench
+     - Second run
+     - Difference
+     - Limit
+   * - VOUT at fs -40 C, against 60 us from zero
+     - 1.2234 V
+     - 1.2266 V
+     - -3.24 mV
+     - 5 mV
+   * - PCE at fs -40 C, against 60 us from zero
+     - 10.693 %
+     - 10.813 %
+     - -0.12 points
+     -
+   * - input power at ss 27 C, against a step of T/40
+     - 48.684 uW
+     - 48.625 uW
+     - -0.121 %
+     - 0.5 %
+
+The held run took 59 s and the run from zero 564 s, each on one core.

@@ -1,0 +1,192 @@
+"""Bench decks"""
+
+import csv
+import re
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass
+from pathlib import Path
+
+from . import __version__, corners, ngspice
+from .netlist import ENVIRONMENT
+from .request import Request, format_value
+
+# integration of every bench and of the input-power check decks
+METHOD = "trap"
+STEPS_PER_PERIOD = 20
+
+# input amplitude of rows vout and pce
+AMPLITUDE_V = 0.65
+
+# held secant of steady, in windows of RF periods
+WINDOW_PERIODS = 270
+MAX_WINDOWS = 100
+LOAD_WINDOWS = 3
+SETTLE = 0.005
+SECANT = 0.01
+MAX_MOVE_V = 1.0
+DRIFT_MV = 1.0
+
+# nets that a bench may name: the ports of the cell
+PORTS = ("rf", "vout", "0")
+
+
+class BenchError(ValueError):
+    """A bench that can't be written or run, in one line."""
+
+
+def step(freq):
+    """Largest time step, a fixed fraction of the RF period."""
+    return 1 / (freq * STEPS_PER_PERIOD)
+
+
+def options():
+    return f".options method={METHOD}"
+
+
+def _number(value):
+    return f"{value:.9g}"
+
+
+def steady(design, header=None, source=None):
+    """The steady deck of one design; header and netlist come from signoff unless given."""
+    request = Request.from_dict(design.request)
+    freq = request.freq
+    return ENVIRONMENT.get_template("steady.sp.j2").render(
+        cell=design.name, version=__version__, source=source or f"designs/{design.name}.json",
+        header=(header or "").rstrip("\n"), amplitude=_number(AMPLITUDE_V), freq=_number(freq),
+        load=_number(request.load), load_text=format_value(request.load) + "Ohm",
+        cload=_number(request.cload), cload_text=format_value(request.cload) + "F",
+        options=options(), step=_number(step(freq)), window_periods=WINDOW_PERIODS,
+        max_windows=MAX_WINDOWS, load_windows=LOAD_WINDOWS, settle=_number(SETTLE), secant=_number(SECANT),
+        slope_ohm=_number(request.load / 8), max_move=_number(MAX_MOVE_V), drift_mv=_number(DRIFT_MV))
+
+
+def from_zero(design, periods, header=None, source=None):
+    """A run from every node at 0 V with the real load, its last window written as steady writes it."""
+    request = Request.from_dict(design.request)
+    freq = request.freq
+    if not isinstance(periods, int) or periods < 2 * WINDOW_PERIODS:
+        raise BenchError(f"periods: {periods!r} is not a whole number of at least {2 * WINDOW_PERIODS}")
+    return ENVIRONMENT.get_template("zero.sp.j2").render(
+        cell=design.name, version=__version__, source=source or f"designs/{design.name}.json",
+        header=(header or "").rstrip("\n"), amplitude=_number(AMPLITUDE_V), freq=_number(freq),
+        load=_number(request.load), load_text=format_value(request.load) + "Ohm",
+        cload=_number(request.cload), cload_text=format_value(request.cload) + "F",
+        options=options(), step=_number(step(freq)), window_periods=WINDOW_PERIODS, periods=periods)
+
+
+@dataclass
+class Steady:
+    corner: str
+    temp: float
+    vout: float
+    drift_mv: float
+    pin_uw: float
+    pin_fft_uw: float
+    pce: float
+    wall_s: float
+
+
+def run_steady(design, netlist, corner, folder):
+    """One steady run on the tool's own corner deck, judged as signoff judges it."""
+    # power.py takes its deck settings from here, so it is imported late
+    from . import power
+
+    netlist = Path(netlist)
+    if not netlist.is_file():
+        raise BenchError(f"{netlist}: missing")
+    header = corners.header(corner, f"steady {design.name}") + f'.include "{netlist.resolve()}"\n'
+    result = ngspice.run(steady(design, header), folder, figures=("drift_mv",), usage=())
+    if "vout" not in result.figures:
+        raise BenchError(f"{folder}/run.log: no vout printed, VOUT moved by {result.figure('drift_mv'):.3f} mV "
+                         f"between the last two windows")
+    try:
+        measured = power.measure(folder)
+    except power.PowerError as error:
+        raise BenchError(str(error)) from None
+    return Steady(corner.name, corner.temp, result.figure("vout"), result.figure("drift_mv"),
+                  measured.pin_w * 1e6, measured.pin_fft_w * 1e6, measured.pce_pct, result.wall_s)
+
+
+COLUMNS = ("corner", "temp_c", "vout_v", "drift_mv", "pin_uw", "pin_fft_uw", "pce_pct", "wall_s")
+
+
+def run_points(design, netlist, points, out, workers=None):
+    """steady at every point, four runs at once by default, each in its own folder."""
+    points = list(dict.fromkeys(points))
+    if not points:
+        raise BenchError("no corners to run")
+    workers = ngspice.default_workers() if workers is None else workers
+    if workers < 1:
+        raise BenchError(f"workers: {workers} is below 1")
+
+    def one(corner):
+        folder = Path(out) / f"steady_{corner.name}_{corner.temp:g}C"
+        ngspice.say(f"start steady {design.name} {corner.name} {corner.temp:g} C")
+        row = run_steady(design, netlist, corner, folder)
+        ngspice.say(f"done steady {design.name} {corner.name} {corner.temp:g} C: VOUT {row.vout:.4f} V, "
+                    f"PCE {row.pce:.2f} % in {row.wall_s:.1f} s")
+        return row
+
+    with ThreadPoolExecutor(max_workers=workers) as pool:
+        return list(pool.map(one, points))
+
+
+def row_values(row):
+    return {"corner": row.corner, "temp_c": f"{row.temp:g}", "vout_v": f"{row.vout:.4f}",
+            "drift_mv": f"{row.drift_mv:.3f}", "pin_uw": f"{row.pin_uw:.3f}", "pin_fft_uw": f"{row.pin_fft_uw:.3f}",
+            "pce_pct": f"{row.pce:.2f}", "wall_s": f"{row.wall_s:.1f}"}
+
+
+def table(rows):
+    heads = ("corner", "temp (C)", "VOUT (V)", "drift (mV)", "Pin (uW)", "Pin FFT (uW)", "PCE (%)", "run (s)")
+    lines = ["| " + " | ".join(heads) + " |", "|" + "---|" * len(heads)]
+    for row in rows:
+        lines.append("| " + " | ".join(row_values(row).values()) + " |")
+    return "\n".join(lines)
+
+
+def write_csv(path, rows):
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    with path.open("w", newline="") as file:
+        writer = csv.DictWriter(file, COLUMNS)
+        writer.writeheader()
+        for row in rows:
+            writer.writerow(row_values(row))
+
+
+PROBE = re.compile(r"\b([vi])\(([^)]*)\)", re.I)
+
+
+def named_nets(deck):
+    """Nets that a deck names on its element lines and in its probes, and the nets it precharges."""
+    nets, probes, charged = set(), set(), set()
+    control = False
+    for line in deck.splitlines():
+        words = line.split()
+        if not words or words[0].startswith("*"):
+            continue
+        keyword = words[0].lower()
+        if keyword == ".control":
+            control = True
+        elif keyword == ".endc":
+            control = False
+        elif keyword in (".ic", ".nodeset"):
+            charged.update(match[2].strip().lower() for match in PROBE.finditer(line))
+        elif not control and not keyword.startswith(".") and keyword[0] != "+":
+            # an instance names its nodes before its model or value
+            if keyword[0] not in "vircx":
+                raise BenchError(f"deck line {line.strip()!r}: element {words[0]} is not one a bench uses")
+            count = len([word for word in words if "=" not in word]) - 2 if keyword[0] == "x" else 2
+            nets.update(word.lower() for word in words[1:1 + count])
+        if control or keyword.startswith("."):
+            probes.update(match[2].strip().lower() for match in PROBE.finditer(line) if match[1].lower() == "v")
+    return nets, probes, charged
+
+
+def foreign_nets(deck, own=("held",)):
+    """Nets of a deck that are neither a port of the cell nor a node of the bench's own."""
+    nets, probes, charged = named_nets(deck)
+    allowed = set(PORTS) | set(own)
+    return sorted((nets | probes | charged) - allowed)

@@ -1,0 +1,81 @@
+"""Steady bench"""
+
+import csv
+
+import pytest
+
+from argrectsizer import bench, corners, design, ngspice
+from argrectsizer.bench import BenchError
+
+REFERENCE = "designs/rect900_gb.json"
+SMALL = "designs/sizes/size_gb_n2_w10.json"
+
+
+@pytest.fixture(scope="module")
+def deck():
+    return bench.steady(design.load(REFERENCE))
+
+
+def test_deck_names_only_the_ports(deck):
+    nets, probes, charged = bench.named_nets(deck)
+    assert nets == {"rf", "vout", "0", "held"}
+    assert probes <= {"rf", "vout", "held"} and not charged
+    assert bench.foreign_nets(deck) == []
+
+
+@pytest.mark.parametrize("extra", ["* probe\n.control\nsave v(xdut.a3)\n.endc\n", ".ic v(xdut.v1)=0.5\n",
+                                   ".nodeset v(a2)=0.3\n", "rprobe xdut.a1 0 1e12\n", "cextra vout a3 1f\n"])
+def test_deck_naming_an_inner_net_fails(deck, extra):
+    planted = deck.replace(".end\n", extra + ".end\n")
+    assert bench.foreign_nets(planted) != []
+
+
+def test_deck_with_an_unknown_element_fails(deck):
+    with pytest.raises(BenchError, match="element"):
+        bench.named_nets(deck.replace(".end\n", "d1 vout 0 dmod\n.end\n"))
+
+
+def test_deck_settings(deck):
+    lines = [line.strip() for line in deck.splitlines()]
+    assert lines[0].startswith("* steady: rect900_gb")
+    assert ".options method=trap" in lines
+    # T/20 at 900 MHz, both as the print step and the largest step
+    period = 1 / 900e6
+    assert f"let step = {period / 20:.9g}" in lines
+    assert "tran $&step $&limit 0 $&step" in lines
+    assert f"let window = {bench.WINDOW_PERIODS}*period" in lines
+    assert "vhold held 0 dc {vdd}" in lines and "cload vout 0 1e-11" in lines and "alter rload = 400000" in lines
+
+
+def test_missing_netlist_fails(tmp_path):
+    with pytest.raises(BenchError, match="missing"):
+        bench.run_steady(design.load(SMALL), tmp_path / "none.spice", corners.corner("tt", 27), tmp_path / "run")
+
+
+def test_unsettled_run_prints_no_vout(tmp_path, monkeypatch):
+    netlist = tmp_path / "cell.spice"
+    netlist.write_text("* cell\n")
+    result = ngspice.Result(tmp_path, 0, 1.0, {"drift_mv": 2.5})
+    monkeypatch.setattr(ngspice, "run", lambda *arguments, **options: result)
+    with pytest.raises(BenchError, match="no vout printed, VOUT moved by 2.500 mV"):
+        bench.run_steady(design.load(SMALL), netlist, corners.corner("tt", 27), tmp_path / "run")
+
+
+def test_held_run_on_a_small_cell(tmp_path):
+    # two stages settle in a few windows; the chain of deck, power and figures is the one signoff runs
+    small = design.load(SMALL)
+    schematic = tmp_path / "cell.spice"
+    from argrectsizer import netlist
+    schematic.write_text(netlist.render(small))
+    print("running steady on size_gb_n2_w10 at tt 27 C", flush=True)
+    row = bench.run_steady(small, schematic, corners.corner("tt", 27), tmp_path / "run")
+    assert abs(row.drift_mv) <= bench.DRIFT_MV
+    assert 0.3 < row.vout < 4 * 0.65
+    assert row.pin_fft_uw == pytest.approx(row.pin_uw, rel=0.02)
+    assert row.pce == pytest.approx(100 * row.vout ** 2 / 400e3 / (row.pin_uw * 1e-6), rel=1e-3)
+
+    # the table and the CSV carry the same figures
+    bench.write_csv(tmp_path / "steady.csv", [row])
+    with (tmp_path / "steady.csv").open() as file:
+        written = list(csv.DictReader(file))
+    assert written[0]["vout_v"] == f"{row.vout:.4f}" and f"{row.pce:.2f}" in bench.table([row])

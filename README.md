@@ -27,7 +27,7 @@ make test      # the unit tests, which must pass
 make signoff   # builds and reduces the rect900 layouts, then runs signoff run signoff/rect900.toml
 ```
 
-Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending` with its reason, and the block is not signed off. The current state is `SIGNOFF OPEN`, because the benches that measure rows vout, pce, margin and t90 are not built yet.
+Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending` with its reason, and the block is not signed off. The current state is `SIGNOFF OPEN`: row pce is missed at every corner (the page `doc/sizing.rst` gives the study behind it), and the benches of rows margin and t90 are not built yet.
 
 ## Commands
 
@@ -37,29 +37,44 @@ Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means
 | `make check-layout` | the guard-ring check and the plate check on every built layout |
 | `make reduced` | Magic's R+C netlist of each cell (`build/extracted/{cell}.spice`, from `signoff extract`) and the reduced netlist that the benches simulate (`build/reduced/{cell}.spice`) |
 | `make compare` | a 1 us transient from zero on Magic's and the reduced netlist, which fails if VOUT differs by more than 3 mV (`CELL=rect900_gb POINTS="tt:27"` by default) |
+| `make benches` | the sign-off deck of the steady bench (`build/benches/steady.sp`) from `designs/rect900_gb.json` |
 | `make designs` | rewrites `designs/rect900_*.json` from `designs/rect900.py` and `designs/sizes/*.json` from `designs/sizes.py` |
 | `argrectsizer layout DESIGN` | one design's GDS, schematic and pin map, and prints the width and height of its core |
 | `argrectsizer netlist DESIGN` | one design's schematic |
+| `argrectsizer bench DESIGN` | the steady bench of one design at every corner and temperature on the tool's own corner decks (`--corners tt ss`, `--temps 27`, `--netlist` for another netlist than `build/reduced/NAME.spice`), with a table in `build/bench/NAME/steady.md` and `.csv`; `--decks FOLDER` writes only the sign-off deck |
 | `argrectsizer signoff` | `signoff run signoff/rect900.toml` from the project root |
 | `python -m argrectsizer.reduce EXTRACTED SCHEMATIC -o OUT` | reduces one Magic netlist against its schematic |
 | `python -m argrectsizer.compare --cell CELL --point tt:27 ss:-40` | the comparison at the given corners and temperatures, with `--views` to add the schematic and Magic's netlist on the default solver |
 
-`size`, `bench` and `views` are not part of this release. A design file that can't be drawn stops with one line that names the field and exit status 2, before any file or folder is written. The page `doc/layout.rst` lists the rules of the design file.
+`size` and `views` are not part of this release. A design file that can't be drawn stops with one line that names the field and exit status 2, before any file or folder is written. The page `doc/layout.rst` lists the rules of the design file.
 
 ## Layout
 
-The layout is drawn with `klayout.db` from the project's own primitives (`nfet_iso`, `nfet_sub`, `mim`, `pd2nw`, `via_stack`), and every rule value lives in `src/argrectsizer/layout/tech.py` with its rule name. The stages sit in one row. M1 of every stage is mirrored about the band's middle, so the pump node `a<k>` lies on the upper met2 track of both devices of a stage and the stage output `v<k>` on the lower track that runs on into the next stage. Storage capacitors lie below the band, coupling capacitors above it. The RF bus runs on met3 above the coupling row and reaches each bottom plate through a met3 tab, and met4 over a coupling capacitor carries only its pump node. VSS and VOUT are met2 rails at the row ends, and the ports are labelled on metal in the top cell. Each part of a column is placed against its own outline, so Cc and Cs of other sizes, a taper along the chain and fingers down to 0.42 um are drawn clean. Eighteen cells are judged in every `signoff run`: the two reference cells and a fixed spread of sixteen sizes of both variants (2 to 8 stages, 10 to 60 um devices in 2 to 12 fingers, L of 0.15 to 0.5 um, Cc and Cs of 1 to 5 pF in both orders, and tapers), which `doc/layout.rst` lists.
+The layout is drawn with `klayout.db` from the project's own primitives (`nfet_iso`, `nfet_sub`, `mim`, `pd2nw`, `via_stack`), and every rule value lives in `src/argrectsizer/layout/tech.py` with its rule name. The stages sit in one row. M1 of every stage is mirrored about the band's middle, so the pump node `a<k>` lies on the upper met2 track of both devices of a stage and the stage output `v<k>` on the lower track that runs on into the next stage. Storage capacitors lie below the band, coupling capacitors above it. The RF bus runs on met3 above the coupling row and reaches each bottom plate through a met3 tab, and met4 over a coupling capacitor carries only its pump node. VSS and VOUT are met2 rails at the row ends, and the ports are labelled on metal in the top cell. Each part of a column is placed against its own outline, so Cc and Cs of other sizes, a taper along the chain and fingers down to 0.42 um are drawn clean. Twenty cells are judged in every `signoff run`: the two reference cells and a fixed spread of eighteen sizes of both variants (2 to 8 stages, 10 to 60 um devices in 2 to 12 fingers, L of 0.15 to 0.5 um, Cc and Cs of 1 to 5 pF in both orders, tapers and stacked capacitors), which `doc/layout.rst` lists.
+
+### Stacked capacitors
+
+A capacitor can be stacked to hold twice the capacitance on its footprint, because `sky130_fd_pr__cap_mim_m3_2` has the same area density as `sky130_fd_pr__cap_mim_m3_1`. You set `"stacked": true` on the capacitor in the design file, or pass `stacked={"cc": True, "cs": True}` to `design.build`, and a capacitor without the key is not stacked. A stacked capacitor must be at least 1.8 um on each side.
+
+The met4 electrode of the lower capacitor is then the bottom plate of a capm2 (97/44) of the same size, and met5 over the capm2 reaches the capacitor's bottom net through via4. The met5 of a row of stacked capacitors is one sheet on that row's bottom net, tied to the RF or VSS bus by via stacks along its length, and the buses lie a met4 plate space (cap2m.2b) from the met4 plates, so stacking costs no area. The schematic adds one instance for the upper capacitor, top plate first as Magic extracts it:
+
+```
+xcc1 a1 RF sky130_fd_pr__cap_mim_m3_1 w=22.68 l=64
+xcc1_m5 RF a1 sky130_fd_pr__cap_mim_m3_2 w=22.68 l=64
+```
 
 In `rect900_gb` the n-well strips between the p-wells form the deep n-well tap, tied to VOUT. A reverse-biased `sky130_fd_pr__diode_pd2nw_05v5` from VSS to that tap is drawn and in the schematic, so that LVS sees where the deep n-well is tied.
 
 ## Checks
 
-`signoff` judges DRC (the kit's KLayout deck and Magic's full rules), LVS, extraction, the specification and the planted faults of `signoff/rect900.toml`. The project's own checks are those of `make check-layout`. The guard-ring check finds every gate in the GDS and requires a closed, contacted p+ ring for an `nfet_sub` device, and a p+ ring in its p-well with an n+ ring on the n-well around it for an `nfet_iso` device. The plate check traces the nets of the flattened GDS up to met4 and fails a MIM capacitor whose plates are shorted, whose top plate is on RF or VSS or shared with another capacitor, or that has met4 of another net over it, and ports that are missing or joined.
+`signoff` judges DRC (the kit's KLayout deck and Magic's full rules), LVS, extraction, the specification and the planted faults of `signoff/rect900.toml`. The project's own checks are those of `make check-layout`. The guard-ring check finds every gate in the GDS and requires a closed, contacted p+ ring for an `nfet_sub` device, and a p+ ring in its p-well with an n+ ring on the n-well around it for an `nfet_iso` device. The plate check traces the nets of the flattened GDS up to met5 and fails a MIM capacitor whose plates are shorted, whose top plate is on RF or VSS or shared with another capacitor, or that has met4 of another net over it, and ports that are missing or joined. It holds each capm2 to the capm under it, and fails one whose plates are shorted, whose met4 is not that capm's top plate, whose top plate is not that capm's bottom plate, that has met5 of another net over it, or that stands on no capm.
 
 The benches simulate the reduced netlist, which `signoff run` finds through `extracted` in `signoff/rect900.toml`, matches against the schematic in `lvs` and checks for Magic's wiring capacitance in `pex`. It keeps every capacitor and device of Magic's netlist and reduces each net's resistors exactly at DC onto the port, the node that carries the net's name and one node for each terminal of each drawn device. Inner nets keep their schematic names (`a1`, `v1`), so a bench can probe them. The schematic writes every transistor as the extraction does, as the width of one finger with `m` equal to the finger count and one finger's areas and perimeters. The page `doc/reduced.rst` gives the method and its comparison with Magic's netlist.
 
-The planted faults are patches in `tests/faults/`, which `signoff` applies to a copy of the project. `dnw_to_vss` routes the deep n-well tap to VSS and must fail LVS. `guard_ring` drops one n+ ring and must fail `make check-layout`.
+Rows vout and pce come from the `steady` bench, which holds VOUT through a source, moves the held voltage by secant steps until the cell delivers VOUT / 400 kOhm, and then loads VOUT with the real load from that state. Its `post` script (`python3 -m argrectsizer.power`) computes the input power as the time average of v times i at RF over 270 whole periods and checks it against the FFT fundamentals. The page `doc/steady.rst` gives the method, its checks and the figures at the fifteen points.
+
+The planted faults are patches in `tests/faults/`, which `signoff` applies to a copy of the project. `dnw_to_vss` routes the deep n-well tap to VSS and must fail LVS. `guard_ring` drops one n+ ring and must fail `make check-layout`. `cap_tenth` cuts the stage-2 coupling capacitor of `rect900_gb` to a tenth of its area in the design file, so that schematic and layout follow, rebuilds its reduced netlist and must fail row vout; `tests/faults/make_cap_tenth.py` writes its patch from the current design file.
 
 ## CI
 
-`.ci/run` installs what it uses (make, patch, git, python3-venv and python3-pip from Debian, the package and its test extras from PyPI), runs `make test`, `make build`, `make check-layout`, `make -j2 reduced`, `make compare` and the whole `signoff run signoff/rect900.toml`, and prints `signoff/pending`. It passes with an empty HOME. Its run time on two cores is in `doc/budget.rst`.
+`.ci/run` installs what it uses (make, patch, git, python3-venv and python3-pip from Debian, the package and its test extras from PyPI), runs `make test`, `make build`, `make check-layout`, `make -j2 reduced`, `make benches`, `make compare` and the whole `signoff run signoff/rect900.toml`, and prints `signoff/pending`. It passes with an empty HOME. Its run time on two cores is in `doc/budget.rst`.
