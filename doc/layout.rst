@@ -135,8 +135,8 @@ these cells.
 The table gives each cell's devices as W in um, fingers and L in um, the
 capacitors at the kit's nominal 2 fF/um2, the core that ``layout`` printed and
 the wiring capacitance that ``pex`` reported. Every cell passed DRC, LVS and
-pex in ``signoff run signoff/rect900.toml``, run on 2026-12-24 after
-``make build reduced`` on the change that added this page.
+pex in the ``signoff run signoff/rect900.toml`` of ``.ci/run`` on a clean
+clone of the change that added the stacked capacitors and their met5 sheets.
 
 .. list-table::
    :header-rows: 1
@@ -294,6 +294,24 @@ pex in ``signoff run signoff/rect900.toml``, run on 2026-12-24 after
      - 156.81 x 82.49
      - 946
      - its ``trad`` twin
+   * - ``size_gb_n4_stacked``
+     - 4
+     - 20, 4, 0.15
+     - 20, 4, 0.15
+     - 1, stacked
+     - 3, stacked
+     - 0 x 0
+     - 0
+     - Cc and Cs stacked, Cc only 4 um wide
+   * - ``size_trad_n3_stacked_cs``
+     - 3
+     - 30, 6, 0.15
+     - 30, 6, 0.15
+     - 1.5
+     - 4, stacked
+     - 0 x 0
+     - 0
+     - only Cs stacked, at more than twice Cc
 
 Note that several cells are wider than the 150 um of rows width and height.
 Those rows judge ``rect900_gb`` only, and the spread tests the generator, not

@@ -258,9 +258,13 @@ bench measures its own.
      - -0.12 points
      -
    * - input power at ss 27 C, against a step of T/40
-     - 48.684 uW
-     - 48.625 uW
-     - -0.121 %
+     - 48.566 uW
+     - 48.507 uW
+     - -0.122 %
      - 0.5 %
 
-The held run took 59 s and the run from zero 564 s, each on one core.
+The held run took 59 s and the run from zero 564 s, each on one core. The
+T/20 and T/40 decks of the script were run again at ss 27 C after the secant
+step limit was raised from 0.25 V to 1 V, which the table gives. The held run
+at fs -40 C, whose steps stay under 0.25 V, gave the same 1.2234 V with
+either limit.

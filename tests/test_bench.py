@@ -79,3 +79,16 @@ def test_held_run_on_a_small_cell(tmp_path):
     with (tmp_path / "steady.csv").open() as file:
         written = list(csv.DictReader(file))
     assert written[0]["vout_v"] == f"{row.vout:.4f}" and f"{row.pce:.2f}" in bench.table([row])
+
+
+def test_run_from_zero_names_only_the_ports():
+    deck = bench.from_zero(design.load(REFERENCE), 54000)
+    assert bench.foreign_nets(deck, own=()) == []
+    assert "tran $&step $&limit 0 $&step uic" in deck and "let limit = 54000*period" in deck
+    assert "rload vout 0 400000" in deck and ".ic" not in deck
+
+
+@pytest.mark.parametrize("periods", [539, 1000.0, "54000", True])
+def test_run_from_zero_refuses_a_length(periods):
+    with pytest.raises(BenchError, match="periods"):
+        bench.from_zero(design.load(REFERENCE), periods)

@@ -47,32 +47,29 @@ def _number(value):
     return f"{value:.9g}"
 
 
+def _common(design, header, source):
+    request = Request.from_dict(design.request)
+    return {"cell": design.name, "version": __version__, "source": source or f"designs/{design.name}.json",
+            "header": (header or "").rstrip("\n"), "amplitude": _number(AMPLITUDE_V), "freq": _number(request.freq),
+            "load": _number(request.load), "load_text": format_value(request.load) + "Ohm",
+            "cload": _number(request.cload), "cload_text": format_value(request.cload) + "F",
+            "options": options(), "step": _number(step(request.freq)), "window_periods": WINDOW_PERIODS}
+
+
 def steady(design, header=None, source=None):
     """The steady deck of one design; header and netlist come from signoff unless given."""
-    request = Request.from_dict(design.request)
-    freq = request.freq
+    load = Request.from_dict(design.request).load
     return ENVIRONMENT.get_template("steady.sp.j2").render(
-        cell=design.name, version=__version__, source=source or f"designs/{design.name}.json",
-        header=(header or "").rstrip("\n"), amplitude=_number(AMPLITUDE_V), freq=_number(freq),
-        load=_number(request.load), load_text=format_value(request.load) + "Ohm",
-        cload=_number(request.cload), cload_text=format_value(request.cload) + "F",
-        options=options(), step=_number(step(freq)), window_periods=WINDOW_PERIODS,
-        max_windows=MAX_WINDOWS, load_windows=LOAD_WINDOWS, settle=_number(SETTLE), secant=_number(SECANT),
-        slope_ohm=_number(request.load / 8), max_move=_number(MAX_MOVE_V), drift_mv=_number(DRIFT_MV))
+        **_common(design, header, source), max_windows=MAX_WINDOWS, load_windows=LOAD_WINDOWS,
+        settle=_number(SETTLE), secant=_number(SECANT), slope_ohm=_number(load / 8), max_move=_number(MAX_MOVE_V),
+        drift_mv=_number(DRIFT_MV))
 
 
 def from_zero(design, periods, header=None, source=None):
     """A run from every node at 0 V with the real load, its last window written as steady writes it."""
-    request = Request.from_dict(design.request)
-    freq = request.freq
     if not isinstance(periods, int) or periods < 2 * WINDOW_PERIODS:
         raise BenchError(f"periods: {periods!r} is not a whole number of at least {2 * WINDOW_PERIODS}")
-    return ENVIRONMENT.get_template("zero.sp.j2").render(
-        cell=design.name, version=__version__, source=source or f"designs/{design.name}.json",
-        header=(header or "").rstrip("\n"), amplitude=_number(AMPLITUDE_V), freq=_number(freq),
-        load=_number(request.load), load_text=format_value(request.load) + "Ohm",
-        cload=_number(request.cload), cload_text=format_value(request.cload) + "F",
-        options=options(), step=_number(step(freq)), window_periods=WINDOW_PERIODS, periods=periods)
+    return ENVIRONMENT.get_template("zero.sp.j2").render(**_common(design, header, source), periods=periods)
 
 
 @dataclass
