@@ -119,3 +119,47 @@ The clean-clone run was made on commit ``84da117`` by::
 
     rm -rf ../clean && git clone -q . ../clean && cd ../clean
     HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run
+
+Steady bench
+------------
+
+The steady bench adds twenty held runs to the sign-off (the fifteen points
+of row vout and, for row pce, each corner at its own 27 C again), and the
+``cap_tenth`` fault reruns the fifteen points of row vout on the faulted
+layout, on one thread. The clean-clone run of commit ``eee7331`` under
+``taskset -c 0,1`` took 3367 s (56 minutes) and ended with ``SIGNOFF OPEN``.
+A second clean-clone run of the next commit ran at the same time on two other
+cores.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Step
+     - Time
+   * - packages, venv
+     - 29 s
+   * - ``make test`` (1074 cases)
+     - 173 s
+   * - ``make build``, ``make check-layout`` (20 cells)
+     - 19 s
+   * - ``make -j2 reduced`` (20 cells)
+     - 69 s
+   * - ``make benches``, ``make compare``
+     - 48 s
+   * - ``signoff run``: drc, lvs and pex
+     - 257 s
+   * - ``signoff run``: spec (20 steady runs on two threads)
+     - 1160 s
+   * - ``signoff run``: faults (``cap_tenth``, 15 steady runs on one thread)
+     - 1869 s
+
+The items of the sign-off run overlap on its two threads. One steady run
+simulates 6 to 15 us (20 to 49 windows of 270 periods) and took 116 s on
+average in the spec item and 125 s in the fault's rerun, against the plan's
+13 us and 46 s. The run
+exceeds the 45 minutes that each issue keeps to, though it stays under the
+60 minutes of the CI limit. Raising the secant step limit from 0.25 V to
+1 V cut the windows of the hot and fast corners (67 to 49 at ff 85 C, 53 to
+22 at tt 27 C) before this run. The levers left are a start nearer the
+final VOUT than the 1.2 V of ``vdd``, fewer load windows, and the cost of the
+``cap_tenth`` rerun, which runs on one thread while the other core idles.

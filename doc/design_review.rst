@@ -173,8 +173,8 @@ for this page.
        8-stage reference, VOUT fell from 1.3565 V to 1.2104 V at ss -40 C
        (146 mV) and from 1.2234 V to 1.0994 V at fs -40 C (124 mV), runs in
        ``build/studies/cap-tenth/``. The margin at fs -40 C is 23 mV, under
-       the drop, so the fault is expected to be caught there, and no miss is
-       listed
+       the drop, so no miss was listed. The faults check of the clean-clone
+       ``signoff run`` of commit eee7331 caught the fault on row vout
 
 One suggestion of the design review was not taken. It proposed a smaller Cs,
 on the grounds that Cs only sets the ripple. In this chain every stage draws

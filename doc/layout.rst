@@ -157,7 +157,7 @@ clone of the change that added the stacked capacitors and their met5 sheets.
      - 1
      - 1
      - 45.96 x 69.98
-     - 295
+     - 310
      - the fewest stages and fingers
    * - ``size_trad_n2_w10``
      - 2
@@ -166,7 +166,7 @@ clone of the change that added the stacked capacitors and their met5 sheets.
      - 1
      - 1
      - 45.96 x 69.98
-     - 235
+     - 250
      - its ``trad`` twin
    * - ``size_gb_n3_cc5_cs1``
      - 3
@@ -175,7 +175,7 @@ clone of the change that added the stacked capacitors and their met5 sheets.
      - 5
      - 1
      - 127.44 x 107.48
-     - 1218
+     - 1258
      - the widest devices, Cc five times Cs
    * - ``size_trad_n3_cc1_cs5``
      - 3
@@ -184,7 +184,7 @@ clone of the change that added the stacked capacitors and their met5 sheets.
      - 1
      - 5
      - 127.44 x 107.48
-     - 899
+     - 937
      - Cs five times Cc
    * - ``size_gb_n4_l05``
      - 4
@@ -193,7 +193,7 @@ clone of the change that added the stacked capacitors and their met5 sheets.
      - 2
      - 3
      - 128.92 x 109.98
-     - 1228
+     - 1272
      - L = 0.5 um
    * - ``size_gb_n4_min_finger``
      - 4
@@ -202,7 +202,7 @@ clone of the change that added the stacked capacitors and their met5 sheets.
      - 1
      - 1
      - 80.97 x 115.4
-     - 572
+     - 593
      - 0.42 um fingers
    * - ``size_trad_n4_min_finger``
      - 4
@@ -211,7 +211,7 @@ clone of the change that added the stacked capacitors and their met5 sheets.
      - 1
      - 2
      - 90.61 x 165.4
-     - 696
+     - 723
      - 0.42 um fingers, a Cc 5 um wide
    * - ``size_gb_n5_unequal_roles``
      - 5
@@ -220,7 +220,7 @@ clone of the change that added the stacked capacitors and their met5 sheets.
      - 3
      - 2
      - 160.4 x 109.98
-     - 1600
+     - 1653
      - M1 and M2 of other sizes
    * - ``size_trad_n5_f6``
      - 5
@@ -229,7 +229,7 @@ clone of the change that added the stacked capacitors and their met5 sheets.
      - 1.5
      - 4.5
      - 210.4 x 113.73
-     - 1554
+     - 1625
      - six fingers, Cs three times Cc
    * - ``size_gb_n6_taper``
      - 6
@@ -238,7 +238,7 @@ clone of the change that added the stacked capacitors and their met5 sheets.
      - 5 to 1
      - 3
      - 191.88 x 153.31
-     - 2270
+     - 2385
      - devices and Cc tapered along the chain
    * - ``size_trad_n6_taper``
      - 6
@@ -247,7 +247,7 @@ clone of the change that added the stacked capacitors and their met5 sheets.
      - 2
      - 1 to 4
      - 161.88 x 139.98
-     - 1466
+     - 1521
      - devices and Cs growing along the chain
    * - ``size_gb_n6_w10_f8``
      - 6
@@ -256,7 +256,7 @@ clone of the change that added the stacked capacitors and their met5 sheets.
      - 2
      - 2
      - 131.88 x 116.23
-     - 1409
+     - 1447
      - 1.25 um fingers with a 0.5 um tie diode
    * - ``size_trad_n6_w10_f8``
      - 6
@@ -265,7 +265,7 @@ clone of the change that added the stacked capacitors and their met5 sheets.
      - 2
      - 2
      - 131.88 x 116.23
-     - 1269
+     - 1308
      - its ``trad`` twin, which has no tie diode
    * - ``size_gb_n7_w40``
      - 7
@@ -274,7 +274,7 @@ clone of the change that added the stacked capacitors and their met5 sheets.
      - 4
      - 1.5
      - 188.36 x 129.98
-     - 2466
+     - 2539
      - seven stages of the reference devices
    * - ``size_gb_n8_w10_f12``
      - 8
@@ -283,7 +283,7 @@ clone of the change that added the stacked capacitors and their met5 sheets.
      - 1
      - 1
      - 156.81 x 82.49
-     - 1119
+     - 1164
      - the most stages, 0.85 um fingers
    * - ``size_trad_n8_w10_f12``
      - 8
@@ -292,7 +292,7 @@ clone of the change that added the stacked capacitors and their met5 sheets.
      - 1
      - 1
      - 156.81 x 82.49
-     - 946
+     - 992
      - its ``trad`` twin
    * - ``size_gb_n4_stacked``
      - 4
@@ -300,8 +300,8 @@ clone of the change that added the stacked capacitors and their met5 sheets.
      - 20, 4, 0.15
      - 1, stacked
      - 3, stacked
-     - 0 x 0
-     - 0
+     - 108.92 x 112.48
+     - 1038
      - Cc and Cs stacked, Cc only 4 um wide
    * - ``size_trad_n3_stacked_cs``
      - 3
@@ -309,8 +309,8 @@ clone of the change that added the stacked capacitors and their met5 sheets.
      - 30, 6, 0.15
      - 1.5
      - 4, stacked
-     - 0 x 0
-     - 0
+     - 67.44 x 107.48
+     - 840
      - only Cs stacked, at more than twice Cc
 
 Note that several cells are wider than the 150 um of rows width and height.

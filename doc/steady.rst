@@ -70,8 +70,8 @@ Rows vout and pce of the reference
 
 The table gives the figures of ``rect900_gb`` (8 stages of 40 um, stacked
 MIM) on its reduced extracted netlist at the fifteen points of row vout, from
-the whole ``signoff run signoff/rect900.toml -j 3`` of this release
-(``build/signoff/rect900/spec/steady/``). Row vout is judged at every point,
+the ``signoff run signoff/rect900.toml`` of ``.ci/run`` on a clean clone of
+commit eee7331 under ``taskset -c 0,1``. Row vout is judged at every point,
 row pce at 27 C. Row vout holds everywhere, with 23 mV to spare at fs -40 C.
 Row pce is missed at ss and fs, and the page *Sizing study* explains why no
 size inside the core reaches it. The well junctions are not in these runs.
@@ -85,100 +85,116 @@ size inside the core reaches it. The well junctions are not in these runs.
      - PCE (%)
      - Input power (uW)
      - drift (mV)
+     - Windows
    * - tt
      - -40
-     - 1.7491
-     - 16.15
-     - 47.34
-     - 0.056
+     - 1.7498
+     - 16.19
+     - 47.28
+     - -0.009
+     - 41
    * - tt
      - 27
-     - 2.1935
-     - 20.74
-     - 58.01
-     - -0.038
+     - 2.1964
+     - 20.88
+     - 57.76
+     - -0.345
+     - 22
    * - tt
      - 85
-     - 2.5674
-     - 24.55
-     - 67.12
-     - 0.124
+     - 2.5662
+     - 24.49
+     - 67.22
+     - 0.247
+     - 44
    * - ss
      - -40
      - 1.3565
      - 12.17
      - 37.81
-     - -0.051
+     - -0.040
+     - 30
    * - ss
      - 27
-     - 1.8000
-     - 16.64
-     - 48.68
-     - 0.078
+     - 1.8017
+     - 16.71
+     - 48.57
+     - -0.062
+     - 40
    * - ss
      - 85
-     - 2.1832
-     - 20.49
-     - 58.16
-     - 0.380
+     - 2.1836
+     - 20.51
+     - 58.13
+     - 0.348
+     - 37
    * - ff
      - -40
-     - 2.1810
-     - 20.60
-     - 57.72
-     - -0.010
+     - 2.1881
+     - 21.01
+     - 56.98
+     - -0.637
+     - 25
    * - ff
      - 27
-     - 2.6162
-     - 24.96
-     - 68.56
-     - 0.227
+     - 2.6188
+     - 25.10
+     - 68.31
+     - -0.025
+     - 47
    * - ff
      - 85
-     - 2.9808
-     - 28.79
-     - 77.15
-     - 0.158
+     - 2.9800
+     - 28.75
+     - 77.22
+     - 0.188
+     - 49
    * - sf
      - -40
-     - 2.3209
-     - 22.11
-     - 60.92
-     - 0.222
+     - 2.3226
+     - 22.20
+     - 60.74
+     - 0.008
+     - 35
    * - sf
      - 27
-     - 2.7685
-     - 26.76
-     - 71.62
-     - 0.118
+     - 2.7684
+     - 26.75
+     - 71.63
+     - 0.125
+     - 42
    * - sf
      - 85
-     - 3.1382
-     - 30.54
-     - 80.63
-     - 0.279
+     - 3.1381
+     - 30.53
+     - 80.64
+     - 0.317
+     - 44
    * - fs
      - -40
-     - 1.2234
-     - 10.69
-     - 34.99
-     - -0.144
+     - 1.2231
+     - 10.68
+     - 35.01
+     - -0.113
+     - 20
    * - fs
      - 27
-     - 1.6541
-     - 14.97
-     - 45.70
-     - 0.017
+     - 1.6548
+     - 15.00
+     - 45.65
+     - -0.017
+     - 43
    * - fs
      - 85
-     - 2.0349
-     - 18.82
-     - 55.00
-     - 0.117
+     - 2.0355
+     - 18.85
+     - 54.96
+     - 0.109
+     - 45
 
-Each run took 6 to 18 us of simulated time (21 to 67 windows), most of it in
-secant steps of the 0.25 V limit at the hot and fast corners, where VOUT is
-far above the 1.2 V start.
+A window is 270 periods (0.3 us), so the runs simulated 6 to 15 us. ``signoff``
+also ran each corner at its own 27 C for row pce, which repeats the 27 C runs
+and gave the same figures.
 
 Input power
 -----------
