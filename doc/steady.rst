@@ -13,19 +13,25 @@ Method
 The deck ``build/benches/steady.sp`` is written by ``make benches``
 (``argrectsizer bench designs/rect900_gb.json --decks build/benches``) from
 the template ``src/argrectsizer/templates/steady.sp.j2``. It is one
-continuous transient with trapezoidal integration and a largest step of
-T/20, whose lengths are all counts of RF periods:
+continuous transient with trapezoidal integration, a largest step of T/20
+and ngspice's KLU solver, and its lengths are all counts of RF periods:
 
-1. VOUT is held by a voltage source (through 1 mOhm) at the corner's
-   ``vdd`` of 1.2 V, and the transient starts from the operating point with
-   RF at 0 V. The 10 pF load capacitor stays on VOUT, and the 400 kOhm
-   load resistor is 1e15 Ohm.
+1. Every node starts at 0 V (``uic``), and from the first step VOUT is held
+   by a voltage source at the corner's ``vdd`` of 1.2 V through 1 kOhm. The
+   10 pF load capacitor stays on VOUT, and the 400 kOhm load resistor is
+   1e15 Ohm.
 2. The held current is averaged over windows of 270 periods. A held voltage
-   is settled once two successive windows agree within 0.5 %.
-3. Once settled, the held current is compared with VOUT / 400 kOhm. Within
-   1 % the search ends. Otherwise the held voltage moves by a secant step
-   (the first step uses a slope of 50 kOhm), of at most 1 V, and the
-   transient resumes from where it stopped.
+   is settled once two successive windows agree within 0.1 %, or once the
+   last three windows approach a value geometrically, each change less than
+   0.9 of the one before, and two successive extrapolations of that approach
+   agree within 0.1 %.
+3. The held VOUT is the source voltage plus the settled current times
+   1 kOhm. When the settled current is within 0.3 % of VOUT / 400 kOhm and
+   the last window lies within 0.5 % of it, the search ends. Otherwise the
+   held voltage moves by a secant step on the logarithm of the held current,
+   of at most 1 V, and the transient resumes from where it stopped. The
+   first step takes 2 n x 1.2 kT/q at 27 C for each e-fold of current
+   (0.50 V for 8 stages).
 4. The hold is released (1e15 Ohm) and the load resistor set to 400 kOhm,
    and the run goes on for three more windows from that state.
 5. VOUT is averaged over each of the last two windows. ``drift_mv`` is their
@@ -36,6 +42,28 @@ A search that has not ended within 100 windows prints neither figure. The
 last 270 whole periods are written to ``steady.window`` and ``steady.rf``
 in the run folder, and the bench's ``post`` script
 (``python3 -m argrectsizer.power``) computes the input power from them.
+
+Three choices of the method are not obvious.
+
+* No operating point is solved. With RF at 0 V and VOUT held, the inner
+  nodes of the chain are set only by the leakage of devices at zero
+  gate-source voltage, and the two solvers of ngspice put them in
+  different places at fs -40 C, so the number of windows depended on the
+  solver. From 0 V the run is the same with either solver.
+* The hold is a DC hold only. At 900 MHz the 10 pF load (18 Ohm) still sets
+  the ripple on VOUT, about 10.6 mV peak to peak at tt 27 C, which RF
+  couples in through the pump nodes. Held through 1 mOhm, VOUT has no
+  ripple, and at the VOUT of a run from zero the last diode then delivered
+  0.8 to 1.1 % more than the load current (tt 27 C, fs -40 C, fs 27 C and
+  ff 85 C), which is about 2 mV of output.
+* The held current approaches its settled value slowly, because the chain
+  of storage capacitors charges through the diodes near threshold: each
+  window closes only 0.30 of the remaining gap at tt 27 C and 0.23 at
+  fs -40 C. The extrapolation lets the secant step about ten windows
+  before two windows agree, and the release waits until the measured
+  current has followed it. The current falls about exponentially with
+  VOUT, so the secant on its logarithm needs two to four steps from 1.2 V
+  where a secant on the current itself needed up to six.
 
 The deck names only the cell's ports (``rf``, ``vout`` and ``0`` for VSS)
 and its own hold node ``held``. It probes and precharges no inner net, so

@@ -38,13 +38,22 @@ def test_deck_with_an_unknown_element_fails(deck):
 def test_deck_settings(deck):
     lines = [line.strip() for line in deck.splitlines()]
     assert lines[0].startswith("* steady: rect900_gb")
-    assert ".options method=trap" in lines
+    assert ".options method=trap klu" in lines
     # T/20 at 900 MHz, both as the print step and the largest step
     period = 1 / 900e6
     assert f"let step = {period / 20:.9g}" in lines
-    assert "tran $&step $&limit 0 $&step" in lines
+    # from every node at 0 V, never from an operating point
+    assert "tran $&step $&limit 0 $&step uic" in lines
     assert f"let window = {bench.WINDOW_PERIODS}*period" in lines
-    assert "vhold held 0 dc {vdd}" in lines and "cload vout 0 1e-11" in lines and "alter rload = 400000" in lines
+    assert "vhold held 0 dc {vdd}" in lines and "rhold held vout 1000" in lines
+    assert "cload vout 0 1e-11" in lines and "alter rload = 400000" in lines
+
+
+def test_first_step_follows_the_stage_count():
+    # 2 n diodes of 1.2 kT/q for each e-fold of current
+    assert bench.first_slope(design.load(REFERENCE)) == pytest.approx(16 * 1.2 * 0.02585)
+    assert bench.first_slope(design.load(SMALL)) == pytest.approx(4 * 1.2 * 0.02585)
+    assert "let move = gap*0.49632" in bench.steady(design.load(REFERENCE))
 
 
 def test_missing_netlist_fails(tmp_path):
@@ -82,13 +91,20 @@ def test_held_run_on_a_small_cell(tmp_path):
 
 
 def test_run_from_zero_names_only_the_ports():
-    deck = bench.from_zero(design.load(REFERENCE), 54000)
+    deck = bench.from_zero(design.load(REFERENCE), 54000, least=27000)
     assert bench.foreign_nets(deck, own=()) == []
-    assert "tran $&step $&limit 0 $&step uic" in deck and "let limit = 54000*period" in deck
-    assert "rload vout 0 400000" in deck and ".ic" not in deck
+    assert "tran $&step $&limit 0 $&step uic" in deck and "let limit = 200*window" in deck
+    assert "let least = 100" in deck and "if abs(vavg - last) <= 0.2e-3" in deck
+    assert "rload vout 0 400000" in deck and ".ic" not in deck and ".options method=trap klu" in deck
 
 
-@pytest.mark.parametrize("periods", [539, 1000.0, "54000", True])
+@pytest.mark.parametrize("periods", [539, 540 + 269, 1000.0, "54000", True, 270])
 def test_run_from_zero_refuses_a_length(periods):
     with pytest.raises(BenchError, match="periods"):
         bench.from_zero(design.load(REFERENCE), periods)
+
+
+def test_run_from_zero_refuses_a_least_past_its_length():
+    bench.from_zero(design.load(REFERENCE), 2700, least=2700)
+    with pytest.raises(BenchError, match="least: 2970 periods is longer than the run of 2700"):
+        bench.from_zero(design.load(REFERENCE), 2700, least=2970)

@@ -229,7 +229,7 @@ def test_gear_patch_breaks_the_bounds(tmp_path):
     copy = tmp_path / "copy"
     shutil.copytree(ROOT / "src", copy / "src", ignore=shutil.ignore_patterns("__pycache__", "*.egg-info"))
     subprocess.run(["patch", "-s", "-p1", "-i", str(GEAR)], cwd=copy, check=True)
-    assert 'METHOD = "gear"' in (copy / "src" / "argrectsizer" / "bench.py").read_text()
+    assert 'METHOD = "gear"' in (copy / "src" / "argrectsizer" / "simulation.py").read_text()
     environment = {**os.environ, "PYTHONPATH": str(copy / "src")}
     done = subprocess.run([sys.executable, __file__, str(tmp_path / "runs")], env=environment,
                           capture_output=True, text=True)

@@ -6,13 +6,10 @@ from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
-from . import __version__, corners, ngspice
+from . import __version__, corners, ngspice, power
 from .netlist import ENVIRONMENT
 from .request import Request, format_value
-
-# integration of every bench and of the input-power check decks
-METHOD = "trap"
-STEPS_PER_PERIOD = 20
+from .simulation import options, step
 
 # input amplitude of rows vout and pce
 AMPLITUDE_V = 0.65
@@ -21,10 +18,22 @@ AMPLITUDE_V = 0.65
 WINDOW_PERIODS = 270
 MAX_WINDOWS = 100
 LOAD_WINDOWS = 3
-SETTLE = 0.005
-SECANT = 0.01
+HOLD_OHM = 1e3
 MAX_MOVE_V = 1.0
 DRIFT_MV = 1.0
+
+# settling of one held voltage, as fractions of the held current
+SETTLE = 0.001
+MAX_RATIO = 0.9
+RELEASE = 0.005
+SECANT = 0.003
+
+# first secant step, from the subthreshold slope of the diodes at 27 C
+SUBTHRESHOLD_SLOPE = 1.2
+THERMAL_VOLTAGE_V = 0.02585
+
+# run from zero, settled when two windows agree
+ZERO_SETTLE_MV = 0.2
 
 # nets that a bench may name: the ports of the cell
 PORTS = ("rf", "vout", "0")
@@ -32,15 +41,6 @@ PORTS = ("rf", "vout", "0")
 
 class BenchError(ValueError):
     """A bench that can't be written or run, in one line."""
-
-
-def step(freq):
-    """Largest time step, a fixed fraction of the RF period."""
-    return 1 / (freq * STEPS_PER_PERIOD)
-
-
-def options():
-    return f".options method={METHOD}"
 
 
 def _number(value):
@@ -56,20 +56,43 @@ def _common(design, header, source):
             "options": options(), "step": _number(step(request.freq)), "window_periods": WINDOW_PERIODS}
 
 
+def first_slope(design):
+    """VOUT for each e-fold of held current, for the first secant step of steady.
+
+    In subthreshold each of the 2 n diodes drops n_s kT/q more for each e-fold of current, at 27 C."""
+    return 2 * design.stages * SUBTHRESHOLD_SLOPE * THERMAL_VOLTAGE_V
+
+
 def steady(design, header=None, source=None):
     """The steady deck of one design; header and netlist come from signoff unless given."""
-    load = Request.from_dict(design.request).load
     return ENVIRONMENT.get_template("steady.sp.j2").render(
         **_common(design, header, source), max_windows=MAX_WINDOWS, load_windows=LOAD_WINDOWS,
-        settle=_number(SETTLE), secant=_number(SECANT), slope_ohm=_number(load / 8), max_move=_number(MAX_MOVE_V),
-        drift_mv=_number(DRIFT_MV))
+        settle=_number(SETTLE), max_ratio=_number(MAX_RATIO), release=_number(RELEASE), secant=_number(SECANT),
+        hold_ohm=_number(HOLD_OHM), hold_text=format_value(HOLD_OHM) + "Ohm",
+        first_slope_v=_number(first_slope(design)), max_move=_number(MAX_MOVE_V), drift_mv=_number(DRIFT_MV))
 
 
-def from_zero(design, periods, header=None, source=None):
-    """A run from every node at 0 V with the real load, its last window written as steady writes it."""
-    if not isinstance(periods, int) or periods < 2 * WINDOW_PERIODS:
-        raise BenchError(f"periods: {periods!r} is not a whole number of at least {2 * WINDOW_PERIODS}")
-    return ENVIRONMENT.get_template("zero.sp.j2").render(**_common(design, header, source), periods=periods)
+def _windows(name, periods, least):
+    if isinstance(periods, bool) or not isinstance(periods, int) or periods < least * WINDOW_PERIODS \
+            or periods % WINDOW_PERIODS:
+        raise BenchError(f"{name}: {periods!r} is not a whole number of {WINDOW_PERIODS}-period windows, "
+                         f"at least {least}")
+    return periods // WINDOW_PERIODS
+
+
+def from_zero(design, periods, header=None, source=None, least=2 * WINDOW_PERIODS, settle_mv=ZERO_SETTLE_MV):
+    """A run from every node at 0 V with the real load, window by window until VOUT settles.
+
+    The run stops once two successive window averages of VOUT agree within settle_mv, after at least least
+    periods, and prints no vout if that has not happened within periods. Its last window is written as steady
+    writes it."""
+    max_windows = _windows("periods", periods, 2)
+    min_windows = _windows("least", least, 2)
+    if min_windows > max_windows:
+        raise BenchError(f"least: {least} periods is longer than the run of {periods}")
+    return ENVIRONMENT.get_template("zero.sp.j2").render(
+        **_common(design, header, source), max_windows=max_windows, min_windows=min_windows,
+        settle_mv=_number(settle_mv))
 
 
 @dataclass
@@ -86,14 +109,14 @@ class Steady:
 
 def run_steady(design, netlist, corner, folder):
     """One steady run on the tool's own corner deck, judged as signoff judges it."""
-    # power.py takes its deck settings from here, so it is imported late
-    from . import power
-
     netlist = Path(netlist)
     if not netlist.is_file():
         raise BenchError(f"{netlist}: missing")
     header = corners.header(corner, f"steady {design.name}") + f'.include "{netlist.resolve()}"\n'
-    result = ngspice.run(steady(design, header), folder, figures=("drift_mv",), usage=())
+    result = ngspice.run(steady(design, header), folder, usage=())
+    if "drift_mv" not in result.figures:
+        raise BenchError(f"{folder}/run.log: no vout printed, the held current did not settle on VOUT / load "
+                         f"within {MAX_WINDOWS} windows")
     if "vout" not in result.figures:
         raise BenchError(f"{folder}/run.log: no vout printed, VOUT moved by {result.figure('drift_mv'):.3f} mV "
                          f"between the last two windows")

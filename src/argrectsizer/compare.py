@@ -8,7 +8,7 @@ import sys
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from . import corners, ngspice
+from . import corners, ngspice, simulation
 from .corners import CornerError
 from .ngspice import NgspiceError
 from .request import format_value
@@ -17,7 +17,6 @@ FREQ = 900e6
 AMPLITUDE = 0.65
 LOAD = "400k"
 CLOAD = "10p"
-STEPS_PER_PERIOD = 20
 PERIODS = 900
 AVERAGE_FROM = 810
 LIMIT_MV = 3.0
@@ -83,11 +82,12 @@ def check_netlist(path, cell):
 
 def deck(cell, view, netlist, corner):
     period = 1 / FREQ
-    step = period / STEPS_PER_PERIOD
-    options = "method=trap klu" if view == "magic-klu" else "method=trap"
+    step = simulation.step(FREQ)
+    # the magic view keeps ngspice's default solver, so that KLU can be priced against it
+    options = f".options method={simulation.METHOD}" if view == "magic" else simulation.options()
     lines = [corners.header(corner, f"compare {cell} {view}").rstrip("\n"),
              f'.include "{Path(netlist).resolve()}"',
-             f".options {options}",
+             options,
              f"vrf rf 0 sin(0 {AMPLITUDE:g} {format_value(FREQ)})",
              f"xdut rf vout 0 {cell}",
              f"rload vout 0 {LOAD}",

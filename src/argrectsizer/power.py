@@ -11,7 +11,7 @@ import numpy as np
 from scipy.integrate import trapezoid
 from scipy.interpolate import CubicSpline
 
-from . import bench
+from . import simulation
 from .netlist import ENVIRONMENT
 
 WINDOW_FILE = "steady.window"
@@ -235,7 +235,7 @@ def check_deck(load_lines, freq=900e6, amplitude=0.65, periods=10, start_period=
     template = ENVIRONMENT.get_template("power_check.sp.j2")
     return template.render(load_lines=list(load_lines), freq=_text(freq), amplitude=_text(amplitude),
                            periods=int(periods), start_period=int(start_period), load_ohm=_text(load_ohm),
-                           vout=vout, options=bench.options(), step=repr(bench.step(freq)),
+                           vout=vout, options=simulation.options(), step=repr(simulation.step(freq)),
                            stop=repr((start_period + periods + 1) / freq), window_file=WINDOW_FILE,
                            record_file=RECORD_FILE)
 

@@ -1,6 +1,7 @@
-# steady bench against a long run from zero, and its input power at half the step
+# steady bench against runs from zero, and its input power at half the step
 
 import argparse
+import csv
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -8,73 +9,112 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[3]
 sys.path.insert(0, str(ROOT / "src"))
 
-from argrectsizer import bench, corners, design, ngspice  # noqa: E402
+from argrectsizer import bench, corners, design, ngspice, power, simulation  # noqa: E402
+from argrectsizer.request import Request  # noqa: E402
 
 BUILD = ROOT / "build" / "studies" / "steady-checks"
-FROM_ZERO_PERIODS = 54000
-HELD_LIMIT_MV = 5.0
+POINTS = ("tt:27", "fs:-40", "fs:27", "ff:85")
+# from zero: at least 60 us, then until two windows agree within 0.2 mV, at most 120 us
+LEAST_PERIODS = 200 * bench.WINDOW_PERIODS
+MOST_PERIODS = 400 * bench.WINDOW_PERIODS
+VOUT_LIMIT_MV = 2.0
+PCE_LIMIT = 0.1
 STEP_LIMIT = 0.005
+COLUMNS = ("corner", "temp_c", "held_vout_v", "zero_vout_v", "vout_mv", "held_pce", "zero_pce", "pce_points",
+           "held_windows", "held_s", "zero_s")
 
 
 def main():
     parser = argparse.ArgumentParser(description="steady bench checks")
     parser.add_argument("--design", default="designs/rect900_gb.json")
     parser.add_argument("--netlist", default=None)
-    parser.add_argument("--held-point", default="ss:-40")
-    parser.add_argument("--step-point", default="ss:27")
+    parser.add_argument("--points", nargs="*", default=list(POINTS))
+    parser.add_argument("--step-point", default=None, help="also run T/20 against T/40 at CORNER:TEMP")
+    parser.add_argument("--workers", type=int, default=ngspice.default_workers())
     options = parser.parse_args()
     built = design.load(ROOT / options.design)
-    netlist = Path(options.netlist or ROOT / "build" / "reduced" / f"{built.name}.spice")
-    held_corner = corners.corner(*_point(options.held_point))
-    step_corner = corners.corner(*_point(options.step_point))
+    netlist = Path(options.netlist or ROOT / "build" / "reduced" / f"{built.name}.spice").resolve()
     out = BUILD / built.name
 
-    # run the four at once: held, from zero, T/20 and T/40
-    def held():
-        return bench.run_steady(built, netlist, held_corner, out / "held")
+    # every held run and every run from zero, four at once
+    jobs = []
+    for point in options.points:
+        corner = corners.corner(*_point(point))
+        jobs.append(("held", corner, lambda corner=corner: held(built, netlist, corner, out)))
+        jobs.append(("zero", corner, lambda corner=corner: zero(built, netlist, corner, out)))
+    if options.step_point:
+        corner = corners.corner(*_point(options.step_point))
+        if options.step_point not in options.points:
+            jobs.append(("held", corner, lambda: held(built, netlist, corner, out)))
+        jobs.append(("t40", corner, lambda: forty(built, netlist, corner, out)))
+    print(f"running {len(jobs)} runs on {netlist}, {options.workers} at once", flush=True)
+    with ThreadPoolExecutor(max_workers=options.workers) as pool:
+        done = [(kind, corner, pool.submit(job)) for kind, corner, job in jobs]
+        results = {(kind, corner.name, corner.temp): future.result() for kind, corner, future in done}
 
-    def zero():
-        header = corners.header(held_corner, "from zero") + f'.include "{netlist.resolve()}"\n'
-        return run_deck(bench.from_zero(built, FROM_ZERO_PERIODS, header), out / "zero")
+    # compare each point
+    rows, passed = [], True
+    for point in options.points:
+        name, temp = _point(point)
+        steady, settled = results[("held", name, temp)], results[("zero", name, temp)]
+        vout_mv = 1000 * (steady.vout - settled["vout"])
+        points = steady.pce - settled["pce"]
+        passed &= abs(vout_mv) <= VOUT_LIMIT_MV and abs(points) <= PCE_LIMIT
+        rows.append({"corner": name, "temp_c": f"{temp:g}", "held_vout_v": f"{steady.vout:.5f}",
+                     "zero_vout_v": f"{settled['vout']:.5f}", "vout_mv": f"{vout_mv:+.2f}",
+                     "held_pce": f"{steady.pce:.3f}", "zero_pce": f"{settled['pce']:.3f}",
+                     "pce_points": f"{points:+.3f}", "held_windows": str(steady.windows),
+                     "held_s": f"{steady.wall_s:.1f}", "zero_s": f"{settled['wall_s']:.1f}"})
+        print(f"{name} {temp:g} C: held {steady.vout:.5f} V {steady.pce:.3f} % in {steady.windows} windows, "
+              f"from zero {settled['vout']:.5f} V {settled['pce']:.3f} %, {vout_mv:+.2f} mV {points:+.3f} points",
+              flush=True)
+    if rows:
+        with (out / "comparison.csv").open("w", newline="") as file:
+            writer = csv.DictWriter(file, COLUMNS)
+            writer.writeheader()
+            writer.writerows(rows)
 
-    def twenty():
-        return bench.run_steady(built, netlist, step_corner, out / "t20")
-
-    def forty():
-        # Halve the step for this run alone by rendering the deck at 40 steps a period
-        deck = bench.steady(built, corners.header(step_corner, "steady at T/40") + f'.include "{netlist.resolve()}"\n')
-        step = bench.step(built_freq(built))
-        halved = deck.replace(f"let step = {step:.9g}\n", f"let step = {step / 2:.9g}\n")
-        if halved == deck:
-            raise SystemExit("steady-checks: the step line of the deck was not found")
-        return run_deck(halved, out / "t40")
-
-    print(f"running held, from zero ({FROM_ZERO_PERIODS} periods), T/20 and T/40 on {netlist}", flush=True)
-    with ThreadPoolExecutor(max_workers=4) as pool:
-        jobs = [pool.submit(job) for job in (held, zero, twenty, forty)]
-        held_row, zero_run, t20, t40 = [job.result() for job in jobs]
-
-    difference_mv = 1000 * (held_row.vout - zero_run["vout"])
-    moved = (t40["pin_uw"] - t20.pin_uw) / t20.pin_uw
-    print(f"held at {held_corner.name} {held_corner.temp:g} C: VOUT {held_row.vout:.4f} V in {held_row.wall_s:.1f} s")
-    print(f"from zero, {FROM_ZERO_PERIODS} periods: VOUT {zero_run['vout']:.4f} V, PCE {zero_run['pce']:.3f} % "
-          f"in {zero_run['wall_s']:.1f} s; held PCE {held_row.pce:.3f} %")
-    print(f"held less from zero: {difference_mv:+.2f} mV (limit {HELD_LIMIT_MV:g} mV)")
-    print(f"input power at {step_corner.name} {step_corner.temp:g} C: T/20 {t20.pin_uw:.4f} uW, "
-          f"T/40 {t40['pin_uw']:.4f} uW, moved {100 * moved:+.3f} % (limit {100 * STEP_LIMIT:g} %)")
-    print(f"PCE at T/20 {t20.pce:.3f} %, at T/40 {t40['pce']:.3f} %")
-    passed = abs(difference_mv) <= HELD_LIMIT_MV and abs(moved) <= STEP_LIMIT
+    # input power at half the step
+    if options.step_point:
+        name, temp = _point(options.step_point)
+        steady, halved = results[("held", name, temp)], results[("t40", name, temp)]
+        moved = (halved["pin_uw"] - steady.pin_uw) / steady.pin_uw
+        passed &= abs(moved) <= STEP_LIMIT
+        print(f"input power at {name} {temp:g} C: T/20 {steady.pin_uw:.4f} uW, T/40 {halved['pin_uw']:.4f} uW, "
+              f"moved {100 * moved:+.3f} % (limit {100 * STEP_LIMIT:g} %)")
     print("PASS" if passed else "FAIL")
     return 0 if passed else 1
 
 
-def built_freq(built):
-    from argrectsizer.request import Request
-    return Request.from_dict(built.request).freq
+class Held:
+    def __init__(self, row, windows):
+        self.vout, self.pce, self.pin_uw, self.wall_s, self.windows = row.vout, row.pce, row.pin_uw, row.wall_s, windows
+
+
+def held(built, netlist, corner, out):
+    folder = out / f"held_{corner.name}_{corner.temp:g}"
+    row = bench.run_steady(built, netlist, corner, folder)
+    log = (folder / "run.log").read_text()
+    return Held(row, sum(line.startswith("held window") for line in log.splitlines()))
+
+
+def zero(built, netlist, corner, out):
+    header = corners.header(corner, "from zero") + f'.include "{netlist}"\n'
+    deck = bench.from_zero(built, MOST_PERIODS, header, least=LEAST_PERIODS)
+    return run_deck(deck, out / f"zero_{corner.name}_{corner.temp:g}")
+
+
+def forty(built, netlist, corner, out):
+    # halve the step for this run alone by rendering the deck at 40 steps a period
+    deck = bench.steady(built, corners.header(corner, "steady at T/40") + f'.include "{netlist}"\n')
+    step = simulation.step(Request.from_dict(built.request).freq)
+    halved = deck.replace(f"let step = {step:.9g}\n", f"let step = {step / 2:.9g}\n")
+    if halved == deck:
+        raise SystemExit("steady-checks: the step line of the deck was not found")
+    return run_deck(halved, out / f"t40_{corner.name}_{corner.temp:g}")
 
 
 def run_deck(deck, folder):
-    from argrectsizer import power
     result = ngspice.run(deck, folder, figures=("vout",), usage=())
     measured = power.measure(folder)
     return {"vout": result.figure("vout"), "pin_uw": measured.pin_w * 1e6, "pce": measured.pce_pct,

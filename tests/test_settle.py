@@ -1,0 +1,89 @@
+"""Settling rules of the steady and from-zero decks on a cell of known answer"""
+
+import re
+from pathlib import Path
+
+import pytest
+
+from argrectsizer import bench, corners, design, ngspice, power
+from argrectsizer.bench import BenchError
+
+SMALL = "designs/sizes/size_gb_n2_w10.json"
+THEVENIN = Path(__file__).parent / "cases" / "steady" / "thevenin.spice"
+VOUT = 2.0
+PIN_UW = 0.65 ** 2 / 2 / 10e3 * 1e6
+
+
+def windows(folder, word="held"):
+    return len(re.findall(rf"^{word} window", (Path(folder) / "run.log").read_text(), re.M))
+
+
+@pytest.fixture(scope="module")
+def held(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("held")
+    print("running steady on the Thevenin cell", flush=True)
+    row = bench.run_steady(design.load(SMALL), THEVENIN, corners.corner("tt", 27), folder)
+    return row, folder
+
+
+def test_held_run_finds_the_known_output(held):
+    row, folder = held
+    # the secant stops within 0.3 % of the 5 uA load current, 2 mV on the slope of 7.5 uA/V here
+    assert row.vout == pytest.approx(VOUT, abs=2e-3)
+    assert abs(row.drift_mv) <= bench.DRIFT_MV
+    assert row.pin_uw == pytest.approx(PIN_UW, rel=2e-3)
+    assert row.pce == pytest.approx(100 * row.vout ** 2 / 400e3 / (row.pin_uw * 1e-6), rel=1e-3)
+    assert "Using KLU" in (folder / "run.log").read_text()
+
+
+def test_held_run_extrapolates_the_slow_inner_node(held):
+    # the inner node settles at about 0.7 a window, so the secant steps on extrapolated currents
+    log = (held[1] / "run.log").read_text()
+    ratios = [float(match) for match in re.findall(r"^extrapolated \S+ A at ratio (\S+)", log, re.M)]
+    assert ratios and all(0.5 < ratio < bench.MAX_RATIO for ratio in ratios)
+
+
+def test_held_run_one_window_short_of_its_need_prints_no_vout(held, tmp_path, monkeypatch):
+    needed = windows(held[1])
+    monkeypatch.setattr(bench, "MAX_WINDOWS", needed - 1)
+    print(f"running steady on the Thevenin cell with {needed - 1} windows", flush=True)
+    with pytest.raises(BenchError, match="no vout printed"):
+        bench.run_steady(design.load(SMALL), THEVENIN, corners.corner("tt", 27), tmp_path / "short")
+    assert f"did not settle on VOUT / load within {needed - 1} windows" in (tmp_path / "short" / "run.log").read_text()
+
+
+def test_held_run_at_its_need_prints_vout(held, tmp_path, monkeypatch):
+    needed = windows(held[1])
+    monkeypatch.setattr(bench, "MAX_WINDOWS", needed)
+    row = bench.run_steady(design.load(SMALL), THEVENIN, corners.corner("tt", 27), tmp_path / "exact")
+    assert row.vout == pytest.approx(held[0].vout, abs=1e-6)
+
+
+def zero(tmp_path, periods, least):
+    header = corners.header(corners.corner("tt", 27), "from zero") + f'.include "{THEVENIN.resolve()}"\n'
+    deck = bench.from_zero(design.load(SMALL), periods, header, least=least)
+    return ngspice.run(deck, tmp_path, usage=())
+
+
+def test_run_from_zero_stops_once_two_windows_agree(tmp_path):
+    print("running the Thevenin cell from zero", flush=True)
+    result = zero(tmp_path, 270 * 100, 270 * 2)
+    log = (tmp_path / "run.log").read_text()
+    averages = [float(match) for match in re.findall(r"^zero window \d+ ends at \S+ s: VOUT (\S+) V", log, re.M)]
+    assert abs(averages[-1] - averages[-2]) <= bench.ZERO_SETTLE_MV * 1e-3
+    assert all(abs(later - earlier) > bench.ZERO_SETTLE_MV * 1e-3 for earlier, later in zip(averages[:-2], averages[1:-1]))
+    assert result.figure("vout") == pytest.approx(averages[-1], abs=1e-5)
+    assert result.figure("vout") == pytest.approx(VOUT, abs=2e-3)
+    assert power.measure(tmp_path).pin_w * 1e6 == pytest.approx(PIN_UW, rel=2e-3)
+
+
+def test_run_from_zero_keeps_its_least_length(tmp_path):
+    # two windows agree within 0.2 mV after about 60 windows here
+    zero(tmp_path, 270 * 90, 270 * 80)
+    assert windows(tmp_path, "zero") == 80
+
+
+def test_run_from_zero_that_does_not_settle_prints_no_vout(tmp_path):
+    result = zero(tmp_path, 270 * 3, 270 * 2)
+    assert "vout" not in result.figures
+    assert "VOUT did not settle within 3 windows" in (tmp_path / "run.log").read_text()

@@ -27,7 +27,7 @@ make test      # the unit tests, which must pass
 make signoff   # builds and reduces the rect900 layouts, then runs signoff run signoff/rect900.toml
 ```
 
-Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending` with its reason, and the block is not signed off. The current state is `SIGNOFF OPEN`: row pce is missed at every corner (the page `doc/sizing.rst` gives the study behind it), and the benches of rows margin and t90 are not built yet.
+Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending` with its reason, and the block is not signed off. The current state is `SIGNOFF OPEN`: row vout is met at all fifteen points, row pce is met at tt, ff and sf and missed at ss and fs (the page `doc/sizing.rst` gives the study behind it), and the benches of rows margin and t90 are not built yet.
 
 ## Commands
 
@@ -71,9 +71,13 @@ In `rect900_gb` the n-well strips between the p-wells form the deep n-well tap, 
 
 The benches simulate the reduced netlist, which `signoff run` finds through `extracted` in `signoff/rect900.toml`, matches against the schematic in `lvs` and checks for Magic's wiring capacitance in `pex`. It keeps every capacitor and device of Magic's netlist and reduces each net's resistors exactly at DC onto the port, the node that carries the net's name and one node for each terminal of each drawn device. Inner nets keep their schematic names (`a1`, `v1`), so a bench can probe them. The schematic writes every transistor as the extraction does, as the width of one finger with `m` equal to the finger count and one finger's areas and perimeters. The page `doc/reduced.rst` gives the method and its comparison with Magic's netlist.
 
-Rows vout and pce come from the `steady` bench, which holds VOUT through a source, moves the held voltage by secant steps until the cell delivers VOUT / 400 kOhm, and then loads VOUT with the real load from that state. Its `post` script (`python3 -m argrectsizer.power`) computes the input power as the time average of v times i at RF over 270 whole periods and checks it against the FFT fundamentals. The page `doc/steady.rst` gives the method, its checks and the figures at the fifteen points.
+Rows vout and pce come from the `steady` bench. It starts with every node at 0 V, holds VOUT at DC through 1 kOhm from a source, so that the 10 pF load still sets the RF ripple on VOUT, and moves the held voltage by secant steps on the logarithm of the held current until the cell delivers VOUT / 400 kOhm. A held voltage counts as settled when two windows agree or when two successive extrapolations of its geometric approach agree. The bench then loads VOUT with the real load from that state. Its `post` script (`python3 -m argrectsizer.power`) computes the input power as the time average of v times i at RF over 270 whole periods and checks it against the FFT fundamentals. The page `doc/steady.rst` gives the method, its checks and the figures at the fifteen points.
 
 The planted faults are patches in `tests/faults/`, which `signoff` applies to a copy of the project. `dnw_to_vss` routes the deep n-well tap to VSS and must fail LVS. `guard_ring` drops one n+ ring and must fail `make check-layout`. `cap_tenth` cuts the stage-2 coupling capacitor of `rect900_gb` to a tenth of its area in the design file, so that schematic and layout follow, rebuilds its reduced netlist and must fail row vout; `tests/faults/make_cap_tenth.py` writes its patch from the current design file.
+
+## Simulation settings
+
+Every deck that the tool writes (the benches, the input-power check decks and the comparison of `make compare`) takes its integration method, its largest step of T/20 and ngspice's KLU solver from `src/argrectsizer/simulation.py`. KLU gave the same VOUT as the default solver to 1 uV and about 0.56 of its run time on the reduced netlist (page `doc/steady.rst`). Only the `magic` view of `argrectsizer.compare`, which prices the solvers against each other, keeps the default solver.
 
 ## CI
 
