@@ -425,9 +425,10 @@ netlist* describes, and the other fixes wait for the benches.
        cost four times the budget, and ``tran24`` costs 2.4 times ``tran``.
      - high
      - One continuous transient per secant with the held source altered
-       between steps, a step accepted when two windows agree within 0.5 %,
-       the comparison with a run from zero made at ss -40 C with the
-       junctions, and the budget priced again.
+       between steps, a held voltage accepted when two windows agree within
+       0.1 % or when two successive extrapolations of its geometric approach
+       agree within 0.1 %, the comparison with a run from zero made at
+       ss -40 C with the junctions, and the budget priced again.
      - The comparison of ``steady`` with a run from zero at ss -40 C with
        the junctions, and the CI time from the sign-off logs.
      - waits for the steady bench and the junction lines
@@ -440,3 +441,48 @@ netlist* describes, and the other fixes wait for the benches.
        current above 1 % of the load current is a design fault.
      - The wells bench at fifteen points.
      - waits for the wells bench
+
+Review of the second change
+---------------------------
+
+After the steady bench landed, a third review of the plan found five more
+cases (D16 to D20). The two that the bench budget answers are listed here
+with their coverage. D16, D17 and D20 belong to the sizing study and wait
+for it.
+
+.. list-table:: Findings of the third review that the bench budget answers
+   :header-rows: 1
+   :widths: 5 30 8 27 22 8
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix in the design
+     - Test or run
+     - Status
+   * - D18
+     - The budget did not close with ``tran``, ``sense``,
+       ``bulk_to_source`` and the 2.4 GHz stretch benches, which were
+       priced nowhere, and a us at 2.4 GHz at T/20 costs 2.67 times a us
+       at 900 MHz.
+     - high
+     - KLU in every deck, a held run from 0 V that settles on extrapolated
+       currents, each 27 C point run once for rows vout, pce and pce_tt,
+       and a budget that prices every remaining bench.
+     - ``.ci/run`` on a clean clone under ``taskset -c 0,1`` with the times
+       of the page *CI budget* from its sign-off log.
+     - priced; the plan is on the page *CI budget*
+   * - D19
+     - The start state was compared with a run from zero only at ss -40 C,
+       and on the probe's size the steady bench read 5.4 mV and 0.39 points
+       high at fs 27 C against a 60 us run from zero.
+     - high
+     - The held run starts from every node at 0 V, holds VOUT at DC only,
+       so that the load capacitor keeps its RF ripple, and is compared with
+       runs from zero at tt 27 C, fs -40 C, fs 27 C and ff 85 C within 2 mV
+       and 0.1 points.
+     - ``doc/studies/steady-checks/run.py`` (page *Steady bench*, +0.07 to
+       +1.41 mV and -0.028 to +0.060 points); ``tests/test_settle.py`` on a
+       cell of known output.
+     - covered without the junctions; the runs with the junctions at
+       ss -40 C and fs -40 C and the post-script node check wait for them

@@ -21,10 +21,13 @@ and ngspice's KLU solver, and its lengths are all counts of RF periods:
    10 pF load capacitor stays on VOUT, and the 400 kOhm load resistor is
    1e15 Ohm.
 2. The held current is averaged over windows of 270 periods. A held voltage
-   is settled once two successive windows agree within 0.1 %, or once the
+   is settled once three successive windows agree within 0.1 %, or once the
    last three windows approach a value geometrically, each change less than
-   0.9 of the one before, and two successive extrapolations of that approach
-   agree within 0.1 %.
+   0.97 of the one before, and two successive extrapolations of that
+   approach agree within 0.1 %. A current that is still falling after eight
+   windows and lies below a tenth of VOUT / 400 kOhm is taken as it is,
+   because the held voltage is then beyond the cell's reach and would never
+   settle.
 3. The held VOUT is the source voltage plus the settled current times
    1 kOhm. When the settled current is within 0.3 % of VOUT / 400 kOhm and
    the last window lies within 0.5 % of it, the search ends. Otherwise the
@@ -52,10 +55,11 @@ Three choices of the method are not obvious.
   solver. From 0 V the run is the same with either solver.
 * The hold is a DC hold only. At 900 MHz the 10 pF load (18 Ohm) still sets
   the ripple on VOUT, about 10.6 mV peak to peak at tt 27 C, which RF
-  couples in through the pump nodes. Held through 1 mOhm, VOUT has no
-  ripple, and at the VOUT of a run from zero the last diode then delivered
-  0.8 to 1.1 % more than the load current (tt 27 C, fs -40 C, fs 27 C and
-  ff 85 C), which is about 2 mV of output.
+  couples in through the pump nodes. Held through 1 mOhm at the VOUT of a
+  run from zero, VOUT has no ripple, and the cell delivered 0.40 to 0.69 %
+  more or less than the load current, which is 1 to 3 mV of output.
+  Through 1 kOhm it delivered the load current within 0.03 % (table
+  below).
 * The held current approaches its settled value slowly, because the chain
   of storage capacitors charges through the diodes near threshold: each
   window closes only 0.30 of the remaining gap at tt 27 C and 0.23 at
@@ -99,10 +103,16 @@ Rows vout and pce of the reference
 The table gives the figures of ``rect900_gb`` (8 stages of 40 um, stacked
 MIM) on its reduced extracted netlist at the fifteen points of row vout, from
 the ``signoff run signoff/rect900.toml`` of ``.ci/run`` on a clean clone of
-commit eee7331 under ``taskset -c 0,1``. Row vout is judged at every point,
-row pce at 27 C. Row vout holds everywhere, with 23 mV to spare at fs -40 C.
-Row pce is missed at ss and fs, and the page *Sizing study* explains why no
-size inside the core reaches it. The well junctions are not in these runs.
+commit 2a98f26 under ``taskset -c 0,1``. Row vout is judged at every point,
+row pce and the stretch row pce_tt at 27 C, and ``signoff`` ran each of the
+fifteen points once (the run folders ``build/signoff/rect900/spec/steady/``
+hold fifteen, one for each corner and temperature). Row vout holds
+everywhere, with 27 mV to spare at fs -40 C. Row pce is missed at ss
+(16.86 %) and fs (15.24 %), and the page *Sizing study* explains why no size
+inside the core reaches it. The well junctions are not in these runs. The
+run time is that of the ngspice run on one thread, from the writing of its
+deck to the last line of its log, while the other core ran the second
+steady point or LVS and extraction.
 
 .. list-table::
    :header-rows: 1
@@ -114,115 +124,135 @@ size inside the core reaches it. The well junctions are not in these runs.
      - Input power (uW)
      - drift (mV)
      - Windows
+     - Run (s)
    * - tt
      - -40
-     - 1.7498
-     - 16.19
-     - 47.28
-     - -0.009
-     - 41
-   * - tt
-     - 27
-     - 2.1964
-     - 20.88
-     - 57.76
-     - -0.345
-     - 22
-   * - tt
-     - 85
-     - 2.5662
-     - 24.49
-     - 67.22
-     - 0.247
-     - 44
-   * - ss
-     - -40
-     - 1.3565
-     - 12.17
-     - 37.81
-     - -0.040
-     - 30
-   * - ss
-     - 27
-     - 1.8017
-     - 16.71
-     - 48.57
-     - -0.062
-     - 40
-   * - ss
-     - 85
-     - 2.1836
-     - 20.51
-     - 58.13
-     - 0.348
-     - 37
-   * - ff
-     - -40
-     - 2.1881
-     - 21.01
-     - 56.98
-     - -0.637
-     - 25
-   * - ff
-     - 27
-     - 2.6188
-     - 25.10
-     - 68.31
-     - -0.025
-     - 47
-   * - ff
-     - 85
-     - 2.9800
-     - 28.75
-     - 77.22
-     - 0.188
-     - 49
-   * - sf
-     - -40
-     - 2.3226
-     - 22.20
-     - 60.74
-     - 0.008
+     - 1.7535
+     - 16.37
+     - 46.96
+     - 0.021
      - 35
+     - 69.3
+   * - tt
+     - 27
+     - 2.1968
+     - 20.90
+     - 57.72
+     - -0.072
+     - 27
+     - 57.3
+   * - tt
+     - 85
+     - 2.5718
+     - 24.77
+     - 66.75
+     - -0.020
+     - 33
+     - 50.9
+   * - ss
+     - -40
+     - 1.3611
+     - 12.35
+     - 37.50
+     - -0.030
+     - 35
+     - 57.2
+   * - ss
+     - 27
+     - 1.8052
+     - 16.86
+     - 48.32
+     - 0.002
+     - 32
+     - 64.3
+   * - ss
+     - 85
+     - 2.1907
+     - 20.82
+     - 57.63
+     - -0.048
+     - 30
+     - 50.6
+   * - ff
+     - -40
+     - 2.1838
+     - 20.76
+     - 57.42
+     - -0.030
+     - 23
+     - 33.9
+   * - ff
+     - 27
+     - 2.6214
+     - 25.25
+     - 68.05
+     - -0.033
+     - 31
+     - 44.2
+   * - ff
+     - 85
+     - 2.9852
+     - 29.04
+     - 76.73
+     - -0.028
+     - 32
+     - 46.6
+   * - sf
+     - -40
+     - 2.3246
+     - 22.33
+     - 60.51
+     - -0.013
+     - 26
+     - 40.3
    * - sf
      - 27
-     - 2.7684
-     - 26.75
-     - 71.63
-     - 0.125
-     - 42
+     - 2.7717
+     - 26.94
+     - 71.29
+     - -0.014
+     - 28
+     - 46.0
    * - sf
      - 85
-     - 3.1381
-     - 30.53
-     - 80.64
-     - 0.317
-     - 44
+     - 3.1433
+     - 30.83
+     - 80.11
+     - -0.052
+     - 29
+     - 48.7
    * - fs
      - -40
-     - 1.2231
-     - 10.68
-     - 35.01
-     - -0.113
-     - 20
+     - 1.2270
+     - 10.82
+     - 34.78
+     - 0.017
+     - 33
+     - 49.4
    * - fs
      - 27
-     - 1.6548
-     - 15.00
-     - 45.65
-     - -0.017
-     - 43
+     - 1.6611
+     - 15.24
+     - 45.25
+     - -0.082
+     - 30
+     - 46.6
    * - fs
      - 85
-     - 2.0355
-     - 18.85
-     - 54.96
-     - 0.109
-     - 45
+     - 2.0412
+     - 19.08
+     - 54.58
+     - -0.060
+     - 34
+     - 48.3
 
-A window is 270 periods (0.3 us), so the runs simulated 6 to 15 us. ``signoff``
-also ran each corner at its own 27 C for row pce, which repeats the 27 C runs
-and gave the same figures.
+A window is 270 periods (0.3 us), so the runs simulated 6.9 to 10.5 us.
+Against the runs of commit eee7331 (held through 1 mOhm from an operating
+point and settled by two windows within 0.5 %), VOUT moved by -4.3 mV
+(ff -40 C) to +7.1 mV (ss 85 C) and PCE by -0.25 to +0.31 points. At the
+four points of the comparison below, the new figures lie within 1.41 mV and
+0.06 points of the runs from zero, where the earlier ones lay 0.3 to 5.7 mV
+low.
 
 Input power
 -----------
@@ -274,41 +304,199 @@ first two columns then fail.
 Checks of the method
 --------------------
 
-Two one-off comparisons were run on the reduced netlist of the reference
-``rect900_gb`` (8 stages) with ``python3 doc/studies/steady-checks/run.py
---held-point fs:-40 --step-point ss:27``, whose runs are in
-``build/studies/steady-checks/rect900_gb/``. The held point is fs -40 C,
-where VOUT is lowest. The run from zero starts with every node at 0 V
-(``uic``, the deck of ``bench.from_zero``) and runs 54,000 periods (60 us)
-with the real load, and its last 270 periods are measured as the steady
-bench measures its own.
+The held run is held to runs from zero at tt 27 C, fs -40 C, fs 27 C and
+ff 85 C on the reduced netlist of the reference ``rect900_gb``, by::
+
+    python3 doc/studies/steady-checks/run.py --workers 3
+    python3 doc/studies/steady-checks/run.py --points --step-point ss:27 --workers 2
+
+The runs are in ``build/studies/steady-checks/rect900_gb/`` and the table in
+``doc/studies/steady-checks/comparison.csv``. Each run from zero starts with
+every node at 0 V (``uic``, the deck of ``bench.from_zero``), has the real
+load and signoff's own corner header, runs for at least 200 windows (60 us)
+and then until two successive window averages of VOUT agree within 0.2 mV.
+All four ended at 200 windows with the last two windows equal within
+0.01 mV. The 0.2 mV rule alone is not enough: in earlier runs of the same
+deck it was first met after 70 to 82 windows, with VOUT still 2.3 to 3.1 mV
+below its settled value, because VOUT settles with a time constant of about
+4 us on the load and its own capacitance.
+
+.. list-table:: Steady bench against runs from zero (limits 2 mV and 0.1 points)
+   :header-rows: 1
+
+   * - Point
+     - VOUT held (V)
+     - VOUT from zero (V)
+     - Difference (mV)
+     - PCE held (%)
+     - PCE from zero (%)
+     - Difference (points)
+     - Held windows
+     - Held run (s)
+     - Run from zero (s)
+   * - tt 27 C
+     - 2.19681
+     - 2.19674
+     - +0.07
+     - 20.901
+     - 20.898
+     - +0.003
+     - 27
+     - 38.1
+     - 259.0
+   * - fs -40 C
+     - 1.22695
+     - 1.22674
+     - +0.22
+     - 10.822
+     - 10.814
+     - +0.008
+     - 33
+     - 46.2
+     - 259.4
+   * - fs 27 C
+     - 1.66105
+     - 1.65964
+     - +1.41
+     - 15.243
+     - 15.184
+     - +0.060
+     - 30
+     - 42.1
+     - 271.1
+   * - ff 85 C
+     - 2.98525
+     - 2.98574
+     - -0.49
+     - 29.037
+     - 29.064
+     - -0.028
+     - 32
+     - 46.1
+     - 271.4
+
+Three runs shared an 8-core machine at a time. fs 27 C comes closest to the
+limits: its last window still drifted by -0.08 mV, so the release took place
+about 0.3 % of the load current from the settled state. The steady bench
+of the earlier landing, held through 1 mOhm from an operating point and
+settled by two windows within 0.5 %, read -0.3, -3.6, -4.8 and -5.7 mV and
+up to -0.31 points against the same runs (figures of page *Rows vout and
+pce* below against this table).
+
+The input power at ss 27 C moved by -0.099 % when the step was halved
+(48.319 uW at T/20, 48.272 uW at T/40, limit 0.5 %).
+
+The start from 0 V makes the run independent of the solver.
+``python3 doc/studies/steady-checks/solver.py`` runs the bench with KLU and
+with ngspice's default solver at fs -40 C and tt 27 C. At both points the two
+gave the same VOUT to 1 uV, the same PCE to 1e-4 points and the same number
+of windows, and KLU took 0.55 and 0.58 of the default solver's time.
+
+.. list-table:: Steady bench on the two solvers
+   :header-rows: 1
+
+   * - Point
+     - Solver
+     - VOUT (V)
+     - PCE (%)
+     - Windows
+     - Run (s)
+   * - fs -40 C
+     - KLU
+     - 1.226955
+     - 10.8224
+     - 33
+     - 45.6
+   * - fs -40 C
+     - default
+     - 1.226955
+     - 10.8224
+     - 33
+     - 82.3
+   * - tt 27 C
+     - KLU
+     - 2.196814
+     - 20.9009
+     - 27
+     - 40.6
+   * - tt 27 C
+     - default
+     - 2.196814
+     - 20.9009
+     - 27
+     - 69.5
+
+``python3 doc/studies/steady-checks/hold.py`` holds VOUT at the settled value
+of each run from zero for 20 us, once through 1 mOhm and once through 1 kOhm,
+and compares the held current of the last window with VOUT / 400 kOhm.
+
+.. list-table:: Held current at the VOUT of the runs from zero, against VOUT / 400 kOhm
+   :header-rows: 1
+
+   * - Point
+     - VOUT (V)
+     - Through 1 mOhm
+     - Through 1 kOhm
+     - Ripple through 1 kOhm (mV peak to peak)
+   * - tt 27 C
+     - 2.19674
+     - +0.49 %
+     - -0.03 %
+     - 10.64
+   * - fs -40 C
+     - 1.22674
+     - +0.46 %
+     - -0.00 %
+     - 10.82
+   * - fs 27 C
+     - 1.65964
+     - +0.69 %
+     - -0.03 %
+     - 10.93
+   * - ff 85 C
+     - 2.98574
+     - -0.40 %
+     - -0.00 %
+     - 10.12
+
+The ripple of the runs from zero was 10.6 mV peak to peak at tt 27 C, the
+same as through 1 kOhm.
+
+Far below the start voltage
+---------------------------
+
+The sense bench and the sizing study reach points whose output lies far
+below the 1.2 V at which the held run starts. ``python3
+doc/studies/steady-checks/amplitude.py`` runs the bench on both reference
+cells at tt 27 C at lower input amplitudes.
 
 .. list-table::
    :header-rows: 1
 
-   * - Comparison
-     - Steady bench
-     - Second run
-     - Difference
-     - Limit
-   * - VOUT at fs -40 C, against 60 us from zero
-     - 1.2234 V
-     - 1.2266 V
-     - -3.24 mV
-     - 5 mV
-   * - PCE at fs -40 C, against 60 us from zero
-     - 10.693 %
-     - 10.813 %
-     - -0.12 points
-     -
-   * - input power at ss 27 C, against a step of T/40
-     - 48.566 uW
-     - 48.507 uW
-     - -0.122 %
-     - 0.5 %
+   * - Cell
+     - Amplitude
+     - VOUT
+     - Windows
+   * - ``rect900_trad``
+     - 0.65 V
+     - 1.0297 V
+     - 72
+   * - ``rect900_trad``
+     - 0.55 V
+     - 0.4711 V
+     - 88
+   * - ``rect900_gb``
+     - 0.45 V
+     - none within 100 windows
+     - 100
 
-The held run took 59 s and the run from zero 564 s, each on one core. The
-T/20 and T/40 decks of the script were run again at ss 27 C after the secant
-step limit was raised from 0.25 V to 1 V, which the table gives. The held run
-at fs -40 C, whose steps stay under 0.25 V, gave the same 1.2234 V with
-either limit.
+Held at 1.2 V, ``rect900_gb`` at 0.45 V delivers a few pA that keep
+falling, and the bench steps down after eight windows. Near its output of
+about 0.34 V its held current closes only about 3 % of its gap each window,
+so the release still waited for the measured current when the run reached
+100 windows, and the bench printed no figure. Before the rules for three
+agreeing windows and for a falling current, the two runs of
+``rect900_trad`` took 95 windows and more than 100. Such points need more
+windows than the fifteen points of row vout, and the benches that reach
+them have to price that.
+

@@ -10,6 +10,7 @@ from argrectsizer.bench import BenchError
 
 SMALL = "designs/sizes/size_gb_n2_w10.json"
 THEVENIN = Path(__file__).parent / "cases" / "steady" / "thevenin.spice"
+BEYOND_REACH = Path(__file__).parent / "cases" / "steady" / "beyond_reach.spice"
 VOUT = 2.0
 PIN_UW = 0.65 ** 2 / 2 / 10e3 * 1e6
 
@@ -57,6 +58,34 @@ def test_held_run_at_its_need_prints_vout(held, tmp_path, monkeypatch):
     monkeypatch.setattr(bench, "MAX_WINDOWS", needed)
     row = bench.run_steady(design.load(SMALL), THEVENIN, corners.corner("tt", 27), tmp_path / "exact")
     assert row.vout == pytest.approx(held[0].vout, abs=1e-6)
+
+
+def test_held_voltage_beyond_reach_steps_down(tmp_path):
+    # held at 1.2 V the cell delivers a falling nA, which never settles by either rule
+    print("running steady on a cell that can't reach 1.2 V", flush=True)
+    row = bench.run_steady(design.load(SMALL), BEYOND_REACH, corners.corner("tt", 27), tmp_path)
+    log = (tmp_path / "run.log").read_text()
+    assert "falling far below the target at 1.2 V" in log
+    # the step down comes right after the last window of the rule
+    assert f"held window {bench.STUCK_WINDOWS} at 1.2 V" in log
+    assert f"held window {bench.STUCK_WINDOWS + 1} at 1.2 V" not in log
+    assert row.vout == pytest.approx(1.2 * 400 / 1400, abs=1e-3)
+
+
+@pytest.mark.parametrize("open_v, stuck", [(1.38, True), (1.43, False)])
+def test_falling_current_steps_down_only_below_a_tenth_of_the_target(tmp_path, monkeypatch, open_v, stuck):
+    # held at 1.2 V the current falls by about 1 % a window from 0.28 uA or 0.33 uA, against 0.3 uA
+    netlist = tmp_path / "cell.spice"
+    netlist.write_text(f"* falling cell\n.subckt size_gb_n2_w10 RF VOUT VSS\nrin RF VSS 10k\n"
+                       f"vopen open VSS exp({open_v + 0.1:g} {open_v:g} 0 30u 1 1)\nrout open VOUT 1meg\n.ends\n")
+    monkeypatch.setattr(bench, "MAX_WINDOWS", bench.STUCK_WINDOWS + 2)
+    try:
+        bench.run_steady(design.load(SMALL), netlist, corners.corner("tt", 27), tmp_path / "run")
+    except BenchError:
+        pass
+    log = (tmp_path / "run" / "run.log").read_text()
+    assert ("falling far below the target at 1.2 V" in log) == stuck
+    assert (f"held window {bench.STUCK_WINDOWS + 1} at 1.2 V" in log) != stuck
 
 
 def zero(tmp_path, periods, least):

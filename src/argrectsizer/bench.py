@@ -24,9 +24,13 @@ DRIFT_MV = 1.0
 
 # settling of one held voltage, as fractions of the held current
 SETTLE = 0.001
-MAX_RATIO = 0.9
+MAX_RATIO = 0.97
 RELEASE = 0.005
 SECANT = 0.003
+
+# a held voltage beyond reach: the current still falls after this many windows, below this fraction of the target
+STUCK_WINDOWS = 8
+STUCK_FRACTION = 0.1
 
 # first secant step, from the subthreshold slope of the diodes at 27 C
 SUBTHRESHOLD_SLOPE = 1.2
@@ -68,8 +72,9 @@ def steady(design, header=None, source=None):
     return ENVIRONMENT.get_template("steady.sp.j2").render(
         **_common(design, header, source), max_windows=MAX_WINDOWS, load_windows=LOAD_WINDOWS,
         settle=_number(SETTLE), max_ratio=_number(MAX_RATIO), release=_number(RELEASE), secant=_number(SECANT),
-        hold_ohm=_number(HOLD_OHM), hold_text=format_value(HOLD_OHM) + "Ohm",
-        first_slope_v=_number(first_slope(design)), max_move=_number(MAX_MOVE_V), drift_mv=_number(DRIFT_MV))
+        stuck_windows=STUCK_WINDOWS, stuck_fraction=_number(STUCK_FRACTION), hold_ohm=_number(HOLD_OHM),
+        hold_text=format_value(HOLD_OHM) + "Ohm", first_slope_v=_number(first_slope(design)),
+        max_move=_number(MAX_MOVE_V), drift_mv=_number(DRIFT_MV))
 
 
 def _windows(name, periods, least):
