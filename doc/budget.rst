@@ -169,48 +169,63 @@ Steady bench on KLU from 0 V
 
 Every deck now runs on ngspice's KLU solver, and the held run of ``steady``
 starts from every node at 0 V and takes its secant steps on extrapolated
-currents (page *Steady bench*). The clean-clone run of commit ``2a98f26``
-under ``taskset -c 0,1`` took 1424 s (24 minutes) and ended with
-``SIGNOFF OPEN``, against 3367 s at the steady-bench landing.
+currents (page *Steady bench*). Two clean-clone runs were made under
+``taskset -c 0,1``, each while a study of one to three ngspice runs used
+other cores of the machine. Both ended with ``SIGNOFF OPEN`` and exit 0,
+against 3367 s at the steady-bench landing.
 
 .. list-table::
    :header-rows: 1
 
    * - Step
-     - Time
+     - Commit 2a98f26
+     - Commit cab46e2
+   * - all of ``.ci/run``
+     - 1424 s
+     - 1550 s
    * - packages, venv
      - 17 s
-   * - ``make test`` (1098 cases)
-     - 119 s
+     - 20 s
+   * - ``make test``
+     - 119 s (1098 cases)
+     - 138 s (1101 cases)
    * - ``make build``, ``make check-layout`` (20 cells)
      - 23 s
+     - 28 s
    * - ``make -j2 reduced`` (20 cells)
      - 47 s
+     - 57 s
    * - ``make benches``, ``make compare``
      - 34 s
-   * - ``signoff run``: drc, lvs and pex, beside spec
-     - 26 s, 182 s, 182 s
+     - 34 s
+   * - ``signoff run``: drc, and lvs and pex beside spec
+     - 26 s, 182 s
+     - 32 s, 148 s
    * - ``signoff run``: spec (15 steady runs on two threads)
      - 411 s
-   * - ``signoff run``: faults (``cap_tenth``, 15 steady runs)
+     - 427 s
+   * - ``signoff run``: faults (``cap_tenth``, 15 steady runs on one thread)
      - 772 s
+     - 844 s
 
-The steady bench ran each corner and temperature once: rows vout, pce and
-pce_tt now share the fifteen runs, because the locked limits name the
-corners' own 27 C for rows pce and pce_tt. One steady point of the spec item
-took 50.2 s on average (33.9 s to 69.3 s) and 30.5 windows (23 to 35),
-against 116 s and 20 to 49 windows at the landing. That is 1.65 s a window,
-against about 3 s before, so KLU gave most of the gain, and the windows fell
-by a fifth. The spec item ran two points at a time, and the two at tt that
-ran beside LVS and extraction took the longest (57.3 s and 69.3 s).
-``cap_tenth`` ran its fifteen reruns one after the other on one thread
-(``-j 1`` in its command line), 38 s to 73 s each and 50.4 s on average, so
-the faults item took 772 s. These times are those of each ngspice run, from
-the writing of its deck (or the end of the run before it on the same
-thread) to the last line of its log, in ``build/signoff/rect900/spec/steady/``
-and ``build/signoff/rect900/faults/cap_tenth/run/spec/steady/``. The
-sign-off does not record the CPU time of a run, and each run has one thread
-on a core of its own, so these times stand for the CPU time.
+Commit cab46e2 holds the bench as it stands. Its steady bench ran each
+corner and temperature once: rows vout, pce and pce_tt now share the fifteen
+runs, because the locked limits name the corners' own 27 C for rows pce and
+pce_tt. One steady point of the spec item took 52.7 s on average (39.9 s to
+81.8 s) and 30.7 windows (24 to 35), against 116 s and 20 to 49 windows at
+the landing. That is 1.72 s a window, against about 3 s before, so KLU gave
+most of the gain, and the windows fell by a fifth. The spec item ran two
+points at a time, and the two at tt that ran beside LVS and extraction took
+the longest (67.3 s and 81.8 s). ``cap_tenth`` ran its fifteen reruns one
+after the other on one thread (``-j 1`` in its command line), 54.9 s each on
+average, so the faults item took 844 s. At commit 2a98f26 the figures were
+50.2 s and 30.5 windows a point and 50.4 s a rerun. These times are those of
+each ngspice run, from the writing of its deck (or the end of the run before
+it on the same thread) to the last line of its log, in
+``build/signoff/rect900/spec/steady/`` and
+``build/signoff/rect900/faults/cap_tenth/run/spec/steady/``. The sign-off
+does not record the CPU time of a run, and each run has one thread on a
+core of its own, so these times stand for the CPU time.
 
 The goal of 40 s a point was not reached. The held run cannot be much
 shorter from 0 V. After each step up of the held voltage, the storage
@@ -228,7 +243,7 @@ all against 120).
 Plan for the remaining benches
 ------------------------------
 
-The plan prices every bench that is still to come from the measured 1.65 s a
+The plan prices every bench that is still to come from the measured 1.72 s a
 window on two cores, with a factor for each cost that is not measured yet.
 Its sum is wall time on two cores.
 Run lengths, start states and step counts are its levers, and no corner,
@@ -245,83 +260,87 @@ row or fault is cut.
    * - ``steady`` with the junctions
      - 15
      - 35
-     - 870 s
-     - 30.5 windows measured, times 1.15 for the junctions (about 26 fF on
+     - 900 s
+     - 30.7 windows measured, times 1.15 for the junctions (about 26 fF on
        each pump node and the forward current of the last well); to be
        measured by the junction issue
    * - ``tran``
      - 5
      - 55
-     - 450 s
+     - 470 s
      - its own held secant from 0 V (30 windows), then the run from zero to
        the 90 % crossing (t90 of 4.7 us, 16 windows, at tt 27 C; up to 25
        at fs 27 C)
    * - ``sense``
      - 1 (both cells)
      - 130
-     - 215 s
+     - 225 s
      - one charge-up of each cell at 1.2 V (15 windows) and about ten
        bisection steps of 5 windows
    * - ``steady24``
      - 15
      - 35
-     - 870 s
+     - 900 s
      - a window is the same 270 periods and 5,400 steps at 2.4 GHz, and the
        chain settles in about the same number of periods; if it settles in
-       the same us instead, 2.67 times as much (2,320 s)
+       the same us instead, 2.67 times as much (2,410 s)
    * - ``tran24``
      - 5
      - 85
-     - 700 s
+     - 730 s
      - t90 is the same in us, so the run from zero takes 2.67 times the
        windows (43 to 67), after a held secant of 30
    * - ``sense24``
      - 1
      - 130
-     - 215 s
+     - 225 s
      - as ``sense``
    * - ``cap_tenth``
      - 15
      - 35
-     - 870 s
+     - 900 s
      - reruns row vout with the junctions
    * - ``bulk_to_source``
      - 1
      - 130
-     - 215 s
+     - 225 s
      - reruns row margin, beside ``cap_tenth``
 
-The benches of rows and stretch rows add up to 3,320 s of CPU time, or
-1,660 s on two threads. LVS and extraction of the twenty cells share the
-threads with them at the start, which cost the spec item 36 s today (411 s
-against 375 s for fifteen points of 50 s on two threads). The faults item
-runs ``cap_tenth`` on one thread (870 s) while ``bulk_to_source`` has the
-other (215 s). With the 240 s before the sign-off, the run ends after about
-240 + 1,700 + 890 = 2,830 s, or 47 minutes: 2 minutes over the 45 minutes
-that each issue keeps, and inside the 60 of the specification.
+The benches of rows and stretch rows add up to 3,450 s of CPU time, or
+1,730 s on two threads. LVS and extraction of the twenty cells share the
+threads with them at the start, which cost the spec item 32 s at commit
+cab46e2 (427 s against 395 s for fifteen points of 52.7 s on two threads).
+The faults item runs ``cap_tenth`` on one thread (900 s) while
+``bulk_to_source`` has the other (225 s). With the 278 s before the
+sign-off, the run ends after about 278 + 1,760 + 920 = 2,960 s, or
+49 minutes. That is 4 minutes over the 45 minutes that each issue keeps,
+and 11 minutes inside the 60 of the specification, so the plan does not
+close yet.
 
-The plan closes with one lever of the start-up bench. If ``tran`` runs from
-zero first, to the crossing of 90 % of its final value as the settling of
-its own window averages predicts it, and then holds VOUT from the state that
-the run has reached, its held secant starts with the chain charged and
-needs about ten windows instead of thirty. That saves 100 windows over
-``tran`` and ``tran24``, 160 s on two threads, and the run then ends after
-about 2,670 s (44.5 minutes). The bench still fails where the crossing of
-the measured final value lies beyond the run from zero.
+The start-up bench has the largest lever. If ``tran`` runs from zero first,
+to the crossing of 90 % of its final value as the settling of its own window
+averages predicts it, and then holds VOUT from the state that the run has
+reached, its held secant starts with the chain charged and needs about ten
+windows instead of thirty. That saves 200 windows over ``tran`` and
+``tran24``, 170 s on two threads, and the run then ends after about
+2,790 s (46.5 minutes). The bench must still fail where the crossing of the
+measured final value lies beyond the run from zero.
 
-The plan has little room. Each 10 % more windows in the steady runs
-(``steady``, ``steady24`` and the reruns of ``cap_tenth``) adds about
+The other levers are smaller. Each 10 % fewer windows in the steady runs
+(``steady``, ``steady24`` and the reruns of ``cap_tenth``) saves about
 2.5 minutes, and ``steady24`` settling in the same us rather than the same
-periods would add 12 minutes. Three more levers are open for that case:
+periods would add 12 minutes.
 
 * The release waits until the measured held current is within 0.5 % of its
   extrapolated value. That cost 20 of the 457 windows of the fifteen points
-  today (4 %).
+  at commit 2a98f26 (4 %).
 * A first held voltage nearer the final one than the corner's vdd saves the
   first step up and its charge-up (about 8 windows of 30). The start must
   stay independent of the solver, so the estimate can come only from the
   deck itself, such as the held current of the first windows at vdd.
 * Two load windows instead of three save one window a run (3 %).
+* ``make test`` and the reduction of the twenty cells take 195 s before the
+  sign-off starts, on one thread for most of the tests.
 
 ``steady24`` is the first bench to measure when the 2.4 GHz benches are
 built, because it carries the largest doubt.

@@ -101,7 +101,10 @@ The table was made after ``make reduced`` by::
         --views schematic magic magic-klu reduced --workers 4 --out build/compare/trad
 
 Four runs shared an 8-core machine at a time, so the times are those of a
-loaded machine. The transient time is ngspice's own figure for the
+loaded machine. The schematic and reduced runs of the table were made on
+ngspice's default solver. Every deck that the tool writes now takes KLU from
+``simulation.py``, the reduced view of the comparison included, and only the
+``magic`` view keeps the default solver. The transient time is ngspice's own figure for the
 analysis, without loading the models.
 
 .. list-table:: VOUT after 1 us, run time and equations

@@ -64,10 +64,19 @@ Three choices of the method are not obvious.
   of storage capacitors charges through the diodes near threshold: each
   window closes only 0.30 of the remaining gap at tt 27 C and 0.23 at
   fs -40 C. The extrapolation lets the secant step about ten windows
-  before two windows agree, and the release waits until the measured
+  before the windows agree, and the release waits until the measured
   current has followed it. The current falls about exponentially with
-  VOUT, so the secant on its logarithm needs two to four steps from 1.2 V
-  where a secant on the current itself needed up to six.
+  VOUT, so the secant runs on its logarithm, and it took two or three steps
+  from 1.2 V at each of the fifteen points below.
+
+``tests/test_settle.py`` holds the rules to cells of known output: a
+Thevenin source behind a slow inner node, whose held current approaches at
+about 0.7 a window and must be extrapolated (VOUT within 2 mV of 2 V, the
+input power within 0.2 % of 21.125 uW), a run one window short of the
+windows it needs, which prints no VOUT, a source that a held 1.2 V cannot
+reach, which must step down after eight windows, and falling currents of
+0.28 uA and 0.33 uA against the tenth of the target, 0.3 uA, which must and
+must not step down.
 
 The deck names only the cell's ports (``rf``, ``vout`` and ``0`` for VSS)
 and its own hold node ``held``. It probes and precharges no inner net, so
@@ -103,7 +112,7 @@ Rows vout and pce of the reference
 The table gives the figures of ``rect900_gb`` (8 stages of 40 um, stacked
 MIM) on its reduced extracted netlist at the fifteen points of row vout, from
 the ``signoff run signoff/rect900.toml`` of ``.ci/run`` on a clean clone of
-commit 2a98f26 under ``taskset -c 0,1``. Row vout is judged at every point,
+commit cab46e2 under ``taskset -c 0,1``. Row vout is judged at every point,
 row pce and the stretch row pce_tt at 27 C, and ``signoff`` ran each of the
 fifteen points once (the run folders ``build/signoff/rect900/spec/steady/``
 hold fifteen, one for each corner and temperature). Row vout holds
@@ -132,7 +141,7 @@ steady point or LVS and extraction.
      - 46.96
      - 0.021
      - 35
-     - 69.3
+     - 81.8
    * - tt
      - 27
      - 2.1968
@@ -140,7 +149,7 @@ steady point or LVS and extraction.
      - 57.72
      - -0.072
      - 27
-     - 57.3
+     - 67.3
    * - tt
      - 85
      - 2.5718
@@ -148,7 +157,7 @@ steady point or LVS and extraction.
      - 66.75
      - -0.020
      - 33
-     - 50.9
+     - 49.6
    * - ss
      - -40
      - 1.3611
@@ -156,7 +165,7 @@ steady point or LVS and extraction.
      - 37.50
      - -0.030
      - 35
-     - 57.2
+     - 56.6
    * - ss
      - 27
      - 1.8052
@@ -164,7 +173,7 @@ steady point or LVS and extraction.
      - 48.32
      - 0.002
      - 32
-     - 64.3
+     - 55.6
    * - ss
      - 85
      - 2.1907
@@ -172,15 +181,15 @@ steady point or LVS and extraction.
      - 57.63
      - -0.048
      - 30
-     - 50.6
+     - 51.9
    * - ff
      - -40
      - 2.1838
      - 20.76
      - 57.42
-     - -0.030
-     - 23
-     - 33.9
+     - -0.027
+     - 24
+     - 39.9
    * - ff
      - 27
      - 2.6214
@@ -188,7 +197,7 @@ steady point or LVS and extraction.
      - 68.05
      - -0.033
      - 31
-     - 44.2
+     - 47.6
    * - ff
      - 85
      - 2.9852
@@ -196,15 +205,15 @@ steady point or LVS and extraction.
      - 76.73
      - -0.028
      - 32
-     - 46.6
+     - 51.1
    * - sf
      - -40
-     - 2.3246
+     - 2.3247
      - 22.33
-     - 60.51
-     - -0.013
-     - 26
-     - 40.3
+     - 60.50
+     - -0.010
+     - 27
+     - 47.6
    * - sf
      - 27
      - 2.7717
@@ -212,7 +221,7 @@ steady point or LVS and extraction.
      - 71.29
      - -0.014
      - 28
-     - 46.0
+     - 45.5
    * - sf
      - 85
      - 3.1433
@@ -220,7 +229,7 @@ steady point or LVS and extraction.
      - 80.11
      - -0.052
      - 29
-     - 48.7
+     - 47.8
    * - fs
      - -40
      - 1.2270
@@ -228,7 +237,7 @@ steady point or LVS and extraction.
      - 34.78
      - 0.017
      - 33
-     - 49.4
+     - 49.7
    * - fs
      - 27
      - 1.6611
@@ -236,7 +245,7 @@ steady point or LVS and extraction.
      - 45.25
      - -0.082
      - 30
-     - 46.6
+     - 47.2
    * - fs
      - 85
      - 2.0412
@@ -244,9 +253,10 @@ steady point or LVS and extraction.
      - 54.58
      - -0.060
      - 34
-     - 48.3
+     - 51.9
 
-A window is 270 periods (0.3 us), so the runs simulated 6.9 to 10.5 us.
+A window is 270 periods (0.3 us), so the runs simulated 8.1 to 11.4 us
+with their three load windows.
 Against the runs of commit eee7331 (held through 1 mOhm from an operating
 point and settled by two windows within 0.5 %), VOUT moved by -4.3 mV
 (ff -40 C) to +7.1 mV (ss 85 C) and PCE by -0.25 to +0.31 points. At the
@@ -307,7 +317,7 @@ Checks of the method
 The held run is held to runs from zero at tt 27 C, fs -40 C, fs 27 C and
 ff 85 C on the reduced netlist of the reference ``rect900_gb``, by::
 
-    python3 doc/studies/steady-checks/run.py --workers 3
+    python3 doc/studies/steady-checks/run.py --workers 4
     python3 doc/studies/steady-checks/run.py --points --step-point ss:27 --workers 2
 
 The runs are in ``build/studies/steady-checks/rect900_gb/`` and the table in
@@ -342,8 +352,8 @@ below its settled value, because VOUT settles with a time constant of about
      - 20.898
      - +0.003
      - 27
-     - 38.1
-     - 259.0
+     - 46.5
+     - 315.6
    * - fs -40 C
      - 1.22695
      - 1.22674
@@ -352,8 +362,8 @@ below its settled value, because VOUT settles with a time constant of about
      - 10.814
      - +0.008
      - 33
-     - 46.2
-     - 259.4
+     - 54.5
+     - 337.3
    * - fs 27 C
      - 1.66105
      - 1.65964
@@ -362,8 +372,8 @@ below its settled value, because VOUT settles with a time constant of about
      - 15.184
      - +0.060
      - 30
-     - 42.1
-     - 271.1
+     - 54.5
+     - 320.4
    * - ff 85 C
      - 2.98525
      - 2.98574
@@ -372,10 +382,12 @@ below its settled value, because VOUT settles with a time constant of about
      - 29.064
      - -0.028
      - 32
-     - 46.1
-     - 271.4
+     - 58.3
+     - 318.6
 
-Three runs shared an 8-core machine at a time. fs 27 C comes closest to the
+The first command was run on the bench of commit cab46e2, with four runs
+sharing an 8-core machine at a time. An earlier run of it on commit 2a98f26
+gave the same figures. fs 27 C comes closest to the
 limits: its last window still drifted by -0.08 mV, so the release took place
 about 0.3 % of the load current from the settled state. The steady bench
 of the earlier landing, held through 1 mOhm from an operating point and
@@ -383,14 +395,16 @@ settled by two windows within 0.5 %, read -0.3, -3.6, -4.8 and -5.7 mV and
 up to -0.31 points against the same runs (figures of page *Rows vout and
 pce* below against this table).
 
-The input power at ss 27 C moved by -0.099 % when the step was halved
+The second command, run on the bench of commit 2a98f26, found that the input power
+at ss 27 C moved by -0.099 % when the step was halved
 (48.319 uW at T/20, 48.272 uW at T/40, limit 0.5 %).
 
 The start from 0 V makes the run independent of the solver.
 ``python3 doc/studies/steady-checks/solver.py`` runs the bench with KLU and
-with ngspice's default solver at fs -40 C and tt 27 C. At both points the two
-gave the same VOUT to 1 uV, the same PCE to 1e-4 points and the same number
-of windows, and KLU took 0.55 and 0.58 of the default solver's time.
+with ngspice's default solver at fs -40 C and tt 27 C, one run at a time, on
+commit cab46e2. At both points the two gave the same VOUT to 1 uV, the same
+PCE to 1e-4 points and the same number of windows, and KLU took 0.53 and
+0.62 of the default solver's time.
 
 .. list-table:: Steady bench on the two solvers
    :header-rows: 1
@@ -406,25 +420,25 @@ of windows, and KLU took 0.55 and 0.58 of the default solver's time.
      - 1.226955
      - 10.8224
      - 33
-     - 45.6
+     - 49.4
    * - fs -40 C
      - default
      - 1.226955
      - 10.8224
      - 33
-     - 82.3
+     - 93.7
    * - tt 27 C
      - KLU
      - 2.196814
      - 20.9009
      - 27
-     - 40.6
+     - 41.9
    * - tt 27 C
      - default
      - 2.196814
      - 20.9009
      - 27
-     - 69.5
+     - 68.0
 
 ``python3 doc/studies/steady-checks/hold.py`` holds VOUT at the settled value
 of each run from zero for 20 us, once through 1 mOhm and once through 1 kOhm,

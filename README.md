@@ -77,7 +77,7 @@ The planted faults are patches in `tests/faults/`, which `signoff` applies to a 
 
 ## Simulation settings
 
-Every deck that the tool writes (the benches, the input-power check decks and the comparison of `make compare`) takes its integration method, its largest step of T/20 and ngspice's KLU solver from `src/argrectsizer/simulation.py`. KLU gave the same VOUT as the default solver to 1 uV and about 0.56 of its run time on the reduced netlist (page `doc/steady.rst`). Only the `magic` view of `argrectsizer.compare`, which prices the solvers against each other, keeps the default solver.
+Every deck that the tool writes (the benches, the input-power check decks and the comparison of `make compare`) takes its integration method, its largest step of T/20 and ngspice's KLU solver from `src/argrectsizer/simulation.py`. KLU gave the same VOUT as the default solver to 1 uV and 0.53 to 0.62 of its run time for the steady bench on the reduced netlist (page `doc/steady.rst`). Only the `magic` view of `argrectsizer.compare`, which prices the solvers against each other, keeps the default solver.
 
 ## CI
 
