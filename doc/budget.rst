@@ -219,7 +219,11 @@ points at a time, and the two at tt that ran beside LVS and extraction took
 the longest (67.3 s and 81.8 s). ``cap_tenth`` ran its fifteen reruns one
 after the other on one thread (``-j 1`` in its command line), 54.9 s each on
 average, so the faults item took 844 s. At commit 2a98f26 the figures were
-50.2 s and 30.5 windows a point and 50.4 s a rerun. These times are those of
+50.2 s and 30.5 windows a point and 50.4 s a rerun. A third clean-clone run,
+of commit 7b415e9, which changes only pages, took 1606 s with nothing else
+running on the machine: spec 455 s and faults 870 s, 55.5 s a point
+(42.5 s to 77.8 s, 1.81 s a window) and 56.1 s a rerun. The three runs of the
+same benches thus spread by 10 % in the time of a window. These times are those of
 each ngspice run, from the writing of its deck (or the end of the run before
 it on the same thread) to the last line of its log, in
 ``build/signoff/rect900/spec/steady/`` and
@@ -325,6 +329,9 @@ windows instead of thirty. That saves 200 windows over ``tran`` and
 ``tran24``, 170 s on two threads, and the run then ends after about
 2,790 s (46.5 minutes). The bench must still fail where the crossing of the
 measured final value lies beyond the run from zero.
+
+At the 1.81 s a window of the third run, every figure of the plan grows by
+5 %, and the run ends after about 51 minutes, or 49 with the lever above.
 
 The other levers are smaller. Each 10 % fewer windows in the steady runs
 (``steady``, ``steady24`` and the reruns of ``cap_tenth``) saves about
