@@ -331,7 +331,7 @@ windows instead of thirty. That saves 200 windows over ``tran`` and
 measured final value lies beyond the run from zero.
 
 At the 1.81 s a window of the third run, every figure of the plan grows by
-5 %, and the run ends after about 51 minutes, or 49 with the lever above.
+5 %, and the run ends after about 52 minutes, or 49 with the lever above.
 
 The other levers are smaller. Each 10 % fewer windows in the steady runs
 (``steady``, ``steady24`` and the reruns of ``cap_tenth``) saves about
