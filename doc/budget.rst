@@ -169,10 +169,11 @@ Steady bench on KLU from 0 V
 
 Every deck now runs on ngspice's KLU solver, and the held run of ``steady``
 starts from every node at 0 V and takes its secant steps on extrapolated
-currents (page *Steady bench*). Two clean-clone runs were made under
-``taskset -c 0,1``, each while a study of one to three ngspice runs used
-other cores of the machine. Both ended with ``SIGNOFF OPEN`` and exit 0,
-against 3367 s at the steady-bench landing.
+currents (page *Steady bench*). Three clean-clone runs were made under
+``taskset -c 0,1``, the two of the table while a study of one to three
+ngspice runs used other cores of the machine, and a third described below.
+All ended with ``SIGNOFF OPEN`` and exit 0, against 3367 s at the
+steady-bench landing.
 
 .. list-table::
    :header-rows: 1
@@ -222,9 +223,9 @@ average, so the faults item took 844 s. At commit 2a98f26 the figures were
 50.2 s and 30.5 windows a point and 50.4 s a rerun. A third clean-clone run,
 of commit 7b415e9, which changes only pages, took 1606 s with nothing else
 running on the machine: spec 455 s and faults 870 s, 55.5 s a point
-(42.5 s to 77.8 s, 1.81 s a window) and 56.1 s a rerun. The three runs of the
-same benches thus spread by 10 % in the time of a window. These times are those of
-each ngspice run, from the writing of its deck (or the end of the run before
+(42.5 s to 77.8 s, 1.81 s a window) and 56.1 s a rerun. The three runs of
+the same benches thus spread by 10 % in the time of a window. These times
+are those of each ngspice run, from the writing of its deck (or the end of the run before
 it on the same thread) to the last line of its log, in
 ``build/signoff/rect900/spec/steady/`` and
 ``build/signoff/rect900/faults/cap_tenth/run/spec/steady/``. The sign-off

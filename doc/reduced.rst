@@ -104,8 +104,8 @@ Four runs shared an 8-core machine at a time, so the times are those of a
 loaded machine. The schematic and reduced runs of the table were made on
 ngspice's default solver. Every deck that the tool writes now takes KLU from
 ``simulation.py``, the reduced view of the comparison included, and only the
-``magic`` view keeps the default solver. The transient time is ngspice's own figure for the
-analysis, without loading the models.
+``magic`` view keeps the default solver. The transient time is ngspice's own
+figure for the analysis, without loading the models.
 
 .. list-table:: VOUT after 1 us, run time and equations
    :header-rows: 1
