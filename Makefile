@@ -27,11 +27,12 @@ build/reduced/%.spice: build/gds/%.gds src/argrectsizer/reduce.py
 	signoff extract -D reduced= signoff/rect900.toml $*
 	PYTHONPATH=src $(PYTHON) -m argrectsizer.reduce build/extracted/$*.spice build/netlist/$*.spice -o $@
 
-# the sign-off decks of the benches, written from the reference design
+# the sign-off decks of the benches, written from the reference design; their junction nodes are held to
+# the reduced netlist that the benches simulate
 benches: build/benches/steady.sp
 
-build/benches/steady.sp: designs/rect900_gb.json $(SOURCES)
-	PYTHONPATH=src $(PYTHON) -m argrectsizer bench $< --decks build/benches
+build/benches/steady.sp: designs/rect900_gb.json build/reduced/rect900_gb.spice $(SOURCES)
+	PYTHONPATH=src $(PYTHON) -m argrectsizer bench $< --decks build/benches --netlist build/reduced/rect900_gb.spice
 
 # VOUT of the reduced netlist against Magic's after 1 us from zero, within 3 mV
 CELL ?= rect900_gb

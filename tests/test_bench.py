@@ -4,7 +4,8 @@ import csv
 
 import pytest
 
-from argrectsizer import bench, corners, design, ngspice
+from argrectsizer import bench, corners, design, ngspice, wells
+from argrectsizer import netlist as schematic
 from argrectsizer.bench import BenchError
 
 REFERENCE = "designs/rect900_gb.json"
@@ -16,14 +17,15 @@ def deck():
     return bench.steady(design.load(REFERENCE))
 
 
-def test_deck_names_only_the_ports(deck):
+def test_deck_names_only_the_ports_and_its_junction_nodes(deck):
     nets, probes, charged = bench.named_nets(deck)
     assert nets == {"rf", "vout", "0", "held"}
-    assert probes <= {"rf", "vout", "held"} and not charged
+    junction_nodes = {node for _, nodes in wells.junction_lines(deck) for node in nodes}
+    assert probes <= {"rf", "vout", "held"} | junction_nodes and not charged
     assert bench.foreign_nets(deck) == []
 
 
-@pytest.mark.parametrize("extra", ["* probe\n.control\nsave v(xdut.a3)\n.endc\n", ".ic v(xdut.v1)=0.5\n",
+@pytest.mark.parametrize("extra", ["* probe\n.control\nsave v(xdut.a3__cc3_1)\n.endc\n", ".ic v(xdut.v1)=0.5\n",
                                    ".nodeset v(a2)=0.3\n", "rprobe xdut.a1 0 1e12\n", "cextra vout a3 1f\n"])
 def test_deck_naming_an_inner_net_fails(deck, extra):
     planted = deck.replace(".end\n", extra + ".end\n")
@@ -63,7 +65,7 @@ def test_missing_netlist_fails(tmp_path):
 
 def test_unsettled_run_prints_no_vout(tmp_path, monkeypatch):
     netlist = tmp_path / "cell.spice"
-    netlist.write_text("* cell\n")
+    netlist.write_text(schematic.render(design.load(SMALL)))
     result = ngspice.Result(tmp_path, 0, 1.0, {"drift_mv": 2.5})
     monkeypatch.setattr(ngspice, "run", lambda *arguments, **options: result)
     with pytest.raises(BenchError, match="no vout printed, VOUT moved by 2.500 mV"):

@@ -2,6 +2,7 @@
 
 import json
 import os
+import shutil
 import subprocess
 import sys
 import types
@@ -116,11 +117,25 @@ def test_later_subcommands(capsys, command):
 
 
 def test_bench_writes_the_signoff_deck(tmp_path, capsys):
+    # the schematic stands in for the reduced netlist: its inner nets are the junction nodes
+    schematic = tmp_path / "rect900_gb.spice"
+    assert main(["netlist", str(ROOT / "designs" / "rect900_gb.json"), "--out", str(tmp_path / "build")]) == 0
+    shutil.copy(tmp_path / "build" / "netlist" / "rect900_gb.spice", schematic)
+    capsys.readouterr()
     out = tmp_path / "benches"
-    assert main(["bench", str(ROOT / "designs" / "rect900_gb.json"), "--decks", str(out)]) == 0
+    assert main(["bench", str(ROOT / "designs" / "rect900_gb.json"), "--decks", str(out),
+                 "--netlist", str(schematic)]) == 0
     deck = (out / "steady.sp").read_text()
     assert deck.startswith("* steady: rect900_gb") and "xdut rf vout 0 rect900_gb" in deck
+    assert "dpw_m2_8 xdut.a8 vout " in deck
     assert capsys.readouterr().out == f"wrote {out / 'steady.sp'}\n"
+
+
+def test_bench_deck_without_netlist_writes_nothing(tmp_path, capsys):
+    out = tmp_path / "benches"
+    assert main(["bench", str(ROOT / "designs" / "rect900_gb.json"), "--decks", str(out),
+                 "--netlist", str(tmp_path / "none.spice")]) == 1
+    assert "none.spice: missing" in capsys.readouterr().err and not out.exists()
 
 
 def test_bench_without_netlist(tmp_path, capsys):

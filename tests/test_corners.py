@@ -108,3 +108,16 @@ def test_missing_included_file(kit, tmp_path, monkeypatch):
     missing = tmp_path / corners.KIT / "libs.tech" / "combined" / "continuous" / "parameters_fet_ss.spice"
     with pytest.raises(CornerError, match=rf"^{re.escape(str(missing))}: missing from the kit$"):
         corners.header(corners.corner("ss", path=LIMITS))
+
+
+def test_missing_extra_model_fails(kit, monkeypatch):
+    monkeypatch.setattr(corners, "EXTRA_MODELS", ("libs.tech/ngspice/parasitics/none.model.spice",))
+    with pytest.raises(CornerError, match="none.model.spice: missing from the kit"):
+        corners.header(corners.corner("tt", path=LIMITS))
+
+
+def test_extra_models_are_the_ones_signoff_includes():
+    import tomllib
+    config = tomllib.loads((HERE.parent / "signoff" / "rect900.toml").read_text())
+    included = [path.replace("$PDK_ROOT/", "") for path in config["spice"]["include"]]
+    assert included == [f"{corners.KIT}/{name}" for name in corners.EXTRA_MODELS]

@@ -9,7 +9,7 @@ from pathlib import Path
 
 import pytest
 
-from argrectsizer import design, reduce
+from argrectsizer import bench, design, reduce
 from argrectsizer.netlist import chain_nets
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -45,6 +45,14 @@ def test_fault_that_keeps_lvs_reduces(tmp_path, fault):
     for cell, stages in CELLS.items():
         nodes = reduce.nodes(folder / "build" / "reduced" / f"{cell}.spice")
         assert chain_nets(stages) <= nodes, f"{cell} lacks {sorted(chain_nets(stages) - nodes)}"
+
+    # the faulted cell's sign-off deck puts every junction on a node of its reduced netlist
+    environment = dict(os.environ, PYTHON=sys.executable)
+    benches = subprocess.run(["make", "benches"], cwd=folder, env=environment, capture_output=True, text=True)
+    assert benches.returncode == 0, benches.stdout + benches.stderr
+    faulted = design.load(folder / "designs" / "rect900_gb.json")
+    deck = (folder / "build" / "benches" / "steady.sp").read_text()
+    assert bench.check_junctions(deck, faulted, folder / "build" / "reduced" / "rect900_gb.spice") == 17
 
     # the schematic carries the sizes, areas and perimeters that the extraction finds
     for cell in CELLS:

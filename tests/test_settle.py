@@ -1,6 +1,7 @@
 """Settling rules of the steady and from-zero decks on a cell of known answer"""
 
 import re
+from dataclasses import replace
 from pathlib import Path
 
 import pytest
@@ -15,6 +16,11 @@ VOUT = 2.0
 PIN_UW = 0.65 ** 2 / 2 / 10e3 * 1e6
 
 
+def synthetic():
+    """The small design without its deep n-well, because the synthetic cells have no wells to put junctions on."""
+    return replace(design.load(SMALL), variant="trad")
+
+
 def windows(folder, word="held"):
     return len(re.findall(rf"^{word} window", (Path(folder) / "run.log").read_text(), re.M))
 
@@ -23,7 +29,7 @@ def windows(folder, word="held"):
 def held(tmp_path_factory):
     folder = tmp_path_factory.mktemp("held")
     print("running steady on the Thevenin cell", flush=True)
-    row = bench.run_steady(design.load(SMALL), THEVENIN, corners.corner("tt", 27), folder)
+    row = bench.run_steady(synthetic(), THEVENIN, corners.corner("tt", 27), folder)
     return row, folder
 
 
@@ -49,21 +55,21 @@ def test_held_run_one_window_short_of_its_need_prints_no_vout(held, tmp_path, mo
     monkeypatch.setattr(bench, "MAX_WINDOWS", needed - 1)
     print(f"running steady on the Thevenin cell with {needed - 1} windows", flush=True)
     with pytest.raises(BenchError, match="no vout printed"):
-        bench.run_steady(design.load(SMALL), THEVENIN, corners.corner("tt", 27), tmp_path / "short")
+        bench.run_steady(synthetic(), THEVENIN, corners.corner("tt", 27), tmp_path / "short")
     assert f"did not settle on VOUT / load within {needed - 1} windows" in (tmp_path / "short" / "run.log").read_text()
 
 
 def test_held_run_at_its_need_prints_vout(held, tmp_path, monkeypatch):
     needed = windows(held[1])
     monkeypatch.setattr(bench, "MAX_WINDOWS", needed)
-    row = bench.run_steady(design.load(SMALL), THEVENIN, corners.corner("tt", 27), tmp_path / "exact")
+    row = bench.run_steady(synthetic(), THEVENIN, corners.corner("tt", 27), tmp_path / "exact")
     assert row.vout == pytest.approx(held[0].vout, abs=1e-6)
 
 
 def test_held_voltage_beyond_reach_steps_down(tmp_path):
     # held at 1.2 V the cell delivers a falling nA, which never settles by either rule
     print("running steady on a cell that can't reach 1.2 V", flush=True)
-    row = bench.run_steady(design.load(SMALL), BEYOND_REACH, corners.corner("tt", 27), tmp_path)
+    row = bench.run_steady(synthetic(), BEYOND_REACH, corners.corner("tt", 27), tmp_path)
     log = (tmp_path / "run.log").read_text()
     assert "falling far below the target at 1.2 V" in log
     # the step down comes right after the last window of the rule
@@ -80,7 +86,7 @@ def test_falling_current_steps_down_only_below_a_tenth_of_the_target(tmp_path, m
                        f"vopen open VSS exp({open_v + 0.1:g} {open_v:g} 0 30u 1 1)\nrout open VOUT 1meg\n.ends\n")
     monkeypatch.setattr(bench, "MAX_WINDOWS", bench.STUCK_WINDOWS + 2)
     try:
-        bench.run_steady(design.load(SMALL), netlist, corners.corner("tt", 27), tmp_path / "run")
+        bench.run_steady(synthetic(), netlist, corners.corner("tt", 27), tmp_path / "run")
     except BenchError:
         pass
     log = (tmp_path / "run" / "run.log").read_text()
@@ -90,7 +96,7 @@ def test_falling_current_steps_down_only_below_a_tenth_of_the_target(tmp_path, m
 
 def zero(tmp_path, periods, least):
     header = corners.header(corners.corner("tt", 27), "from zero") + f'.include "{THEVENIN.resolve()}"\n'
-    deck = bench.from_zero(design.load(SMALL), periods, header, least=least)
+    deck = bench.from_zero(synthetic(), periods, header, least=least)
     return ngspice.run(deck, tmp_path, usage=())
 
 

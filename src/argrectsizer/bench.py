@@ -6,7 +6,7 @@ from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
-from . import __version__, corners, ngspice, power
+from . import __version__, corners, ngspice, power, wells
 from .netlist import ENVIRONMENT
 from .request import Request, format_value
 from .simulation import options, step
@@ -51,13 +51,18 @@ def _number(value):
     return f"{value:.9g}"
 
 
-def _common(design, header, source):
+def _common(design, header, source, netlist=None):
     request = Request.from_dict(design.request)
+    try:
+        junctions = wells.deck(design, netlist)
+    except wells.WellError as error:
+        raise BenchError(str(error)) from None
     return {"cell": design.name, "version": __version__, "source": source or f"designs/{design.name}.json",
             "header": (header or "").rstrip("\n"), "amplitude": _number(AMPLITUDE_V), "freq": _number(request.freq),
             "load": _number(request.load), "load_text": format_value(request.load) + "Ohm",
             "cload": _number(request.cload), "cload_text": format_value(request.cload) + "F",
-            "options": options(), "step": _number(step(request.freq)), "window_periods": WINDOW_PERIODS}
+            "options": options(), "step": _number(step(request.freq)), "window_periods": WINDOW_PERIODS,
+            "wells": junctions}
 
 
 def first_slope(design):
@@ -67,10 +72,12 @@ def first_slope(design):
     return 2 * design.stages * SUBTHRESHOLD_SLOPE * THERMAL_VOLTAGE_V
 
 
-def steady(design, header=None, source=None):
-    """The steady deck of one design; header and netlist come from signoff unless given."""
+def steady(design, header=None, source=None, netlist=None):
+    """The steady deck of one design; header and netlist come from signoff unless given.
+
+    The netlist, when given, places each p-well junction on its device's body terminal."""
     return ENVIRONMENT.get_template("steady.sp.j2").render(
-        **_common(design, header, source), max_windows=MAX_WINDOWS, load_windows=LOAD_WINDOWS,
+        **_common(design, header, source, netlist), max_windows=MAX_WINDOWS, load_windows=LOAD_WINDOWS,
         settle=_number(SETTLE), max_ratio=_number(MAX_RATIO), release=_number(RELEASE), secant=_number(SECANT),
         stuck_windows=STUCK_WINDOWS, stuck_fraction=_number(STUCK_FRACTION), hold_ohm=_number(HOLD_OHM),
         hold_text=format_value(HOLD_OHM) + "Ohm", first_slope_v=_number(first_slope(design)),
@@ -85,7 +92,8 @@ def _windows(name, periods, least):
     return periods // WINDOW_PERIODS
 
 
-def from_zero(design, periods, header=None, source=None, least=2 * WINDOW_PERIODS, settle_mv=ZERO_SETTLE_MV):
+def from_zero(design, periods, header=None, source=None, least=2 * WINDOW_PERIODS, settle_mv=ZERO_SETTLE_MV,
+              netlist=None):
     """A run from every node at 0 V with the real load, window by window until VOUT settles.
 
     The run stops once two successive window averages of VOUT agree within settle_mv, after at least least
@@ -96,8 +104,21 @@ def from_zero(design, periods, header=None, source=None, least=2 * WINDOW_PERIOD
     if min_windows > max_windows:
         raise BenchError(f"least: {least} periods is longer than the run of {periods}")
     return ENVIRONMENT.get_template("zero.sp.j2").render(
-        **_common(design, header, source), max_windows=max_windows, min_windows=min_windows,
+        **_common(design, header, source, netlist), max_windows=max_windows, min_windows=min_windows,
         settle_mv=_number(settle_mv))
+
+
+def check_junctions(deck, design, netlist):
+    """Fail unless every junction node of a deck is an inner node of the netlist; a cell without wells has none."""
+    if not wells.junctions(design):
+        return 0
+    netlist = Path(netlist)
+    if not netlist.is_file():
+        raise BenchError(f"{netlist}: missing, so the junction nodes of the deck can't be checked")
+    try:
+        return wells.check_nodes(deck, netlist)
+    except wells.WellError as error:
+        raise BenchError(str(error)) from None
 
 
 @dataclass
@@ -110,6 +131,9 @@ class Steady:
     pin_fft_uw: float
     pce: float
     wall_s: float
+    pw_fwd_mv: float = None
+    pw_fwd_ua: float = None
+    pw_avg_ua: float = None
 
 
 def run_steady(design, netlist, corner, folder):
@@ -118,7 +142,9 @@ def run_steady(design, netlist, corner, folder):
     if not netlist.is_file():
         raise BenchError(f"{netlist}: missing")
     header = corners.header(corner, f"steady {design.name}") + f'.include "{netlist.resolve()}"\n'
-    result = ngspice.run(steady(design, header), folder, usage=())
+    deck = steady(design, header, netlist=netlist)
+    check_junctions(deck, design, netlist)
+    result = ngspice.run(deck, folder, usage=())
     if "drift_mv" not in result.figures:
         raise BenchError(f"{folder}/run.log: no vout printed, the held current did not settle on VOUT / load "
                          f"within {MAX_WINDOWS} windows")
@@ -129,11 +155,21 @@ def run_steady(design, netlist, corner, folder):
         measured = power.measure(folder)
     except power.PowerError as error:
         raise BenchError(str(error)) from None
-    return Steady(corner.name, corner.temp, result.figure("vout"), result.figure("drift_mv"),
-                  measured.pin_w * 1e6, measured.pin_fft_w * 1e6, measured.pce_pct, result.wall_s)
+    row = Steady(corner.name, corner.temp, result.figure("vout"), result.figure("drift_mv"),
+                 measured.pin_w * 1e6, measured.pin_fft_w * 1e6, measured.pce_pct, result.wall_s)
+
+    # well figures of a cell with a deep n-well
+    if wells.junctions(design):
+        try:
+            found = wells.measure(folder, netlist, deck="deck.sp")
+        except wells.WellError as error:
+            raise BenchError(str(error)) from None
+        row.pw_fwd_mv, row.pw_fwd_ua, row.pw_avg_ua = found.bias_mv, found.current_ua, found.average_ua
+    return row
 
 
-COLUMNS = ("corner", "temp_c", "vout_v", "drift_mv", "pin_uw", "pin_fft_uw", "pce_pct", "wall_s")
+COLUMNS = ("corner", "temp_c", "vout_v", "drift_mv", "pin_uw", "pin_fft_uw", "pce_pct", "pw_fwd_mv", "pw_fwd_ua",
+           "pw_avg_ua", "wall_s")
 
 
 def run_points(design, netlist, points, out, workers=None):
@@ -157,14 +193,21 @@ def run_points(design, netlist, points, out, workers=None):
         return list(pool.map(one, points))
 
 
+def _optional(value, digits):
+    return "" if value is None else f"{value:.{digits}f}"
+
+
 def row_values(row):
     return {"corner": row.corner, "temp_c": f"{row.temp:g}", "vout_v": f"{row.vout:.4f}",
             "drift_mv": f"{row.drift_mv:.3f}", "pin_uw": f"{row.pin_uw:.3f}", "pin_fft_uw": f"{row.pin_fft_uw:.3f}",
-            "pce_pct": f"{row.pce:.2f}", "wall_s": f"{row.wall_s:.1f}"}
+            "pce_pct": f"{row.pce:.2f}", "pw_fwd_mv": _optional(row.pw_fwd_mv, 1),
+            "pw_fwd_ua": _optional(row.pw_fwd_ua, 6), "pw_avg_ua": _optional(row.pw_avg_ua, 6),
+            "wall_s": f"{row.wall_s:.1f}"}
 
 
 def table(rows):
-    heads = ("corner", "temp (C)", "VOUT (V)", "drift (mV)", "Pin (uW)", "Pin FFT (uW)", "PCE (%)", "run (s)")
+    heads = ("corner", "temp (C)", "VOUT (V)", "drift (mV)", "Pin (uW)", "Pin FFT (uW)", "PCE (%)",
+             "well bias (mV)", "well current (uA)", "well average (uA)", "run (s)")
     lines = ["| " + " | ".join(heads) + " |", "|" + "---|" * len(heads)]
     for row in rows:
         lines.append("| " + " | ".join(row_values(row).values()) + " |")
@@ -185,8 +228,11 @@ PROBE = re.compile(r"\b([vi])\(([^)]*)\)", re.I)
 
 
 def named_nets(deck):
-    """Nets that a deck names on its element lines and in its probes, and the nets it precharges."""
+    """Nets that a deck names on its element lines and in its probes, and the nets it precharges.
+
+    The kit junctions of the generated well lines are left out, because check_junctions holds them to the netlist."""
     nets, probes, charged = set(), set(), set()
+    junctions = {name.lower() for name, _ in wells.junction_lines(deck)}
     control = False
     for line in deck.splitlines():
         words = line.split()
@@ -199,6 +245,8 @@ def named_nets(deck):
             control = False
         elif keyword in (".ic", ".nodeset"):
             charged.update(match[2].strip().lower() for match in PROBE.finditer(line))
+        elif not control and keyword in junctions:
+            continue
         elif not control and not keyword.startswith(".") and keyword[0] != "+":
             # an instance names its nodes before its model or value
             if keyword[0] not in "vircx":
@@ -211,7 +259,8 @@ def named_nets(deck):
 
 
 def foreign_nets(deck, own=("held",)):
-    """Nets of a deck that are neither a port of the cell nor a node of the bench's own."""
+    """Nets of a deck that are neither a port of the cell, a node of the bench's own nor, in a probe, a junction node."""
     nets, probes, charged = named_nets(deck)
     allowed = set(PORTS) | set(own)
-    return sorted((nets | probes | charged) - allowed)
+    junction_nodes = {item.lower() for _, nodes in wells.junction_lines(deck) for item in nodes}
+    return sorted((nets - allowed) | (probes - allowed - junction_nodes) | (charged - allowed))

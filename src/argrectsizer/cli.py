@@ -81,17 +81,22 @@ def run_bench(arguments):
 
     design = designs.load(arguments.design)
 
-    # write the sign-off deck alone
+    netlist_path = Path(arguments.netlist or f"build/reduced/{design.name}.spice")
+
+    # write the sign-off deck alone, once its junction lines are found in the netlist that it will simulate
     if arguments.decks:
+        if not netlist_path.is_file():
+            raise BenchError(f"{netlist_path}: missing, and the deck's junctions land on its body terminals")
+        deck = bench.steady(design, source=arguments.design, netlist=netlist_path)
+        bench.check_junctions(deck, design, netlist_path)
         folder = Path(arguments.decks)
         folder.mkdir(parents=True, exist_ok=True)
         path = folder / "steady.sp"
-        path.write_text(bench.steady(design, source=arguments.design))
+        path.write_text(deck)
         print(f"wrote {path}")
         return 0
 
     # run steady at every corner and temperature on the tool's own decks
-    netlist_path = Path(arguments.netlist or f"build/reduced/{design.name}.spice")
     points = [corners.corner(name, temp) for name in arguments.corners for temp in arguments.temps]
     rows = bench.run_points(design, netlist_path, points, Path(arguments.out) / design.name, arguments.workers)
     table = bench.table(rows)
@@ -136,7 +141,8 @@ def parser():
     steady = commands.add_parser("bench", help="run the steady bench of a design, or write its sign-off deck")
     steady.add_argument("design", metavar="DESIGN")
     steady.add_argument("--decks", metavar="FOLDER", help="only write the sign-off deck into FOLDER")
-    steady.add_argument("--netlist", help="netlist of the cell (default build/reduced/NAME.spice)")
+    steady.add_argument("--netlist", help="netlist of the cell, which the deck's junction nodes are held to "
+                                          "(default build/reduced/NAME.spice)")
     steady.add_argument("--corners", nargs="+", default=["tt", "ss", "ff", "sf", "fs"])
     steady.add_argument("--temps", nargs="+", type=float, default=[-40.0, 27.0, 85.0])
     steady.add_argument("--workers", type=int, default=None)

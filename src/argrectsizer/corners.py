@@ -143,7 +143,21 @@ def models(corner):
     return lines
 
 
+# kit cards outside the combined library that every run loads, as signoff's [spice] include does
+EXTRA_MODELS = ("libs.tech/ngspice/parasitics/sky130_fd_pr__model__parasitic__diode_pw2dn_noresistor.model.spice",)
+
+
+def extra_models():
+    lines = []
+    for name in EXTRA_MODELS:
+        path = pdk_root() / KIT / name
+        if not path.is_file():
+            raise CornerError(f"{path}: missing from the kit")
+        lines.append(f'.include "{path}"')
+    return lines
+
+
 def header(corner, title="run"):
     lines = [f"* {title} at {corner}", *models(corner)]
-    lines += [".option seed=1", f".temp {corner.temp:g}", f".param vdd={corner.vdd:g}"]
+    lines += [".option seed=1", f".temp {corner.temp:g}", f".param vdd={corner.vdd:g}", *extra_models()]
     return "\n".join(lines) + "\n"

@@ -9,7 +9,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[3]
 sys.path.insert(0, str(ROOT / "src"))
 
-from argrectsizer import bench, corners, design, ngspice, power, simulation  # noqa: E402
+from argrectsizer import bench, corners, design, ngspice, power, simulation, wells  # noqa: E402
 from argrectsizer.request import Request  # noqa: E402
 
 BUILD = ROOT / "build" / "studies" / "steady-checks"
@@ -21,7 +21,7 @@ VOUT_LIMIT_MV = 2.0
 PCE_LIMIT = 0.1
 STEP_LIMIT = 0.005
 COLUMNS = ("corner", "temp_c", "held_vout_v", "zero_vout_v", "vout_mv", "held_pce", "zero_pce", "pce_points",
-           "held_windows", "held_s", "zero_s")
+           "held_pw_fwd_mv", "zero_pw_fwd_mv", "held_pw_fwd_ua", "zero_pw_fwd_ua", "held_windows", "held_s", "zero_s")
 
 
 def main():
@@ -31,6 +31,7 @@ def main():
     parser.add_argument("--points", nargs="*", default=list(POINTS))
     parser.add_argument("--step-point", default=None, help="also run T/20 against T/40 at CORNER:TEMP")
     parser.add_argument("--workers", type=int, default=ngspice.default_workers())
+    parser.add_argument("--label", default="comparison", help="name of the table written in the run folder")
     options = parser.parse_args()
     built = design.load(ROOT / options.design)
     netlist = Path(options.netlist or ROOT / "build" / "reduced" / f"{built.name}.spice").resolve()
@@ -63,13 +64,15 @@ def main():
         rows.append({"corner": name, "temp_c": f"{temp:g}", "held_vout_v": f"{steady.vout:.5f}",
                      "zero_vout_v": f"{settled['vout']:.5f}", "vout_mv": f"{vout_mv:+.2f}",
                      "held_pce": f"{steady.pce:.3f}", "zero_pce": f"{settled['pce']:.3f}",
-                     "pce_points": f"{points:+.3f}", "held_windows": str(steady.windows),
+                     "pce_points": f"{points:+.3f}", "held_pw_fwd_mv": _text(steady.pw_fwd_mv, 1),
+                     "zero_pw_fwd_mv": _text(settled["pw_fwd_mv"], 1), "held_pw_fwd_ua": _text(steady.pw_fwd_ua, 6),
+                     "zero_pw_fwd_ua": _text(settled["pw_fwd_ua"], 6), "held_windows": str(steady.windows),
                      "held_s": f"{steady.wall_s:.1f}", "zero_s": f"{settled['wall_s']:.1f}"})
         print(f"{name} {temp:g} C: held {steady.vout:.5f} V {steady.pce:.3f} % in {steady.windows} windows, "
               f"from zero {settled['vout']:.5f} V {settled['pce']:.3f} %, {vout_mv:+.2f} mV {points:+.3f} points",
               flush=True)
     if rows:
-        with (out / "comparison.csv").open("w", newline="") as file:
+        with (out / f"{options.label}.csv").open("w", newline="") as file:
             writer = csv.DictWriter(file, COLUMNS)
             writer.writeheader()
             writer.writerows(rows)
@@ -89,6 +92,11 @@ def main():
 class Held:
     def __init__(self, row, windows):
         self.vout, self.pce, self.pin_uw, self.wall_s, self.windows = row.vout, row.pce, row.pin_uw, row.wall_s, windows
+        self.pw_fwd_mv, self.pw_fwd_ua = row.pw_fwd_mv, row.pw_fwd_ua
+
+
+def _text(value, digits):
+    return "" if value is None else f"{value:.{digits}f}"
 
 
 def held(built, netlist, corner, out):
@@ -100,25 +108,31 @@ def held(built, netlist, corner, out):
 
 def zero(built, netlist, corner, out):
     header = corners.header(corner, "from zero") + f'.include "{netlist}"\n'
-    deck = bench.from_zero(built, MOST_PERIODS, header, least=LEAST_PERIODS)
-    return run_deck(deck, out / f"zero_{corner.name}_{corner.temp:g}")
+    deck = bench.from_zero(built, MOST_PERIODS, header, least=LEAST_PERIODS, netlist=netlist)
+    return run_deck(deck, out / f"zero_{corner.name}_{corner.temp:g}", built, netlist)
 
 
 def forty(built, netlist, corner, out):
     # halve the step for this run alone by rendering the deck at 40 steps a period
-    deck = bench.steady(built, corners.header(corner, "steady at T/40") + f'.include "{netlist}"\n')
+    deck = bench.steady(built, corners.header(corner, "steady at T/40") + f'.include "{netlist}"\n', netlist=netlist)
     step = simulation.step(Request.from_dict(built.request).freq)
     halved = deck.replace(f"let step = {step:.9g}\n", f"let step = {step / 2:.9g}\n")
     if halved == deck:
         raise SystemExit("steady-checks: the step line of the deck was not found")
-    return run_deck(halved, out / f"t40_{corner.name}_{corner.temp:g}")
+    return run_deck(halved, out / f"t40_{corner.name}_{corner.temp:g}", built, netlist)
 
 
-def run_deck(deck, folder):
+def run_deck(deck, folder, built, netlist):
     result = ngspice.run(deck, folder, figures=("vout",), usage=())
     measured = power.measure(folder)
-    return {"vout": result.figure("vout"), "pin_uw": measured.pin_w * 1e6, "pce": measured.pce_pct,
-            "wall_s": result.wall_s}
+    found = {"vout": result.figure("vout"), "pin_uw": measured.pin_w * 1e6, "pce": measured.pce_pct,
+             "wall_s": result.wall_s, "pw_fwd_mv": None, "pw_fwd_ua": None}
+
+    # well figures of a cell with a deep n-well, from the same run
+    if wells.junctions(built):
+        figures = wells.measure(folder, netlist, deck="deck.sp")
+        found.update(pw_fwd_mv=figures.bias_mv, pw_fwd_ua=figures.current_ua)
+    return found
 
 
 def _point(text):

@@ -1,4 +1,16 @@
-{% macro record(window_periods, freq, load) -%}
+{% macro junctions(wells) -%}
+{% if wells.elements %}
+* p-well and substrate junctions to the deep n-well, from the body nets and the drawn wells
+{% for line in wells.params %}
+{{ line }}
+{% endfor %}
+{% for line in wells.elements %}
+{{ line }}
+{% endfor %}
+{% endif %}
+{%- endmacro %}
+
+{% macro record(window_periods, freq, load, junctions=()) -%}
 * write the last whole periods at RF for the input power, then leave the new plot current
 let n = length(time)
 let tend = time[n-1]
@@ -10,6 +22,12 @@ let tw = time[i0,n-1]
 let vw = v(rf)[i0,n-1]
 let iw = i(vrf)[i0,n-1]
 let ow = v(vout)[i0,n-1]
+{% for junction in junctions %}
+let wave = {{ junction.bias }}
+let {{ junction.name }}_vw = wave[i0,n-1]
+let wave = {{ junction.current }}
+let {{ junction.name }}_iw = wave[i0,n-1]
+{% endfor %}
 echo freq {{ freq }} > steady.window
 echo start_period $&first_period >> steady.window
 echo periods {{ window_periods }} >> steady.window
@@ -24,4 +42,14 @@ setscale time
 set wr_singlescale
 set wr_vecnames
 wrdata steady.rf vrf irf vout
+{% if junctions %}
+
+* bias and conduction current of each junction over the same periods
+{% for junction in junctions %}
+let {{ junction.name }}_v = {$tranplot}.{{ junction.name }}_vw
+let {{ junction.name }}_i = {$tranplot}.{{ junction.name }}_iw
+{% endfor %}
+wrdata steady.wells{% for junction in junctions %} {{ junction.name }}_v {{ junction.name }}_i{% endfor %}
+
+{% endif %}
 {%- endmacro %}

@@ -19,3 +19,4 @@
 .option seed=1
 .temp 27
 .param vdd=1.2
+.include "/opt/pdk/sky130A/libs.tech/ngspice/parasitics/sky130_fd_pr__model__parasitic__diode_pw2dn_noresistor.model.spice"
