@@ -245,6 +245,21 @@ bench``: 31.1 windows on average against 30.5), and secant steps of up to
 2 V instead of 1 V (ff 85 C, sf 85 C, sf 27 C and ff 27 C: 124 windows in
 all against 120).
 
+Steady bench with the well junctions
+------------------------------------
+
+Commit 5d5c1ec added the junction lines and the well figures to the steady
+deck. ``.ci/run`` on a clean clone under ``taskset -c 0,1`` ended with
+``SIGNOFF OPEN`` and exit 0 after 1903 s (31.7 minutes): 329 s before the
+sign-off, 542 s for the spec item and 1032 s for the faults item. Two study
+runs of the page *Well junctions* shared the machine's other cores for most
+of it. The fifteen steady points took 64.9 s on average (30.7 windows), and
+the fifteen reruns of ``cap_tenth`` 99.1 s on average on one thread, against
+54.9 to 56.1 s in the runs of commit 7b415e9 on an idle machine. The paired
+runs of the page *Well junctions*, made at the same time on the same
+machine, put the junctions' own cost at 3.7 % a window, so most of the
+difference is the shared machine.
+
 Plan for the remaining benches
 ------------------------------
 
@@ -264,11 +279,11 @@ row or fault is cut.
      - Basis
    * - ``steady`` with the junctions
      - 15
-     - 35
-     - 900 s
-     - 30.7 windows measured, times 1.15 for the junctions (about 26 fF on
-       each pump node and the forward current of the last well); to be
-       measured by the junction issue
+     - 31
+     - 830 s
+     - 30.7 windows and 1.78 s a window measured with the junctions, 3.7 %
+       more a window than without them in paired runs (page *Well
+       junctions*)
    * - ``tran``
      - 5
      - 55
@@ -302,8 +317,8 @@ row or fault is cut.
      - as ``sense``
    * - ``cap_tenth``
      - 15
-     - 35
-     - 900 s
+     - 31
+     - 830 s
      - reruns row vout with the junctions
    * - ``bulk_to_source``
      - 1
@@ -311,16 +326,19 @@ row or fault is cut.
      - 225 s
      - reruns row margin, beside ``cap_tenth``
 
-The benches of rows and stretch rows add up to 3,450 s of CPU time, or
-1,730 s on two threads. LVS and extraction of the twenty cells share the
+The benches of rows and stretch rows add up to 3,380 s of CPU time, or
+1,690 s on two threads. LVS and extraction of the twenty cells share the
 threads with them at the start, which cost the spec item 32 s at commit
 cab46e2 (427 s against 395 s for fifteen points of 52.7 s on two threads).
-The faults item runs ``cap_tenth`` on one thread (900 s) while
+The faults item runs ``cap_tenth`` on one thread (830 s) while
 ``bulk_to_source`` has the other (225 s). With the 278 s before the
-sign-off, the run ends after about 278 + 1,760 + 920 = 2,960 s, or
-49 minutes. That is 4 minutes over the 45 minutes that each issue keeps,
-and 11 minutes inside the 60 of the specification, so the plan does not
-close yet.
+sign-off, the run ends after about 278 + 1,720 + 850 = 2,850 s, or
+47.5 minutes. That is 2.5 minutes over the 45 minutes that each issue keeps,
+and 12.5 minutes inside the 60 of the specification, so the plan does not
+close yet. The steady line counts the junctions at the 3.7 % that the paired
+runs of the page *Well junctions* measured. The clean-clone run of commit
+5d5c1ec read 2.11 s a window in its sign-off log, but two study runs shared
+the machine with it, so it is not used here.
 
 The start-up bench has the largest lever. If ``tran`` runs from zero first,
 to the crossing of 90 % of its final value as the settling of its own window
@@ -328,11 +346,11 @@ averages predicts it, and then holds VOUT from the state that the run has
 reached, its held secant starts with the chain charged and needs about ten
 windows instead of thirty. That saves 200 windows over ``tran`` and
 ``tran24``, 170 s on two threads, and the run then ends after about
-2,790 s (46.5 minutes). The bench must still fail where the crossing of the
+2,680 s (44.7 minutes). The bench must still fail where the crossing of the
 measured final value lies beyond the run from zero.
 
 At the 1.81 s a window of the third run, every figure of the plan grows by
-5 %, and the run ends after about 52 minutes, or 49 with the lever above.
+5 %, and the run ends after about 50 minutes, or 47 with the lever above.
 
 The other levers are smaller. Each 10 % fewer windows in the steady runs
 (``steady``, ``steady24`` and the reruns of ``cap_tenth``) saves about

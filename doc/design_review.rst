@@ -187,7 +187,7 @@ Second review of the plan
 -------------------------
 
 A second review of the plan raised five cases. Each held, and none is closed
-by this release. The study runs are schematic runs of ``rect900_gb`` at the
+yet. The study runs are schematic runs of ``rect900_gb`` at the
 first size (6 stages, W = 40 um, Cc = Cs = 22.68 um by 64 um), 27,000 RF
 periods from zero with the real load, trapezoidal integration at T/20, made
 by ``python3 doc/studies/second-review/run.py`` (folders in
@@ -307,9 +307,17 @@ by ``python3 doc/studies/second-review/run.py`` (folders in
    The ss -40 C run stopped on a too small time step at 0.64 us.
    The effect on vout and on the margin row is therefore not known yet.
 
-   Resolution: still open (listed as ``rect900-gb:review:pwell_junction``).
-   The benches will carry the junctions, as the page *Parts not built yet*
-   describes, and the wells bench prints the forward bias.
+   Resolution: the steady deck carries the junctions now, as the page *Well
+   junctions* describes. On the reduced netlist of the 8-stage reference
+   they cost 25 to 45 mV of VOUT and 0.8 to 1.5 points of PCE, and the steady
+   runs print the well figures at all fifteen points. The last M2's well is
+   the only one that conducts, with its forward bias largest at fs -40 C
+   (541.8 mV) and its current largest at fs 85 C (2.08 uA at the peak,
+   0.23 uA averaged over a period). The 1 % rule (30 nA) is missed at seven
+   of the fifteen points, and the gate-bulk variant leaves no other tie for
+   that well, so the case stays open (listed as
+   ``rect900-gb:review:pwell_junction``) with that figure for the sizing
+   work.
 
 2. **Unlimited output.** Nothing limits VOUT. The case holds. At ff and 85 C
    the schematic gives 2.3525 V, above the 1.95 V maximum of the 1.8 V
@@ -362,8 +370,9 @@ After the first layout, the plan gained a reduced netlist for the benches,
 the well junctions in the judged netlists and a new budget. A review of the
 changed plan found five more cases (D11 to D15), whose figures come from
 that review's short runs on the first layout and were not rerun for this
-page. The reduced netlist is built in this release, as the page *Reduced
-netlist* describes, and the other fixes wait for the benches.
+page. The reduced netlist is built, as the page *Reduced netlist*
+describes, and so are the junction lines of the steady bench (page *Well
+junctions*).
 
 .. list-table:: Findings of the review of the changed plan and their coverage
    :header-rows: 1
@@ -401,22 +410,33 @@ netlist* describes, and the other fixes wait for the benches.
        The junctions cost 43 mV at tt and 53 mV at ss -40 C.
      - high
      - Junction lines are generated from the design file's body nets and
-       well geometry. A bench names inner nets only there and in its
-       probes, and the reduced netlist keeps the schematic's net names.
-     - ``tests/test_reduced_faults.py`` requires every net of the chain
-       (``RF``, ``VOUT``, ``VSS``, ``a1`` to ``a6``, ``v1`` to ``v5``) to
-       be a node of both reduced netlists. The test that every node that a
-       bench names is such a node comes with the benches.
-     - waits for the junction lines and the benches
+       the floorplan's wells, on each device's body terminal in the netlist
+       that the bench simulates (page *Well junctions*). A bench names inner
+       nets only there and in its probes.
+     - ``make benches`` fails unless every junction node of the deck is an
+       inner node of ``build/reduced/rect900_gb.spice``;
+       ``tests/test_reduced_faults.py`` runs it on the ``cap_tenth`` copy;
+       ``tests/test_wells.py`` fails a missing node, a port named as an
+       inner node, a body on another net than the design file's, and a
+       schematic that gains a junction. The junctions cost 35 mV at tt 27 C
+       and 45 mV at ss -40 C on the reduced netlist.
+     - covered
    * - D13
      - ``sky130_fd_pr__model__parasitic__diode_pw2dn`` on the twelve wells
        aborted ngspice at ss -40 C with a too small time step, from zero and
        held, so row vout would fail for a simulator reason.
      - high
      - The kit's ``noresistor`` model, brought in through
-       ``[spice] include``.
-     - A held run at ss -40 C with the junctions, kept as a test.
-     - waits for the junction lines
+       ``[spice] include``. It aborted as well, at ss -40 C, tt 27 C and
+       fs -40 C, because ngspice 45 steps the sidewall charge at fc x php.
+       Each p-well's perimeter is therefore folded into its area at the
+       card's cjsw/cj, which keeps the zero-bias capacitance (page *Well
+       junctions*).
+     - ``tests/test_wells.py`` runs a held steady run at ss -40 C with the
+       junctions on the schematic, and holds the folded card to hand values
+       and to the combined library's ``pw2dn``;
+       ``doc/studies/wells/charge.py`` shows the charge step.
+     - covered
    * - D14
      - With the junctions, a held run starts with the inner nodes near VOUT
        (v1 at 1.00 V against 0.20 V), and its current settles only after
@@ -429,18 +449,22 @@ netlist* describes, and the other fixes wait for the benches.
        0.1 % or when two successive extrapolations of its geometric approach
        agree within 0.1 %, the comparison with a run from zero made at
        ss -40 C with the junctions, and the budget priced again.
-     - The comparison of ``steady`` with a run from zero at ss -40 C with
-       the junctions, and the CI time from the sign-off logs.
-     - waits for the steady bench and the junction lines
+     - The comparison of ``steady`` with runs from zero at ss -40 C and
+       fs -40 C with the junctions (``doc/studies/steady-checks/run.py``),
+       and the CI time from the sign-off logs.
+     - covered (page *Well junctions*)
    * - D15
      - ``wells`` ran only at tt, ss and ff at 27 C, but the last M2's well
        carried 143 nA at ss 85 C, 3.5 % of the load, and the largest forward
        bias (532 mV) was at ss -40 C.
      - medium
-     - ``wells`` runs at all fifteen points of row vout, and a junction
-       current above 1 % of the load current is a design fault.
-     - The wells bench at fifteen points.
-     - waits for the wells bench
+     - No second bench: the steady deck prints ``pw_fwd_mv``,
+       ``pw_fwd_ua`` and ``pw_avg_ua`` from its own runs at all fifteen
+       points of row vout, and a junction current above 1 % of the load
+       current (30 nA) is a design fault.
+     - The fifteen steady runs of ``signoff run`` (page *Well junctions*);
+       ``tests/test_wells.py`` for the pick of the largest.
+     - figures covered; the 1 % rule is missed (second review case 1)
 
 Review of the second change
 ---------------------------
@@ -484,5 +508,7 @@ for it.
      - ``doc/studies/steady-checks/run.py`` (page *Steady bench*, +0.07 to
        +1.41 mV and -0.028 to +0.060 points); ``tests/test_settle.py`` on a
        cell of known output.
-     - covered without the junctions; the runs with the junctions at
-       ss -40 C and fs -40 C and the post-script node check wait for them
+     - covered; the runs with the junctions at ss -40 C and fs -40 C are on
+       the page *Well junctions*, and the post script
+       ``python3 -m argrectsizer.wells`` fails a run whose junction node is
+       missing from the netlist that it simulated

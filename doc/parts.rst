@@ -19,22 +19,6 @@ for, and a row for its leakage at 1.2 V, which adds to the 400 kOhm load.
 Until it exists, the datasheet of ``rect900_gb`` must state the highest VOUT
 over the fifteen points.
 
-P-well junctions in the benches
--------------------------------
-
-Magic extracts no p-well to deep n-well junction, so LVS cannot hold a
-``sky130_fd_pr__model__parasitic__diode_pw2dn`` in the schematic. The benches
-of ``gb`` add one such diode from each p-well to VOUT, with the area and
-perimeter of the drawn hole in the n-well (5.59 um by 7.33 um for the first
-size, 40.97 um2 and 25.84 um), so that the tool's own runs see the junction
-that the silicon has. Only ``wells`` may name the inner nets, so the diodes
-go into the deck's copy of the cell, never into the signed-off schematic.
-Rows vout, pce and margin must hold with the junctions too. Note that the
-first study run of this junction at ss and -40 C did not converge, and that
-the one at tt finished only with a larger gmin (see the design review page),
-so the benches need a convergence setting that leaves the runs without the
-junctions unchanged.
-
 Touchstone view
 ---------------
 

@@ -236,5 +236,6 @@ that point gives only 1.01 V. The out-of-reach record of row pce starts with
 the attempts of this page: stacked MIM (+110 mV, and no PCE gain once
 extracted), the Cc and Cs split, W from 20 um to 140 um and 5 to 8 stages in
 the schematic, and the lower wiring resistance of the layout. The row stays
-on ``signoff/pending`` with its best figure. The well junctions, which the benches do not
-simulate yet, will lower both figures further.
+on ``signoff/pending`` with its best figure. The well junctions, which the benches now
+simulate, lower both figures further: on the reference size they cost 43 mV at fs -40 C and
+1.7 points at fs 27 C (page *Well junctions*), and this study was run without them.

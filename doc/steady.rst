@@ -44,7 +44,10 @@ and ngspice's KLU solver, and its lengths are all counts of RF periods:
 A search that has not ended within 100 windows prints neither figure. The
 last 270 whole periods are written to ``steady.window`` and ``steady.rf``
 in the run folder, and the bench's ``post`` script
-(``python3 -m argrectsizer.power``) computes the input power from them.
+(``python3 -m argrectsizer.power``) computes the input power from them. The
+bias and conduction current of every well junction over the same periods go
+to ``steady.wells``, from which ``python3 -m argrectsizer.wells`` prints the
+well figures.
 
 Three choices of the method are not obvious.
 
@@ -78,11 +81,14 @@ reach, which must step down after eight windows, and falling currents of
 0.28 uA and 0.33 uA against the tenth of the target, 0.3 uA, which must and
 must not step down.
 
-The deck names only the cell's ports (``rf``, ``vout`` and ``0`` for VSS)
-and its own hold node ``held``. It probes and precharges no inner net, so
-that a fault of the layout can never make it name a node that is missing.
-``tests/test_bench.py`` fails if the deck names any other net or sets an
-initial condition.
+The deck names the cell's ports (``rf``, ``vout`` and ``0`` for VSS), its
+own hold node ``held``, and inner nodes only on its junction lines and in
+the probes of their bias. It precharges no net. ``make benches`` fails unless
+every junction node is an inner node of the reduced netlist, the post script
+fails a run whose junction node is missing from the netlist that it
+simulated, and ``tests/test_bench.py`` fails if the deck names any other net
+or sets an initial condition. The page *Well junctions* describes the
+junction lines.
 
 .. list-table::
    :header-rows: 1
@@ -110,18 +116,19 @@ Rows vout and pce of the reference
 ----------------------------------
 
 The table gives the figures of ``rect900_gb`` (8 stages of 40 um, stacked
-MIM) on its reduced extracted netlist at the fifteen points of row vout, from
-the ``signoff run signoff/rect900.toml`` of ``.ci/run`` on a clean clone of
-commit cab46e2 under ``taskset -c 0,1``. Row vout is judged at every point,
-row pce and the stretch row pce_tt at 27 C, and ``signoff`` ran each of the
-fifteen points once (the run folders ``build/signoff/rect900/spec/steady/``
-hold fifteen, one for each corner and temperature). Row vout holds
-everywhere, with 27 mV to spare at fs -40 C. Row pce is missed at ss
-(16.86 %) and fs (15.24 %), and the page *Sizing study* explains why no size
-inside the core reaches it. The well junctions are not in these runs. The
-run time is that of the ngspice run on one thread, from the writing of its
-deck to the last line of its log, while the other core ran the second
-steady point or LVS and extraction.
+MIM) on its reduced extracted netlist with the well junctions at the fifteen
+points of row vout, from the ``signoff run signoff/rect900.toml`` of
+``.ci/run`` on a clean clone of commit 5d5c1ec under ``taskset -c 0,1``. Row
+vout is judged at every point, row pce and the stretch row pce_tt at 27 C,
+and ``signoff`` ran each of the fifteen points once. Row vout is missed at
+fs -40 C (1.1835 V) and holds at the other fourteen points. Row pce is met
+at ff and sf and missed at ss (15.23 %), fs (13.51 %) and tt (19.75 %). The
+page *Well junctions* compares these runs with runs without the junctions,
+and the page *Sizing study* explains why no size inside the core reaches
+row pce. The run time is that of the ngspice run on one thread, from the
+writing of its deck to the last line of its log, while the other core ran
+the second steady point or LVS and extraction, and two study runs shared the
+machine's other cores.
 
 .. list-table::
    :header-rows: 1
@@ -136,133 +143,131 @@ steady point or LVS and extraction.
      - Run (s)
    * - tt
      - -40
-     - 1.7535
-     - 16.37
-     - 46.96
-     - 0.021
-     - 35
-     - 81.8
+     - 1.7193
+     - 15.30
+     - 48.30
+     - 0.016
+     - 36
+     - 89.4
    * - tt
      - 27
-     - 2.1968
-     - 20.90
-     - 57.72
-     - -0.072
-     - 27
-     - 67.3
+     - 2.1616
+     - 19.75
+     - 59.15
+     - -0.100
+     - 26
+     - 74.8
    * - tt
      - 85
-     - 2.5718
-     - 24.77
-     - 66.75
-     - -0.020
-     - 33
-     - 49.6
-   * - ss
-     - -40
-     - 1.3611
-     - 12.35
-     - 37.50
-     - -0.030
-     - 35
-     - 56.6
-   * - ss
-     - 27
-     - 1.8052
-     - 16.86
-     - 48.32
-     - 0.002
-     - 32
-     - 55.6
-   * - ss
-     - 85
-     - 2.1907
-     - 20.82
-     - 57.63
-     - -0.048
-     - 30
-     - 51.9
-   * - ff
-     - -40
-     - 2.1838
-     - 20.76
-     - 57.42
-     - -0.027
-     - 24
-     - 39.9
-   * - ff
-     - 27
-     - 2.6214
-     - 25.25
-     - 68.05
-     - -0.033
-     - 31
-     - 47.6
-   * - ff
-     - 85
-     - 2.9852
-     - 29.04
-     - 76.73
-     - -0.028
-     - 32
-     - 51.1
-   * - sf
-     - -40
-     - 2.3247
-     - 22.33
-     - 60.50
-     - -0.010
-     - 27
-     - 47.6
-   * - sf
-     - 27
-     - 2.7717
-     - 26.94
-     - 71.29
-     - -0.014
-     - 28
-     - 45.5
-   * - sf
-     - 85
-     - 3.1433
-     - 30.83
-     - 80.11
-     - -0.052
-     - 29
-     - 47.8
-   * - fs
-     - -40
-     - 1.2270
-     - 10.82
-     - 34.78
-     - 0.017
-     - 33
-     - 49.7
-   * - fs
-     - 27
-     - 1.6611
-     - 15.24
-     - 45.25
-     - -0.082
-     - 30
-     - 47.2
-   * - fs
-     - 85
-     - 2.0412
-     - 19.08
-     - 54.58
-     - -0.060
+     - 2.5372
+     - 23.59
+     - 68.22
+     - -0.026
      - 34
-     - 51.9
+     - 80.2
+   * - ss
+     - -40
+     - 1.3159
+     - 10.90
+     - 39.72
+     - -0.006
+     - 33
+     - 81.1
+   * - ss
+     - 27
+     - 1.7577
+     - 15.23
+     - 50.70
+     - 0.072
+     - 28
+     - 65.8
+   * - ss
+     - 85
+     - 2.1449
+     - 19.18
+     - 59.98
+     - -0.062
+     - 32
+     - 71.1
+   * - ff
+     - -40
+     - 2.1596
+     - 20.08
+     - 58.08
+     - -0.016
+     - 26
+     - 61.7
+   * - ff
+     - 27
+     - 2.5962
+     - 24.49
+     - 68.80
+     - -0.036
+     - 31
+     - 63.8
+   * - ff
+     - 85
+     - 2.9603
+     - 28.26
+     - 77.52
+     - -0.029
+     - 33
+     - 60.3
+   * - sf
+     - -40
+     - 2.3010
+     - 21.75
+     - 60.84
+     - -0.129
+     - 25
+     - 50.4
+   * - sf
+     - 27
+     - 2.7470
+     - 26.30
+     - 71.72
+     - -0.035
+     - 28
+     - 49.6
+   * - sf
+     - 85
+     - 3.1187
+     - 30.18
+     - 80.57
+     - -0.054
+     - 29
+     - 52.4
+   * - fs
+     - -40
+     - 1.1835
+     - 9.29
+     - 37.71
+     - -0.075
+     - 36
+     - 56.5
+   * - fs
+     - 27
+     - 1.6159
+     - 13.51
+     - 48.33
+     - -0.068
+     - 29
+     - 47.9
+   * - fs
+     - 85
+     - 1.9973
+     - 17.28
+     - 57.71
+     - -0.066
+     - 35
+     - 68.8
 
-A window is 270 periods (0.3 us), so the runs simulated 8.1 to 11.4 us
-with their three load windows.
-Against the runs of commit eee7331 (held through 1 mOhm from an operating
-point and settled by two windows within 0.5 %), VOUT moved by -4.3 mV
-(ff -40 C) to +7.1 mV (ss 85 C) and PCE by -0.25 to +0.31 points. At the
-four points of the comparison below, the new figures lie within 1.41 mV and
-0.06 points of the runs from zero, where the earlier ones lay 0.3 to 5.7 mV
-low.
+A window is 270 periods (0.3 us), so the runs simulated 8.4 to 11.7 us
+with their three load windows. The same bench without the junctions, on a
+clean clone of commit cab46e2, read 1.2270 V at fs -40 C and PCE 16.86 % at
+ss and 15.24 % at fs, and the checks of the method below were made on it.
+The page *Well junctions* repeats the comparison with runs from zero at
+ss -40 C and fs -40 C with the junctions.
 
 Input power
 -----------

@@ -11,7 +11,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[3]
 sys.path.insert(0, str(ROOT / "src"))
 
-from argrectsizer import bench, corners, design, ngspice, power  # noqa: E402
+from argrectsizer import bench, corners, design, ngspice, power, wells  # noqa: E402
 
 BUILD = ROOT / "build" / "studies" / "wells"
 POINTS = ("ss:-40", "fs:-40", "tt:27", "ff:85")
@@ -34,11 +34,40 @@ def without_junctions(built, netlist, corner, out):
     folder = out / f"plain_{corner.name}_{corner.temp:g}"
     header = corners.header(corner, f"steady {built.name} without junctions") + f'.include "{netlist}"\n'
     deck = bench.steady(replace(built, variant="trad"), header)
-    if "pw2dn" in deck:
+    if wells.junction_lines(deck):
         raise SystemExit("wells study: the plain deck still holds junction lines")
     result = ngspice.run(deck, folder, figures=("vout",), usage=())
     measured = power.measure(folder)
     return {"vout": result.figure("vout"), "pce": measured.pce_pct, "wall_s": result.wall_s}, windows(folder)
+
+
+def with_drawn_perimeter(built, netlist, corner, out):
+    # the junction lines with the drawn perimeter on the kit card, as the plan first had them
+    folder = out / f"drawn_{corner.name}_{corner.temp:g}"
+    header = corners.header(corner, f"steady {built.name} with the drawn perimeter") + f'.include "{netlist}"\n'
+    deck = bench.steady(built, header, netlist=netlist)
+    for junction in wells.junctions(built):
+        if junction.model == wells.WELL_MODEL:
+            folded = wells.element(junction).split(" area=")[1]
+            deck = deck.replace(f" area={folded}", f" area={junction.area_um2:g} pj={junction.perimeter_um:g}")
+    if " pj=0" in deck:
+        raise SystemExit("wells study: a junction line kept its folded area")
+    try:
+        result = ngspice.run(deck, folder, figures=("vout",), usage=())
+    except ngspice.NgspiceError as error:
+        return {"vout": None, "error": str(error).split(": ", 1)[-1][:160], "wall_s": None}
+    return {"vout": result.figure("vout"), "error": "", "wall_s": result.wall_s}
+
+
+def drawn(built, netlist, points, out, workers):
+    print(f"running {len(points)} steady runs with the drawn perimeter, {workers} at once", flush=True)
+    with ThreadPoolExecutor(max_workers=workers) as pool:
+        runs = {corner: pool.submit(with_drawn_perimeter, built, netlist, corner, out) for corner in points}
+        for corner, run in runs.items():
+            found = run.result()
+            state = f"VOUT {found['vout']:.5f} V" if found["vout"] is not None else f"stopped: {found['error']}"
+            print(f"{corner.name} {corner.temp:g} C with the drawn perimeter: {state}", flush=True)
+    return 0
 
 
 def main():
@@ -47,11 +76,14 @@ def main():
     parser.add_argument("--netlist", default=None)
     parser.add_argument("--points", nargs="*", default=list(POINTS))
     parser.add_argument("--workers", type=int, default=2)
+    parser.add_argument("--drawn", action="store_true", help="only run the decks with the drawn perimeter on the card")
     options = parser.parse_args()
     built = design.load(ROOT / options.design)
     netlist = Path(options.netlist or ROOT / "build" / "reduced" / f"{built.name}.spice").resolve()
     out = BUILD / built.name
     points = [corners.corner(name, float(temp)) for name, _, temp in (point.partition(":") for point in options.points)]
+    if options.drawn:
+        return drawn(built, netlist, points, out, options.workers)
 
     # both runs of every point, on one thread each
     print(f"running {2 * len(points)} steady runs on {netlist}, {options.workers} at once", flush=True)

@@ -27,7 +27,7 @@ make test      # the unit tests, which must pass
 make signoff   # builds and reduces the rect900 layouts, then runs signoff run signoff/rect900.toml
 ```
 
-Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending` with its reason, and the block is not signed off. The current state is `SIGNOFF OPEN`: row vout is met at all fifteen points, row pce is met at tt, ff and sf and missed at ss and fs (the page `doc/sizing.rst` gives the study behind it), and the benches of rows margin and t90 are not built yet.
+Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending` with its reason, and the block is not signed off. The current state is `SIGNOFF OPEN`: with the well junctions in the benches, row vout is met at fourteen of the fifteen points and missed at fs -40 C, row pce is met at tt, ff and sf and missed at ss and fs (the pages `doc/wells.rst` and `doc/sizing.rst` give the figures), the fault `cap_tenth` can no longer turn row vout from passing to failing, and the benches of rows margin and t90 are not built yet.
 
 ## Commands
 
@@ -37,11 +37,11 @@ Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means
 | `make check-layout` | the guard-ring check and the plate check on every built layout |
 | `make reduced` | Magic's R+C netlist of each cell (`build/extracted/{cell}.spice`, from `signoff extract`) and the reduced netlist that the benches simulate (`build/reduced/{cell}.spice`) |
 | `make compare` | a 1 us transient from zero on Magic's and the reduced netlist, which fails if VOUT differs by more than 3 mV (`CELL=rect900_gb POINTS="tt:27"` by default) |
-| `make benches` | the sign-off deck of the steady bench (`build/benches/steady.sp`) from `designs/rect900_gb.json` |
+| `make benches` | the sign-off deck of the steady bench (`build/benches/steady.sp`) from `designs/rect900_gb.json`, with its junction lines on the body terminals of `build/reduced/rect900_gb.spice` |
 | `make designs` | rewrites `designs/rect900_*.json` from `designs/rect900.py` and `designs/sizes/*.json` from `designs/sizes.py` |
 | `argrectsizer layout DESIGN` | one design's GDS, schematic and pin map, and prints the width and height of its core |
 | `argrectsizer netlist DESIGN` | one design's schematic |
-| `argrectsizer bench DESIGN` | the steady bench of one design at every corner and temperature on the tool's own corner decks (`--corners tt ss`, `--temps 27`, `--netlist` for another netlist than `build/reduced/NAME.spice`), with a table in `build/bench/NAME/steady.md` and `.csv`; `--decks FOLDER` writes only the sign-off deck |
+| `argrectsizer bench DESIGN` | the steady bench of one design at every corner and temperature on the tool's own corner decks (`--corners tt ss`, `--temps 27`, `--netlist` for another netlist than `build/reduced/NAME.spice`), with a table of VOUT, PCE and the well figures in `build/bench/NAME/steady.md` and `.csv`; `--decks FOLDER` writes only the sign-off deck |
 | `argrectsizer signoff` | `signoff run signoff/rect900.toml` from the project root |
 | `python -m argrectsizer.reduce EXTRACTED SCHEMATIC -o OUT` | reduces one Magic netlist against its schematic |
 | `python -m argrectsizer.compare --cell CELL --point tt:27 ss:-40` | the comparison at the given corners and temperatures, with `--views` to add the schematic and Magic's netlist on the default solver |
@@ -71,9 +71,11 @@ In `rect900_gb` the n-well strips between the p-wells form the deep n-well tap, 
 
 The benches simulate the reduced netlist, which `signoff run` finds through `extracted` in `signoff/rect900.toml`, matches against the schematic in `lvs` and checks for Magic's wiring capacitance in `pex`. It keeps every capacitor and device of Magic's netlist and reduces each net's resistors exactly at DC onto the port, the node that carries the net's name and one node for each terminal of each drawn device. Inner nets keep their schematic names (`a1`, `v1`), so a bench can probe them. The schematic writes every transistor as the extraction does, as the width of one finger with `m` equal to the finger count and one finger's areas and perimeters. The page `doc/reduced.rst` gives the method and its comparison with Magic's netlist.
 
-Rows vout and pce come from the `steady` bench. It starts with every node at 0 V, holds VOUT at DC through 1 kOhm from a source, so that the 10 pF load still sets the RF ripple on VOUT, and moves the held voltage by secant steps on the logarithm of the held current until the cell delivers VOUT / 400 kOhm. A held voltage counts as settled when two windows agree or when two successive extrapolations of its geometric approach agree. The bench then loads VOUT with the real load from that state. Its `post` script (`python3 -m argrectsizer.power`) computes the input power as the time average of v times i at RF over 270 whole periods and checks it against the FFT fundamentals. The page `doc/steady.rst` gives the method, its checks and the figures at the fifteen points.
+Rows vout and pce come from the `steady` bench. It starts with every node at 0 V, holds VOUT at DC through 1 kOhm from a source, so that the 10 pF load still sets the RF ripple on VOUT, and moves the held voltage by secant steps on the logarithm of the held current until the cell delivers VOUT / 400 kOhm. A held voltage counts as settled when two windows agree or when two successive extrapolations of its geometric approach agree. The bench then loads VOUT with the real load from that state. Its `post` scripts compute the input power as the time average of v times i at RF over 270 whole periods, checked against the FFT fundamentals (`python3 -m argrectsizer.power`), and the well figures `pw_fwd_mv`, `pw_fwd_ua` and `pw_avg_ua` (`python3 -m argrectsizer.wells`). The page `doc/steady.rst` gives the method, its checks and the figures at the fifteen points.
 
-The planted faults are patches in `tests/faults/`, which `signoff` applies to a copy of the project. `dnw_to_vss` routes the deep n-well tap to VSS and must fail LVS. `guard_ring` drops one n+ ring and must fail `make check-layout`. `cap_tenth` cuts the stage-2 coupling capacitor of `rect900_gb` to a tenth of its area in the design file, so that schematic and layout follow, rebuilds its reduced netlist and must fail row vout; `tests/faults/make_cap_tenth.py` writes its patch from the current design file.
+The deck also carries the junctions that the layout has and the extraction lacks: one `sky130_fd_pr__model__parasitic__diode_pw2dn_noresistor` from each p-well to the deep n-well and one `sky130_fd_pr__model__parasitic__diode_ps2dn` from the substrate to the deep n-well, written from the design file's body nets and the drawn wells onto each device's body terminal in the reduced netlist. `signoff/rect900.toml` brings the `noresistor` card in through `[spice] include`. `make benches` and the post script fail a deck whose junction node is not a node of the netlist that it simulates. Each p-well's perimeter is folded into its area, because ngspice 45 steps the sidewall charge of these cards where the last pump node swings; the page `doc/wells.rst` gives the reason, the checks and the figures.
+
+The planted faults are patches in `tests/faults/`, which `signoff` applies to a copy of the project. `dnw_to_vss` routes the deep n-well tap to VSS and must fail LVS. `guard_ring` drops one n+ ring and must fail `make check-layout`. `cap_tenth` cuts the stage-2 coupling capacitor of `rect900_gb` to a tenth of its area in the design file, so that schematic and layout follow, rebuilds its reduced netlist and must fail row vout; `tests/faults/make_cap_tenth.py` writes its patch from the current design file. While row vout fails on the clean design, which it does with the well junctions at fs -40 C, `signoff` counts the fault as catching nothing, and it stays on `signoff/pending`.
 
 ## Simulation settings
 
