@@ -39,7 +39,8 @@ file moves its junction too.
 
 The anode of a p-well junction is the node of the device's body terminal in
 the netlist that the bench will simulate (``xdut.a1__m2_1_b`` in the reduced
-netlist, ``xdut.a1`` in the schematic), because that is where the p-well
+netlist, ``xdut.a1`` in the schematic, and the VSS piece
+``xdut.VSS__m1_1_b`` for the first M1), because that is where the p-well
 meets its p+ ring. ``make benches`` therefore writes the deck from
 ``build/reduced/rect900_gb.spice`` and fails if a body terminal there lies
 on another net than the design file's body.

@@ -97,11 +97,15 @@ def test_junctions_land_on_the_body_terminals(reference, tmp_path):
     # in a reduced netlist the body of m2_1 is its own piece of a1
     cell = tmp_path / "cell.spice"
     text = netlist.render(reference).replace("xm2_1 a1 a1 v1 a1 ", "xm2_1 a1 a1 v1 a1__m2_1_b ")
-    assert "a1__m2_1_b" in text
-    cell.write_text(text.replace("\nxcc1 ", "\nR90 a1 a1__m2_1_b 1\nxcc1 ", 1))
+    text = text.replace("xm1_1 VSS VSS a1 VSS ", "xm1_1 VSS VSS a1 VSS__m1_1_b ")
+    assert "a1__m2_1_b" in text and "VSS__m1_1_b" in text
+    cell.write_text(text.replace("\nxcc1 ", "\nR90 a1 a1__m2_1_b 1\nR91 VSS VSS__m1_1_b 1\nxcc1 ", 1))
     lines = wells.deck(reference, cell)["elements"]
     assert any(line.startswith("dpw_m2_1 xdut.a1__m2_1_b vout ") for line in lines)
     assert any(line.startswith("dpw_m1_2 xdut.v1 vout ") for line in lines)
+    assert any(line.startswith("dpw_m1_1 xdut.VSS__m1_1_b vout ") for line in lines)
+    assert any(line.startswith("xsub 0 vout ") for line in lines)
+    assert wells.check_nodes(bench.steady(reference, netlist=cell), cell) == 17
 
 
 def test_body_on_another_net_than_the_design_file_fails(reference, tmp_path):
@@ -290,3 +294,12 @@ def test_held_run_with_junctions_at_ss_cold(reference, schematic, tmp_path):
     assert 300 < row.pw_fwd_mv < 700
     assert row.pw_fwd_ua < 0.03
     assert (tmp_path / "run" / wells.WELLS_FILE).is_file()
+
+
+def test_post_script_crash_is_a_failure(tmp_path, capsys, monkeypatch):
+    def crash(*arguments, **options):
+        raise ZeroDivisionError("division by zero")
+    monkeypatch.setattr(wells, "measure", crash)
+    assert wells.main([str(case_folder(tmp_path))]) == 1
+    out = capsys.readouterr().out
+    assert "wells: internal error, ZeroDivisionError" in out and "pw_fwd" not in out

@@ -233,21 +233,15 @@ def named_nets(deck):
     The kit junctions of the generated well lines are left out, because check_junctions holds them to the netlist."""
     nets, probes, charged = set(), set(), set()
     junctions = {name.lower() for name, _ in wells.junction_lines(deck)}
-    control = False
-    for line in deck.splitlines():
-        words = line.split()
-        if not words or words[0].startswith("*"):
-            continue
+    for line, words, control in wells.deck_lines(deck):
         keyword = words[0].lower()
-        if keyword == ".control":
-            control = True
-        elif keyword == ".endc":
-            control = False
+        if keyword in (".control", ".endc"):
+            pass
         elif keyword in (".ic", ".nodeset"):
             charged.update(match[2].strip().lower() for match in PROBE.finditer(line))
         elif not control and keyword in junctions:
             continue
-        elif not control and not keyword.startswith(".") and keyword[0] != "+":
+        elif not control and not keyword.startswith("."):
             # an instance names its nodes before its model or value
             if keyword[0] not in "vircx":
                 raise BenchError(f"deck line {line.strip()!r}: element {words[0]} is not one a bench uses")

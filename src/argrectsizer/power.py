@@ -240,22 +240,31 @@ def check_deck(load_lines, freq=900e6, amplitude=0.65, periods=10, start_period=
                            record_file=RECORD_FILE)
 
 
+def guarded(name, errors, work):
+    """The result of a post script's work, or None after one line that says why it failed."""
+    try:
+        return work()
+    except errors as error:
+        print(f"{name}: {error}", flush=True)
+    except Exception as error:
+        # A crash must never read as a pass, so it ends the run like a failed check
+        print(f"{name}: internal error, {type(error).__name__}: {error}", flush=True)
+    return None
+
+
+def _measure_folder(folder):
+    if not Path(folder).is_dir():
+        raise PowerError(f"{folder}: no such folder")
+    return measure(folder)
+
+
 def main(arguments=None):
     parser = argparse.ArgumentParser(prog="python -m argrectsizer.power",
                                      description="Input power and efficiency of a steady bench from its waveforms.")
     parser.add_argument("folder", help=f"run folder holding {WINDOW_FILE} and {RECORD_FILE}")
     options = parser.parse_args(arguments)
-
-    try:
-        if not Path(options.folder).is_dir():
-            raise PowerError(f"{options.folder}: no such folder")
-        result = measure(options.folder)
-    except PowerError as error:
-        print(f"power: {error}", flush=True)
-        return 1
-    except Exception as error:
-        # A crash must never read as a pass, so it ends the run like a failed check
-        print(f"power: internal error, {type(error).__name__}: {error}", flush=True)
+    result = guarded("power", PowerError, lambda: _measure_folder(options.folder))
+    if result is None:
         return 1
 
     print(f"pin_uw = {result.pin_w * 1e6:.6g}")

@@ -26,8 +26,8 @@ MULTIPLIERS = (
 )
 
 # ngspice (45) takes the sidewall charge above fc*php from the bottom's pb and mj, so the charge of a
-# junction with a perimeter jumps there by about 0.7 fC and a run that crosses it stops on a too small
-# time step. The perimeter is therefore folded into the area at the card's cjsw/cj, which keeps the
+# junction with a perimeter jumps there, by 0.8 fC at ss -40 C, and a run that crosses it stops on a too
+# small time step. The perimeter is therefore folded into the area at the card's cjsw/cj, which keeps the
 # zero-bias capacitance (doc/wells.rst).
 SIDEWALL_UM = 3.743e-16 / 3.824e-16
 
@@ -141,9 +141,8 @@ def deck(design, netlist=None, instance="xdut"):
         return {"params": [], "elements": [], "junctions": [], "saves": []}
     if netlist is not None:
         bodies = body_nodes(design, netlist)
-        found = [replace(junction, anode=bodies[junction.name[len("dpw_"):]])
-                 if junction.model == WELL_MODEL and junction.anode not in PORT_NODES else junction
-                 for junction in found]
+        found = [replace(junction, anode=bodies[junction.name[len("dpw_"):]]) if junction.model == WELL_MODEL
+                 else junction for junction in found]
     saves = []
     rows = []
     for junction in found:
@@ -158,30 +157,32 @@ def deck(design, netlist=None, instance="xdut"):
 
 # ---- junction lines of a deck and the nodes they name
 
-def _logical(text):
+def deck_lines(text):
+    """(line, words, inside .control) of every line of a deck, continuations joined, comments and blanks left out."""
     lines = []
     for line in text.splitlines():
         if line.startswith("+") and lines:
             lines[-1] += " " + line[1:]
         else:
             lines.append(line)
-    return lines
-
-
-def junction_lines(text):
-    """(name, nodes) of every element line of a deck that instantiates a kit junction model."""
-    found = []
     control = False
-    for line in _logical(text):
+    for line in lines:
         words = line.split()
-        if not words:
+        if not words or words[0].startswith("*"):
             continue
         keyword = words[0].lower()
         if keyword == ".control":
             control = True
         elif keyword == ".endc":
             control = False
-        elif not control and keyword[0] in "dx":
+        yield line, words, control
+
+
+def junction_lines(text):
+    """(name, nodes) of every element line of a deck that instantiates a kit junction model."""
+    found = []
+    for _, words, control in deck_lines(text):
+        if not control and words[0][0].lower() in "dx":
             models = [index for index, word in enumerate(words) if word.lower() in MODELS]
             if models:
                 found.append((words[0], words[1:models[0]]))
@@ -190,9 +191,8 @@ def junction_lines(text):
 
 def dut(text, instance="xdut"):
     """Cell name of the instance in a deck."""
-    for line in _logical(text):
-        words = line.split()
-        if words and words[0].lower() == instance:
+    for _, words, _ in deck_lines(text):
+        if words[0].lower() == instance:
             names = [word for word in words[1:] if "=" not in word]
             if len(names) < 2:
                 break
@@ -241,10 +241,9 @@ def simulated_netlist(folder, text, instance="xdut"):
     cell = dut(text, instance)
     pattern = re.compile(rf"^\s*\.subckt\s+{re.escape(cell)}\s", re.I | re.M)
     kit = str(corners.pdk_root())
-    for line in _logical(text):
-        words = line.split(None, 1)
-        if len(words) == 2 and words[0].lower() == ".include":
-            path = Path(words[1].strip().strip("\"'"))
+    for line, words, _ in deck_lines(text):
+        if len(words) >= 2 and words[0].lower() == ".include":
+            path = Path(line.split(None, 1)[1].strip().strip("\"'"))
             path = path if path.is_absolute() else Path(folder) / path
             if str(path).startswith(kit) or not path.is_file():
                 continue
@@ -352,14 +351,8 @@ def main(arguments=None):
                                      description="Well figures of a steady run from its junction waveforms.")
     parser.add_argument("folder", help=f"run folder holding run.sp, {power.WINDOW_FILE} and {WELLS_FILE}")
     options = parser.parse_args(arguments)
-    try:
-        result = measure(options.folder)
-    except WellError as error:
-        print(f"wells: {error}", flush=True)
-        return 1
-    except Exception as error:
-        # a crash must never read as a pass
-        print(f"wells: internal error, {type(error).__name__}: {error}", flush=True)
+    result = power.guarded("wells", WellError, lambda: measure(options.folder))
+    if result is None:
         return 1
 
     print(f"wells: largest forward bias on {result.bias_junction}, largest forward current on "
