@@ -249,16 +249,44 @@ Steady bench with the well junctions
 ------------------------------------
 
 Commit 5d5c1ec added the junction lines and the well figures to the steady
-deck. ``.ci/run`` on a clean clone under ``taskset -c 0,1`` ended with
-``SIGNOFF OPEN`` and exit 0 after 1903 s (31.7 minutes): 329 s before the
-sign-off, 542 s for the spec item and 1032 s for the faults item. Two study
-runs of the page *Well junctions* shared the machine's other cores for most
-of it. The fifteen steady points took 64.9 s on average (30.7 windows), and
-the fifteen reruns of ``cap_tenth`` 99.1 s on average on one thread, against
-54.9 to 56.1 s in the runs of commit 7b415e9 on an idle machine. The paired
-runs of the page *Well junctions*, made at the same time on the same
-machine, put the junctions' own cost at 3.7 % a window, so most of the
-difference is the shared machine.
+deck, and commit bb53d85 moved the first M1's junction onto its body
+terminal. ``.ci/run`` on a clean clone under ``taskset -c 0,1`` ended with
+``SIGNOFF OPEN`` and exit 0 both times.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Commit
+     - In all
+     - Before the sign-off
+     - spec
+     - faults
+     - Steady point
+     - Rerun of ``cap_tenth``
+   * - 5d5c1ec, two study runs on the other cores
+     - 1903 s
+     - 329 s
+     - 542 s
+     - 1032 s
+     - 64.9 s (2.11 s a window)
+     - 99.1 s
+   * - bb53d85, nothing else running
+     - 1916 s
+     - 381 s
+     - 516 s
+     - 1018 s
+     - 61.8 s (2.01 s a window)
+     - 94.9 s (2.74 s a window)
+
+The steady points took 30.7 windows on average, as before, but each window
+took 2.01 s against 1.72 to 1.81 s in the three runs of the last landing.
+The paired runs of the page *Well junctions*, made at the same time on one
+machine, put the junctions' own cost at 3.7 % a window, so part of the
+difference is the spread between runs, which the sign-off logs cannot
+separate because they record no CPU time. The reruns of ``cap_tenth`` took
+520 windows in all, 58 of them at fs -40 C, where the faulted cell settles
+at 1.03 V, far below the 1.2 V start. ``make test`` grew to 196 s with the
+held run and the card checks of the junctions.
 
 Plan for the remaining benches
 ------------------------------
@@ -280,10 +308,8 @@ row or fault is cut.
    * - ``steady`` with the junctions
      - 15
      - 31
-     - 830 s
-     - 30.7 windows and 1.78 s a window measured with the junctions, 3.7 %
-       more a window than without them in paired runs (page *Well
-       junctions*)
+     - 930 s
+     - 61.8 s a point measured at commit bb53d85 (30.7 windows of 2.01 s)
    * - ``tran``
      - 5
      - 55
@@ -317,28 +343,27 @@ row or fault is cut.
      - as ``sense``
    * - ``cap_tenth``
      - 15
-     - 31
-     - 830 s
-     - reruns row vout with the junctions
+     - 35
+     - 1,020 s
+     - reruns row vout with the junctions; the faults item measured at
+       commit bb53d85
    * - ``bulk_to_source``
      - 1
      - 130
      - 225 s
      - reruns row margin, beside ``cap_tenth``
 
-The benches of rows and stretch rows add up to 3,380 s of CPU time, or
-1,690 s on two threads. LVS and extraction of the twenty cells share the
+The benches of rows and stretch rows add up to 3,480 s of CPU time, or
+1,740 s on two threads. LVS and extraction of the twenty cells share the
 threads with them at the start, which cost the spec item 32 s at commit
 cab46e2 (427 s against 395 s for fifteen points of 52.7 s on two threads).
-The faults item runs ``cap_tenth`` on one thread (830 s) while
-``bulk_to_source`` has the other (225 s). With the 278 s before the
-sign-off, the run ends after about 278 + 1,720 + 850 = 2,850 s, or
-47.5 minutes. That is 2.5 minutes over the 45 minutes that each issue keeps,
-and 12.5 minutes inside the 60 of the specification, so the plan does not
-close yet. The steady line counts the junctions at the 3.7 % that the paired
-runs of the page *Well junctions* measured. The clean-clone run of commit
-5d5c1ec read 2.11 s a window in its sign-off log, but two study runs shared
-the machine with it, so it is not used here.
+The faults item runs ``cap_tenth`` (1,020 s as measured) while
+``bulk_to_source`` has the other thread (225 s). With the 381 s before the
+sign-off, the run ends after about 381 + 1,770 + 1,020 = 3,170 s, or
+53 minutes. That is 8 minutes over the 45 minutes that each issue keeps,
+and 7 minutes inside the 60 of the specification, so the plan does not
+close. The lines other than ``steady`` and ``cap_tenth`` are still priced at
+1.72 s a window without the junctions.
 
 The start-up bench has the largest lever. If ``tran`` runs from zero first,
 to the crossing of 90 % of its final value as the settling of its own window
@@ -346,11 +371,12 @@ averages predicts it, and then holds VOUT from the state that the run has
 reached, its held secant starts with the chain charged and needs about ten
 windows instead of thirty. That saves 200 windows over ``tran`` and
 ``tran24``, 170 s on two threads, and the run then ends after about
-2,680 s (44.7 minutes). The bench must still fail where the crossing of the
+3,000 s (50 minutes). The bench must still fail where the crossing of the
 measured final value lies beyond the run from zero.
 
-At the 1.81 s a window of the third run, every figure of the plan grows by
-5 %, and the run ends after about 50 minutes, or 47 with the lever above.
+If every other bench runs at the 2.01 s a window that ``steady`` took with
+the junctions, the lines priced at 1.72 s grow by 17 %, and the run ends
+after about 56 minutes, or 53 with the lever above.
 
 The other levers are smaller. Each 10 % fewer windows in the steady runs
 (``steady``, ``steady24`` and the reruns of ``cap_tenth``) saves about

@@ -213,9 +213,13 @@ so the inner nodes do not start near VOUT as in the runs of design review
 D14. ``python3 doc/studies/steady-checks/run.py --points ss:-40 fs:-40
 --label junctions`` compares the steady bench with runs from zero that last
 at least 200 windows and until two windows agree within 0.2 mV
-(``doc/studies/steady-checks/junctions.csv``, commit 5d5c1ec). Both lie
-inside the limits of 2 mV and 0.1 points, and the well figures of the two
-runs agree too.
+(``doc/studies/steady-checks/junctions.csv``, commit 5d5c1ec), and
+``--points tt:27 ff:85 --step-point ss:27 --label junctions-warm`` does the
+same at the other two points of the steady page with a run at half the step
+(``junctions-warm.csv``, commit bb53d85). All four lie inside the limits of
+2 mV and 0.1 points, and the well figures of the held runs and the runs
+from zero agree too. Halving the step moved the input power at ss 27 C by
+-0.200 % (50.6933 uW against 50.5920 uW), inside the limit of 0.5 %.
 
 .. list-table::
    :header-rows: 1
@@ -241,6 +245,20 @@ runs agree too.
      - -0.004 points
      - 541.8, 542.1
      - 36
+   * - tt, 27 C
+     - 2.16160
+     - 2.16153
+     - +0.08 mV
+     - +0.003 points
+     - 482.7, 483.0
+     - 26
+   * - ff, 85 C
+     - 2.96033
+     - 2.96085
+     - -0.52 mV
+     - -0.029 points
+     - 436.2, 436.5
+     - 33
 
 Well figures at the fifteen points
 ----------------------------------
@@ -386,8 +404,9 @@ The paired runs of ``python3 doc/studies/wells/run.py`` took 1.78 s a
 window on average with the junctions and 1.72 s without, 3.7 % more, and
 about the same number of windows (128 against 127 for the four points).
 Each pair ran at the same time on one thread each. In the ``signoff run``
-of commit 5d5c1ec, a steady point took 64.9 s on average and 89.4 s at
-most, in 30.7 windows (2.11 s a window), against 55.5 s and 30.7 windows
-(1.81 s a window) at commit 7b415e9. That run shared the machine with the
-two study runs above, and the sign-off records no CPU time, so the paired
-figure is the one that the page *CI budget* uses.
+of commit bb53d85, on an otherwise idle machine, a steady point took 61.8 s
+on average and 102.9 s at most, in 30.7 windows (2.01 s a window), against
+55.5 s and 30.7 windows (1.81 s a window) at commit 7b415e9. The sign-off
+records no CPU time, so the spread between runs cannot be told apart from
+the junctions' own cost there. The page *CI budget* prices the plan from
+the sign-off figures.

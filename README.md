@@ -27,7 +27,7 @@ make test      # the unit tests, which must pass
 make signoff   # builds and reduces the rect900 layouts, then runs signoff run signoff/rect900.toml
 ```
 
-Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending` with its reason, and the block is not signed off. The current state is `SIGNOFF OPEN`: with the well junctions in the benches, row vout is met at fourteen of the fifteen points and missed at fs -40 C, row pce is met at tt, ff and sf and missed at ss and fs (the pages `doc/wells.rst` and `doc/sizing.rst` give the figures), the fault `cap_tenth` can no longer turn row vout from passing to failing, and the benches of rows margin and t90 are not built yet.
+Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending` with its reason, and the block is not signed off. The current state is `SIGNOFF OPEN`: with the well junctions in the benches, row vout is met at fourteen of the fifteen points and missed at fs -40 C, row pce is met at ff and sf and missed at ss, fs and tt (the pages `doc/wells.rst` and `doc/sizing.rst` give the figures), the fault `cap_tenth` can no longer turn row vout from passing to failing, and the benches of rows margin and t90 are not built yet.
 
 ## Commands
 
