@@ -81,16 +81,21 @@ for this page.
        landing.
      - high
      - Benches that a fault reruns probe and precharge only RF, VOUT and
-       VSS. ``pw_fwd_mv`` moves to the bench ``wells``, which no fault
-       reruns. Since the reduced netlist (D11, D12), a fault that a bench
+       VSS. ``pw_fwd_mv`` moved first to a bench ``wells``, which no fault
+       reruns, and then into the steady runs (D15). Since the reduced netlist (D11, D12), a fault that a bench
        must catch is applied to the design file and every rerun simulates a
        reduced netlist with the schematic's net names, so a bench may name
        an inner net in its probes and generated junction lines.
      - A test that fails if a net that a bench names is not a node of the
        cell's reduced netlist, and one fault run whose report shows
-       ``spec:vout`` failing rather than crashing. Note that no bench exists
-       yet, so no bench names an inner net.
-     - waits for the benches ``steady``, ``tran``, ``sense`` and ``wells``
+       ``spec:vout`` failing rather than crashing. The steady deck names
+       inner nets on its junction lines and their probes only: ``make
+       benches`` and the post script hold them to the simulated netlist
+       (page *Well junctions*), and the fifteen ``cap_tenth`` reruns of
+       commit bb53d85 ran on the faulted netlist with every junction node
+       found and VOUT printed at each point. The well figures come from the
+       steady runs, so no ``wells`` bench is built.
+     - covered for ``steady``; ``tran`` and ``sense`` wait
    * - D5
      - The datasheet is made from ``report.json`` but was held by
        ``[[rebuilt]]`` in the same run, which empties the report first, so
@@ -117,7 +122,8 @@ for this page.
      - covered for ``steady``: ``tests/test_power.py`` reads 21.123 uW and
        14.075 uW, and 9.10 uW for the 1 pF under the gear patch, and a run
        at T/40 moved the input power at ss 27 C by -0.121 % (page
-       *Steady bench*). The benches ``tran``, ``sense`` and ``wells`` wait
+       *Steady bench*), and by -0.200 % with the junctions (page *Well
+       junctions*). The benches ``tran`` and ``sense`` wait
    * - D7
      - The RF bus ran on met4 over the Cc top plates. Capm is reached only
        through via3 and met4, so RF would short to every pump node.

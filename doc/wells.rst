@@ -2,9 +2,9 @@ Well junctions
 ==============
 
 In ``rect900_gb`` every transistor sits in its own p-well, and all p-wells
-share one deep n-well that is tied to VOUT. Each p-well is tied through its
-p+ ring to the device's body, which is its gate: ``v<k-1>`` for M1 and the
-pump node ``a<k>`` for M2. Each p-well therefore forms a junction with the
+share one deep n-well that is tied to VOUT. Each p-well is the device's
+body and is tied through its p+ ring to the device's gate: ``v<k-1>`` for
+M1 and the pump node ``a<k>`` for M2. Each p-well therefore forms a junction with the
 deep n-well, and the deep n-well forms one with the substrate. Magic's
 extraction contains neither, and the schematic cannot carry them, because
 LVS would then find devices that the layout lacks. The benches add them as
@@ -57,8 +57,8 @@ junction has the capacitance of the combined library's
 Perimeter folded into the area
 ------------------------------
 
-ngspice 45 computes the sidewall charge of a diode above fc x php from the
-bottom junction's pb and mj. For this card (pb = 0.588 V and mj = 0.340 at
+Above fc x php, ngspice 45 takes the constant term of a diode's sidewall
+charge from the bottom junction's pb and mj. For this card (pb = 0.588 V and mj = 0.340 at
 the bottom, php = 0.535 V and mjsw = 0.234 on the sidewall) the charge of a
 junction with a perimeter steps at fc x php, and a transient that crosses
 that bias cannot converge there. ``python3 doc/studies/wells/charge.py``
@@ -87,8 +87,8 @@ drawn area and perimeter on the card. It stopped on a too small time step
 on node ``a8`` at 1.23 us at ss -40 C, at 1.94 us at fs -40 C and at
 2.82 us at tt 27 C, and only the ff 85 C run finished, at 2.95955 V, 0.8 mV
 below the folded run there (2.96033 V). The kit's combined ``pw2dn`` card
-has the same parameters and a series resistance as well, which is how
-design review D13 first saw the abort.
+has the same parameters and a series resistance as well, and it aborted in
+the same way in the runs of design review D13.
 
 The junction lines therefore give each p-well its drawn area plus its
 perimeter times the card's ratio of cjsw to cj (0.97882 um), and no
@@ -97,10 +97,10 @@ and the combined library's ``pw2dn`` with the drawn area and perimeter give
 the same capacitance within 0.5 % (``tests/test_wells.py``). It changes the
 junction in two smaller ways. At 1.2 V of reverse bias the bottom grading
 gives the folded perimeter 10 % less capacitance than the sidewall grading,
-3.9 % of the whole junction. The forward current of the perimeter is taken
+4.0 % of the whole junction. The forward current of the perimeter is taken
 at the bottom's saturation current density, so the junction carries 23 %
-more current at a given bias than the drawn one, which reads as 5.7 mV more
-forward bias at 27 C. The well current figures below therefore err high.
+more current at a given bias than the drawn one, as much as the drawn one
+would carry at 5.7 mV more forward bias at 27 C. The well current figures below therefore err high.
 The substrate junction keeps its drawn area and perimeter, because it is
 never forward biased.
 
@@ -215,7 +215,7 @@ D14. ``python3 doc/studies/steady-checks/run.py --points ss:-40 fs:-40
 at least 200 windows and until two windows agree within 0.2 mV
 (``doc/studies/steady-checks/junctions.csv``, commit 5d5c1ec), and
 ``--points tt:27 ff:85 --step-point ss:27 --label junctions-warm`` does the
-same at the other two points of the steady page with a run at half the step
+same at tt 27 C and ff 85 C and adds a run at half the step at ss 27 C
 (``junctions-warm.csv``, commit bb53d85). All four lie inside the limits of
 2 mV and 0.1 points, and the well figures of the held runs and the runs
 from zero agree too. Halving the step moved the input power at ss 27 C by
