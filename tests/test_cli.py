@@ -131,6 +131,14 @@ def test_bench_writes_the_signoff_deck(tmp_path, capsys):
     assert capsys.readouterr().out == f"wrote {out / 'steady.sp'}\n"
 
 
+def test_bench_deck_of_a_cell_without_wells_needs_no_netlist(tmp_path, capsys):
+    out = tmp_path / "benches"
+    assert main(["bench", str(ROOT / "designs" / "rect900_trad.json"), "--decks", str(out),
+                 "--netlist", str(tmp_path / "none.spice")]) == 0
+    deck = (out / "steady.sp").read_text()
+    assert "xdut rf vout 0 rect900_trad" in deck and "pw2dn_noresistor area" not in deck
+
+
 def test_bench_deck_without_netlist_writes_nothing(tmp_path, capsys):
     out = tmp_path / "benches"
     assert main(["bench", str(ROOT / "designs" / "rect900_gb.json"), "--decks", str(out),

@@ -77,7 +77,7 @@ def run_layout(arguments):
 
 
 def run_bench(arguments):
-    from . import bench, corners
+    from . import bench, corners, wells
 
     design = designs.load(arguments.design)
 
@@ -85,9 +85,13 @@ def run_bench(arguments):
 
     # write the sign-off deck alone, once its junction lines are found in the netlist that it will simulate
     if arguments.decks:
-        if not netlist_path.is_file():
-            raise BenchError(f"{netlist_path}: missing, and the deck's junctions land on its body terminals")
-        deck = bench.steady(design, source=arguments.design, netlist=netlist_path)
+        # only a cell with a deep n-well has junction lines, which land on the body terminals of the netlist
+        wells_netlist = None
+        if wells.junctions(design):
+            if not netlist_path.is_file():
+                raise BenchError(f"{netlist_path}: missing, and the deck's junctions land on its body terminals")
+            wells_netlist = netlist_path
+        deck = bench.steady(design, source=arguments.design, netlist=wells_netlist)
         bench.check_junctions(deck, design, netlist_path)
         folder = Path(arguments.decks)
         folder.mkdir(parents=True, exist_ok=True)

@@ -151,7 +151,7 @@ def whole_periods(start, stop, freq):
     return count
 
 
-def _clip(time, start, stop, *series):
+def clip(time, start, stop, *series):
     time = np.asarray(time, dtype=float)
     check_cover(time, start, stop)
     inside = (time > start) & (time < stop)
@@ -164,12 +164,12 @@ def _clip(time, start, stop, *series):
 
 
 def mean(time, values, start, stop):
-    grid, values = _clip(time, start, stop, values)
+    grid, values = clip(time, start, stop, values)
     return float(trapezoid(values, grid) / (stop - start))
 
 
 def average(time, v, i, start, stop):
-    grid, v, i = _clip(time, start, stop, v, i)
+    grid, v, i = clip(time, start, stop, v, i)
     return float(trapezoid(-v * i, grid) / (stop - start))
 
 

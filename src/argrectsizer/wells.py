@@ -314,7 +314,7 @@ def figures(time, waves, start, stop):
     biases, currents, averages = {}, {}, {}
     for name, (bias_wave, current_wave) in waves.items():
         try:
-            _, bias_clipped, current_clipped = power._clip(time, start, stop, bias_wave, current_wave)
+            _, bias_clipped, current_clipped = power.clip(time, start, stop, bias_wave, current_wave)
             averages[name] = power.mean(time, current_wave, start, stop)
         except power.PowerError as error:
             raise WellError(f"junction {name}: {error}") from None
