@@ -7,7 +7,7 @@ CELLS := $(basename $(notdir $(DESIGNS)))
 GDS := $(CELLS:%=build/gds/%.gds)
 SOURCES := $(shell find src/argrectsizer -name '*.py' -o -name '*.j2')
 
-.PHONY: all build reduced benches compare test check-layout signoff designs clean
+.PHONY: all build reduced benches compare test check-layout signoff designs firstcut clean
 
 all: build
 
@@ -44,6 +44,11 @@ compare: reduced
 designs:
 	PYTHONPATH=src $(PYTHON) designs/rect900.py
 	PYTHONPATH=src $(PYTHON) designs/sizes.py
+
+# the first cut of the reference request, written by size into the spread of sizes
+firstcut:
+	PYTHONPATH=src $(PYTHON) -m argrectsizer size --load 400k --vout 1.2 --freq 900e6 --variant gate-bulk \
+		--stages auto -o designs/sizes/size_firstcut_gb.json
 
 test:
 	PYTHONPATH=src $(PYTHON) -m pytest -q tests

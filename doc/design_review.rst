@@ -73,7 +73,14 @@ for this page.
      - Unit cases in which ss thresholds above Vin give a finite range or
        the named error, ``trad`` and ``dc`` get a first cut, and the range
        contains n0 - 1.
-     - waits for ``size`` and the optimiser
+     - covered in part: ``size`` takes its first cut at tt 27 C with the
+       threshold at the load current and each device's own body bias, names
+       each corner point where the amplitude is at or below the threshold,
+       and stops with an error that names ``stages`` where no count up to
+       32 reaches the target (``tests/test_firstcut.py``,
+       ``tests/test_size.py``, page *First cut*). The traditional and
+       dc-bulk variants get a first cut. The range of n0 - 3 to n0 + 3
+       waits for the optimiser
    * - D4
      - The ``cap_tenth`` rerun of ``tran`` probed inner p-well nets for
        ``pw_fwd_mv``. A layout fault leaves only the top cell's labels, so

@@ -125,12 +125,15 @@ top plates.
 The spread of sizes
 -------------------
 
-The cells of ``designs/sizes/`` are written by ``designs/sizes.py`` and
-listed in ``signoff/rect900.toml`` beside the two reference cells, so the
+The cells of ``designs/sizes/`` are written by ``designs/sizes.py``, except
+``size_firstcut_gb``, which ``make firstcut`` writes with ``argrectsizer
+size`` (page ``doc/size.rst``). They are listed in ``signoff/rect900.toml``
+beside the two reference cells, so the
 whole ``signoff run`` judges DRC, LVS and pex of each one, and
 ``make check-layout`` and ``make reduced`` run on each. The spread is fixed in
-the script, and a test holds the committed files to it. No bench simulates
-these cells.
+the script, and a test holds the committed files to it. Another test holds
+``size_firstcut_gb`` to what ``size`` writes now. No sign-off bench
+simulates these cells.
 
 The table gives each cell's devices as W in um, fingers and L in um, the
 capacitors at the kit's nominal 2 fF/um2, the core that ``layout`` printed and
@@ -312,6 +315,15 @@ clone of the change that added the stacked capacitors and their met5 sheets.
      - 67.44 x 107.48
      - 840
      - only Cs stacked, at more than twice Cc
+   * - ``size_firstcut_gb``
+     - 3
+     - 53.58, 12, 0.5
+     - 53.58, 12, 0.5
+     - 12.04, stacked
+     - 12.04, stacked
+     - 147.99 x 147.99
+     - 3399
+     - the first cut of the reference request, written by ``size``
 
 Note that several cells are wider than the 150 um of rows width and height.
 Those rows judge ``rect900_gb`` only, and the spread tests the generator, not

@@ -109,7 +109,7 @@ def test_layout_without_generator(tmp_path, design_file, capsys, monkeypatch):
     assert not out.exists()
 
 
-@pytest.mark.parametrize("command", ["size", "views"])
+@pytest.mark.parametrize("command", ["views"])
 def test_later_subcommands(capsys, command):
     assert main([command, "--load", "400k"]) == 2
     error = capsys.readouterr().err
@@ -168,7 +168,7 @@ def test_signoff_without_command(monkeypatch, tmp_path, capsys):
 
 def test_python_module(tmp_path):
     environment = {**os.environ, "PYTHONPATH": str(SOURCE)}
-    result = subprocess.run([sys.executable, "-m", "argrectsizer", "size"], capture_output=True, text=True,
+    result = subprocess.run([sys.executable, "-m", "argrectsizer", "views"], capture_output=True, text=True,
                             env=environment, cwd=tmp_path)
     assert result.returncode == 2
     assert "not part of release" in result.stderr

@@ -50,9 +50,12 @@ def spread_script():
 
 
 def test_spread_is_the_generated_one():
+    # the first cut of the reference request comes from size, which tests/test_size.py holds it to
     built = {item.name: design.to_dict(item) for item in spread_script().designs()}
     committed = {path.stem: json.loads(path.read_text()) for path in (ROOT / "designs" / "sizes").glob("*.json")}
-    assert committed == built
+    written = {name for name, record in committed.items() if record["notes"].startswith("Written by argrectsizer")}
+    assert written == {"size_firstcut_gb"}
+    assert {name: record for name, record in committed.items() if name not in written} == built
 
 
 def test_spread_covers_the_ranges():

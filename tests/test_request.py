@@ -35,15 +35,32 @@ def test_defaults():
     request = Request(**VALID)
     assert request.cload == pytest.approx(10e-12)
     assert (request.variant, request.short_variant, request.stages) == ("gate-bulk", "gb", "auto")
+    assert request.amplitude == 0.65
 
 
 @pytest.mark.parametrize("field, good, bad", [("load", "1f", "0"), ("cload", "0", "-1f"), ("vout", "1.8", "1.8001"),
                                               ("vout", "1u", "0"), ("freq", "1", "0"), ("stages", 1, 0),
-                                              ("stages", "6", "6.5"), ("variant", "dc-bulk", "dcbulk")])
+                                              ("stages", "6", "6.5"), ("stages", 32, 33),
+                                              ("amplitude", "0.9", "0.9001"), ("amplitude", "1u", "0"),
+                                              ("variant", "dc-bulk", "dcbulk")])
 def test_limits(field, good, bad):
     Request(**{**VALID, field: good})
     with pytest.raises(RequestError, match=rf"^{field}: "):
         Request(**{**VALID, field: bad})
+
+
+@pytest.mark.parametrize("text", ["nan", "-0.1"])
+def test_amplitude_refusals(text):
+    with pytest.raises(RequestError, match=r"^amplitude: "):
+        Request(**VALID, amplitude=text)
+
+
+def test_to_dict_round_trip():
+    request = Request(**VALID, amplitude="0.8", variant="dc-bulk", stages=5)
+    record = request.to_dict()
+    assert record["amplitude"] == "800m"
+    assert Request.from_dict(record) == request
+    assert Request.from_dict(Request(**VALID).to_dict()).amplitude == 0.65
 
 
 def test_from_dict_names_missing_and_unknown_fields():

@@ -12,10 +12,14 @@ from . import __version__, design as designs, netlist
 from .bench import BenchError
 from .corners import CornerError
 from .design import DesignError
+from .firstcut import FirstCutError
 from .ngspice import NgspiceError
 from .request import RequestError
 
-LATER = ("size", "views")
+LATER = ("views",)
+
+# side of the square that size fills, 2 um inside the 150 um of rows width and height of rect900
+SIDE_DEFAULT = 148.0
 
 
 class Refusal(Exception):
@@ -112,6 +116,51 @@ def run_bench(arguments):
     return 0
 
 
+def run_size(arguments):
+    from . import firstcut
+    from .request import Request, parse_value
+
+    # check the whole request and the output before the first run
+    request = Request(load=arguments.load, vout=arguments.vout, freq=arguments.freq, cload=arguments.cload,
+                      amplitude=arguments.amplitude, variant=arguments.variant, stages=arguments.stages)
+    out = Path(arguments.out)
+    if out.suffix != ".json":
+        raise Refusal(f"out: {out} does not end in .json")
+    if not out.parent.is_dir():
+        raise Refusal(f"out: folder {out.parent} does not exist")
+    if out.is_dir():
+        raise Refusal(f"out: {out} is a folder")
+    name = arguments.name or out.stem
+    if not designs.NAME.fullmatch(name):
+        raise Refusal(f"name: {name!r} is not a SPICE identifier (letters, digits and _, not starting with a digit)")
+    side = parse_value(arguments.side, "side")
+    if side <= 0:
+        raise Refusal(f"side: {arguments.side!r} must be a length above 0 um")
+    limits = Path(arguments.limits)
+    if not limits.is_file():
+        raise Refusal(f"limits: no file {limits}")
+    if arguments.workers is not None and arguments.workers < 1:
+        raise Refusal(f"workers: {arguments.workers} is below 1")
+
+    made = firstcut.cut(request, name, limits, side, arguments.runs, arguments.workers, command_line(arguments))
+    print(firstcut.report(made, request))
+    designs.save(made.design, out)
+    print(f"wrote {out}")
+    return 0
+
+
+def command_line(arguments):
+    """The arguments of size that set the cut, as they would be typed."""
+    from .request import parse_value
+
+    words = [f"--load {arguments.load}", f"--vout {arguments.vout}", f"--freq {arguments.freq}",
+             f"--cload {arguments.cload}", f"--amplitude {arguments.amplitude}", f"--variant {arguments.variant}",
+             f"--stages {arguments.stages}"]
+    if parse_value(arguments.side) != SIDE_DEFAULT:
+        words.append(f"--side {arguments.side}")
+    return " ".join(words)
+
+
 def run_signoff(arguments):
     command = shutil.which("signoff")
     if command is None:
@@ -153,6 +202,24 @@ def parser():
     steady.add_argument("--out", default="build/bench")
     steady.set_defaults(run=run_bench)
 
+    size = commands.add_parser("size", help="write the first cut of a request as a design file")
+    size.add_argument("--load", required=True, help="load resistance, such as 400k")
+    size.add_argument("--vout", required=True, help="output voltage to reach, such as 1.2")
+    size.add_argument("--freq", required=True, help="RF frequency, such as 900e6 or 900meg")
+    size.add_argument("--cload", default="10p", help="load capacitance (default 10p)")
+    size.add_argument("--amplitude", default="0.65", help="RF amplitude in V peak (default 0.65)")
+    size.add_argument("--variant", default="gate-bulk", help="traditional, gate-bulk or dc-bulk (default gate-bulk)")
+    size.add_argument("--stages", default="auto", help="stage count, or auto (default)")
+    size.add_argument("-o", "--out", required=True, help="design file to write (.json); its folder must exist")
+    size.add_argument("--name", help="cell name (default the output file's stem)")
+    size.add_argument("--side", default=f"{SIDE_DEFAULT:g}",
+                      help=f"side of the square that the cell fills in um (default {SIDE_DEFAULT:g})")
+    size.add_argument("--limits", default="signoff/rect900.limits.toml",
+                      help="limits file whose corners and row vout temperatures the cut checks")
+    size.add_argument("--runs", help="folder to keep the threshold runs in (default a temporary folder)")
+    size.add_argument("--workers", type=int, default=None)
+    size.set_defaults(run=run_size)
+
     signoff = commands.add_parser("signoff", help="run the signoff flow from the project root")
     signoff.add_argument("--config", default="signoff/rect900.toml")
     signoff.set_defaults(run=run_signoff)
@@ -175,6 +242,6 @@ def main(argv=None):
     except (DesignError, RequestError, Refusal) as error:
         print(f"argrectsizer: {error}", file=sys.stderr)
         return 2
-    except (BenchError, CornerError, NgspiceError) as error:
+    except (BenchError, CornerError, NgspiceError, FirstCutError) as error:
         print(f"argrectsizer: {error}", file=sys.stderr)
         return 1

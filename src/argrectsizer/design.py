@@ -8,8 +8,9 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from . import __version__
+from .request import STAGES_MAX, Request, RequestError
+from .variants import VARIANTS
 
-VARIANTS = {"gate-bulk": "gb", "traditional": "trad", "dc-bulk": "dc"}
 ROLES = ("m1", "m2")
 MODEL = "sky130_fd_pr__nfet_01v8_lvt"
 CAP_MODEL = "sky130_fd_pr__cap_mim_m3_1"
@@ -35,7 +36,6 @@ TIE_DIODE_MIN_UM = 0.5
 STACKED_SIDE_MIN_UM = 1.8
 
 # largest counts and sides that the generator draws
-STAGES_MAX = 32
 FINGERS_MAX = 200
 CAP_SIDE_MAX_UM = 1000.0
 TIE_DIODE_MAX_UM = 20.0
@@ -377,9 +377,6 @@ def _capacitor(item, where, stages, seen, index):
 
 
 def _request(record, variant, stages):
-    # request.py reads VARIANTS from this module, so it is imported here
-    from .request import Request, RequestError
-
     if "request" not in record:
         raise DesignError("request: missing")
     value = _object(record["request"], "request")

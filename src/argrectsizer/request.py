@@ -4,10 +4,16 @@ import math
 import re
 from dataclasses import dataclass, fields
 
-from .design import VARIANTS
+from .variants import VARIANTS
 
 SUFFIXES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "": 1.0,
             "k": 1e3, "meg": 1e6, "g": 1e9, "t": 1e12}
+# largest stage count that the generator draws
+STAGES_MAX = 32
+
+# Each diode blocks about twice the amplitude in its off half-cycle, which must stay within the 1.8 V rating
+AMPLITUDE_MAX = 0.9
+
 NUMBER = re.compile(r"\s*([+-]?(?:\d+\.?\d*|\.\d+)(?:[eE][+-]?\d+)?)([a-zA-Z]*)\s*")
 
 
@@ -58,6 +64,8 @@ def _stages(value):
         value = int(value)
     if isinstance(value, bool) or not isinstance(value, int) or value < 1:
         raise RequestError(f"stages: {value!r} is neither auto nor a whole number of at least 1")
+    if value > STAGES_MAX:
+        raise RequestError(f"stages: {value} is above {STAGES_MAX}, the most stages that the generator draws")
     return value
 
 
@@ -67,6 +75,7 @@ class Request:
     vout: float
     freq: float
     cload: float = 10e-12
+    amplitude: float = 0.65
     variant: str = "gate-bulk"
     stages: object = "auto"
 
@@ -75,7 +84,10 @@ class Request:
         checks = (("load", lambda value: value > 0, "must be above 0 ohm"),
                   ("vout", lambda value: 0 < value <= 1.8, "must be above 0 V and at most 1.8 V"),
                   ("freq", lambda value: value > 0, "must be above 0 Hz"),
-                  ("cload", lambda value: value >= 0, "must be at least 0 F"))
+                  ("cload", lambda value: value >= 0, "must be at least 0 F"),
+                  ("amplitude", lambda value: 0 < value <= AMPLITUDE_MAX,
+                   f"must be above 0 V and at most {AMPLITUDE_MAX} V peak, as each diode blocks about twice "
+                   f"the amplitude and is rated for 1.8 V"))
         for name, within, limit in checks:
             value = parse_value(getattr(self, name), name)
             if not within(value):
@@ -106,4 +118,4 @@ class Request:
 
     def to_dict(self):
         return {"load": format_value(self.load), "vout": format_value(self.vout), "freq": format_value(self.freq),
-                "cload": format_value(self.cload), "variant": self.variant, "stages": self.stages}
+                "cload": format_value(self.cload), "amplitude": format_value(self.amplitude), "variant": self.variant, "stages": self.stages}

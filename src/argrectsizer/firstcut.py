@@ -1,0 +1,523 @@
+"""First cut from the paper's equations (2) and (3), with thresholds from the kit's operating points
+
+Bulk Biased RF Energy Harvesting Dedicated to 900MHz/2.4GHz ISM Bands, sections II.A and II.B: an n-stage
+multiplier gives VOUT = 2 n (Vin - Vth) (equation (2)), and the threshold moves with the source-to-body
+voltage as Vth = Vth0 + gamma (sqrt(2 phi_s + VSB) - sqrt(2 phi_s)) (equation (3)).
+"""
+
+import math
+import re
+import tempfile
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import numpy as np
+
+from . import __version__, corners, design as designs, ngspice
+from .design import MODEL, DesignError
+from .netlist import ENVIRONMENT
+from .request import STAGES_MAX, RequestError, format_value
+from .variants import LONG_NAMES
+
+# Channel lengths of the first cut, from the kit's least to the 0.5 um that the sizing range reaches
+LENGTHS_UM = (0.15, 0.18, 0.25, 0.35, 0.5)
+
+# source-to-body voltages of the fit, forward (below 0) to reverse, beside the body on the gate
+VSB_V = (-0.3, -0.15, 0.0, 0.15, 0.3, 0.6, 0.9, 1.2)
+
+# device of the first pass, the reference's 8 fingers of 5 um; later passes use the device of the pass before
+START = (5.0, 8)
+
+# widest finger of the first cut, the reference's, which sets the height of the device band
+FINGER_MAX_UM = 5.0
+
+# passes of threshold runs and device choice before the cut is taken as it stands
+PASSES = 3
+SETTLED = 0.02
+
+# 2 phi_s of the fit: a grid on which Vth0 and gamma are linear least squares
+TWO_PHI_STEP = 0.001
+TWO_PHI_MAX = 2.0
+
+# The transfer sweep: drain at 50 mV, threshold by linear extrapolation at the largest gm
+TRANSFER_VDS = 0.05
+TRANSFER_STEP = 0.001
+TRANSFER_MAX = 1.2
+
+POINT = re.compile(r"point l=(\S+) vsb=(\S+) vgs=(\S*) vth=(\S*) gmid=(\S*)")
+NUMBER = re.compile(r"[+-]?(?:\d+\.?\d*|\.\d+)(?:[eE][+-]?\d+)?")
+
+# side of the square that the first cut fills, 2 um inside the 150 um of rows width and height of rect900
+SIDE_UM = 148.0
+CAP_STEP_UM = 0.01
+OVERRUN = 1.01
+
+
+class FirstCutError(RuntimeError):
+    """A first cut that can't be made, in one line that names the cause."""
+
+
+@dataclass(frozen=True)
+class Point:
+    """One operating point: the device diode-connected at the load current."""
+
+    l_um: float
+    vsb: object        # a voltage, or "gate" for the body on the gate
+    vgs: float
+    vth: float
+    gmid: float
+
+
+@dataclass(frozen=True)
+class Fit:
+    """Vth0, gamma and phi_s of equation (3), with the fit's residual."""
+
+    vth0: float
+    gamma: float
+    phi_s: float
+    rms_mv: float
+    max_mv: float
+
+    def vth(self, vsb):
+        return threshold(self.vth0, self.gamma, self.phi_s, vsb)
+
+
+@dataclass
+class Length:
+    """The threshold model at one channel length."""
+
+    l_um: float
+    points: list
+    fit: Fit
+
+    @property
+    def gate(self):
+        return next(point for point in self.points if point.vsb == "gate")
+
+    @property
+    def zero(self):
+        return next(point for point in self.points if point.vsb == 0.0)
+
+
+@dataclass
+class Cut:
+    """The first cut and the figures behind it."""
+
+    design: object
+    length: Length
+    n0: object
+    vth_chain: float
+    vout_eq2: float
+    w_um: float
+    fingers: int
+    finger_um: float
+    passes: int
+    cell_um: tuple = ()
+    lengths: list = field(default_factory=list)
+    stage_counts: dict = field(default_factory=dict)
+    corners: list = field(default_factory=list)
+    warnings: list = field(default_factory=list)
+    cap_pf: float = 0.0
+
+
+def threshold(vth0, gamma, phi_s, vsb):
+    """Equation (3)."""
+    if not (phi_s > 0 and math.isfinite(vsb)):
+        raise FirstCutError(f"equation (3): phi_s = {phi_s} and VSB = {vsb} must be a positive and a finite voltage")
+    two_phi = 2 * phi_s
+    if two_phi + vsb <= 0:
+        raise FirstCutError(f"equation (3): 2 phi_s + VSB = {two_phi + vsb:.3f} V is not above 0")
+    return vth0 + gamma * (math.sqrt(two_phi + vsb) - math.sqrt(two_phi))
+
+
+def fit(points):
+    """Vth0, gamma and phi_s of equation (3) by least squares over the points' own VSB."""
+    data = [(-point.vgs if point.vsb == "gate" else point.vsb, point.vth) for point in points]
+    if len(data) < 4:
+        raise FirstCutError(f"fit: {len(data)} operating points, at least 4 are needed for three parameters")
+    vsb = np.array([item[0] for item in data])
+    vth = np.array([item[1] for item in data])
+    if not (np.all(np.isfinite(vsb)) and np.all(np.isfinite(vth))):
+        raise FirstCutError("fit: an operating point is not a finite number")
+    best = None
+
+    # each 2 phi_s gives a linear problem in Vth0 and gamma
+    start = max(0.0, -vsb.min()) + TWO_PHI_STEP
+    if start > TWO_PHI_MAX:
+        raise FirstCutError(f"fit: a forward bias of {-vsb.min():.3f} V leaves no 2 phi_s up to {TWO_PHI_MAX:g} V")
+    for two_phi in np.arange(start, TWO_PHI_MAX + TWO_PHI_STEP / 2, TWO_PHI_STEP):
+        basis = np.column_stack([np.ones_like(vsb), np.sqrt(two_phi + vsb) - math.sqrt(two_phi)])
+        (vth0, gamma), *_ = np.linalg.lstsq(basis, vth, rcond=None)
+        error = basis @ np.array([vth0, gamma]) - vth
+        score = float(error @ error)
+        if best is None or score < best[0]:
+            best = (score, vth0, gamma, two_phi, error)
+    score, vth0, gamma, two_phi, error = best
+    return Fit(float(vth0), float(gamma), float(two_phi / 2), 1e3 * math.sqrt(score / len(vsb)),
+               1e3 * float(np.abs(error).max()))
+
+
+def conducting_vsb(variant, stages, vout, gate_vsb):
+    """Source-to-body voltage of each device of the chain while it conducts, M1 and M2 of each stage.
+
+    A conducting device's source sits near its stage's DC level: M1 of stage k near v<k-1>, M2 near v<k>,
+    with v<k> = k VOUT / n. The design file ties the bodies (design.body_net): traditional on VSS,
+    gate-bulk on the gate, dc-bulk on v<k-1>. A body on the gate sits at -VGS, the gate_vsb of the
+    operating point with the body on the gate.
+    """
+    step = vout / stages
+    biases = []
+    for stage in range(1, stages + 1):
+        if variant == "trad":
+            biases += [(stage - 1) * step, stage * step]
+        elif variant == "gb":
+            biases += [gate_vsb, gate_vsb]
+        elif variant == "dc":
+            # M1's body v<k-1> is its drain and gate; M2's source v<k> lies one stage above its body
+            biases += [gate_vsb, step]
+        else:
+            raise DesignError(f"variant: unknown variant '{variant}'")
+    return biases
+
+
+def chain_threshold(length, variant, stages, vout):
+    """Mean threshold of the chain's 2 n devices by equation (3)."""
+    biases = conducting_vsb(variant, stages, vout, -length.gate.vgs)
+    return sum(length.fit.vth(vsb) for vsb in biases) / len(biases)
+
+
+def vout_eq2(amplitude, vth, stages):
+    """Equation (2)."""
+    return 2 * stages * (amplitude - vth)
+
+
+def least_stages(length, variant, amplitude, vout):
+    """Smallest n at which equation (2) with the chain's threshold reaches vout, or None up to STAGES_MAX."""
+    for stages in range(1, STAGES_MAX + 1):
+        if vout_eq2(amplitude, chain_threshold(length, variant, stages, vout), stages) >= vout:
+            return stages
+    return None
+
+
+def pick_length(lengths, variant, amplitude, vout, stages="auto"):
+    """Least stage count, then the shortest L; for a given stage count, the least threshold, then the shortest L.
+
+    counts gives the least stage count of each L either way."""
+    counts = {length.l_um: least_stages(length, variant, amplitude, vout) for length in lengths}
+    if stages == "auto":
+        reached = [length for length in lengths if counts[length.l_um] is not None]
+        if not reached:
+            return None, None, counts
+        chosen = min(reached, key=lambda length: (counts[length.l_um], length.l_um))
+        return chosen, counts[chosen.l_um], counts
+    chosen = min(lengths, key=lambda length: (round(chain_threshold(length, variant, stages, vout), 6), length.l_um))
+    return chosen, stages, counts
+
+
+def device_width(point, amplitude, w_um):
+    """Width at which the device passes its conduction peak at a drop equal to its threshold.
+
+    In weak inversion a diode-connected device that averages I under a sine of amplitude Vin peaks at
+    I sqrt(2 pi Vin / (n Ut)) (the exponential's average over a cosine). Its current grows by e every n Ut
+    of gate drive, n Ut = ID / gm at the operating point, so the width w_um of the operating point passes
+    that peak at VGS = Vth when scaled by sqrt(2 pi Vin / (n Ut)) exp(-(Vth - VGS) / (n Ut)).
+    """
+    if not (point.gmid > 0 and math.isfinite(point.gmid)):
+        raise FirstCutError(f"device width: gm/ID = {point.gmid} at L = {point.l_um:g} um is not above 0")
+    n_ut = 1 / point.gmid
+    return w_um * math.sqrt(2 * math.pi * amplitude / n_ut) * math.exp(-(point.vth - point.vgs) / n_ut)
+
+
+def fingers_of(w_um):
+    """Even finger count with fingers of at most FINGER_MAX_UM, and the finger width on the grid."""
+    fingers = max(2, 2 * math.ceil(w_um / (2 * FINGER_MAX_UM)))
+    finger = max(designs.FINGER_W_MIN_UM, math.ceil(round(w_um / fingers / designs.GRID_UM, 6)) * designs.GRID_UM)
+    if fingers > designs.FINGERS_MAX:
+        raise FirstCutError(f"device width: {w_um:.1f} um needs {fingers} fingers, above {designs.FINGERS_MAX}")
+    return fingers, round(finger, 3)
+
+
+# operating points
+
+
+def deck(corner, current, finger, fingers, lengths):
+    biases = [(vsb, f"{-vsb:g}") for vsb in VSB_V]
+    return ENVIRONMENT.get_template("threshold.sp.j2").render(
+        model=MODEL, current=f"{current:.6g}", version=__version__, header=corners.header(corner, "threshold"),
+        lengths=[f"{length:g}" for length in lengths], biases=[(f"{vsb:g}", body) for vsb, body in biases],
+        finger=f"{finger:g}", fingers=fingers)
+
+
+def parse_points(text, lengths, where):
+    """The operating points of a threshold run; a missing, repeated or garbled point fails."""
+    if "threshold done" not in text:
+        raise FirstCutError(f"{where}: the run did not reach its end")
+    found = {}
+    for line in text.splitlines():
+        match = POINT.search(line)
+        if not match:
+            continue
+        values = []
+        for text_value in match.group(3, 4, 5):
+            if not NUMBER.fullmatch(text_value) or not math.isfinite(float(text_value)):
+                raise FirstCutError(f"{where}: garbled operating point '{line.strip()}'")
+            values.append(float(text_value))
+        if not NUMBER.fullmatch(match[1]) or not (match[2] == "gate" or NUMBER.fullmatch(match[2])):
+            raise FirstCutError(f"{where}: garbled operating point '{line.strip()}'")
+        l_um = float(match[1])
+        vsb = "gate" if match[2] == "gate" else float(match[2])
+        key = (round(l_um, 6), vsb)
+        if key in found:
+            raise FirstCutError(f"{where}: operating point at L = {l_um:g} um, VSB = {match[2]} given twice")
+        found[key] = Point(l_um, vsb, *values)
+    wanted = [(round(length, 6), vsb) for length in lengths for vsb in (*VSB_V, "gate")]
+    for key in wanted:
+        if key not in found:
+            raise FirstCutError(f"{where}: operating point at L = {key[0]:g} um, VSB = {key[1]} missing")
+    return [[found[(round(length, 6), vsb)] for vsb in (*VSB_V, "gate")] for length in lengths]
+
+
+def model(corner, current, finger, fingers, lengths, folder):
+    """Threshold model over L at one corner point, from one ngspice run in its own folder."""
+    result = ngspice.run(deck(corner, current, finger, fingers, lengths), folder, usage=())
+    text = (Path(folder) / "run.log").read_text(errors="replace")
+    return [Length(points[0].l_um, points, fit(points))
+            for points in parse_points(text, lengths, result.folder / "run.log")]
+
+
+def transfer_threshold(corner, length, finger, fingers, vsb, folder):
+    """Threshold from a transfer sweep: VGS at the largest gm less ID / gm and half the drain voltage."""
+    text = ENVIRONMENT.get_template("transfer.sp.j2").render(
+        model=MODEL, version=__version__, header=corners.header(corner, "transfer"), finger=f"{finger:g}",
+        fingers=fingers, length=f"{length:g}", vds=TRANSFER_VDS, vsb=f"{vsb:g}", body=f"{-vsb:g}",
+        vmax=TRANSFER_MAX, vstep=TRANSFER_STEP)
+    ngspice.run(text, folder, usage=())
+    return extrapolated(Path(folder) / "transfer.txt", TRANSFER_VDS)
+
+
+def extrapolated(path, vds):
+    try:
+        data = np.loadtxt(path, ndmin=2)
+    except (OSError, ValueError) as error:
+        raise FirstCutError(f"{path}: can't read the transfer sweep ({error})") from None
+    if data.shape[0] < 5 or data.shape[1] < 2 or not np.all(np.isfinite(data[:, :2])):
+        raise FirstCutError(f"{path}: the transfer sweep has no usable points")
+    vgs, current = data[:, 0], data[:, 1]
+    if np.any(np.diff(vgs) <= 0):
+        raise FirstCutError(f"{path}: the gate voltages of the transfer sweep do not rise")
+    gm = np.gradient(current, vgs)
+    peak = int(np.argmax(gm))
+    if peak == 0 or peak == len(gm) - 1 or gm[peak] <= 0:
+        raise FirstCutError(f"{path}: the largest gm lies at the edge of the sweep")
+    return float(vgs[peak] - current[peak] / gm[peak] - vds / 2)
+
+
+# the cut
+
+
+def fill(build, side_um):
+    """Widest, then tallest equal capacitors whose cell fits the square, bisected on CAP_STEP_UM.
+
+    Where the devices alone are wider than the square, the capacitors fill the width that the devices take
+    and the square's height, and the returned width of the cell tells the overrun.
+    """
+    from .layout.placer import footprint
+
+    def largest(low, high, test):
+        steps_low, steps_high = round(low / CAP_STEP_UM), round(high / CAP_STEP_UM)
+        if not test(steps_low * CAP_STEP_UM):
+            return None
+        while steps_high - steps_low > 1:
+            middle = (steps_low + steps_high) // 2
+            if test(middle * CAP_STEP_UM):
+                steps_low = middle
+            else:
+                steps_high = middle
+        return round(steps_low * CAP_STEP_UM, 2)
+
+    least = designs.STACKED_SIDE_MIN_UM
+    # the capacitor columns may widen the devices' own width by OVERRUN before they set it
+    cell_w = max(side_um, OVERRUN * footprint(build(least, least))[0])
+    width = largest(least, cell_w, lambda width: footprint(build(width, least))[0] <= cell_w + 1e-9)
+    height = largest(least, side_um, lambda height: footprint(build(width, height))[1] <= side_um + 1e-9)
+    if height is None:
+        raise FirstCutError(f"area: the devices and the least capacitors of the cut are higher than {side_um:g} um")
+    return (width, height), footprint(build(width, height))
+
+
+def corner_points(limits):
+    """The corner points of row vout: each corner at each temperature of the row."""
+    import tomllib
+
+    found = corners.load(limits)
+    try:
+        with Path(limits).open("rb") as file:
+            table = tomllib.load(file)
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise FirstCutError(f"{limits}: {error}") from None
+    rows = [row for row in table.get("spec", []) if isinstance(row, dict) and row.get("name") == "vout"]
+    temps = rows[0].get("at", {}).get("temp") if rows else None
+    if not isinstance(temps, list) or not temps:
+        raise FirstCutError(f"{limits}: row vout names no temperatures in at")
+    return [corners.corner(name, temp, limits) for name in found for temp in temps]
+
+
+def build_design(name, request, variant, stages, l_um, fingers, finger_um, caps, notes):
+    w_um = round(fingers * finger_um, 6)
+    record = request.to_dict()
+    return designs.build(name, variant, stages, {"m1": w_um, "m2": w_um}, {"m1": l_um, "m2": l_um},
+                         {"m1": fingers, "m2": fingers}, caps, caps, record, notes, stacked={"cc": True, "cs": True})
+
+
+def cut(request, name, limits=corners.LIMITS, side_um=SIDE_UM, runs=None, workers=None, command=""):
+    """The first cut of a request: threshold model at tt, stage count, L, W, fingers and capacitors."""
+    variant = request.short_variant
+    current = request.vout / request.load
+    typical = corners.corner("tt", None, limits)
+    points = corner_points(limits)
+    with tempfile.TemporaryDirectory(prefix="argrectsizer-size-") as scratch:
+        folder = Path(runs) if runs is not None else Path(scratch)
+        return _cut(request, name, variant, current, typical, points, folder, side_um, workers, command)
+
+
+def _cut(request, name, variant, current, typical, points, folder, side_um, workers, command):
+    finger, fingers = START
+    lengths = chosen = n0 = counts = None
+    settled = False
+
+    # thresholds at the device of the pass before, until the device stays the same
+    for passes in range(1, PASSES + 1):
+        lengths = model(typical, current, finger, fingers, LENGTHS_UM, folder / f"tt_pass{passes}")
+        chosen, n0, counts = pick_length(lengths, variant, request.amplitude, request.vout, request.stages)
+        if chosen is None:
+            worst = min(chain_threshold(length, variant, STAGES_MAX, request.vout) for length in lengths)
+            raise RequestError(
+                f"stages: no stage count up to {STAGES_MAX} reaches {request.vout:g} V at tt 27 C by equation (2); "
+                f"the least {request.variant} threshold is {worst:.3f} V against the {request.amplitude:g} V amplitude")
+        own = chosen.zero if variant == "trad" else chosen.gate
+        wanted = fingers_of(device_width(own, request.amplitude, finger * fingers))
+
+        # the device of this pass stands once the next would be within SETTLED of it
+        settled = wanted[0] == fingers and abs(wanted[1] - finger) <= SETTLED * finger
+        if settled or passes == PASSES:
+            break
+        fingers, finger = wanted
+    warnings = []
+    if not settled:
+        # keep the device whose thresholds the cut used
+        warnings.append(f"the device width still moved in the last of {PASSES} passes; the cut keeps {fingers} fingers "
+                        f"of {finger:g} um, whose thresholds it used, where {wanted[0]} fingers of {wanted[1]:g} um "
+                        f"were asked for")
+    vth = chain_threshold(chosen, variant, n0, request.vout)
+    if vout_eq2(request.amplitude, vth, n0) < request.vout:
+        warnings.append(f"equation (2) gives {vout_eq2(request.amplitude, vth, n0):.3f} V at the {n0} stages asked for, "
+                        f"below the {request.vout:g} V target")
+
+    # thresholds at every corner point of row vout, at the chosen L and device
+    jobs = [ngspice.Job(f"{point.name} {point.temp:g} C", deck(point, current, finger, fingers, [chosen.l_um]),
+                        folder / f"{point.name}_temp_{point.temp:g}", usage=()) for point in points]
+    ngspice.run_all(jobs, workers, report=lambda text: None)
+    rows = []
+    for point, job in zip(points, jobs):
+        text = (Path(job.folder) / "run.log").read_text(errors="replace")
+        (found,) = parse_points(text, [chosen.l_um], Path(job.folder) / "run.log")
+        corner_vth, need, warning = judge_corner(point, Length(chosen.l_um, found, fit(found)), request, n0)
+        rows.append((point, corner_vth, need))
+        if warning:
+            warnings.append(warning)
+
+    # capacitors: equal and stacked, filling the square that the devices leave
+    area_variant = "gb" if variant == "dc" else variant
+
+    def trial(width, height):
+        return build_design(name, _as_variant(request, area_variant), area_variant, n0, chosen.l_um, fingers, finger,
+                            (width, height), "")
+    caps, cell = fill(trial, side_um)
+    cap_pf = 2 * caps[0] * caps[1] * 2e-3
+    if cell[0] > side_um + 1e-9:
+        warnings.append(f"the cut is {cell[0]:g} um wide, above the {side_um:g} um side, because {n0} stages of "
+                        f"devices take that width")
+
+    text = notes(request, variant, chosen, n0, vth, fingers, finger, caps, cap_pf, side_um, command, warnings,
+                 area_variant != variant)
+    built = build_design(name, request, variant, n0, chosen.l_um, fingers, finger, caps, text)
+    return Cut(built, chosen, n0, vth, vout_eq2(request.amplitude, vth, n0), fingers * finger, fingers, finger,
+               passes, cell, lengths, counts, rows, warnings, cap_pf)
+
+
+def judge_corner(point, length, request, stages):
+    """Chain threshold and stage count of equation (2) at a corner point, with a warning where Vin <= Vth."""
+    vth = chain_threshold(length, request.short_variant, stages, request.vout)
+    need = least_stages(length, request.short_variant, request.amplitude, request.vout)
+    warning = None
+    if request.amplitude <= vth:
+        warning = (f"at {point.name} {point.temp:g} C the {request.variant} threshold {vth:.3f} V is at or above the "
+                   f"{request.amplitude:g} V amplitude, so equation (2) gives no stage count there")
+    return vth, need, warning
+
+
+def _as_variant(request, variant):
+    from dataclasses import replace
+
+    return replace(request, variant=LONG_NAMES[variant])
+
+
+def notes(request, variant, chosen, n0, vth, fingers, finger, caps, cap_pf, side_um, command, warnings, twin):
+    rule = ("least stage count, then shortest L" if request.stages == "auto"
+            else f"least chain threshold at the {n0} stages asked for")
+    parts = [
+        f"Written by argrectsizer {__version__} size{(' ' + command) if command else ''}; do not edit by hand.",
+        f"First cut from equations (2) and (3) of Bulk Biased RF Energy Harvesting Dedicated to 900MHz/2.4GHz ISM "
+        f"Bands (sections II.A and II.B), with thresholds from the kit's operating points at tt 27 C at the load "
+        f"current of {request.vout / request.load * 1e6:.3g} uA:",
+        f"L = {chosen.l_um:g} um ({rule}), Vth0 = {chosen.fit.vth0:.4f} V, "
+        f"gamma = {chosen.fit.gamma:.4f} V^0.5, phi_s = {chosen.fit.phi_s:.4f} V (fit residual "
+        f"{chosen.fit.rms_mv:.2f} mV rms), chain threshold {vth:.4f} V, so {n0} stages give "
+        f"{vout_eq2(request.amplitude, vth, n0):.3f} V by equation (2).",
+        f"W = {fingers * finger:g} um in {fingers} fingers of {finger:g} um, where the device passes its "
+        f"conduction peak at a drop equal to its threshold.",
+        f"Cc = Cs = {caps[0]:g} x {caps[1]:g} um stacked ({cap_pf:.2f} pF at 2 fF/um2 a layer), the most that a "
+        f"{side_um:g} um square leaves" + (", with the footprint of the gate-bulk twin, as the dc-bulk layout is "
+                                           "not drawn yet." if twin else "."),
+    ]
+    parts += [f"Warning: {warning}." for warning in warnings]
+    return " ".join(parts)
+
+
+def paper_stages(length, amplitude, vout):
+    """n of equation (2) with the threshold at VSB = 0, the body at the source, or None up to STAGES_MAX."""
+    for stages in range(1, STAGES_MAX + 1):
+        if vout_eq2(amplitude, length.zero.vth, stages) >= vout:
+            return stages
+    return None
+
+
+def report(made, request):
+    """The cut's figures as text: the threshold model over L, the corner points and the warnings."""
+    lines = [f"first cut of {made.design.name}: {request.variant}, {format_value(request.vout)} V into "
+             f"{format_value(request.load)}ohm at {format_value(request.freq)}Hz, {request.amplitude:g} V peak, load current {request.vout / request.load * 1e6:.4g} uA",
+             "",
+             "threshold model at tt 27 C, equation (3) fitted to the operating points at the load current",
+             f"{'L um':>6} {'Vth0 V':>8} {'gamma':>7} {'phi_s V':>8} {'rms mV':>7} {'max mV':>7} "
+             f"{'VGS gate':>9} {'Vth gate':>9} {'chain Vth':>10} {'n':>4}"]
+    for length in made.lengths:
+        count = made.stage_counts.get(length.l_um)
+        stages = count if count is not None else STAGES_MAX
+        chain = chain_threshold(length, made.design.variant, stages, request.vout)
+        lines.append(f"{length.l_um:6g} {length.fit.vth0:8.4f} {length.fit.gamma:7.4f} {length.fit.phi_s:8.4f} "
+                     f"{length.fit.rms_mv:7.2f} {length.fit.max_mv:7.2f} {length.gate.vgs:9.4f} {length.gate.vth:9.4f} "
+                     f"{chain:10.4f} {count if count is not None else 'none':>4}")
+    lines += ["", f"chosen: {made.n0} stages at L = {made.length.l_um:g} um, chain threshold {made.vth_chain:.4f} V, "
+                  f"equation (2) gives {made.vout_eq2:.3f} V; W = {made.w_um:g} um in {made.fingers} fingers of "
+                  f"{made.finger_um:g} um after {made.passes} passes; Cc = Cs = {made.cap_pf:.2f} pF stacked; "
+                  f"cell {made.cell_um[0]:g} x {made.cell_um[1]:g} um"]
+    if made.design.variant == "trad":
+        paper = paper_stages(made.length, request.amplitude, request.vout)
+        lines.append(f"with the body at the source (VSB = 0), as equation (2) is written for one device, n would be "
+                     f"{paper if paper is not None else 'none'}; the traditional chain ties every body to VSS")
+    lines += ["", f"thresholds of the chosen device at the corner points of row vout, {made.n0} stages",
+              f"{'corner':>7} {'temp C':>7} {'chain Vth':>10} {'n by (2)':>9}"]
+    for point, vth, need in made.corners:
+        lines.append(f"{point.name:>7} {point.temp:7g} {vth:10.4f} {need if need is not None else 'none':>9}")
+    lines += [""] + [f"warning: {warning}" for warning in made.warnings]
+    return "\n".join(lines).rstrip()

@@ -38,6 +38,8 @@ Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means
 | `make reduced` | Magic's R+C netlist of each cell (`build/extracted/{cell}.spice`, from `signoff extract`) and the reduced netlist that the benches simulate (`build/reduced/{cell}.spice`) |
 | `make compare` | a 1 us transient from zero on Magic's and the reduced netlist, which fails if VOUT differs by more than 3 mV (`CELL=rect900_gb POINTS="tt:27"` by default) |
 | `make benches` | the sign-off deck of the steady bench (`build/benches/steady.sp`) from `designs/rect900_gb.json`, with its junction lines on the body terminals of `build/reduced/rect900_gb.spice` |
+| `argrectsizer size --load 400k --vout 1.2 --freq 900e6 --variant gate-bulk --stages auto -o FILE` | the first cut of a request as a design file, from equations (2) and (3) of Bulk Biased RF Energy Harvesting Dedicated to 900MHz/2.4GHz ISM Bands with thresholds from the kit's operating points at tt 27 C; `--cload`, `--amplitude`, `--stages N`, `--side`, and the variants `traditional`, `gate-bulk` and `dc-bulk`. The page `doc/size.rst` gives the method and the figures |
+| `make firstcut` | rewrites `designs/sizes/size_firstcut_gb.json`, the first cut of the reference request, with `size` |
 | `make designs` | rewrites `designs/rect900_*.json` from `designs/rect900.py` and `designs/sizes/*.json` from `designs/sizes.py` |
 | `argrectsizer layout DESIGN` | one design's GDS, schematic and pin map, and prints the width and height of its core |
 | `argrectsizer netlist DESIGN` | one design's schematic |
@@ -46,11 +48,11 @@ Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means
 | `python -m argrectsizer.reduce EXTRACTED SCHEMATIC -o OUT` | reduces one Magic netlist against its schematic |
 | `python -m argrectsizer.compare --cell CELL --point tt:27 ss:-40` | the comparison at the given corners and temperatures, with `--views` to add the schematic and Magic's netlist on the default solver |
 
-`size` and `views` are not part of this release. A design file that can't be drawn stops with one line that names the field and exit status 2, before any file or folder is written. The page `doc/layout.rst` lists the rules of the design file.
+`views` is not part of this release, and `size` writes only the first cut so far: its refinement on the extracted layout comes in a later release. A request or a design file that can't be used stops with one line that names the field and exit status 2, before any file or folder is written. The layout of the dc-bulk variant is not drawn yet, so `layout` refuses its design file in one line. The page `doc/layout.rst` lists the rules of the design file.
 
 ## Layout
 
-The layout is drawn with `klayout.db` from the project's own primitives (`nfet_iso`, `nfet_sub`, `mim`, `pd2nw`, `via_stack`), and every rule value lives in `src/argrectsizer/layout/tech.py` with its rule name. The stages sit in one row. M1 of every stage is mirrored about the band's middle, so the pump node `a<k>` lies on the upper met2 track of both devices of a stage and the stage output `v<k>` on the lower track that runs on into the next stage. Storage capacitors lie below the band, coupling capacitors above it. The RF bus runs on met3 above the coupling row and reaches each bottom plate through a met3 tab, and met4 over a coupling capacitor carries only its pump node. VSS and VOUT are met2 rails at the row ends, and the ports are labelled on metal in the top cell. Each part of a column is placed against its own outline, so Cc and Cs of other sizes, a taper along the chain and fingers down to 0.42 um are drawn clean. Twenty cells are judged in every `signoff run`: the two reference cells and a fixed spread of eighteen sizes of both variants (2 to 8 stages, 10 to 60 um devices in 2 to 12 fingers, L of 0.15 to 0.5 um, Cc and Cs of 1 to 5 pF in both orders, tapers and stacked capacitors), which `doc/layout.rst` lists.
+The layout is drawn with `klayout.db` from the project's own primitives (`nfet_iso`, `nfet_sub`, `mim`, `pd2nw`, `via_stack`), and every rule value lives in `src/argrectsizer/layout/tech.py` with its rule name. The stages sit in one row. M1 of every stage is mirrored about the band's middle, so the pump node `a<k>` lies on the upper met2 track of both devices of a stage and the stage output `v<k>` on the lower track that runs on into the next stage. Storage capacitors lie below the band, coupling capacitors above it. The RF bus runs on met3 above the coupling row and reaches each bottom plate through a met3 tab, and met4 over a coupling capacitor carries only its pump node. VSS and VOUT are met2 rails at the row ends, and the ports are labelled on metal in the top cell. Each part of a column is placed against its own outline, so Cc and Cs of other sizes, a taper along the chain and fingers down to 0.42 um are drawn clean. Twenty-one cells are judged in every `signoff run`: the two reference cells, a fixed spread of eighteen sizes of both variants (2 to 8 stages, 10 to 60 um devices in 2 to 12 fingers, L of 0.15 to 0.5 um, Cc and Cs of 1 to 5 pF in both orders, tapers and stacked capacitors), which `doc/layout.rst` lists, and `size_firstcut_gb`, the first cut that `size` writes for the reference request.
 
 ### Stacked capacitors
 
