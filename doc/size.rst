@@ -177,7 +177,8 @@ First cut of the reference request
 ----------------------------------
 
 ``make firstcut`` (``size --load 400k --vout 1.2 --freq 900e6 --variant
-gate-bulk --stages auto``) gave these figures.
+gate-bulk --stages auto``) gave these figures. The printed report of the same
+request is kept in ``doc/studies/firstcut/gate-bulk.txt``.
 
 .. list-table::
    :header-rows: 1
@@ -313,7 +314,9 @@ output below 1.2 V.
 Other variants
 --------------
 
-The same request gives a design file for each variant. The traditional cut
+The same request gives a design file for each variant, and the printed
+reports are kept in ``doc/studies/firstcut/traditional.txt`` and
+``dc-bulk.txt``. The traditional cut
 needs 16 stages at L = 0.5 um (chain threshold 0.612 V), whose devices alone
 make a cell 395.6 um wide, and the amplitude lies at or below its threshold
 at tt, ss and fs -40 C, so ``size`` warns of both. With the body at the

@@ -118,4 +118,5 @@ class Request:
 
     def to_dict(self):
         return {"load": format_value(self.load), "vout": format_value(self.vout), "freq": format_value(self.freq),
-                "cload": format_value(self.cload), "amplitude": format_value(self.amplitude), "variant": self.variant, "stages": self.stages}
+                "cload": format_value(self.cload), "amplitude": format_value(self.amplitude), "variant": self.variant,
+                "stages": self.stages}
