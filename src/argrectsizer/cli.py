@@ -12,14 +12,11 @@ from . import __version__, design as designs, netlist
 from .bench import BenchError
 from .corners import CornerError
 from .design import DesignError
-from .firstcut import FirstCutError
+from .firstcut import SIDE_UM, FirstCutError
 from .ngspice import NgspiceError
 from .request import RequestError
 
 LATER = ("views",)
-
-# side of the square that size fills, 2 um inside the 150 um of rows width and height of rect900
-SIDE_DEFAULT = 148.0
 
 
 class Refusal(Exception):
@@ -156,7 +153,7 @@ def command_line(arguments):
     words = [f"--load {arguments.load}", f"--vout {arguments.vout}", f"--freq {arguments.freq}",
              f"--cload {arguments.cload}", f"--amplitude {arguments.amplitude}", f"--variant {arguments.variant}",
              f"--stages {arguments.stages}"]
-    if parse_value(arguments.side) != SIDE_DEFAULT:
+    if parse_value(arguments.side) != SIDE_UM:
         words.append(f"--side {arguments.side}")
     return " ".join(words)
 
@@ -212,8 +209,8 @@ def parser():
     size.add_argument("--stages", default="auto", help="stage count, or auto (default)")
     size.add_argument("-o", "--out", required=True, help="design file to write (.json); its folder must exist")
     size.add_argument("--name", help="cell name (default the output file's stem)")
-    size.add_argument("--side", default=f"{SIDE_DEFAULT:g}",
-                      help=f"side of the square that the cell fills in um (default {SIDE_DEFAULT:g})")
+    size.add_argument("--side", default=f"{SIDE_UM:g}",
+                      help=f"side of the square that the cell fills in um (default {SIDE_UM:g})")
     size.add_argument("--limits", default="signoff/rect900.limits.toml",
                       help="limits file whose corners and row vout temperatures the cut checks")
     size.add_argument("--runs", help="folder to keep the threshold runs in (default a temporary folder)")
