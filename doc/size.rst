@@ -324,3 +324,14 @@ source it would need 5. The dc-bulk cut is 5 stages at L = 0.35 um (chain
 threshold 0.516 V) with W = 36.8 um in 8 fingers, and its M2 devices carry
 one stage of reverse body bias. Neither is drawn or judged in
 ``signoff run``.
+
+The traditional cut tests the chain threshold. Its schematic ran from zero
+at tt 27 C (``doc/studies/firstcut/run.py --zero-traditional``,
+``doc/studies/firstcut/zero-traditional.csv``) to 1.1182 V after 124
+windows of 270 periods, when two windows agreed within 0.1 mV, and it was
+still rising by about 0.1 mV a window. Equation (2) with the chain threshold
+gave 1.229 V, 9 % high. With the body at the source it would give 4.2 V at
+16 stages, so the chain threshold is the one that ``size`` uses. The held
+run of the steady bench did not settle on this cell within its 100 windows
+(``--traditional``), because the 16-stage chain approaches its final value
+slowly from the 1.2 V start.

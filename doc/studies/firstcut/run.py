@@ -1,6 +1,9 @@
 """First cut against the reference: steady at tt 27 C on the schematic and on the reduced extracted netlist.
 
 With --corners, the first cut's extracted netlist at the points where rows vout and pce are worst instead.
+With --traditional, the traditional first cut of the same request (build/firstcut/cut_traditional.json, written by
+argrectsizer size --variant traditional) on its schematic at tt 27 C, which tests the chain threshold of a chain
+with every body on VSS. With --zero-traditional, the same cell from zero, which its 16 stages need.
 
 Study script, not project code. It runs the tool's own steady bench (argrectsizer.bench.run_steady, with the
 well junctions on the body terminals of the netlist that it simulates), four ngspice runs at once, each in its
@@ -21,6 +24,9 @@ EXTRA = [("fs", -40.0), ("ss", -40.0), ("fs", 27.0), ("ss", 27.0)]
 
 
 def jobs(extra):
+    if extra == "traditional":
+        return [("cut_traditional", "build/firstcut/cut_traditional.json", "schematic",
+                 "build/firstcut/netlist/cut_traditional.spice", "tt", 27.0)]
     if extra:
         return [("size_firstcut_gb", "designs/sizes/size_firstcut_gb.json", "extracted",
                  "build/reduced/size_firstcut_gb.spice", corner, temp) for corner, temp in EXTRA]
@@ -41,11 +47,35 @@ def one(job):
     return job, row
 
 
+def zero_traditional():
+    """The traditional first cut from zero at tt 27 C, because its 16 stages settle too slowly for the held run."""
+    from argrectsizer import ngspice
+
+    built = design.load("build/firstcut/cut_traditional.json")
+    netlist = Path("build/firstcut/netlist/cut_traditional.spice").resolve()
+    header = corners.header(corners.corner("tt", 27.0), "from zero") + f'.include "{netlist}"\n'
+    deck = bench.from_zero(built, 400 * bench.WINDOW_PERIODS, header, least=100 * bench.WINDOW_PERIODS, settle_mv=0.1)
+    result = ngspice.run(deck, OUT / "cut_traditional_schematic_zero_tt_27", usage=())
+    log = (result.folder / "run.log").read_text()
+    windows = [line.split() for line in log.splitlines() if line.startswith("zero window ")]
+    path = Path(__file__).with_name("zero-traditional.csv")
+    with path.open("w", newline="") as file:
+        writer = csv.writer(file)
+        writer.writerow(["window", "end_us", "vout_v"])
+        for words in windows:
+            writer.writerow([words[2], f"{float(words[5]) * 1e6:.2f}", words[8]])
+    print(f"cut_traditional schematic tt 27 C from zero: VOUT {result.figure('vout'):.4f} V after {len(windows)} "
+          f"windows; wrote {path}", flush=True)
+
+
 def main():
-    extra = "--corners" in sys.argv
+    if "--zero-traditional" in sys.argv:
+        zero_traditional()
+        return
+    extra = "corners" if "--corners" in sys.argv else "traditional" if "--traditional" in sys.argv else None
     with ThreadPoolExecutor(max_workers=4) as pool:
         results = list(pool.map(one, jobs(extra)))
-    path = Path(__file__).with_name("steady.csv" if not extra else "steady-corners.csv")
+    path = Path(__file__).with_name(f"steady-{extra}.csv" if extra else "steady.csv")
     with path.open("w", newline="") as file:
         writer = csv.writer(file)
         writer.writerow(["cell", "view", *bench.COLUMNS])
