@@ -288,6 +288,18 @@ separate because they record no CPU time. The reruns of ``cap_tenth`` took
 at 1.03 V, far below the 1.2 V start. ``make test`` grew to 196 s with the
 held run and the card checks of the junctions.
 
+First cut in the spread
+-----------------------
+
+Commit e3c9e3f added ``size``, its tests and the cell ``size_firstcut_gb``
+to the spread that DRC, LVS and pex judge. ``.ci/run`` on a clean clone under
+``taskset -c 0,1`` took 2037 s and ended with ``SIGNOFF OPEN`` and exit 0.
+``make test`` took 225 s against 196 s, of which the runs of ``size`` in
+``tests/test_size.py`` take about 20 s on one core (operating points and one
+transfer sweep, no transient). The sign-off took 1617 s, with DRC at 40 s
+and LVS and pex at 206 s for the twenty-one cells, and the faults item at
+1046 s.
+
 Plan for the remaining benches
 ------------------------------
 

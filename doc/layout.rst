@@ -139,7 +139,8 @@ The table gives each cell's devices as W in um, fingers and L in um, the
 capacitors at the kit's nominal 2 fF/um2, the core that ``layout`` printed and
 the wiring capacitance that ``pex`` reported. Every cell passed DRC, LVS and
 pex in the ``signoff run signoff/rect900.toml`` of ``.ci/run`` on a clean
-clone of the change that added the stacked capacitors and their met5 sheets.
+clone of the change that added the stacked capacitors and their met5 sheets,
+and ``size_firstcut_gb`` in that of commit e3c9e3f, which added it.
 
 .. list-table::
    :header-rows: 1

@@ -1,9 +1,4 @@
-"""First cut from the paper's equations (2) and (3), with thresholds from the kit's operating points
-
-Bulk Biased RF Energy Harvesting Dedicated to 900MHz/2.4GHz ISM Bands, sections II.A and II.B: an n-stage
-multiplier gives VOUT = 2 n (Vin - Vth) (equation (2)), and the threshold moves with the source-to-body
-voltage as Vth = Vth0 + gamma (sqrt(2 phi_s + VSB) - sqrt(2 phi_s)) (equation (3)).
-"""
+"""First cut from the paper's equations"""
 
 import math
 import re
@@ -121,7 +116,10 @@ class Cut:
 
 
 def threshold(vth0, gamma, phi_s, vsb):
-    """Equation (3)."""
+    """Equation (3) of Bulk Biased RF Energy Harvesting Dedicated to 900MHz/2.4GHz ISM Bands, section II.B.
+
+    Vth = Vth0 + gamma (sqrt(2 phi_s + VSB) - sqrt(2 phi_s))
+    """
     if not (phi_s > 0 and math.isfinite(vsb)):
         raise FirstCutError(f"equation (3): phi_s = {phi_s} and VSB = {vsb} must be a positive and a finite voltage")
     two_phi = 2 * phi_s
@@ -187,7 +185,7 @@ def chain_threshold(length, variant, stages, vout):
 
 
 def vout_eq2(amplitude, vth, stages):
-    """Equation (2)."""
+    """Equation (2) of the same paper, section II.A: VOUT = 2 n (Vin - Vth)."""
     return 2 * stages * (amplitude - vth)
 
 
