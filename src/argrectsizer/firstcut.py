@@ -239,11 +239,11 @@ def fingers_of(w_um):
 
 
 def deck(corner, current, finger, fingers, lengths):
-    biases = [(vsb, f"{-vsb:g}") for vsb in VSB_V]
+    # the body source sits at -VSB against the grounded source
+    biases = [(f"{vsb:g}", f"{-vsb:g}") for vsb in VSB_V]
     return ENVIRONMENT.get_template("threshold.sp.j2").render(
         model=MODEL, current=f"{current:.6g}", version=__version__, header=corners.header(corner, "threshold"),
-        lengths=[f"{length:g}" for length in lengths], biases=[(f"{vsb:g}", body) for vsb, body in biases],
-        finger=f"{finger:g}", fingers=fingers)
+        lengths=[f"{length:g}" for length in lengths], biases=biases, finger=f"{finger:g}", fingers=fingers)
 
 
 def parse_points(text, lengths, where):
