@@ -311,6 +311,40 @@ n0 + 3 contains. Its PCE at 27 C is above the 20 % of row pce at ss and fs,
 where the reference reads 15.2 % and 13.5 %, but that PCE is taken at an
 output below 1.2 V.
 
+The W rule sets a starting point, not an optimum. With the capacitors
+kept, the cut's W halved (6 fingers) and doubled (24 fingers) gave these
+figures on the schematic at 27 C (``doc/studies/firstcut/run.py --widths``,
+``doc/studies/firstcut/steady-widths.csv``).
+
+.. list-table::
+   :header-rows: 1
+
+   * - W (um)
+     - VOUT tt (V)
+     - PCE tt (%)
+     - VOUT fs (V)
+     - PCE fs (%)
+   * - 26.79
+     - 1.1467
+     - 30.37
+     - 1.0042
+     - 26.56
+   * - 53.58
+     - 1.2615
+     - 33.42
+     - 1.1124
+     - 29.42
+   * - 107.16
+     - 1.3513
+     - 35.98
+     - 1.1941
+     - 31.71
+
+The wider device lowers each diode's drop faster than its capacitance costs
+at this size, so W is a lever for the refinement, which must judge it on
+the extracted layout, where the wider cell also leaves less room for the
+capacitors.
+
 Other variants
 --------------
 

@@ -3,7 +3,8 @@
 With --corners, the first cut's extracted netlist at the points where rows vout and pce are worst instead.
 With --traditional, the traditional first cut of the same request (build/firstcut/cut_traditional.json, written by
 argrectsizer size --variant traditional) on its schematic at tt 27 C, which tests the chain threshold of a chain
-with every body on VSS. With --zero-traditional, the same cell from zero, which its 16 stages need.
+with every body on VSS. With --zero-traditional, the same cell from zero, which its 16 stages need. With --widths, the first cut's W
+halved and doubled on its schematic at tt and fs 27 C, two runs at once.
 
 Study script, not project code. It runs the tool's own steady bench (argrectsizer.bench.run_steady, with the
 well junctions on the body terminals of the netlist that it simulates), four ngspice runs at once, each in its
@@ -68,7 +69,46 @@ def zero_traditional():
           f"windows; wrote {path}", flush=True)
 
 
+def widths():
+    """The first cut's W halved and doubled (6 and 24 fingers) at tt and fs 27 C on the schematic, capacitors kept."""
+    from argrectsizer import netlist
+
+    cut = design.load("designs/sizes/size_firstcut_gb.json")
+    jobs = []
+    for scale in (0.5, 1.0, 2.0):
+        record = design.to_dict(cut)
+        record["name"] = f"firstcut_w{scale:g}".replace(".", "p")
+        # scale the finger count, so that the fingers keep their width
+        for device in record["devices"]:
+            device["w_um"] = round(device["w_um"] * scale, 6)
+            device["fingers"] = round(device["fingers"] * scale)
+        built = design.from_dict(record)
+        path = OUT / "widths" / f"{built.name}.spice"
+        path.parent.mkdir(parents=True, exist_ok=True)
+        path.write_text(netlist.render(built))
+        jobs += [(built, path, corner) for corner in ("tt", "fs")]
+
+    def run(job):
+        built, path, corner = job
+        row = bench.run_steady(built, path, corners.corner(corner, 27.0), OUT / "widths" / f"{built.name}_{corner}")
+        print(f"{built.name} schematic {corner} 27 C: VOUT {row.vout:.4f} V, PCE {row.pce:.2f} %", flush=True)
+        return built, row
+
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        results = list(pool.map(run, jobs))
+    path = Path(__file__).with_name("steady-widths.csv")
+    with path.open("w", newline="") as file:
+        writer = csv.writer(file)
+        writer.writerow(["cell", "w_um", *bench.COLUMNS])
+        for built, row in results:
+            writer.writerow([built.name, f"{built.devices[0].w_um:g}", *bench.row_values(row).values()])
+    print(f"wrote {path}")
+
+
 def main():
+    if "--widths" in sys.argv:
+        widths()
+        return
     if "--zero-traditional" in sys.argv:
         zero_traditional()
         return
