@@ -121,3 +121,22 @@ def test_extra_models_are_the_ones_signoff_includes():
     config = tomllib.loads((HERE.parent / "signoff" / "rect900.toml").read_text())
     included = [path.replace("$PDK_ROOT/", "") for path in config["spice"]["include"]]
     assert included == [f"{corners.KIT}/{name}" for name in corners.EXTRA_MODELS]
+
+
+def test_row_temperatures_of_row_vout():
+    assert corners.row_temperatures("vout", LIMITS) == [-40.0, 27.0, 85.0]
+
+
+@pytest.mark.parametrize("rows, pattern", [
+    ('[[spec]]\nname = "pce"\nat = {temp = [27]}\n', r"no row vout$"),
+    ('[[spec]]\nname = "vout"\n', r"row vout names no temperatures in at$"),
+    ('[[spec]]\nname = "vout"\nat = {temp = []}\n', r"row vout names no temperatures in at$"),
+    ('[[spec]]\nname = "vout"\nat = {temp = [-40, "hot"]}\n', r"row vout: temp = 'hot' is not a number$"),
+    ('[[spec]]\nname = "vout"\nat = {temp = [-40, true]}\n', r"row vout: temp = True is not a number$"),
+    ('[[spec]\nname = "vout"\n', r"limits\.toml: "),
+])
+def test_row_temperatures_refusals(tmp_path, rows, pattern):
+    path = tmp_path / "row.limits.toml"
+    path.write_text(rows)
+    with pytest.raises(CornerError, match=pattern):
+        corners.row_temperatures("vout", path)

@@ -9,6 +9,7 @@ import pytest
 
 from argrectsizer import corners, design, firstcut
 from argrectsizer.cli import main
+from argrectsizer.ngspice import NgspiceError
 
 ROOT = Path(__file__).resolve().parents[1]
 REFERENCE = ROOT / "designs" / "sizes" / "size_firstcut_gb.json"
@@ -151,3 +152,15 @@ def test_fixed_stage_count_below_the_target_is_written_with_a_warning(tmp_path, 
     assert design.load(out).stages == 2
     assert "warning: equation (2) gives" in printed and "at the 2 stages asked for" in printed
     assert "at the 2 stages asked for" in design.load(out).notes
+
+
+@needs_ngspice
+def test_transfer_sweep_does_not_read_an_older_sweep(tmp_path):
+    # a sweep left in the folder must not stand in for a run whose deck fails (0.1 um fingers have no model bin)
+    folder = tmp_path / "transfer"
+    folder.mkdir()
+    (folder / "transfer.txt").write_text("0.40 1e-7\n0.45 1e-6\n0.50 3e-6\n0.55 4e-6\n0.60 4.5e-6\n")
+    with pytest.raises(NgspiceError, match="could not find a valid modelname") as caught:
+        firstcut.transfer_threshold(corners.corner("tt"), 0.35, 0.1, 8, 0.0, folder)
+    assert not (folder / "transfer.txt").exists()
+    print(f"refused: {caught.value}")

@@ -70,15 +70,19 @@ def _corner(entry, index):
     return Corner(name, entry["process"], vdd, temp, passives["res"], passives["cap"])
 
 
-def load(path=LIMITS):
-    path = Path(path)
+def _read(path):
     try:
         with path.open("rb") as file:
-            table = tomllib.load(file)
+            return tomllib.load(file)
     except FileNotFoundError:
         raise CornerError(f"{path}: missing") from None
     except (OSError, UnicodeDecodeError, tomllib.TOMLDecodeError) as error:
         raise CornerError(f"{path}: {str(error).splitlines()[0]}") from None
+
+
+def load(path=LIMITS):
+    path = Path(path)
+    table = _read(path)
     entries = table.get("corner")
     if not isinstance(entries, list) or not entries:
         raise CornerError(f"{path}: corner missing, expected [[corner]] tables")
@@ -89,6 +93,21 @@ def load(path=LIMITS):
             raise CornerError(f"corner {corner.name}: name given twice in {path}")
         found[corner.name] = corner
     return found
+
+
+def row_temperatures(row, path=LIMITS):
+    """Temperatures that a row of the limits file names in its at table."""
+    path = Path(path)
+    rows = [entry for entry in _read(path).get("spec", []) if isinstance(entry, dict) and entry.get("name") == row]
+    if not rows:
+        raise CornerError(f"{path}: no row {row}")
+    temps = rows[0].get("at", {}).get("temp") if isinstance(rows[0].get("at"), dict) else None
+    if not isinstance(temps, list) or not temps:
+        raise CornerError(f"{path}: row {row} names no temperatures in at")
+    for temp in temps:
+        if isinstance(temp, bool) or not isinstance(temp, (int, float)) or not math.isfinite(temp):
+            raise CornerError(f"{path}: row {row}: temp = {temp!r} is not a number")
+    return [float(temp) for temp in temps]
 
 
 def corner(name, temp=None, path=LIMITS):

@@ -3,7 +3,7 @@
 import math
 import re
 import tempfile
-from dataclasses import dataclass, field
+from dataclasses import dataclass, field, replace
 from pathlib import Path
 
 import numpy as np
@@ -40,7 +40,6 @@ TRANSFER_STEP = 0.001
 TRANSFER_MAX = 1.2
 
 POINT = re.compile(r"point l=(\S+) vsb=(\S+) vgs=(\S*) vth=(\S*) gmid=(\S*)")
-NUMBER = re.compile(r"[+-]?(?:\d+\.?\d*|\.\d+)(?:[eE][+-]?\d+)?")
 
 # side of the square that the first cut fills, 2 um inside the 150 um of rows width and height of rect900
 SIDE_UM = 148.0
@@ -255,15 +254,12 @@ def parse_points(text, lengths, where):
         match = POINT.search(line)
         if not match:
             continue
-        values = []
-        for text_value in match.group(3, 4, 5):
-            if not NUMBER.fullmatch(text_value) or not math.isfinite(float(text_value)):
-                raise FirstCutError(f"{where}: garbled operating point '{line.strip()}'")
-            values.append(float(text_value))
-        if not NUMBER.fullmatch(match[1]) or not (match[2] == "gate" or NUMBER.fullmatch(match[2])):
+        fields = [match[1], *match.group(3, 4, 5)] + ([] if match[2] == "gate" else [match[2]])
+        if not all(ngspice.NUMBER.fullmatch(text) and math.isfinite(float(text)) for text in fields):
             raise FirstCutError(f"{where}: garbled operating point '{line.strip()}'")
         l_um = float(match[1])
         vsb = "gate" if match[2] == "gate" else float(match[2])
+        values = [float(text) for text in match.group(3, 4, 5)]
         key = (round(l_um, 6), vsb)
         if key in found:
             raise FirstCutError(f"{where}: operating point at L = {l_um:g} um, VSB = {match[2]} given twice")
@@ -289,8 +285,13 @@ def transfer_threshold(corner, length, finger, fingers, vsb, folder):
         model=MODEL, version=__version__, header=corners.header(corner, "transfer"), finger=f"{finger:g}",
         fingers=fingers, length=f"{length:g}", vds=TRANSFER_VDS, vsb=f"{vsb:g}", body=f"{-vsb:g}",
         vmax=TRANSFER_MAX, vstep=TRANSFER_STEP)
-    ngspice.run(text, folder, usage=())
-    return extrapolated(Path(folder) / "transfer.txt", TRANSFER_VDS)
+    # clear the sweep of an earlier run, so that a run that stops early can't be read as this one
+    sweep = Path(folder) / "transfer.txt"
+    sweep.unlink(missing_ok=True)
+    result = ngspice.run(text, folder, usage=())
+    if "transfer done" not in (result.folder / "run.log").read_text(errors="replace"):
+        raise FirstCutError(f"{result.folder / 'run.log'}: the transfer sweep did not reach its end")
+    return extrapolated(sweep, TRANSFER_VDS)
 
 
 def extrapolated(path, vds):
@@ -345,19 +346,8 @@ def fill(build, side_um):
 
 def corner_points(limits):
     """The corner points of row vout: each corner at each temperature of the row."""
-    import tomllib
-
-    found = corners.load(limits)
-    try:
-        with Path(limits).open("rb") as file:
-            table = tomllib.load(file)
-    except (OSError, tomllib.TOMLDecodeError) as error:
-        raise FirstCutError(f"{limits}: {error}") from None
-    rows = [row for row in table.get("spec", []) if isinstance(row, dict) and row.get("name") == "vout"]
-    temps = rows[0].get("at", {}).get("temp") if rows else None
-    if not isinstance(temps, list) or not temps:
-        raise FirstCutError(f"{limits}: row vout names no temperatures in at")
-    return [corners.corner(name, temp, limits) for name in found for temp in temps]
+    temps = corners.row_temperatures("vout", limits)
+    return [replace(corner, temp=temp) for corner in corners.load(limits).values() for temp in temps]
 
 
 def build_design(name, request, variant, stages, l_um, fingers, finger_um, caps, notes):
@@ -455,8 +445,6 @@ def judge_corner(point, length, request, stages):
 
 
 def _as_variant(request, variant):
-    from dataclasses import replace
-
     return replace(request, variant=LONG_NAMES[variant])
 
 
