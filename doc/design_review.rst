@@ -73,14 +73,14 @@ for this page.
      - Unit cases in which ss thresholds above Vin give a finite range or
        the named error, ``trad`` and ``dc`` get a first cut, and the range
        contains n0 - 1.
-     - covered in part: ``size`` takes its first cut at tt 27 C with the
-       threshold at the load current and each device's own body bias, names
-       each corner point where the amplitude is at or below the threshold,
-       and stops with an error that names ``stages`` where no count up to
-       32 reaches the target (``tests/test_firstcut.py``,
-       ``tests/test_size.py``, page *First cut*). The traditional and
-       dc-bulk variants get a first cut. The range of n0 - 3 to n0 + 3
-       waits for the optimiser
+     - covered in part: ``size`` takes the threshold at the load current
+       and each device's own body bias at every corner point of row vout,
+       and n0 at the worst of them (D25). It names each point where the
+       amplitude is at or below the threshold, and stops with an error that
+       names ``stages`` where no count up to 32 reaches the target at any
+       point (``tests/test_firstcut.py``, ``tests/test_size.py``, page
+       *First cut*). The traditional and dc-bulk variants get a first cut.
+       The range of n0 - 3 to n0 + 3 waits for the optimiser
    * - D4
      - The ``cap_tenth`` rerun of ``tran`` probed inner p-well nets for
        ``pw_fwd_mv``. A layout fault leaves only the top cell's labels, so
@@ -525,3 +525,60 @@ for it.
        the page *Well junctions*, and the post script
        ``python3 -m argrectsizer.wells`` fails a run whose junction node is
        missing from the netlist that it simulated
+
+Review of the third change
+--------------------------
+
+A fourth review read the plan after the first cut of ``size`` landed and
+found five cases (D21 to D25). The three that concern the commands as you
+call them are listed here. D22 belongs to the sizing study and D24, a design
+of your own judged by ``signoff``, to the issue that builds
+``argrectsizer signoff STEM``, and both wait for them.
+
+.. list-table:: Findings of the fourth review that the commands answer
+   :header-rows: 1
+   :widths: 5 30 8 27 22 8
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix in the design
+     - Test or run
+     - Status
+   * - D21
+     - ``bench build/r900.json --corners tt,ss,ff,sf,fs --temps -40,27,85``
+       stopped in the parser, because argparse takes ``-40,27,85`` for an
+       option.
+     - high
+     - The word after ``--corners`` and ``--temps`` is passed through as
+       the option's value, and both take comma lists. An empty entry, an
+       unknown corner or a garbled temperature stops in one line that names
+       the option.
+     - ``tests/test_cli.py`` runs that exact line and the refusals.
+     - covered
+   * - D23
+     - ``bench`` found the reduced netlist by cell name alone, so a design
+       re-sized in place was reported with the old layout's figures.
+     - high
+     - The schematic carries a sha256 of the design file's fields in its
+       header, ``python -m argrectsizer.reduce`` keeps that line, and
+       ``bench`` refuses a netlist with another hash or none in one line.
+     - ``tests/test_cli.py`` edits one Cc after its reduced netlist was made
+       and expects the refusal, for the runs and for the sign-off deck;
+       ``tests/test_reduce.py`` checks that the hash is kept.
+     - covered
+   * - D25
+     - With the worst-point rule, ``size --variant traditional --stages
+       auto`` leaves the five -40 C points out of n0, and near the amplitude
+       n0 grows without bound.
+     - high
+     - With ``--stages auto``, a corner point that no L reaches makes
+       ``size`` write the cut of the other points with the shortfall in its
+       notes and stop with one line that names the row, the point, the
+       threshold and the amplitude. A given count warns and goes on.
+     - Cases 1 mV below and above the amplitude, under ``auto`` and a given
+       count (``tests/test_firstcut.py``, ``tests/test_size.py``), and
+       ``size --variant traditional --stages auto`` on the reference
+       request, which stops at fs -40 C (page *First cut*).
+     - covered for the first cut; the refinement's range and the footprint
+       rejection wait for the optimiser

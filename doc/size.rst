@@ -46,20 +46,22 @@ refinement on the extracted layout is a later step.
      - side of the square that the cell fills in um, 2 um inside the
        150 um of rows width and height
    * - ``--limits``
-     - ``signoff/rect900.limits.toml``
-     - limits file whose corners and row vout temperatures the cut checks
+     - the packaged copy of ``signoff/rect900.limits.toml``
+     - limits file whose corners and row vout temperatures set the cut
    * - ``--runs``
      - a temporary folder
      - folder that keeps the threshold runs
 
-A request that can't be used stops with one line that names the field and
-exit status 2, and nothing is written: a unit that can't be read, a zero,
-negative or non-finite value, an unknown variant, a stage count above 32,
-an output path in a missing folder, and a target that no stage count up to
-32 reaches by equation (2) at tt 27 C. The design file records the request
-and, in its notes, the command, the threshold model and the chosen sizes.
-``size`` also prints the threshold model over L and the thresholds at the
-corner points. The first cut of the reference request is committed as
+``size`` runs from any folder. Its corners and row temperatures come with
+the package, and the paths that you give are taken from your working
+folder. A request that can't be used stops with one line that names the
+field and exit status 2, and nothing is written: a unit that can't be read,
+a zero, negative or non-finite value, an unknown variant, a stage count
+above 32, a missing limits file, an output path in a missing folder, and a
+target that no stage count up to 32 reaches by equation (2) at any corner
+point of row vout. The design file records the request and, in its notes,
+the command, the threshold model and the chosen sizes. ``size`` also prints
+the threshold model over L and equation (2) at every corner point. The first cut of the reference request is committed as
 ``designs/sizes/size_firstcut_gb.json`` (``make firstcut``), and every
 ``signoff run`` draws it and judges it in drc, lvs and pex with the spread
 of sizes. A test runs ``size`` again and fails if the committed file
@@ -69,9 +71,11 @@ Threshold model
 ---------------
 
 The threshold comes from the kit's own operating points. One ngspice run
-(one thread, own folder) at tt 27 C holds a diode-connected
-``nfet_01v8_lvt`` at the load current, VOUT / load, for each L of 0.15,
-0.18, 0.25, 0.35 and 0.5 um. The device's body is held at eight
+(one thread, own folder) at each corner point of row vout, five corners at
+-40, 27 and 85 C, holds a diode-connected ``nfet_01v8_lvt`` at the load
+current, VOUT / load, for each L of 0.15, 0.18, 0.25, 0.35 and 0.5 um. The
+fifteen runs go four at once and take about 20 s in all for the reference
+request. The device's body is held at eight
 source-to-body voltages from -0.3 V (forward) to 1.2 V, and a second device
 has its body on its gate, as gate-bulk ties it. The run reads the model's
 ``vth`` and gm/ID at each point. Equation (3),
@@ -104,12 +108,14 @@ stage k near ``v<k-1>`` and M2 near ``v<k>``, with ``v<k>`` = k VOUT / n.
      - -VGS (its body is its drain and gate)
      - VOUT / n
 
-The chain threshold is the mean of equation (3) over the 2 n devices, and
-n0 is the smallest n for which equation (2), VOUT = 2 n (Vin - Vth), reaches
-the target with it. With the body at the source (VSB = 0), as equation (2)
-is written for one device, the traditional variant would need far fewer
-stages, so ``size`` prints that count beside the chain's for a traditional
-request.
+The chain threshold is the mean of equation (3) over the 2 n devices. At
+each corner point, equation (2), VOUT = 2 n (Vin - Vth), with that
+threshold gives the least stage count that reaches the target, and n0 of an
+L is the largest of these over the fifteen points, so the point with the
+highest chain threshold sets it. With the body at the source (VSB = 0), as
+equation (2) is written for one device, the traditional variant would need
+far fewer stages, so ``size`` prints that count at tt 27 C beside the
+chain's for a traditional request.
 
 At one point the fit is checked against a hand calculation and a second
 simulation (``tests/test_size.py``, tt 27 C, L = 0.35 um, 8 fingers of 5 um
@@ -127,19 +133,21 @@ Sizes
 -----
 
 L is a choice of the cut, because the model's threshold falls with longer
-L. ``size`` takes the L with the least n0 and, among equal counts, the
-shorter one, which keeps the gate area down. With a fixed ``--stages`` it
-takes the L with the least chain threshold.
+L. ``size`` takes the L with the least n0 at the worst corner point and,
+among equal counts, the shorter one, which keeps the gate area down. With a
+fixed ``--stages`` it takes the L whose highest chain threshold over the
+corner points is least.
 
 W is set so that the device passes its conduction peak at a drop equal to
 its threshold, which is what equation (2) assumes. A diode in weak
 inversion that averages the load current I under a sine of amplitude Vin
 peaks at I sqrt(2 pi Vin / (n Ut)), and its current grows by e every n Ut
 of gate drive, with n Ut = ID / gm at the operating point. The operating
-point's width is scaled by these two factors. The width is split into an
-even number of fingers of at most 5 um, rounded up on the 5 nm grid. The
-threshold runs are repeated on the new device until the next width lies
-within 2 % of the last, at most three passes. If it still moves, the cut
+point's width is scaled by these two factors, at tt 27 C. The width is
+split into an even number of fingers of at most 5 um, rounded up on the
+5 nm grid. The threshold runs at all corner points are repeated on the new
+device until the next width lies within 2 % of the last, at most three
+passes. If it still moves, the cut
 keeps the device whose thresholds it used and says so.
 
 Cc and Cs are equal, each a ``cap_mim_m3_2`` stacked over a
@@ -153,13 +161,23 @@ gate-bulk twin, and ``layout`` refuses the dc-bulk file in one line.
 Corner points
 -------------
 
-The cut is made at tt, because at the slow cold corners the threshold lies
-close to or above the amplitude (design review D3). ``size`` then runs the
-operating points of the chosen device at every corner point of row vout
-(five corners at -40, 27 and 85 C), fits equation (3) again and prints the
-chain threshold and the stage count of equation (2) there. Where the
-amplitude is at or below the chain threshold, it says so in a warning and
-in the design file's notes.
+An earlier cut was made at tt 27 C alone, because at the slow cold corners
+the threshold lies close to or above the amplitude (design review D3). It
+gave 3 stages for the reference request, while its own table of the corner
+points asked for 5 at fs and ss -40 C, and the extracted cut read 0.91 V at
+fs -40 C. The cut is therefore taken at the worst point. ``size`` prints
+equation (2) at every corner point for the chosen L and marks the point
+that sets n0.
+
+Where the amplitude is at or below the chain threshold at a point for every
+L, or the threshold lies so close to it that no count up to 32 reaches the
+target, that point is left out of n0. With ``--stages auto``, ``size`` then
+writes the cut of the other points, with each such point and its shortfall
+in the design file's notes, and stops with one line that names the row, the
+point, the threshold and the amplitude, exit status 2, because every
+refinement trial would miss that point too. With a stage count given, it
+warns and goes on. A point where the amplitude is at or below the threshold
+is named in a warning and in the notes either way.
 
 Paper figures
 -------------
@@ -178,7 +196,9 @@ First cut of the reference request
 
 ``make firstcut`` (``size --load 400k --vout 1.2 --freq 900e6 --variant
 gate-bulk --stages auto``) gave these figures. The printed report of the same
-request is kept in ``doc/studies/firstcut/gate-bulk.txt``.
+request is kept in ``doc/studies/firstcut/gate-bulk.txt``. The fits are
+those at tt 27 C, and the chain threshold is the one at the point that sets
+n0 for each L.
 
 .. list-table::
    :header-rows: 1
@@ -189,7 +209,8 @@ request is kept in ``doc/studies/firstcut/gate-bulk.txt``.
      - phi_s (V)
      - Fit rms (mV)
      - Vth, body on gate (V)
-     - Chain Vth (V)
+     - Worst point
+     - Chain Vth there (V)
      - n0
    * - 0.15
      - 0.5926
@@ -197,123 +218,129 @@ request is kept in ``doc/studies/firstcut/gate-bulk.txt``.
      - 0.2162
      - 2.39
      - 0.5245
-     - 0.5228
-     - 5
+     - fs -40 C
+     - 0.6276
+     - 27
    * - 0.18
      - 0.5754
      - 0.2216
      - 0.2268
      - 2.25
      - 0.4930
-     - 0.4911
-     - 4
+     - fs -40 C
+     - 0.5940
+     - 11
    * - 0.25
      - 0.5736
      - 0.2673
      - 0.2521
      - 1.39
      - 0.4882
-     - 0.4869
-     - 4
+     - fs -40 C
+     - 0.5695
+     - 8
    * - 0.35
      - 0.5372
      - 0.3000
      - 0.2970
      - 0.68
      - 0.4572
-     - 0.4565
-     - 4
+     - fs -40 C
+     - 0.5359
+     - 6
    * - 0.5
      - 0.5182
      - 0.3129
      - 0.3310
      - 0.39
      - 0.4407
-     - 0.4403
-     - 3
+     - fs -40 C
+     - 0.5189
+     - 5
 
-The cut is 3 stages at L = 0.5 um, for which equation (2) gives 1.258 V,
-with W = 53.58 um in 12 fingers of 4.465 um and Cc = Cs = 46.85 x 64.27 um
-stacked (12.0 pF at the nominal 2 fF/um2 a layer) in a 147.99 um square.
-Equation (2) gives 5 stages at ss and fs -40 C and 4 at ss and fs 27 C, and
-no corner point puts the gate-bulk threshold above the amplitude.
+The cut is 5 stages at L = 0.5 um, set by fs -40 C, where equation (2) gives
+1.311 V. W = 53.58 um in 12 fingers of 4.465 um, and Cc = Cs = 7.04 pF
+stacked, in a 147.97 by 147.99 um cell. Equation (2) asks for 5 stages at
+ss -40 C as well, for 4 at the other -40 C points and at ss and fs 27 C, and
+for 3 at the rest, and no corner point puts the gate-bulk threshold above
+the amplitude. The earlier
+cut at tt 27 C alone (commit eceb125) took 3 stages at the same L and W with
+Cc = Cs = 12.04 pF.
 
-The steady bench of the package (``argrectsizer.bench.run_steady``, with
-the well junctions) ran the cut and the current reference at tt 27 C on
-their schematics and on their reduced extracted netlists
-(``doc/studies/firstcut/run.py``, ``doc/studies/firstcut/steady.csv``).
-The reference's extracted figures are the same as those of its sign-off
-run.
+``argrectsizer bench`` ran the cut at the worst points of rows vout and pce,
+on its reduced extracted netlist from the project root and on its schematic
+from a folder without ``build/reduced``, four runs at once:
 
-.. list-table::
-   :header-rows: 1
+.. code-block:: sh
 
-   * - Cell
-     - Stages, W, L
-     - Netlist
-     - VOUT tt 27 C (V)
-     - PCE tt 27 C (%)
-     - Input power (uW)
-   * - ``size_firstcut_gb``
-     - 3, 53.58 um, 0.5 um
-     - schematic
-     - 1.2615
-     - 33.42
-     - 11.90
-   * - ``size_firstcut_gb``
-     - 3, 53.58 um, 0.5 um
-     - extracted, reduced
-     - 1.2425
-     - 26.21
-     - 14.73
-   * - ``rect900_gb``
-     - 8, 40 um, 0.15 um
-     - schematic
-     - 2.2540
-     - 22.89
-     - 55.48
-   * - ``rect900_gb``
-     - 8, 40 um, 0.15 um
-     - extracted, reduced
-     - 2.1616
-     - 19.75
-     - 59.15
+   argrectsizer bench designs/sizes/size_firstcut_gb.json --corners fs,ss --temps -40,27
 
-Equation (2) predicted the cut's VOUT at tt 27 C within 4 mV on the
-schematic and 16 mV on the extracted netlist. The same runs on the extracted
-netlist at the worst points of rows vout and pce
-(``doc/studies/firstcut/run.py --corners``,
-``doc/studies/firstcut/steady-corners.csv``) show what the refinement must
-mend.
+The tables are ``doc/studies/firstcut/bench-worst-extracted.csv`` and
+``bench-worst-schematic.csv``. The 3-stage figures are those of
+``doc/studies/firstcut/run.py --corners`` at commit eceb125
+(``doc/studies/firstcut/steady-corners.csv``), on the same steady bench with
+the well junctions.
 
 .. list-table::
    :header-rows: 1
 
    * - Point
-     - VOUT (V)
+     - 5 stages, extracted: VOUT (V)
+     - PCE (%)
+     - 5 stages, schematic: VOUT (V)
+     - PCE (%)
+     - 3 stages, extracted: VOUT (V)
      - PCE (%)
    * - fs -40 C
+     - 1.3005
+     - 16.08
+     - 1.3483
+     - 21.64
      - 0.9096
      - 16.64
    * - ss -40 C
+     - 1.3520
+     - 17.34
+     - 1.4048
+     - 22.60
      - 0.9461
      - 18.13
    * - fs 27 C
+     - 1.5771
+     - 20.01
+     - 1.6246
+     - 26.27
      - 1.0940
      - 20.55
    * - ss 27 C
+     - 1.6284
+     - 21.36
+     - 1.6809
+     - 27.30
      - 1.1300
      - 22.15
 
-At the load point the cut misses 1.2 V at every one of these, so row vout
-needs more stages than n0, which the refinement's range of n0 - 3 to
-n0 + 3 contains. Its PCE at 27 C is above the 20 % of row pce at ss and fs,
-where the reference reads 15.2 % and 13.5 %, but that PCE is taken at an
-output below 1.2 V.
+Extracted, the 5-stage cut holds 1.2 V at both -40 C points, 100 mV above
+the target at fs -40 C, where equation (2) predicted 1.311 V. At 27 C its
+PCE lies above the 20 % of row pce at ss and meets it at fs by 0.01 points,
+a margin below the spread of the steady bench against runs from zero, so
+this is no sign-off claim. The 3-stage cut read a similar PCE at an output
+below 1.2 V. ``size_firstcut_gb`` is judged in drc, lvs and pex only, and
+the reference cell of rows vout and pce is still ``rect900_gb``, which the
+refinement replaces.
 
-The W rule sets a starting point, not an optimum. With the capacitors
-kept, the cut's W halved (6 fingers) and doubled (24 fingers) gave these
-figures on the schematic at 27 C (``doc/studies/firstcut/run.py --widths``,
+Before layout, ``bench`` runs the schematic with the junction lines on the
+body nets. At tt 27 C it read 1.8748 V and 30.32 % on the schematic and
+1.8251 V and 25.21 % on the extracted netlist
+(``doc/studies/firstcut/bench-tt.csv``), with an input power of 28.98 uW
+against 33.03 uW. At the four worst points the schematic read 48 to 53 mV
+and 5.3 to 6.3 points high. A figure of ``bench`` before layout therefore
+says little about row pce, and the refinement judges its trials extracted.
+
+The W rule sets a starting point, not an optimum. With the capacitors of
+the 3-stage cut kept, its W halved (6 fingers) and doubled (24 fingers)
+gave these figures on the schematic at 27 C at commit eceb125
+(``doc/studies/firstcut/run.py --widths``,
 ``doc/studies/firstcut/steady-widths.csv``).
 
 .. list-table::
@@ -350,17 +377,25 @@ Other variants
 
 The same request gives a design file for each variant, and the printed
 reports are kept in ``doc/studies/firstcut/traditional.txt`` and
-``dc-bulk.txt``. The traditional cut
-needs 16 stages at L = 0.5 um (chain threshold 0.612 V), whose devices alone
-make a cell 395.6 um wide, and the amplitude lies at or below its threshold
-at tt, ss and fs -40 C, so ``size`` warns of both. With the body at the
-source it would need 5. The dc-bulk cut is 5 stages at L = 0.35 um (chain
-threshold 0.516 V) with W = 36.8 um in 8 fingers, and its M2 devices carry
-one stage of reverse body bias. Neither is drawn or judged in
-``signoff run``.
+``dc-bulk.txt``. The dc-bulk cut is 9 stages at L = 0.5 um, set by fs -40 C
+(chain threshold 0.577 V), with W = 53.58 um in 12 fingers. Its M2 devices
+carry one stage of reverse body bias, and its devices alone make a cell
+253.37 um wide, so ``size`` warns of the overrun. It is not drawn.
 
-The traditional cut tests the chain threshold. Its schematic ran from zero
-at tt 27 C (``doc/studies/firstcut/run.py --zero-traditional``,
+The traditional threshold lies above the 0.65 V amplitude at tt, ss and fs
+-40 C (0.666, 0.690 and 0.702 V at L = 0.5 um), and at ss and fs 27 C and
+ff -40 C it lies so close below it that no count up to 32 reaches 1.2 V.
+``size --variant traditional --stages auto`` therefore writes the cut of the
+other nine points, 30 stages at L = 0.5 um set by sf -40 C, with the six
+points and their shortfall in its notes, and stops with exit status 2 at fs
+-40 C (design review D25). ``rect900_trad``, which row margin compares at
+equal size, is the gate-bulk design with the traditional body nets and is
+never sized by itself. With the body at the source it would need 5 stages at
+tt 27 C.
+
+The traditional chain threshold was tested at commit eceb125 on the
+16-stage cut that the tt-only rule gave. Its schematic ran from zero at
+tt 27 C (``doc/studies/firstcut/run.py --zero-traditional``,
 ``doc/studies/firstcut/zero-traditional.csv``) to 1.1182 V after 124
 windows of 270 periods, when two windows agreed within 0.1 mV, and it was
 still rising by about 0.1 mV a window. Equation (2) with the chain threshold

@@ -110,3 +110,66 @@ def test_run_from_zero_refuses_a_least_past_its_length():
     bench.from_zero(design.load(REFERENCE), 2700, least=2700)
     with pytest.raises(BenchError, match="least: 2970 periods is longer than the run of 2700"):
         bench.from_zero(design.load(REFERENCE), 2700, least=2970)
+
+
+# the request sets the runs
+
+
+def with_request(path, **fields):
+    built = design.load(path)
+    built.request = {**built.request, **fields}
+    return design.from_dict(design.to_dict(built))
+
+
+def test_deck_takes_the_amplitude_and_frequency_of_the_request():
+    deck = bench.steady(with_request(SMALL, amplitude="0.55", freq="2.4g", cload="5p", load="600k"))
+    lines = [line.strip() for line in deck.splitlines()]
+    assert f"vrf rf 0 sin(0 0.55 {2.4e9:.9g})" in lines
+    assert f"let step = {1 / 2.4e9 / 20:.9g}" in lines
+    assert "cload vout 0 5e-12" in lines and "alter rload = 600000" in lines
+    assert "sin(0 0.65 " not in deck
+    zero = bench.from_zero(with_request(SMALL, amplitude="0.55"), 540)
+    assert "vrf rf 0 sin(0 0.55 900000000)" in zero
+
+
+def test_own_run_holds_the_target_of_the_request(tmp_path, monkeypatch):
+    # the tool's own corner deck starts the hold at the request's target, not at the limits file's vdd
+    netlist = tmp_path / "cell.spice"
+    netlist.write_text(schematic.render(design.load(SMALL)))
+    decks = []
+
+    def run(deck, folder, **options):
+        decks.append(deck)
+        raise ngspice.NgspiceError("stopped by the test")
+
+    monkeypatch.setattr(ngspice, "run", run)
+    with pytest.raises(ngspice.NgspiceError):
+        bench.run_steady(with_request(SMALL, vout="1.5"), netlist, corners.corner("tt", 27), tmp_path / "run")
+    assert "\n.param vdd=1.5\n" in decks[0] and ".param vdd=1.2" not in decks[0]
+
+
+# the reduced netlist of the design file as it stands
+
+
+def test_netlist_of_the_design_as_it_stands_passes(tmp_path):
+    built = design.load(SMALL)
+    path = schematic.write(built, tmp_path / "cell.spice")
+    bench.check_source(built, path)
+
+
+def test_netlist_of_an_edited_capacitor_is_refused(tmp_path):
+    built = design.load(SMALL)
+    path = schematic.write(built, tmp_path / "cell.spice")
+    built.capacitor("cc1").w_um += 1.0
+    with pytest.raises(BenchError, match=r"cell\.spice: made from another design file than size_gb_n2_w10's"):
+        bench.check_source(built, path)
+
+
+def test_netlist_without_a_hash_is_refused(tmp_path):
+    path = tmp_path / "cell.spice"
+    path.write_text("\n".join(line for line in schematic.render(design.load(SMALL)).splitlines()
+                              if not line.startswith("* design sha256")))
+    with pytest.raises(BenchError, match="carries no design hash"):
+        bench.check_source(design.load(SMALL), path)
+    with pytest.raises(BenchError, match="can't read"):
+        bench.check_source(design.load(SMALL), tmp_path / "none.spice")

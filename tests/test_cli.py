@@ -172,3 +172,145 @@ def test_python_module(tmp_path):
                             env=environment, cwd=tmp_path)
     assert result.returncode == 2
     assert "not part of release" in result.stderr
+
+
+# bench as the README calls it
+
+
+@pytest.fixture
+def captured(monkeypatch):
+    # stand in for the runs, keeping what bench asked for
+    from argrectsizer import bench
+
+    asked = {}
+
+    def run_points(built, netlist, points, out, workers=None, kind="extracted"):
+        asked.update(design=built.name, netlist=Path(netlist), points=points, kind=kind)
+        return []
+
+    monkeypatch.setattr(bench, "run_points", run_points)
+    return asked
+
+
+def test_bench_takes_the_readme_line(tmp_path, monkeypatch, captured, capsys):
+    monkeypatch.chdir(tmp_path)
+    assert main(["bench", str(ROOT / "designs" / "rect900_gb.json"), "--corners", "tt,ss,ff,sf,fs",
+                 "--temps", "-40,27,85"]) == 0
+    points = [(point.name, point.temp) for point in captured["points"]]
+    assert points == [(name, temp) for name in ("tt", "ss", "ff", "sf", "fs") for temp in (-40.0, 27.0, 85.0)]
+    assert captured["kind"] == "schematic"
+    assert (tmp_path / "build" / "bench" / "rect900_gb" / "steady.md").read_text().startswith(
+        "steady bench of rect900_gb on its schematic netlist")
+
+
+@pytest.mark.parametrize("words, says", [
+    (["--temps", "-40,,85"], "--temps: entry 2 of '-40,,85' is empty"),
+    (["--temps", "cold"], "--temps: 'cold' in 'cold' is not a temperature in C"),
+    (["--temps", "-40,nan"], "--temps: 'nan' in '-40,nan' is not a temperature in C"),
+    (["--temps", ""], "--temps: entry 1 of '' is empty"),
+    (["--corners", "tt,nokit"], "--corners: 'nokit' is no corner of the limits"),
+    (["--corners", "tt,"], "--corners: entry 2 of 'tt,' is empty"),
+    (["--workers", "0"], "workers: 0 is below 1"),
+])
+def test_bench_refuses_a_bad_list_in_one_line(tmp_path, monkeypatch, captured, capsys, words, says):
+    monkeypatch.chdir(tmp_path)
+    assert main(["bench", str(ROOT / "designs" / "rect900_gb.json"), *words]) == 2
+    error = capsys.readouterr().err
+    assert error.count("\n") == 1 and error.startswith(f"argrectsizer: {says}")
+    assert captured == {} and list(tmp_path.iterdir()) == []
+
+
+def test_option_values_that_start_with_a_minus_sign():
+    from argrectsizer.cli import joined
+
+    assert joined(["bench", "d.json", "--temps", "-40,27", "--corners", "tt"]) == \
+        ["bench", "d.json", "--temps=-40,27", "--corners=tt"]
+    assert joined(["bench", "d.json", "--temps=-40"]) == ["bench", "d.json", "--temps=-40"]
+    assert joined(["bench", "--temps"]) == ["bench", "--temps"]
+
+
+def reduced_stand_in(built, path):
+    # the schematic with the title of a reduced netlist: the same nets, hash and body terminals
+    text = netlist_text(built).replace(f"* {built.name} schematic,", f"* {built.name} reduced extracted netlist,", 1)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(text)
+
+
+def netlist_text(built):
+    from argrectsizer import netlist
+    return netlist.render(built)
+
+
+def test_bench_takes_the_reduced_netlist_of_the_design(tmp_path, monkeypatch, captured):
+    monkeypatch.chdir(tmp_path)
+    built = design.load(ROOT / "designs" / "rect900_gb.json")
+    reduced_stand_in(built, tmp_path / "build" / "reduced" / "rect900_gb.spice")
+    assert main(["bench", str(ROOT / "designs" / "rect900_gb.json"), "--corners", "tt", "--temps", "27"]) == 0
+    assert captured["kind"] == "extracted"
+    assert captured["netlist"] == Path("build/reduced/rect900_gb.spice")
+
+
+def test_bench_refuses_the_netlist_of_an_edited_capacitor(tmp_path, monkeypatch, captured, capsys):
+    monkeypatch.chdir(tmp_path)
+    built = design.load(ROOT / "designs" / "rect900_gb.json")
+    reduced_stand_in(built, tmp_path / "build" / "reduced" / "rect900_gb.spice")
+
+    # one Cc edited after its reduced netlist was made
+    record = json.loads((ROOT / "designs" / "rect900_gb.json").read_text())
+    record["capacitors"][0]["w_um"] = round(record["capacitors"][0]["w_um"] / 2, 2)
+    edited = tmp_path / "rect900_gb.json"
+    edited.write_text(json.dumps(record, indent=2))
+    assert main(["bench", str(edited), "--corners", "tt", "--temps", "27"]) == 2
+    error = capsys.readouterr().err
+    assert error.count("\n") == 1
+    assert error.startswith("argrectsizer: build/reduced/rect900_gb.spice: made from another design file")
+    assert captured == {} and not (tmp_path / "build" / "bench").exists()
+
+    # the same refusal holds for the sign-off deck
+    assert main(["bench", str(edited), "--decks", str(tmp_path / "decks"),
+                 "--netlist", "build/reduced/rect900_gb.spice"]) == 2
+    assert "made from another design file" in capsys.readouterr().err and not (tmp_path / "decks").exists()
+
+
+# layout -o
+
+
+def stand_in_generator(monkeypatch):
+    class StandIn:
+        def write(self, gds_path):
+            Path(gds_path).write_bytes(b"stand-in")
+
+    def build(built):
+        return StandIn(), {"cell": built.name, "width_um": 120.5, "height_um": 98.25, "ports": {}}
+
+    monkeypatch.setitem(sys.modules, "argrectsizer.layout.assembly", types.SimpleNamespace(build=build))
+
+
+def test_layout_writes_beside_the_named_gds(tmp_path, monkeypatch, design_file, capsys):
+    stand_in_generator(monkeypatch)
+    monkeypatch.chdir(tmp_path)
+    (tmp_path / "out").mkdir()
+    assert main(["layout", str(design_file), "-o", "out/r900.gds"]) == 0
+    printed = capsys.readouterr().out.splitlines()
+    assert printed[:3] == ["wrote out/r900.spice", "wrote out/r900.gds", "wrote out/r900.pins.json"]
+    assert (tmp_path / "out" / "r900.gds").read_bytes() == b"stand-in"
+    assert (tmp_path / "out" / "r900.spice").read_text().startswith("* rect900_gb schematic")
+    assert json.loads((tmp_path / "out" / "r900.pins.json").read_text())["cell"] == "rect900_gb"
+
+
+@pytest.mark.parametrize("target, says", [("r900.oas", "-o: r900.oas does not end in .gds"),
+                                          ("missing/r900.gds", "-o: folder missing does not exist"),
+                                          ("folder.gds", "-o: folder.gds is a folder"),
+                                          ("rect900_gb.gds", "-o: rect900_gb.gds would write over the design file")])
+def test_layout_refuses_a_bad_gds_path(tmp_path, monkeypatch, capsys, target, says):
+    stand_in_generator(monkeypatch)
+    monkeypatch.chdir(tmp_path)
+    (tmp_path / "folder.gds").mkdir()
+    # a design file named as the schematic beside the GDS would be
+    source = tmp_path / "rect900_gb.spice"
+    shutil.copy(ROOT / "designs" / "rect900_gb.json", source)
+    before = sorted(tmp_path.rglob("*"))
+    assert main(["layout", source.name, "-o", target]) == 2
+    error = capsys.readouterr().err
+    assert error.count("\n") == 1 and error.startswith(f"argrectsizer: {says}")
+    assert sorted(tmp_path.rglob("*")) == before

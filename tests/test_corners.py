@@ -140,3 +140,13 @@ def test_row_temperatures_refusals(tmp_path, rows, pattern):
     path.write_text(rows)
     with pytest.raises(CornerError, match=pattern):
         corners.row_temperatures("vout", path)
+
+
+def test_packaged_limits_are_the_project_limits():
+    # the commands read the packaged copy from any folder, signoff reads the project's
+    assert corners.LIMITS != LIMITS and corners.LIMITS.is_file()
+    assert corners.LIMITS.read_bytes() == LIMITS.read_bytes(), \
+        "src/argrectsizer/data/rect900.limits.toml differs from signoff/rect900.limits.toml: copy it again"
+    assert corners.load() == corners.load(LIMITS)
+    for row in ("vout", "pce"):
+        assert corners.row_temperatures(row) == corners.row_temperatures(row, LIMITS)

@@ -10,7 +10,7 @@ import pytest
 from argrectsizer import firstcut
 from argrectsizer.design import DesignError
 from argrectsizer.firstcut import (Fit, FirstCutError, Length, Point, conducting_vsb, device_width, extrapolated,
-                                   fingers_of, fit, least_stages, parse_points, pick_length, threshold, vout_eq2)
+                                   fingers_of, fit, least_stages, parse_points, pick, threshold, vout_eq2)
 
 HERE = Path(__file__).resolve().parent
 LOG = HERE / "cases" / "firstcut" / "threshold.log"
@@ -125,20 +125,21 @@ def test_least_stages_at_the_limit(vth, stages):
 def test_fewest_stages_beat_the_shorter_length(reverse):
     # 0.15 um needs 4 stages at 0.55 V, 0.5 um needs 3 at 0.45 V
     lengths = [flat(0.15, 0.55), flat(0.5, 0.45)]
-    chosen, stages, counts = pick_length(lengths[::-1] if reverse else lengths, "gb", 0.75, 1.5)
-    assert (chosen.l_um, stages, counts) == (0.5, 3, {0.15: 4, 0.5: 3})
+    choice = pick([lengths[::-1] if reverse else lengths], "gb", 0.75, 1.5)
+    assert (choice.l_um, choice.stages) == (0.5, 3)
+    assert choice.counts == {0.15: [4], 0.5: [3]} and choice.unreachable == []
 
 
 @pytest.mark.parametrize("reverse", [False, True])
 def test_shorter_length_breaks_a_tie_in_stages(reverse):
     # both need 3 stages, and the longer one has the lower threshold
     lengths = [flat(0.18, 0.45), flat(0.35, 0.40)]
-    chosen, stages, _ = pick_length(lengths[::-1] if reverse else lengths, "gb", 0.75, 1.5)
-    assert (chosen.l_um, stages) == (0.18, 3)
+    choice = pick([lengths[::-1] if reverse else lengths], "gb", 0.75, 1.5)
+    assert (choice.l_um, choice.stages) == (0.18, 3)
 
 
 def test_no_reachable_length():
-    assert pick_length([flat(0.15, 0.8), flat(0.5, 0.76)], "gb", 0.75, 1.5) == (None, None, {0.15: None, 0.5: None})
+    assert pick([[flat(0.15, 0.8), flat(0.5, 0.76)]], "gb", 0.75, 1.5) is None
 
 
 @pytest.mark.parametrize("reverse", [False, True])
@@ -146,9 +147,83 @@ def test_no_reachable_length():
                                                  (flat(0.18, 0.45), flat(0.35, 0.45), 0.18)])
 def test_fixed_stages_take_the_least_threshold(low, high, expected, reverse):
     lengths = [high, low][::-1] if reverse else [high, low]
-    chosen, stages, counts = pick_length(lengths, "gb", 0.75, 1.5, stages=5)
-    assert (chosen.l_um, stages) == (expected, 5)
-    assert counts == {length.l_um: least_stages(length, "gb", 0.75, 1.5) for length in lengths}
+    choice = pick([lengths], "gb", 0.75, 1.5, stages=5)
+    assert (choice.l_um, choice.stages) == (expected, 5)
+    assert choice.counts == {length.l_um: [least_stages(length, "gb", 0.75, 1.5)] for length in lengths}
+
+
+# the worst corner point of row vout
+
+
+def grid(*rows):
+    # one row a corner point, one flat length a column
+    return [[flat(l_um, vth) for l_um, vth in row] for row in rows]
+
+
+@pytest.mark.parametrize("reverse", [False, True])
+def test_the_highest_threshold_sets_the_count(reverse):
+    # the warm point needs 3 stages, the cold one 4; the cold one sets n0 in either order
+    warm, cold = [(0.5, 0.45)], [(0.5, 0.52)]
+    table = grid(*([cold, warm] if reverse else [warm, cold]))
+    choice = pick(table, "gb", 0.75, 1.5)
+    assert choice.stages == 4
+    assert choice.sets == (0 if reverse else 1)
+    assert choice.worst == {0.5: (4, choice.sets)}
+
+
+@pytest.mark.parametrize("reverse", [False, True])
+def test_the_length_is_chosen_at_the_worst_point(reverse):
+    # at the typical point 0.15 um needs 3 stages and 0.5 um 4, but at the slow point 0.15 um needs 6 and 0.5 um 5
+    typical = [(0.15, 0.45), (0.5, 0.52)]
+    slow = [(0.15, 0.63), (0.5, 0.6)]
+    table = grid(*([slow, typical] if reverse else [typical, slow]))
+    choice = pick(table, "gb", 0.75, 1.5)
+    assert (choice.l_um, choice.stages) == (0.5, 5)
+    assert choice.worst[0.15][0] == 7 and choice.worst[0.5][0] == 5
+
+
+@pytest.mark.parametrize("vth, stages", [(0.5299, 5), (0.5301, 6)])
+def test_a_point_just_past_the_count_takes_one_more_stage(vth, stages):
+    # 2 x 5 x (0.65 - 0.53) = 1.2 V: 0.1 mV above that threshold, five stages fall short and a sixth reaches
+    choice = pick(grid([(0.5, 0.44)], [(0.5, vth)]), "gb", 0.65, 1.2)
+    assert choice.stages == stages and choice.sets == 1
+    assert vout_eq2(0.65, vth, stages) >= 1.2 > vout_eq2(0.65, vth, stages - 1)
+
+
+# about 1 mV, exact in binary like 0.75 V, so that 2 x 24 x 2^-10 V gives the target exactly
+MILLIVOLT = 2 ** -10
+
+
+@pytest.mark.parametrize("offset, reached", [(-MILLIVOLT, True), (MILLIVOLT, False)])
+def test_a_threshold_beside_the_amplitude(offset, reached):
+    # 1 mV of drive reaches 46.875 mV at 24 stages; 1 mV above the amplitude no count reaches it
+    choice = pick(grid([(0.5, 0.4)], [(0.5, 0.75 + offset)]), "gb", 0.75, 48 * MILLIVOLT)
+    if reached:
+        assert (choice.stages, choice.sets, choice.unreachable) == (24, 1, [])
+    else:
+        assert (choice.stages, choice.sets, choice.unreachable) == (1, 0, [1])
+
+
+def test_a_length_that_misses_a_reachable_point_is_not_chosen():
+    # 0.15 um needs fewer stages at the first point but no count reaches the second, which 0.5 um reaches
+    choice = pick(grid([(0.15, 0.4), (0.5, 0.6)], [(0.15, 0.76), (0.5, 0.7)]), "gb", 0.75, 1.5)
+    assert choice.worst[0.15] == (None, None) and (choice.l_um, choice.stages) == (0.5, 15)
+
+
+@pytest.mark.parametrize("reverse", [False, True])
+def test_a_given_count_takes_the_least_worst_threshold(reverse):
+    # 0.15 um is better at the warm point, 0.5 um at the cold one, where both are worst
+    warm, cold = [(0.15, 0.40), (0.5, 0.45)], [(0.15, 0.56), (0.5, 0.54)]
+    table = grid(*([cold, warm] if reverse else [warm, cold]))
+    choice = pick(table, "gb", 0.75, 1.5, stages=4)
+    assert (choice.l_um, choice.stages, choice.sets) == (0.5, 4, 0 if reverse else 1)
+
+
+def test_models_at_other_lengths_fail():
+    with pytest.raises(FirstCutError, match="not at the same lengths"):
+        pick(grid([(0.15, 0.4), (0.5, 0.4)], [(0.18, 0.4), (0.5, 0.4)]), "gb", 0.75, 1.5)
+    with pytest.raises(FirstCutError, match="no threshold models"):
+        pick([], "gb", 0.75, 1.5)
 
 
 # device width and fingers
@@ -318,13 +393,13 @@ def test_corner_at_or_above_the_amplitude_is_named(vth, says):
         assert need is None and warning is None
 
 
-def test_slow_corner_keeps_a_finite_count_where_the_tt_cut_stands():
+def test_slow_corner_sets_the_count_where_the_typical_point_needs_fewer():
     from argrectsizer.corners import Corner
     from argrectsizer.request import Request
 
-    # tt reaches 1.2 V at 3 stages, ss -40 C with a higher threshold at 5, and the cut keeps n0 = 3
+    # tt reaches 1.2 V at 3 stages, ss -40 C with a higher threshold at 5, and the cut takes 5
     request = Request(load="400k", vout=1.2, freq="900meg", amplitude=0.65)
-    chosen, n0, _ = pick_length([flat(0.5, 0.44)], "gb", 0.65, 1.2)
-    assert n0 == 3
-    _, need, warning = firstcut.judge_corner(Corner("ss", "ss", 1.2, -40.0), flat(0.5, 0.52), request, n0)
+    choice = pick(grid([(0.5, 0.44)], [(0.5, 0.52)]), "gb", 0.65, 1.2)
+    assert (choice.stages, choice.sets) == (5, 1)
+    _, need, warning = firstcut.judge_corner(Corner("ss", "ss", 1.2, -40.0), flat(0.5, 0.52), request, choice.stages)
     assert need == 5 and warning is None

@@ -185,3 +185,25 @@ def test_command_fails_in_one_line(tmp_path, capsys):
     error = capsys.readouterr().err
     assert error.count("\n") == 1 and "no such netlist" in error
     assert not out.exists()
+
+
+def test_command_keeps_the_design_hash(tmp_path, capsys):
+    # the reduced netlist carries the schematic's design hash on, and a schematic without one gives none
+    schematic = tmp_path / "pair.schematic.spice"
+    line = "* design sha256 " + "0123456789abcdef" * 4
+    schematic.write_text((CASES / "pair.schematic.spice").read_text().replace("* pair schematic\n",
+                                                                              f"* pair schematic\n{line}\n"))
+    out = tmp_path / "pair.spice"
+    assert reduce.main([str(CASES / "pair.spice"), str(schematic), "-o", str(out)]) == 0
+    assert out.read_text().splitlines()[1] == line
+    assert reduce.main([str(CASES / "pair.spice"), str(CASES / "pair.schematic.spice"), "-o", str(out)]) == 0
+    assert "design sha256" not in out.read_text()
+
+
+def test_command_refuses_a_garbled_design_hash(tmp_path, capsys):
+    schematic = tmp_path / "pair.schematic.spice"
+    schematic.write_text("* pair schematic\n* design sha256 not-a-hash\n" + (CASES / "pair.schematic.spice").read_text())
+    out = tmp_path / "pair.spice"
+    assert reduce.main([str(CASES / "pair.spice"), str(schematic), "-o", str(out)]) == 2
+    error = capsys.readouterr().err
+    assert error.count("\n") == 1 and "garbled design hash" in error and not out.exists()

@@ -1,8 +1,13 @@
 """size: the first cut of a request"""
 
+import csv
 import json
 import math
+import os
+import re
 import shutil
+import subprocess
+import sys
 from pathlib import Path
 
 import pytest
@@ -20,7 +25,7 @@ needs_ngspice = pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngsp
 
 @pytest.fixture(autouse=True)
 def at_root(monkeypatch):
-    # size reads the limits file from the project root
+    # the limits files of the cases are named from the project root
     monkeypatch.chdir(ROOT)
 
 
@@ -116,18 +121,59 @@ def test_reference_request_writes_the_committed_first_cut(tmp_path, capsys):
     print(printed)
     assert json.loads(out.read_text()) == json.loads(REFERENCE.read_text()), \
         "designs/sizes/size_firstcut_gb.json is not what size writes now: run make firstcut"
-    assert "chosen: 3 stages" in printed
+    assert "chosen: 5 stages at L = 0.5 um; at fs -40 C, the worst point" in printed
 
 
 @needs_ngspice
-@pytest.mark.parametrize("variant, short", [("traditional", "trad"), ("dc-bulk", "dc")])
-def test_each_variant_gets_a_design_file(tmp_path, capsys, variant, short):
+@pytest.mark.parametrize("variant, short, status", [("traditional", "trad", 2), ("dc-bulk", "dc", 0)])
+def test_each_variant_gets_a_design_file(tmp_path, capsys, variant, short, status):
+    # the traditional threshold lies above 0.65 V at -40 C, so an auto count stops after writing its cut
     out = tmp_path / f"cut_{short}.json"
-    assert main(["size", *REQUEST, "--variant", variant, "-o", str(out)]) == 0
-    print(capsys.readouterr().out)
+    assert main(["size", *REQUEST, "--variant", variant, "-o", str(out)]) == status
+    printed = capsys.readouterr()
+    print(printed.out)
     built = design.load(out)
     assert built.variant == short and 1 <= built.stages <= 32
     assert {device.body for device in built.devices if device.role == "m2"} <= set(design.body_net(short, "m2", stage, built.stages) for stage in range(1, built.stages + 1))
+    if status:
+        assert printed.err.count("\n") == 1
+        assert printed.err.startswith("argrectsizer: row vout: at fs -40 C the least traditional chain threshold")
+        assert "Shortfall: at fs -40 C" in built.notes
+
+
+@needs_ngspice
+def test_size_layout_and_bench_outside_the_checkout(tmp_path):
+    # the README's calls from a folder that holds nothing of the project
+    environment = {**os.environ, "PYTHONPATH": str(ROOT / "src")}
+
+    def run(*words):
+        print("running argrectsizer " + " ".join(words), flush=True)
+        result = subprocess.run([sys.executable, "-m", "argrectsizer", *words], cwd=tmp_path, env=environment,
+                                capture_output=True, text=True)
+        print(result.stdout[-2000:], result.stderr[-2000:])
+        assert result.returncode == 0, result.stderr
+        return result.stdout
+
+    run("size", *REQUEST, "--variant", "gate-bulk", "--stages", "auto", "-o", "r900.json")
+    built = design.load(tmp_path / "r900.json")
+    assert built.name == "r900" and built.stages == 5
+    assert json.loads((tmp_path / "r900.json").read_text())["devices"] == \
+        json.loads(REFERENCE.read_text())["devices"]
+
+    printed = run("layout", "r900.json", "-o", "r900.gds")
+    assert (tmp_path / "r900.gds").stat().st_size > 0
+    assert (tmp_path / "r900.spice").read_text().splitlines()[1] == f"* design sha256 {design.digest(built)}"
+    pins = json.loads((tmp_path / "r900.pins.json").read_text())
+    assert printed.splitlines()[-1] == f"core {pins['width_um']:g} um wide and {pins['height_um']:g} um high"
+
+    printed = run("bench", "r900.json", "--corners", "tt", "--temps", "27", "--workers", "1")
+    assert "steady bench of r900 on its schematic netlist" in printed
+    assert "start steady r900 tt 27 C, schematic" in printed and "done steady r900 tt 27 C, schematic" in printed
+    with (tmp_path / "build" / "bench" / "r900" / "steady.csv").open() as file:
+        (row,) = list(csv.DictReader(file))
+    assert (row["netlist"], row["corner"], row["temp_c"]) == ("schematic", "tt", "27")
+    assert 1.2 < float(row["vout_v"]) < 2 * 5 * 0.65 and 20 < float(row["pce_pct"]) < 60
+    assert (tmp_path / "build" / "bench" / "r900" / "r900.schematic.spice").is_file()
 
 
 @needs_ngspice
@@ -152,6 +198,62 @@ def test_fixed_stage_count_below_the_target_is_written_with_a_warning(tmp_path, 
     assert design.load(out).stages == 2
     assert "warning: equation (2) gives" in printed and "at the 2 stages asked for" in printed
     assert "at the 2 stages asked for" in design.load(out).notes
+
+
+# the worst corner point of row vout, with threshold models that stand in for the runs
+
+MILLIVOLT = 2 ** -10
+SMALL_TARGET = ["--load", "400k", "--vout", f"{48 * MILLIVOLT}", "--freq", "900e6", "--amplitude", "0.75"]
+
+
+def stand_in_thresholds(monkeypatch, slow_vth):
+    # every corner point at 0.45 V but fs -40 C; the gate points sit 0.1 V below threshold, for a moderate width
+    def thresholds(points, current, finger, fingers, lengths, folder, workers=None):
+        table = []
+        for point in points:
+            vth = slow_vth if (point.name, point.temp) == ("fs", -40.0) else 0.45
+            table.append([firstcut.Length(l_um, [firstcut.Point(l_um, 0.0, vth - 0.1, vth, 24.0),
+                                                 firstcut.Point(l_um, "gate", vth - 0.1, vth, 24.0)],
+                                          firstcut.Fit(vth, 0.0, 0.4, 0.0, 0.0)) for l_um in lengths])
+        return table
+
+    monkeypatch.setattr(firstcut, "thresholds", thresholds)
+
+
+def test_threshold_just_below_the_amplitude_sets_the_count(tmp_path, monkeypatch, capsys):
+    # 1 mV of drive at fs -40 C reaches 46.875 mV with 24 stages, which that point sets
+    stand_in_thresholds(monkeypatch, 0.75 - MILLIVOLT)
+    out = tmp_path / "cut.json"
+    assert main(["size", *SMALL_TARGET, "-o", str(out)]) == 0
+    printed = capsys.readouterr().out
+    assert design.load(out).stages == 24
+    assert re.search(r"fs +-40 +0\.7490 +24 +0\.047  sets n0", printed), printed
+
+
+def test_threshold_just_above_the_amplitude_stops_an_auto_count(tmp_path, monkeypatch, capsys):
+    # no count reaches fs -40 C: the cut of the other points is written with the shortfall, then size stops
+    stand_in_thresholds(monkeypatch, 0.75 + MILLIVOLT)
+    out = tmp_path / "cut.json"
+    assert main(["size", *SMALL_TARGET, "-o", str(out)]) == 2
+    error = capsys.readouterr().err
+    assert error.count("\n") == 1
+    assert error.startswith("argrectsizer: row vout: at fs -40 C the least gate-bulk chain threshold 0.751 V is at "
+                            "or above the 0.75 V amplitude for every L; the cut of 1 stage is written")
+    written = design.load(out)
+    assert written.stages == 1 and "Shortfall: at fs -40 C no stage count reaches 0.046875 V" in written.notes
+
+
+@pytest.mark.parametrize("offset, says", [
+    (MILLIVOLT, "at fs -40 C the gate-bulk threshold 0.751 V is at or above the 0.75 V amplitude"),
+    (-MILLIVOLT, "equation (2) gives 0.006 V at fs -40 C at the 3 stages asked for, below the 0.046875 V target"),
+])
+def test_a_given_count_warns_and_goes_on(tmp_path, monkeypatch, capsys, offset, says):
+    stand_in_thresholds(monkeypatch, 0.75 + offset)
+    out = tmp_path / "cut.json"
+    assert main(["size", *SMALL_TARGET, "--stages", "3", "-o", str(out)]) == 0
+    printed = capsys.readouterr().out
+    assert f"warning: {says}" in printed
+    assert design.load(out).stages == 3 and says in design.load(out).notes
 
 
 @needs_ngspice

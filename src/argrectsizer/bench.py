@@ -3,16 +3,14 @@
 import csv
 import re
 from concurrent.futures import ThreadPoolExecutor
-from dataclasses import dataclass
+from dataclasses import dataclass, replace
 from pathlib import Path
 
 from . import __version__, corners, ngspice, power, wells
-from .netlist import ENVIRONMENT
+from .design import digest
+from .netlist import ENVIRONMENT, design_digest
 from .request import Request, format_value
 from .simulation import options, step
-
-# input amplitude of rows vout and pce
-AMPLITUDE_V = 0.65
 
 # held secant of steady, in windows of RF periods
 WINDOW_PERIODS = 270
@@ -58,7 +56,7 @@ def _common(design, header, source, netlist=None):
     except wells.WellError as error:
         raise BenchError(str(error)) from None
     return {"cell": design.name, "version": __version__, "source": source or f"designs/{design.name}.json",
-            "header": (header or "").rstrip("\n"), "amplitude": _number(AMPLITUDE_V), "freq": _number(request.freq),
+            "header": (header or "").rstrip("\n"), "amplitude": _number(request.amplitude), "freq": _number(request.freq),
             "load": _number(request.load), "load_text": format_value(request.load) + "Ohm",
             "cload": _number(request.cload), "cload_text": format_value(request.cload) + "F",
             "options": options(), "step": _number(step(request.freq)), "window_periods": WINDOW_PERIODS,
@@ -134,14 +132,38 @@ class Steady:
     pw_fwd_mv: float = None
     pw_fwd_ua: float = None
     pw_avg_ua: float = None
+    netlist: str = "extracted"
+
+
+def check_source(design, netlist):
+    """Fail unless a netlist carries the hash of the design file as it stands."""
+    try:
+        found = design_digest(netlist)
+    except ValueError as error:
+        raise BenchError(str(error)) from None
+    if found is None:
+        raise BenchError(f"{netlist}: carries no design hash, so it can't be matched to the design file of "
+                         f"{design.name}; make it again (make reduced)")
+    wanted = digest(design)
+    if found != wanted:
+        raise BenchError(f"{netlist}: made from another design file than {design.name}'s as it stands (design "
+                         f"sha256 {found[:12]}, now {wanted[:12]}); make it again (make reduced)")
+
+
+def netlist_kind(netlist):
+    """schematic or extracted, from the title line that the tool wrote."""
+    with Path(netlist).open(errors="replace") as file:
+        title = file.readline()
+    return "schematic" if " schematic," in title else "extracted"
 
 
 def run_steady(design, netlist, corner, folder):
-    """One steady run on the tool's own corner deck, judged as signoff judges it."""
+    """One steady run on the tool's own corner deck, judged as signoff judges it, with the request's target."""
     netlist = Path(netlist)
     if not netlist.is_file():
         raise BenchError(f"{netlist}: missing")
-    header = corners.header(corner, f"steady {design.name}") + f'.include "{netlist.resolve()}"\n'
+    target = replace(corner, vdd=Request.from_dict(design.request).vout)
+    header = corners.header(target, f"steady {design.name}") + f'.include "{netlist.resolve()}"\n'
     deck = steady(design, header, netlist=netlist)
     check_junctions(deck, design, netlist)
     result = ngspice.run(deck, folder, usage=())
@@ -168,11 +190,11 @@ def run_steady(design, netlist, corner, folder):
     return row
 
 
-COLUMNS = ("corner", "temp_c", "vout_v", "drift_mv", "pin_uw", "pin_fft_uw", "pce_pct", "pw_fwd_mv", "pw_fwd_ua",
+COLUMNS = ("netlist", "corner", "temp_c", "vout_v", "drift_mv", "pin_uw", "pin_fft_uw", "pce_pct", "pw_fwd_mv", "pw_fwd_ua",
            "pw_avg_ua", "wall_s")
 
 
-def run_points(design, netlist, points, out, workers=None):
+def run_points(design, netlist, points, out, workers=None, kind="extracted"):
     """steady at every point, four runs at once by default, each in its own folder."""
     points = list(dict.fromkeys(points))
     if not points:
@@ -183,9 +205,10 @@ def run_points(design, netlist, points, out, workers=None):
 
     def one(corner):
         folder = Path(out) / f"steady_{corner.name}_{corner.temp:g}C"
-        ngspice.say(f"start steady {design.name} {corner.name} {corner.temp:g} C")
+        ngspice.say(f"start steady {design.name} {corner.name} {corner.temp:g} C, {kind}")
         row = run_steady(design, netlist, corner, folder)
-        ngspice.say(f"done steady {design.name} {corner.name} {corner.temp:g} C: VOUT {row.vout:.4f} V, "
+        row.netlist = kind
+        ngspice.say(f"done steady {design.name} {corner.name} {corner.temp:g} C, {kind}: VOUT {row.vout:.4f} V, "
                     f"PCE {row.pce:.2f} % in {row.wall_s:.1f} s")
         return row
 
@@ -198,19 +221,21 @@ def _optional(value, digits):
 
 
 def row_values(row):
-    return {"corner": row.corner, "temp_c": f"{row.temp:g}", "vout_v": f"{row.vout:.4f}",
+    return {"netlist": row.netlist, "corner": row.corner, "temp_c": f"{row.temp:g}", "vout_v": f"{row.vout:.4f}",
             "drift_mv": f"{row.drift_mv:.3f}", "pin_uw": f"{row.pin_uw:.3f}", "pin_fft_uw": f"{row.pin_fft_uw:.3f}",
             "pce_pct": f"{row.pce:.2f}", "pw_fwd_mv": _optional(row.pw_fwd_mv, 1),
             "pw_fwd_ua": _optional(row.pw_fwd_ua, 6), "pw_avg_ua": _optional(row.pw_avg_ua, 6),
             "wall_s": f"{row.wall_s:.1f}"}
 
 
-def table(rows):
+def table(rows, title=None):
     heads = ("corner", "temp (C)", "VOUT (V)", "drift (mV)", "Pin (uW)", "Pin FFT (uW)", "PCE (%)",
              "well bias (mV)", "well current (uA)", "well average (uA)", "run (s)")
-    lines = ["| " + " | ".join(heads) + " |", "|" + "---|" * len(heads)]
+    lines = ([title, ""] if title else []) + ["| " + " | ".join(heads) + " |", "|" + "---|" * len(heads)]
     for row in rows:
-        lines.append("| " + " | ".join(row_values(row).values()) + " |")
+        values = row_values(row)
+        del values["netlist"]
+        lines.append("| " + " | ".join(values.values()) + " |")
     return "\n".join(lines)
 
 

@@ -3,6 +3,7 @@
 import argparse
 import importlib
 import json
+import math
 import shutil
 import subprocess
 import sys
@@ -17,6 +18,9 @@ from .ngspice import NgspiceError
 from .request import RequestError
 
 LATER = ("views",)
+
+# options whose value is a comma list that may start with a minus sign
+LISTS = ("--corners", "--temps")
 
 
 class Refusal(Exception):
@@ -47,6 +51,18 @@ def outputs(out, name):
             "pins": out / "pins" / f"{name}.json"}
 
 
+def beside(gds):
+    """The schematic and pin map written beside a GDS that layout -o names."""
+    gds = Path(gds)
+    if gds.suffix != ".gds":
+        raise Refusal(f"-o: {gds} does not end in .gds")
+    if gds.is_dir():
+        raise Refusal(f"-o: {gds} is a folder")
+    if not gds.parent.is_dir():
+        raise Refusal(f"-o: folder {gds.parent} does not exist")
+    return {"netlist": gds.with_suffix(".spice"), "gds": gds, "pins": gds.with_suffix(".pins.json")}
+
+
 def run_netlist(arguments):
     design = designs.load(arguments.design)
     text = netlist.render(design, arguments.design)
@@ -60,12 +76,14 @@ def run_netlist(arguments):
 def run_layout(arguments):
     # check and draw everything before the first folder is made
     design = designs.load(arguments.design)
+    paths = beside(arguments.gds) if arguments.gds else outputs(arguments.out, design.name)
+    if Path(arguments.design).resolve() in {path.resolve() for path in paths.values()}:
+        raise Refusal(f"-o: {arguments.gds} would write over the design file {arguments.design}")
     text = netlist.render(design, arguments.design)
     assembly = layout_module()
     layout, pins = assembly.build(design)
 
     # write the GDS, the schematic and the pin map
-    paths = outputs(arguments.out, design.name)
     for path in paths.values():
         path.parent.mkdir(parents=True, exist_ok=True)
     layout.write(str(paths["gds"]))
@@ -77,12 +95,60 @@ def run_layout(arguments):
     return 0
 
 
+def entries(text, option):
+    """The entries of a comma list, such as tt,ss or -40,27,85; an empty entry is refused."""
+    items = [item.strip() for item in text.split(",")]
+    for index, item in enumerate(items, 1):
+        if not item:
+            raise Refusal(f"{option}: entry {index} of {text!r} is empty")
+    return items
+
+
+def corner_names(text, limits=None):
+    from . import corners
+
+    known = corners.load(limits or corners.LIMITS)
+    names = list(dict.fromkeys(entries(text, "--corners")))
+    for name in names:
+        if name not in known:
+            raise Refusal(f"--corners: {name!r} is no corner of the limits (known: {', '.join(known)})")
+    return names
+
+
+def temperatures(text):
+    values = []
+    for item in entries(text, "--temps"):
+        try:
+            value = float(item)
+        except ValueError:
+            value = math.nan
+        if not math.isfinite(value):
+            raise Refusal(f"--temps: {item!r} in {text!r} is not a temperature in C")
+        values.append(value)
+    return list(dict.fromkeys(values))
+
+
 def run_bench(arguments):
     from . import bench, corners, wells
 
     design = designs.load(arguments.design)
+    names = corner_names(arguments.corners)
+    temps = temperatures(arguments.temps)
+    if arguments.workers is not None and arguments.workers < 1:
+        raise Refusal(f"workers: {arguments.workers} is below 1")
 
-    netlist_path = Path(arguments.netlist or f"build/reduced/{design.name}.spice")
+    # a given netlist, else the reduced netlist of make reduced, else the design's schematic
+    default = Path(f"build/reduced/{design.name}.spice")
+    netlist_path = Path(arguments.netlist) if arguments.netlist else default
+    kind = "extracted"
+    if not arguments.netlist and not default.is_file() and not arguments.decks:
+        kind = "schematic"
+    elif netlist_path.is_file():
+        kind = bench.netlist_kind(netlist_path)
+        try:
+            bench.check_source(design, netlist_path)
+        except BenchError as error:
+            raise Refusal(str(error)) from None
 
     # write the sign-off deck alone, once its junction lines are found in the netlist that it will simulate
     if arguments.decks:
@@ -102,10 +168,14 @@ def run_bench(arguments):
         return 0
 
     # run steady at every corner and temperature on the tool's own decks
-    points = [corners.corner(name, temp) for name in arguments.corners for temp in arguments.temps]
-    rows = bench.run_points(design, netlist_path, points, Path(arguments.out) / design.name, arguments.workers)
-    table = bench.table(rows)
     out = Path(arguments.out) / design.name
+    out.mkdir(parents=True, exist_ok=True)
+    if kind == "schematic":
+        netlist_path = netlist.write(design, out / f"{design.name}.schematic.spice", arguments.design)
+        print(f"no {default}, so the bench runs the schematic {netlist_path}")
+    points = [corners.corner(name, temp) for name in names for temp in temps]
+    rows = bench.run_points(design, netlist_path, points, out, arguments.workers, kind)
+    table = bench.table(rows, f"steady bench of {design.name} on its {kind} netlist {netlist_path}")
     (out / "steady.md").write_text(table + "\n")
     bench.write_csv(out / "steady.csv", rows)
     print(table)
@@ -114,7 +184,7 @@ def run_bench(arguments):
 
 
 def run_size(arguments):
-    from . import firstcut
+    from . import corners, firstcut
     from .request import Request, parse_value
 
     # check the whole request and the output before the first run
@@ -133,7 +203,7 @@ def run_size(arguments):
     side = parse_value(arguments.side, "side")
     if side <= 0:
         raise Refusal(f"side: {arguments.side!r} must be a length above 0 um")
-    limits = Path(arguments.limits)
+    limits = Path(arguments.limits) if arguments.limits else corners.LIMITS
     if not limits.is_file():
         raise Refusal(f"limits: no file {limits}")
     if arguments.workers is not None and arguments.workers < 1:
@@ -143,6 +213,11 @@ def run_size(arguments):
     print(firstcut.report(made, request))
     designs.save(made.design, out)
     print(f"wrote {out}")
+
+    # an auto count with a corner point that no L reaches is written, then stops before any refinement
+    stop = firstcut.stop_line(made, request)
+    if stop:
+        raise Refusal(stop)
     return 0
 
 
@@ -155,6 +230,8 @@ def command_line(arguments):
              f"--stages {arguments.stages}"]
     if parse_value(arguments.side) != SIDE_UM:
         words.append(f"--side {arguments.side}")
+    if arguments.limits:
+        words.append(f"--limits {arguments.limits}")
     return " ".join(words)
 
 
@@ -180,7 +257,11 @@ def parser():
 
     layout = commands.add_parser("layout", help="write the schematic, GDS and pin map of a design")
     layout.add_argument("design", metavar="DESIGN")
-    layout.add_argument("--out", default="build")
+    where = layout.add_mutually_exclusive_group()
+    where.add_argument("-o", dest="gds", metavar="FILE.gds",
+                       help="the GDS to write, with FILE.spice and FILE.pins.json beside it")
+    where.add_argument("--out", default="build", metavar="FOLDER",
+                       help="write FOLDER/gds, FOLDER/netlist and FOLDER/pins instead (default build)")
     layout.set_defaults(run=run_layout)
 
     schematic = commands.add_parser("netlist", help="write the schematic netlist of a design")
@@ -193,8 +274,8 @@ def parser():
     steady.add_argument("--decks", metavar="FOLDER", help="only write the sign-off deck into FOLDER")
     steady.add_argument("--netlist", help="netlist of the cell, which the deck's junction nodes are held to "
                                           "(default build/reduced/NAME.spice)")
-    steady.add_argument("--corners", nargs="+", default=["tt", "ss", "ff", "sf", "fs"])
-    steady.add_argument("--temps", nargs="+", type=float, default=[-40.0, 27.0, 85.0])
+    steady.add_argument("--corners", default="tt,ss,ff,sf,fs", help="comma list of corners (default tt,ss,ff,sf,fs)")
+    steady.add_argument("--temps", default="-40,27,85", help="comma list of temperatures in C (default -40,27,85)")
     steady.add_argument("--workers", type=int, default=None)
     steady.add_argument("--out", default="build/bench")
     steady.set_defaults(run=run_bench)
@@ -211,8 +292,9 @@ def parser():
     size.add_argument("--name", help="cell name (default the output file's stem)")
     size.add_argument("--side", default=f"{SIDE_UM:g}",
                       help=f"side of the square that the cell fills in um (default {SIDE_UM:g})")
-    size.add_argument("--limits", default="signoff/rect900.limits.toml",
-                      help="limits file whose corners and row vout temperatures the cut checks")
+    size.add_argument("--limits", default=None,
+                      help="limits file whose corners and row vout temperatures the cut checks "
+                           "(default the packaged copy of rect900's)")
     size.add_argument("--runs", help="folder to keep the threshold runs in (default a temporary folder)")
     size.add_argument("--workers", type=int, default=None)
     size.set_defaults(run=run_size)
@@ -227,10 +309,23 @@ def parser():
     return top
 
 
+def joined(argv):
+    """The words of a command line with the word after --corners and --temps joined to its option.
+
+    argparse takes a word that starts with a minus sign for an option, so --temps -40,27,85 would lose its value."""
+    words, joined_words = list(argv), []
+    while words:
+        word = words.pop(0)
+        if word in LISTS and words:
+            word = f"{word}={words.pop(0)}"
+        joined_words.append(word)
+    return joined_words
+
+
 def main(argv=None):
     # let the subcommands of later releases take any arguments
     top = parser()
-    arguments, rest = top.parse_known_args(argv)
+    arguments, rest = top.parse_known_args(joined(sys.argv[1:] if argv is None else argv))
     if rest and arguments.command not in LATER:
         top.error(f"unrecognized arguments: {' '.join(rest)}")
 

@@ -5,9 +5,11 @@ import os
 import re
 import tomllib
 from dataclasses import dataclass, replace
+from importlib.resources import files
 from pathlib import Path
 
-LIMITS = Path("signoff/rect900.limits.toml")
+# The package carries a copy of rect900's limits, so that every command finds its corners from any folder
+LIMITS = Path(str(files("argrectsizer") / "data" / "rect900.limits.toml"))
 KIT = "sky130A"
 PROCESSES = ("tt", "ss", "ff", "sf", "fs")
 PASSIVES = ("high", "low")

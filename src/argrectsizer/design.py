@@ -1,6 +1,7 @@
 """Design file"""
 
 import copy
+import hashlib
 import json
 import math
 import re
@@ -493,6 +494,12 @@ def _capacitor_record(capacitor):
     if not record["stacked"]:
         del record["stacked"]
     return record
+
+
+def digest(design):
+    """sha256 of the design's fields, which the schematic and the reduced netlist carry in their headers."""
+    text = json.dumps(to_dict(design), sort_keys=True, separators=(",", ":"))
+    return hashlib.sha256(text.encode()).hexdigest()
 
 
 def save(design, path):

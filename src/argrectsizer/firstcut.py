@@ -94,12 +94,29 @@ class Length:
 
 
 @dataclass
+class Choice:
+    """L and stage count of equation (2) over the corner points of row vout.
+
+    counts holds the least stage count of each L at each point (None where no count up to STAGES_MAX reaches
+    the target), worst the count of each L over the points that some L reaches with the point that sets it, and
+    sets the point that sets the chosen count, or with a given count the point of the highest chain threshold."""
+
+    index: int
+    l_um: float
+    stages: int
+    sets: int
+    counts: dict
+    worst: dict
+    unreachable: list
+
+
+@dataclass
 class Cut:
     """The first cut and the figures behind it."""
 
     design: object
     length: Length
-    n0: object
+    choice: Choice
     vth_chain: float
     vout_eq2: float
     w_um: float
@@ -108,10 +125,15 @@ class Cut:
     passes: int
     cell_um: tuple = ()
     lengths: list = field(default_factory=list)
-    stage_counts: dict = field(default_factory=dict)
     corners: list = field(default_factory=list)
     warnings: list = field(default_factory=list)
     cap_pf: float = 0.0
+    unreachable: list = field(default_factory=list)
+    models: list = field(default_factory=list)
+
+    @property
+    def n0(self):
+        return self.choice.stages
 
 
 def threshold(vth0, gamma, phi_s, vsb):
@@ -196,19 +218,58 @@ def least_stages(length, variant, amplitude, vout):
     return None
 
 
-def pick_length(lengths, variant, amplitude, vout, stages="auto"):
-    """Least stage count, then the shortest L; for a given stage count, the least threshold, then the shortest L.
+def pick(table, variant, amplitude, vout, stages="auto"):
+    """Choice of L and stage count from the threshold models at each corner point, table[point][length].
 
-    counts gives the least stage count of each L either way."""
-    counts = {length.l_um: least_stages(length, variant, amplitude, vout) for length in lengths}
+    With stages "auto", n0 of an L is the least count at which equation (2) reaches vout at every point that
+    some L reaches, and the L with the least n0, then the shortest, is chosen. A point that no L reaches is
+    listed as unreachable. With a given count, the L whose highest chain threshold over the points is least,
+    then the shortest, is chosen. None where no L reaches any point under "auto"."""
+    if not table or not table[0]:
+        raise FirstCutError("row vout: no threshold models to choose from")
+    lengths = [length.l_um for length in table[0]]
+    for row in table:
+        if [length.l_um for length in row] != lengths:
+            raise FirstCutError("row vout: the threshold models of the corner points are not at the same lengths")
+    points = range(len(table))
+
+    def vth(point, index, count):
+        return chain_threshold(table[point][index], variant, count, vout)
+
+    # least count of each L at each point
+    counts = {l_um: [least_stages(row[index], variant, amplitude, vout) for row in table]
+              for index, l_um in enumerate(lengths)}
+    unreachable = [point for point in points if all(counts[l_um][point] is None for l_um in lengths)]
+    reachable = [point for point in points if point not in unreachable]
+
+    # n0 of each L over the reachable points, set by the point with the highest count, then threshold
+    worst = {}
+    for index, l_um in enumerate(lengths):
+        found = [counts[l_um][point] for point in reachable]
+        if not reachable or None in found:
+            worst[l_um] = (None, None)
+            continue
+        n0 = max(found)
+        sets = max((point for point in reachable if counts[l_um][point] == n0),
+                   key=lambda point: vth(point, index, n0))
+        worst[l_um] = (n0, sets)
+
     if stages == "auto":
-        reached = [length for length in lengths if counts[length.l_um] is not None]
-        if not reached:
-            return None, None, counts
-        chosen = min(reached, key=lambda length: (counts[length.l_um], length.l_um))
-        return chosen, counts[chosen.l_um], counts
-    chosen = min(lengths, key=lambda length: (round(chain_threshold(length, variant, stages, vout), 6), length.l_um))
-    return chosen, stages, counts
+        candidates = [index for index, l_um in enumerate(lengths) if worst[l_um][0] is not None]
+        if not reachable:
+            return None
+        if not candidates:
+            raise FirstCutError("row vout: no one L reaches every corner point that some L reaches by equation (2)")
+        index = min(candidates, key=lambda index: (worst[lengths[index]][0], lengths[index]))
+        count, sets = worst[lengths[index]]
+    else:
+        def highest(index):
+            return max(points, key=lambda point: vth(point, index, stages))
+
+        index = min(range(len(lengths)),
+                    key=lambda index: (round(vth(highest(index), index, stages), 6), lengths[index]))
+        count, sets = stages, highest(index)
+    return Choice(index, lengths[index], count, sets, counts, worst, unreachable)
 
 
 def device_width(point, amplitude, w_um):
@@ -277,6 +338,19 @@ def model(corner, current, finger, fingers, lengths, folder):
     text = (Path(folder) / "run.log").read_text(errors="replace")
     return [Length(points[0].l_um, points, fit(points))
             for points in parse_points(text, lengths, result.folder / "run.log")]
+
+
+def thresholds(points, current, finger, fingers, lengths, folder, workers=None):
+    """Threshold models over L at each corner point, table[point][length], one ngspice run a point."""
+    jobs = [ngspice.Job(f"{point.name} {point.temp:g} C", deck(point, current, finger, fingers, lengths),
+                        Path(folder) / f"{point.name}_temp_{point.temp:g}", usage=()) for point in points]
+    ngspice.run_all(jobs, workers, report=lambda text: None)
+    table = []
+    for job in jobs:
+        log = Path(job.folder) / "run.log"
+        found = parse_points(log.read_text(errors="replace"), lengths, log)
+        table.append([Length(row[0].l_um, row, fit(row)) for row in found])
+    return table
 
 
 def transfer_threshold(corner, length, finger, fingers, vsb, folder):
@@ -358,7 +432,8 @@ def build_design(name, request, variant, stages, l_um, fingers, finger_um, caps,
 
 
 def cut(request, name, limits=corners.LIMITS, side_um=SIDE_UM, runs=None, workers=None, command=""):
-    """The first cut of a request: threshold model at tt, stage count, L, W, fingers and capacitors."""
+    """The first cut of a request: threshold models at every corner point of row vout, stage count, L, W,
+    fingers and capacitors."""
     variant = request.short_variant
     current = request.vout / request.load
     typical = corners.corner("tt", None, limits)
@@ -370,18 +445,23 @@ def cut(request, name, limits=corners.LIMITS, side_um=SIDE_UM, runs=None, worker
 
 def _cut(request, name, variant, current, typical, points, folder, side_um, workers, command):
     finger, fingers = START
-    lengths = chosen = n0 = counts = None
+    choice = table = None
     settled = False
+
+    # the typical point sets the device width; run it too where row vout leaves it out
+    runs = points if typical in points else [*points, typical]
 
     # thresholds at the device of the pass before, until the device stays the same
     for passes in range(1, PASSES + 1):
-        lengths = model(typical, current, finger, fingers, LENGTHS_UM, folder / f"tt_pass{passes}")
-        chosen, n0, counts = pick_length(lengths, variant, request.amplitude, request.vout, request.stages)
-        if chosen is None:
-            worst = min(chain_threshold(length, variant, STAGES_MAX, request.vout) for length in lengths)
+        table = thresholds(runs, current, finger, fingers, LENGTHS_UM, folder / f"pass{passes}", workers)
+        choice = pick(table[:len(points)], variant, request.amplitude, request.vout, request.stages)
+        if choice is None:
+            least = min(chain_threshold(length, variant, STAGES_MAX, request.vout) for row in table for length in row)
             raise RequestError(
-                f"stages: no stage count up to {STAGES_MAX} reaches {request.vout:g} V at tt 27 C by equation (2); "
-                f"the least {request.variant} threshold is {worst:.3f} V against the {request.amplitude:g} V amplitude")
+                f"stages: no stage count up to {STAGES_MAX} reaches {request.vout:g} V by equation (2) at any corner "
+                f"point of row vout; the least {request.variant} threshold is {least:.3f} V against the "
+                f"{request.amplitude:g} V amplitude")
+        chosen = table[runs.index(typical)][choice.index]
         own = chosen.zero if variant == "trad" else chosen.gate
         wanted = fingers_of(device_width(own, request.amplitude, finger * fingers))
 
@@ -390,35 +470,37 @@ def _cut(request, name, variant, current, typical, points, folder, side_um, work
         if settled or passes == PASSES:
             break
         fingers, finger = wanted
+    n0 = choice.stages
     warnings = []
     if not settled:
         # keep the device whose thresholds the cut used
         warnings.append(f"the device width still moved in the last of {PASSES} passes; the cut keeps {fingers} fingers "
                         f"of {finger:g} um, whose thresholds it used, where {wanted[0]} fingers of {wanted[1]:g} um "
                         f"were asked for")
-    vth = chain_threshold(chosen, variant, n0, request.vout)
-    if vout_eq2(request.amplitude, vth, n0) < request.vout:
-        warnings.append(f"equation (2) gives {vout_eq2(request.amplitude, vth, n0):.3f} V at the {n0} stages asked for, "
-                        f"below the {request.vout:g} V target")
 
-    # thresholds at every corner point of row vout, at the chosen L and device
-    jobs = [ngspice.Job(f"{point.name} {point.temp:g} C", deck(point, current, finger, fingers, [chosen.l_um]),
-                        folder / f"{point.name}_temp_{point.temp:g}", usage=()) for point in points]
-    ngspice.run_all(jobs, workers, report=lambda text: None)
-    rows = []
-    for point, job in zip(points, jobs):
-        text = (Path(job.folder) / "run.log").read_text(errors="replace")
-        (found,) = parse_points(text, [chosen.l_um], Path(job.folder) / "run.log")
-        corner_vth, need, warning = judge_corner(point, Length(chosen.l_um, found, fit(found)), request, n0)
-        rows.append((point, corner_vth, need))
+    # equation (2) at every corner point of row vout, at the chosen L and device
+    rows, unreachable = [], []
+    for index, point in enumerate(points):
+        length = table[index][choice.index]
+        vth, need, warning = judge_corner(point, length, request, n0)
+        rows.append((point, vth, need, vout_eq2(request.amplitude, vth, n0)))
         if warning:
             warnings.append(warning)
+        if index in choice.unreachable:
+            least = min(chain_threshold(item, variant, n0, request.vout) for item in table[index])
+            unreachable.append((point, least, max(0.0, vout_eq2(request.amplitude, vth, n0))))
+    worst_point, vth, _, worst_vout = rows[choice.sets]
+    short = [row for row in rows if row[3] < request.vout]
+    if request.stages != "auto" and short:
+        warnings.append(f"equation (2) gives {worst_vout:.3f} V at {worst_point.name} {worst_point.temp:g} C at the "
+                        f"{n0} stages asked for, below the {request.vout:g} V target, and falls short at {len(short)} "
+                        f"of {len(rows)} corner points of row vout")
 
     # capacitors: equal and stacked, filling the square that the devices leave
     area_variant = "gb" if variant == "dc" else variant
 
     def trial(width, height):
-        return build_design(name, _as_variant(request, area_variant), area_variant, n0, chosen.l_um, fingers, finger,
+        return build_design(name, _as_variant(request, area_variant), area_variant, n0, choice.l_um, fingers, finger,
                             (width, height), "")
     caps, cell = fill(trial, side_um)
     cap_pf = 2 * caps[0] * caps[1] * 2e-3
@@ -426,11 +508,11 @@ def _cut(request, name, variant, current, typical, points, folder, side_um, work
         warnings.append(f"the cut is {cell[0]:g} um wide, above the {side_um:g} um side, because {n0} stages of "
                         f"devices take that width")
 
-    text = notes(request, variant, chosen, n0, vth, fingers, finger, caps, cap_pf, side_um, command, warnings,
-                 area_variant != variant)
-    built = build_design(name, request, variant, n0, chosen.l_um, fingers, finger, caps, text)
-    return Cut(built, chosen, n0, vth, vout_eq2(request.amplitude, vth, n0), fingers * finger, fingers, finger,
-               passes, cell, lengths, counts, rows, warnings, cap_pf)
+    made = Cut(None, chosen, choice, vth, worst_vout, fingers * finger, fingers, finger, passes, cell,
+               table[runs.index(typical)], rows, warnings, cap_pf, unreachable, table[:len(points)])
+    text = notes(request, made, caps, side_um, command, area_variant != variant)
+    made.design = build_design(name, request, variant, n0, choice.l_um, fingers, finger, caps, text)
+    return made
 
 
 def judge_corner(point, length, request, stages):
@@ -444,29 +526,53 @@ def judge_corner(point, length, request, stages):
     return vth, need, warning
 
 
+def stop_line(made, request):
+    """The one-line stop of an auto stage count with corner points that no L reaches, or None."""
+    if request.stages != "auto" or not made.unreachable:
+        return None
+    point, vth, _ = max(made.unreachable, key=lambda item: item[1])
+    if vth >= request.amplitude:
+        cause = f"the least {request.variant} chain threshold {vth:.3f} V is at or above the {request.amplitude:g} V amplitude"
+    else:
+        cause = (f"the least {request.variant} chain threshold {vth:.3f} V lies so close to the {request.amplitude:g} V "
+                 f"amplitude that no count up to {STAGES_MAX} reaches {request.vout:g} V")
+    more = len(made.unreachable) - 1
+    return (f"row vout: at {point.name} {point.temp:g} C {cause} for every L"
+            + (f" (and at {more} more corner point{'s' if more > 1 else ''})" if more else "")
+            + f"; the cut of {made.n0} stage{'s' if made.n0 > 1 else ''} is written with that shortfall in its notes, "
+              f"set --stages to go on")
+
+
 def _as_variant(request, variant):
     return replace(request, variant=LONG_NAMES[variant])
 
 
-def notes(request, variant, chosen, n0, vth, fingers, finger, caps, cap_pf, side_um, command, warnings, twin):
-    rule = ("least stage count, then shortest L" if request.stages == "auto"
-            else f"least chain threshold at the {n0} stages asked for")
+def notes(request, made, caps, side_um, command, twin):
+    chosen, choice = made.length, made.choice
+    point = made.corners[choice.sets][0]
+    rule = ("least stage count at the worst corner point of row vout, then shortest L" if request.stages == "auto"
+            else f"least chain threshold at the worst corner point of row vout at the {made.n0} stages asked for")
     parts = [
         f"Written by argrectsizer {__version__} size{(' ' + command) if command else ''}; do not edit by hand.",
         f"First cut from equations (2) and (3) of Bulk Biased RF Energy Harvesting Dedicated to 900MHz/2.4GHz ISM "
-        f"Bands (sections II.A and II.B), with thresholds from the kit's operating points at tt 27 C at the load "
-        f"current of {request.vout / request.load * 1e6:.3g} uA:",
-        f"L = {chosen.l_um:g} um ({rule}), Vth0 = {chosen.fit.vth0:.4f} V, "
+        f"Bands (sections II.A and II.B), with thresholds from the kit's operating points at the load current of "
+        f"{request.vout / request.load * 1e6:.3g} uA at every corner point of row vout:",
+        f"L = {chosen.l_um:g} um ({rule}); at tt 27 C Vth0 = {chosen.fit.vth0:.4f} V, "
         f"gamma = {chosen.fit.gamma:.4f} V^0.5, phi_s = {chosen.fit.phi_s:.4f} V (fit residual "
-        f"{chosen.fit.rms_mv:.2f} mV rms), chain threshold {vth:.4f} V, so {n0} stages give "
-        f"{vout_eq2(request.amplitude, vth, n0):.3f} V by equation (2).",
-        f"W = {fingers * finger:g} um in {fingers} fingers of {finger:g} um, where the device passes its "
-        f"conduction peak at a drop equal to its threshold.",
-        f"Cc = Cs = {caps[0]:g} x {caps[1]:g} um stacked ({cap_pf:.2f} pF at 2 fF/um2 a layer), the most that a "
+        f"{chosen.fit.rms_mv:.2f} mV rms).",
+        f"The chain threshold is highest at {point.name} {point.temp:g} C, {made.vth_chain:.4f} V, where {made.n0} "
+        f"stages give {made.vout_eq2:.3f} V by equation (2).",
+        f"W = {made.w_um:g} um in {made.fingers} fingers of {made.finger_um:g} um, where the device passes its "
+        f"conduction peak at tt 27 C at a drop equal to its threshold.",
+        f"Cc = Cs = {caps[0]:g} x {caps[1]:g} um stacked ({made.cap_pf:.2f} pF at 2 fF/um2 a layer), the most that a "
         f"{side_um:g} um square leaves" + (", with the footprint of the gate-bulk twin, as the dc-bulk layout is "
                                            "not drawn yet." if twin else "."),
     ]
-    parts += [f"Warning: {warning}." for warning in warnings]
+    for point, vth, shortfall in made.unreachable:
+        parts.append(f"Shortfall: at {point.name} {point.temp:g} C no stage count reaches {request.vout:g} V for any "
+                     f"L (least chain threshold {vth:.3f} V against the {request.amplitude:g} V amplitude), and "
+                     f"equation (2) gives {shortfall:.3f} V there at {made.n0} stages.")
+    parts += [f"Warning: {warning}." for warning in made.warnings]
     return " ".join(parts)
 
 
@@ -480,30 +586,43 @@ def paper_stages(length, amplitude, vout):
 
 def report(made, request):
     """The cut's figures as text: the threshold model over L, the corner points and the warnings."""
+    choice, variant = made.choice, made.design.variant
+    points = [row[0] for row in made.corners]
     lines = [f"first cut of {made.design.name}: {request.variant}, {format_value(request.vout)} V into "
-             f"{format_value(request.load)}ohm at {format_value(request.freq)}Hz, {request.amplitude:g} V peak, load current {request.vout / request.load * 1e6:.4g} uA",
+             f"{format_value(request.load)}ohm at {format_value(request.freq)}Hz, {request.amplitude:g} V peak, "
+             f"load current {request.vout / request.load * 1e6:.4g} uA",
              "",
-             "threshold model at tt 27 C, equation (3) fitted to the operating points at the load current",
+             "threshold model at tt 27 C, equation (3) fitted to the operating points at the load current, and the "
+             "stage count of each L at its worst corner point of row vout",
              f"{'L um':>6} {'Vth0 V':>8} {'gamma':>7} {'phi_s V':>8} {'rms mV':>7} {'max mV':>7} "
-             f"{'VGS gate':>9} {'Vth gate':>9} {'chain Vth':>10} {'n':>4}"]
-    for length in made.lengths:
-        count = made.stage_counts.get(length.l_um)
-        stages = count if count is not None else STAGES_MAX
-        chain = chain_threshold(length, made.design.variant, stages, request.vout)
+             f"{'VGS gate':>9} {'Vth gate':>9} {'n0':>4} {'worst point':>12} {'chain Vth':>10}"]
+    for index, length in enumerate(made.lengths):
+        count, sets = choice.worst[length.l_um]
+        worst, chain = "none", "none"
+        if sets is not None:
+            worst = f"{points[sets].name} {points[sets].temp:g} C"
+            chain = f"{chain_threshold(made.models[sets][index], variant, count, request.vout):.4f}"
         lines.append(f"{length.l_um:6g} {length.fit.vth0:8.4f} {length.fit.gamma:7.4f} {length.fit.phi_s:8.4f} "
                      f"{length.fit.rms_mv:7.2f} {length.fit.max_mv:7.2f} {length.gate.vgs:9.4f} {length.gate.vth:9.4f} "
-                     f"{chain:10.4f} {count if count is not None else 'none':>4}")
-    lines += ["", f"chosen: {made.n0} stages at L = {made.length.l_um:g} um, chain threshold {made.vth_chain:.4f} V, "
+                     f"{count if count is not None else 'none':>4} {worst:>12} {chain:>10}")
+    lines += ["", f"chosen: {made.n0} stages at L = {made.length.l_um:g} um; at {points[choice.sets].name} "
+                  f"{points[choice.sets].temp:g} C, the worst point, the chain threshold is {made.vth_chain:.4f} V and "
                   f"equation (2) gives {made.vout_eq2:.3f} V; W = {made.w_um:g} um in {made.fingers} fingers of "
                   f"{made.finger_um:g} um after {made.passes} passes; Cc = Cs = {made.cap_pf:.2f} pF stacked; "
                   f"cell {made.cell_um[0]:g} x {made.cell_um[1]:g} um"]
-    if made.design.variant == "trad":
+    if variant == "trad":
         paper = paper_stages(made.length, request.amplitude, request.vout)
         lines.append(f"with the body at the source (VSB = 0), as equation (2) is written for one device, n would be "
-                     f"{paper if paper is not None else 'none'}; the traditional chain ties every body to VSS")
-    lines += ["", f"thresholds of the chosen device at the corner points of row vout, {made.n0} stages",
-              f"{'corner':>7} {'temp C':>7} {'chain Vth':>10} {'n by (2)':>9}"]
-    for point, vth, need in made.corners:
-        lines.append(f"{point.name:>7} {point.temp:7g} {vth:10.4f} {need if need is not None else 'none':>9}")
+                     f"{paper if paper is not None else 'none'} at tt 27 C; the traditional chain ties every body to VSS")
+    lines += ["", f"the chosen L at the corner points of row vout, {made.n0} stages",
+              f"{'corner':>7} {'temp C':>7} {'chain Vth':>10} {'n by (2)':>9} {'VOUT (2)':>9}"]
+    for index, (point, vth, need, vout) in enumerate(made.corners):
+        mark = "  sets n0" if index == choice.sets and request.stages == "auto" else (
+            "  worst" if index == choice.sets else "")
+        # equation (2) goes below zero where the threshold lies above the amplitude, and the output stays at 0 V
+        lines.append(f"{point.name:>7} {point.temp:7g} {vth:10.4f} {need if need is not None else 'none':>9} "
+                     f"{max(0.0, vout):9.3f}{mark}")
     lines += [""] + [f"warning: {warning}" for warning in made.warnings]
+    lines += [f"shortfall: at {point.name} {point.temp:g} C no L reaches {request.vout:g} V, least chain threshold "
+              f"{vth:.3f} V" for point, vth, _ in made.unreachable]
     return "\n".join(lines).rstrip()

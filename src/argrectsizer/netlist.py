@@ -1,12 +1,17 @@
 """Schematic netlist"""
 
+import re
 from pathlib import Path
 
 from jinja2 import Environment, PackageLoader, StrictUndefined
 
 from . import __version__
-from .design import CAP_MODEL, MODEL, STACKED_CAP_MODEL, TIE_DIODE, DesignError, node
+from .design import CAP_MODEL, MODEL, STACKED_CAP_MODEL, TIE_DIODE, DesignError, digest, node
 from .layout.tech import SD_LENGTH
+
+# header line that ties a netlist to the design file it was made from
+DIGEST_LINE = re.compile(r"\* design sha256 (\S*)\s*")
+DIGEST = re.compile(r"[0-9a-f]{64}")
 
 ENVIRONMENT = Environment(loader=PackageLoader("argrectsizer", "templates"), undefined=StrictUndefined,
                           trim_blocks=True, lstrip_blocks=True, keep_trailing_newline=True)
@@ -70,8 +75,36 @@ def render(design, source=None):
 
     template = ENVIRONMENT.get_template("cell.spice.j2")
     return template.render(name=design.name, version=__version__, source=source or f"designs/{design.name}.json",
+                           digest=digest(design),
                            model=MODEL, cap_model=CAP_MODEL, stacked_model=STACKED_CAP_MODEL, tie_model=TIE_DIODE,
                            devices=devices, capacitors=capacitors, tie=tie)
+
+
+def digest_lines(text, where="netlist"):
+    """The design hash lines of a netlist's comment header, checked; a garbled one fails."""
+    found = []
+    for line in text.splitlines():
+        if not line.startswith("*"):
+            break
+        match = DIGEST_LINE.fullmatch(line)
+        if match:
+            if not DIGEST.fullmatch(match[1]):
+                raise ValueError(f"{where}: garbled design hash line {line.strip()!r}")
+            found.append(line.strip())
+    if len(found) > 1:
+        raise ValueError(f"{where}: {len(found)} design hash lines, one at most")
+    return found
+
+
+def design_digest(path):
+    """The design hash in a netlist's header, or None where it carries none."""
+    path = Path(path)
+    try:
+        text = path.read_text(errors="replace")
+    except OSError as error:
+        raise ValueError(f"{path}: can't read ({error.strerror})") from None
+    found = digest_lines(text, path)
+    return found[0].split()[-1] if found else None
 
 
 def write(design, path, source=None):

@@ -24,13 +24,10 @@ def main():
         cell, amplitude = run
         built = design.load(ROOT / "designs" / f"{cell}.json")
         netlist = (ROOT / "build" / "reduced" / f"{cell}.spice").resolve()
-        deck = bench.steady(built, corners.header(corners.corner("tt", 27), "amplitude") + f'.include "{netlist}"\n')
 
-        # swap the amplitude of this deck alone
-        source = f"sin(0 {bench.AMPLITUDE_V:.9g} "
-        if source not in deck:
-            raise SystemExit("amplitude: the RF source line of the deck was not found")
-        deck = deck.replace(source, f"sin(0 {amplitude:g} ")
+        # the deck takes its amplitude from the design's request
+        built.request = {**built.request, "amplitude": amplitude}
+        deck = bench.steady(built, corners.header(corners.corner("tt", 27), "amplitude") + f'.include "{netlist}"\n')
         folder = BUILD / cell / f"amplitude_{amplitude:g}"
         result = ngspice.run(deck, folder, usage=())
         windows = len(re.findall(r"^held window", (folder / "run.log").read_text(), re.M))

@@ -38,17 +38,27 @@ Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means
 | `make reduced` | Magic's R+C netlist of each cell (`build/extracted/{cell}.spice`, from `signoff extract`) and the reduced netlist that the benches simulate (`build/reduced/{cell}.spice`) |
 | `make compare` | a 1 us transient from zero on Magic's and the reduced netlist, which fails if VOUT differs by more than 3 mV (`CELL=rect900_gb POINTS="tt:27"` by default) |
 | `make benches` | the sign-off deck of the steady bench (`build/benches/steady.sp`) from `designs/rect900_gb.json`, with its junction lines on the body terminals of `build/reduced/rect900_gb.spice` |
-| `argrectsizer size --load 400k --vout 1.2 --freq 900e6 --variant gate-bulk --stages auto -o FILE` | the first cut of a request as a design file, from equations (2) and (3) of Bulk Biased RF Energy Harvesting Dedicated to 900MHz/2.4GHz ISM Bands with thresholds from the kit's operating points at tt 27 C; `--cload`, `--amplitude`, `--stages N`, `--side`, and the variants `traditional`, `gate-bulk` and `dc-bulk`. The page `doc/size.rst` gives the method and the figures |
+| `argrectsizer size --load 400k --vout 1.2 --freq 900e6 --variant gate-bulk --stages auto -o FILE.json` | the first cut of a request as a design file, from equations (2) and (3) of Bulk Biased RF Energy Harvesting Dedicated to 900MHz/2.4GHz ISM Bands with thresholds from the kit's operating points at every corner point of row vout, so that the worst point sets the stage count; `--cload`, `--amplitude`, `--stages N`, `--side`, `--limits`, and the variants `traditional`, `gate-bulk` and `dc-bulk`. The page `doc/size.rst` gives the method and the figures |
 | `make firstcut` | rewrites `designs/sizes/size_firstcut_gb.json`, the first cut of the reference request, with `size` |
 | `make designs` | rewrites `designs/rect900_*.json` from `designs/rect900.py` and `designs/sizes/*.json` from `designs/sizes.py` |
-| `argrectsizer layout DESIGN` | one design's GDS, schematic and pin map, and prints the width and height of its core |
+| `argrectsizer layout DESIGN -o FILE.gds` | one design's GDS, with its schematic (`FILE.spice`) and pin map (`FILE.pins.json`) beside it, and prints the width and height of its core; `--out FOLDER` writes `FOLDER/gds`, `FOLDER/netlist` and `FOLDER/pins` instead, as `make build` does |
 | `argrectsizer netlist DESIGN` | one design's schematic |
-| `argrectsizer bench DESIGN` | the steady bench of one design at every corner and temperature on the tool's own corner decks (`--corners tt ss`, `--temps 27`, `--netlist` for another netlist than `build/reduced/NAME.spice`), with a table of VOUT, PCE and the well figures in `build/bench/NAME/steady.md` and `.csv`; `--decks FOLDER` writes only the sign-off deck |
+| `argrectsizer bench DESIGN --corners tt,ss,ff,sf,fs --temps -40,27,85` | the steady bench of one design at every corner and temperature of the two comma lists (these are the defaults), at the amplitude, frequency, load and target of the design's request, with a table of VOUT, PCE and the well figures in `build/bench/NAME/steady.md` and `.csv`. It runs `build/reduced/NAME.spice` where `make reduced` made one (`--netlist` names another), and the design's schematic with the well junctions on its body nets otherwise; the table's title and each progress line say `extracted` or `schematic`. `--decks FOLDER` writes only the sign-off deck |
 | `argrectsizer signoff` | `signoff run signoff/rect900.toml` from the project root |
 | `python -m argrectsizer.reduce EXTRACTED SCHEMATIC -o OUT` | reduces one Magic netlist against its schematic |
 | `python -m argrectsizer.compare --cell CELL --point tt:27 ss:-40` | the comparison at the given corners and temperatures, with `--views` to add the schematic and Magic's netlist on the default solver |
 
-`views` is not part of this release, and `size` writes only the first cut so far: its refinement on the extracted layout comes in a later release. A request or a design file that can't be used stops with one line that names the field and exit status 2, before any file or folder is written. The layout of the dc-bulk variant is not drawn yet, so `layout` refuses its design file in one line. The page `doc/layout.rst` lists the rules of the design file.
+Every command works from any folder. The corners and row temperatures that `size` and `bench` use come with the package (a copy of `signoff/rect900.limits.toml` that a test holds equal to it), and every path that you give is taken from your working folder. This runs the whole chain for a design of your own in a fresh folder:
+
+```
+argrectsizer size --load 400k --vout 1.2 --freq 900e6 --variant gate-bulk --stages auto -o r900.json
+argrectsizer layout r900.json -o r900.gds
+argrectsizer bench r900.json --corners tt,ss,ff,sf,fs --temps -40,27,85
+```
+
+The schematic carries a hash of the design file in its header (`* design sha256 ...`), and the reduced netlist keeps it. `bench` refuses a reduced netlist whose hash differs from the design file as it stands, in one line that names the netlist, so a design edited after `make reduced` is never reported with the old layout's figures.
+
+`views` is not part of this release, and `size` writes only the first cut so far: its refinement on the extracted layout comes in a later release. With `--stages auto`, a corner point of row vout that no stage count reaches (the traditional variant at -40 C, where its threshold lies above 0.65 V) makes `size` write the cut of the other points with that shortfall in its notes and stop with one line that names the point, the threshold and the amplitude, exit status 2. A request or a design file that can't be used stops with one line that names the field and exit status 2, before any file or folder is written. The layout of the dc-bulk variant is not drawn yet, so `layout` refuses its design file in one line. The page `doc/layout.rst` lists the rules of the design file.
 
 ## Layout
 
