@@ -139,8 +139,10 @@ The table gives each cell's devices as W in um, fingers and L in um, the
 capacitors at the kit's nominal 2 fF/um2, the core that ``layout`` printed and
 the wiring capacitance that ``pex`` reported. Every cell passed DRC, LVS and
 pex in the ``signoff run signoff/rect900.toml`` of ``.ci/run`` on a clean
-clone of the change that added the stacked capacitors and their met5 sheets,
-and ``size_firstcut_gb`` in that of commit e3c9e3f, which added it.
+clone of the change that added the stacked capacitors and their met5 sheets.
+``size_firstcut_gb`` passed them in ``signoff run signoff/rect900.toml
+--only drc,lvs,pex`` after its cut moved to the worst corner point, and its
+core and wiring capacitance are from that run.
 
 .. list-table::
    :header-rows: 1
@@ -317,13 +319,13 @@ and ``size_firstcut_gb`` in that of commit e3c9e3f, which added it.
      - 840
      - only Cs stacked, at more than twice Cc
    * - ``size_firstcut_gb``
-     - 3
+     - 5
      - 53.58, 12, 0.5
      - 53.58, 12, 0.5
-     - 12.04, stacked
-     - 12.04, stacked
-     - 147.99 x 147.99
-     - 3399
+     - 7.04, stacked
+     - 7.04, stacked
+     - 147.97 x 147.99
+     - 3523
      - the first cut of the reference request, written by ``size``
 
 Note that several cells are wider than the 150 um of rows width and height.

@@ -403,3 +403,9 @@ def test_slow_corner_sets_the_count_where_the_typical_point_needs_fewer():
     assert (choice.stages, choice.sets) == (5, 1)
     _, need, warning = firstcut.judge_corner(Corner("ss", "ss", 1.2, -40.0), flat(0.5, 0.52), request, choice.stages)
     assert need == 5 and warning is None
+
+
+def test_points_that_no_single_length_reaches_together_fail():
+    # 0.15 um reaches only the first point and 0.5 um only the second
+    with pytest.raises(FirstCutError, match="no single L reaches every corner point"):
+        pick(grid([(0.15, 0.4), (0.5, 0.76)], [(0.15, 0.76), (0.5, 0.4)]), "gb", 0.75, 1.5)

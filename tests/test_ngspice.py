@@ -90,3 +90,11 @@ def test_pool_failure_and_shared_folder(tmp_path):
         ngspice.run_all(jobs, workers=1, report=lambda text: None)
     with pytest.raises(NgspiceError, match=r"folder given to two runs"):
         ngspice.run_all([Job("one", deck(), tmp_path / "same"), Job("two", deck(), tmp_path / "same")])
+
+
+@pytest.mark.parametrize("cores, workers", [({0}, 1), ({0, 1}, 2), (set(range(8)), 4)])
+def test_default_workers_follow_the_cores_allowed(monkeypatch, cores, workers):
+    # taskset narrows the cores; os.cpu_count would still give every core of the machine
+    monkeypatch.setattr(ngspice.os, "sched_getaffinity", lambda pid: cores)
+    monkeypatch.setattr(ngspice.os, "cpu_count", lambda: 8)
+    assert ngspice.default_workers() == workers

@@ -202,7 +202,8 @@ def test_command_keeps_the_design_hash(tmp_path, capsys):
 
 def test_command_refuses_a_garbled_design_hash(tmp_path, capsys):
     schematic = tmp_path / "pair.schematic.spice"
-    schematic.write_text("* pair schematic\n* design sha256 not-a-hash\n" + (CASES / "pair.schematic.spice").read_text())
+    text = (CASES / "pair.schematic.spice").read_text()
+    schematic.write_text("* pair schematic\n* design sha256 not-a-hash\n" + text)
     out = tmp_path / "pair.spice"
     assert reduce.main([str(CASES / "pair.spice"), str(schematic), "-o", str(out)]) == 2
     error = capsys.readouterr().err

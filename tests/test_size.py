@@ -154,19 +154,21 @@ def test_size_layout_and_bench_outside_the_checkout(tmp_path):
         assert result.returncode == 0, result.stderr
         return result.stdout
 
-    run("size", *REQUEST, "--variant", "gate-bulk", "--stages", "auto", "-o", "r900.json")
-    built = design.load(tmp_path / "r900.json")
+    (tmp_path / "build").mkdir()
+    run("size", *REQUEST, "--variant", "gate-bulk", "--stages", "auto", "-o", "build/r900.json")
+    built = design.load(tmp_path / "build" / "r900.json")
     assert built.name == "r900" and built.stages == 5
-    assert json.loads((tmp_path / "r900.json").read_text())["devices"] == \
+    assert json.loads((tmp_path / "build" / "r900.json").read_text())["devices"] == \
         json.loads(REFERENCE.read_text())["devices"]
 
-    printed = run("layout", "r900.json", "-o", "r900.gds")
-    assert (tmp_path / "r900.gds").stat().st_size > 0
-    assert (tmp_path / "r900.spice").read_text().splitlines()[1] == f"* design sha256 {design.digest(built)}"
-    pins = json.loads((tmp_path / "r900.pins.json").read_text())
+    printed = run("layout", "build/r900.json", "-o", "build/r900.gds")
+    assert (tmp_path / "build" / "r900.gds").stat().st_size > 0
+    schematic = (tmp_path / "build" / "r900.spice").read_text().splitlines()
+    assert schematic[1] == f"* design sha256 {design.digest(built)}"
+    pins = json.loads((tmp_path / "build" / "r900.pins.json").read_text())
     assert printed.splitlines()[-1] == f"core {pins['width_um']:g} um wide and {pins['height_um']:g} um high"
 
-    printed = run("bench", "r900.json", "--corners", "tt", "--temps", "27", "--workers", "1")
+    printed = run("bench", "build/r900.json", "--corners", "tt", "--temps", "27", "--workers", "1")
     assert "steady bench of r900 on its schematic netlist" in printed
     assert "start steady r900 tt 27 C, schematic" in printed and "done steady r900 tt 27 C, schematic" in printed
     with (tmp_path / "build" / "bench" / "r900" / "steady.csv").open() as file:

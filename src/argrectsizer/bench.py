@@ -56,7 +56,8 @@ def _common(design, header, source, netlist=None):
     except wells.WellError as error:
         raise BenchError(str(error)) from None
     return {"cell": design.name, "version": __version__, "source": source or f"designs/{design.name}.json",
-            "header": (header or "").rstrip("\n"), "amplitude": _number(request.amplitude), "freq": _number(request.freq),
+            "header": (header or "").rstrip("\n"), "amplitude": _number(request.amplitude),
+            "freq": _number(request.freq),
             "load": _number(request.load), "load_text": format_value(request.load) + "Ohm",
             "cload": _number(request.cload), "cload_text": format_value(request.cload) + "F",
             "options": options(), "step": _number(step(request.freq)), "window_periods": WINDOW_PERIODS,
@@ -190,8 +191,8 @@ def run_steady(design, netlist, corner, folder):
     return row
 
 
-COLUMNS = ("netlist", "corner", "temp_c", "vout_v", "drift_mv", "pin_uw", "pin_fft_uw", "pce_pct", "pw_fwd_mv", "pw_fwd_ua",
-           "pw_avg_ua", "wall_s")
+COLUMNS = ("netlist", "corner", "temp_c", "vout_v", "drift_mv", "pin_uw", "pin_fft_uw", "pce_pct", "pw_fwd_mv",
+           "pw_fwd_ua", "pw_avg_ua", "wall_s")
 
 
 def run_points(design, netlist, points, out, workers=None, kind="extracted"):

@@ -259,7 +259,7 @@ def pick(table, variant, amplitude, vout, stages="auto"):
         if not reachable:
             return None
         if not candidates:
-            raise FirstCutError("row vout: no one L reaches every corner point that some L reaches by equation (2)")
+            raise FirstCutError("row vout: no single L reaches every corner point that some L reaches by equation (2)")
         index = min(candidates, key=lambda index: (worst[lengths[index]][0], lengths[index]))
         count, sets = worst[lengths[index]]
     else:
@@ -332,12 +332,15 @@ def parse_points(text, lengths, where):
     return [[found[(round(length, 6), vsb)] for vsb in (*VSB_V, "gate")] for length in lengths]
 
 
+def _models(log, lengths):
+    found = parse_points(Path(log).read_text(errors="replace"), lengths, log)
+    return [Length(points[0].l_um, points, fit(points)) for points in found]
+
+
 def model(corner, current, finger, fingers, lengths, folder):
     """Threshold model over L at one corner point, from one ngspice run in its own folder."""
     result = ngspice.run(deck(corner, current, finger, fingers, lengths), folder, usage=())
-    text = (Path(folder) / "run.log").read_text(errors="replace")
-    return [Length(points[0].l_um, points, fit(points))
-            for points in parse_points(text, lengths, result.folder / "run.log")]
+    return _models(result.folder / "run.log", lengths)
 
 
 def thresholds(points, current, finger, fingers, lengths, folder, workers=None):
@@ -345,12 +348,7 @@ def thresholds(points, current, finger, fingers, lengths, folder, workers=None):
     jobs = [ngspice.Job(f"{point.name} {point.temp:g} C", deck(point, current, finger, fingers, lengths),
                         Path(folder) / f"{point.name}_temp_{point.temp:g}", usage=()) for point in points]
     ngspice.run_all(jobs, workers, report=lambda text: None)
-    table = []
-    for job in jobs:
-        log = Path(job.folder) / "run.log"
-        found = parse_points(log.read_text(errors="replace"), lengths, log)
-        table.append([Length(row[0].l_um, row, fit(row)) for row in found])
-    return table
+    return [_models(Path(job.folder) / "run.log", lengths) for job in jobs]
 
 
 def transfer_threshold(corner, length, finger, fingers, vsb, folder):
@@ -532,10 +530,11 @@ def stop_line(made, request):
         return None
     point, vth, _ = max(made.unreachable, key=lambda item: item[1])
     if vth >= request.amplitude:
-        cause = f"the least {request.variant} chain threshold {vth:.3f} V is at or above the {request.amplitude:g} V amplitude"
+        cause = (f"the least {request.variant} chain threshold {vth:.3f} V is at or above the "
+                 f"{request.amplitude:g} V amplitude")
     else:
-        cause = (f"the least {request.variant} chain threshold {vth:.3f} V lies so close to the {request.amplitude:g} V "
-                 f"amplitude that no count up to {STAGES_MAX} reaches {request.vout:g} V")
+        cause = (f"the least {request.variant} chain threshold {vth:.3f} V lies so close to the "
+                 f"{request.amplitude:g} V amplitude that no count up to {STAGES_MAX} reaches {request.vout:g} V")
     more = len(made.unreachable) - 1
     return (f"row vout: at {point.name} {point.temp:g} C {cause} for every L"
             + (f" (and at {more} more corner point{'s' if more > 1 else ''})" if more else "")
@@ -613,7 +612,8 @@ def report(made, request):
     if variant == "trad":
         paper = paper_stages(made.length, request.amplitude, request.vout)
         lines.append(f"with the body at the source (VSB = 0), as equation (2) is written for one device, n would be "
-                     f"{paper if paper is not None else 'none'} at tt 27 C; the traditional chain ties every body to VSS")
+                     f"{paper if paper is not None else 'none'} at tt 27 C; the traditional chain ties every body "
+                     f"to VSS")
     lines += ["", f"the chosen L at the corner points of row vout, {made.n0} stages",
               f"{'corner':>7} {'temp C':>7} {'chain Vth':>10} {'n by (2)':>9} {'VOUT (2)':>9}"]
     for index, (point, vth, need, vout) in enumerate(made.corners):

@@ -133,7 +133,9 @@ def run(deck, folder, figures=(), usage=USAGE):
 
 
 def default_workers():
-    return min(4, os.cpu_count() or 1)
+    # count the cores this process may run on, which taskset narrows and os.cpu_count does not
+    cores = len(os.sched_getaffinity(0)) if hasattr(os, "sched_getaffinity") else os.cpu_count() or 1
+    return min(4, cores)
 
 
 def say(text):

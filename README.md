@@ -51,10 +51,13 @@ Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means
 Every command works from any folder. The corners and row temperatures that `size` and `bench` use come with the package (a copy of `signoff/rect900.limits.toml` that a test holds equal to it), and every path that you give is taken from your working folder. This runs the whole chain for a design of your own in a fresh folder:
 
 ```
-argrectsizer size --load 400k --vout 1.2 --freq 900e6 --variant gate-bulk --stages auto -o r900.json
-argrectsizer layout r900.json -o r900.gds
-argrectsizer bench r900.json --corners tt,ss,ff,sf,fs --temps -40,27,85
+mkdir -p build
+argrectsizer size --load 400k --vout 1.2 --freq 900e6 --variant gate-bulk --stages auto -o build/r900.json
+argrectsizer layout build/r900.json -o build/r900.gds
+argrectsizer bench build/r900.json --corners tt,ss,ff,sf,fs --temps -40,27,85
 ```
+
+`size` and `layout -o` write into a folder that exists and refuse a missing one, so the example makes `build` first.
 
 The schematic carries a hash of the design file in its header (`* design sha256 ...`), and the reduced netlist keeps it. `bench` refuses a reduced netlist whose hash differs from the design file as it stands, in one line that names the netlist, so a design edited after `make reduced` is never reported with the old layout's figures.
 
