@@ -300,6 +300,45 @@ transfer sweep, no transient). The sign-off took 1617 s, with DRC at 40 s
 and LVS and pex at 206 s for the twenty-one cells, and the faults item at
 1046 s.
 
+Commands from any folder
+------------------------
+
+Commit 73d01f3 moved the first cut to the worst corner point of row vout,
+so each pass of ``size`` runs the operating points at fifteen corner points
+instead of one, and added ``bench`` on the schematic and a test that runs
+``size``, ``layout -o`` and ``bench`` from a folder outside the checkout.
+The sign-off decks did not change: the steady deck of ``make benches`` was
+the same text as at commit eceb125. ``.ci/run`` on a clean clone under
+``taskset -c 0,1`` took 2586 s and ended with ``SIGNOFF OPEN`` and exit 0.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Item
+     - Time
+   * - ``make test``
+     - 353 s
+   * - build, own checks, reduction, benches and comparison
+     - 167 s
+   * - ``signoff run``: drc, lvs and pex of twenty-one cells
+     - 44 s, 221 s and 220 s
+   * - ``signoff run``: spec
+     - 633 s
+   * - ``signoff run``: faults
+     - 1405 s
+
+The fifteen steady points took 461 windows in all, 30.7 a point as at
+commit bb53d85, but 2.75 s a window on two threads against 2.01 s. One
+steady point of ``rect900_gb`` at tt 27 C, run alone on an idle core after
+that run with ``argrectsizer bench``, took 77.8 s for its 26 windows
+(3.0 s a window), so the machine ran about a third slower on this day, and
+the spec and faults items grew with it. ``make test`` grew from 225 s to
+353 s, mostly through the runs of ``size`` in ``tests/test_size.py``, each
+of which now takes fifteen operating-point runs a pass. Note that before
+this commit ``bench`` and ``size`` took their default of four workers from
+``os.cpu_count``, which ``taskset`` does not narrow, and they now take it
+from the cores that the process may use.
+
 Plan for the remaining benches
 ------------------------------
 

@@ -61,7 +61,8 @@ above 32, a missing limits file, an output path in a missing folder, and a
 target that no stage count up to 32 reaches by equation (2) at any corner
 point of row vout. The design file records the request and, in its notes,
 the command, the threshold model and the chosen sizes. ``size`` also prints
-the threshold model over L and equation (2) at every corner point. The first cut of the reference request is committed as
+the threshold model over L and equation (2) at every corner point. The
+first cut of the reference request is committed as
 ``designs/sizes/size_firstcut_gb.json`` (``make firstcut``), and every
 ``signoff run`` draws it and judges it in drc, lvs and pex with the spread
 of sizes. A test runs ``size`` again and fails if the committed file

@@ -123,6 +123,11 @@ def test_reference_request_writes_the_committed_first_cut(tmp_path, capsys):
         "designs/sizes/size_firstcut_gb.json is not what size writes now: run make firstcut"
     assert "chosen: 5 stages at L = 0.5 um; at fs -40 C, the worst point" in printed
 
+    # equation (2) reaches the target at every corner point of row vout, and one point sets n0
+    rows = re.findall(r"^ +(tt|ss|ff|sf|fs) +(-?\d+) +\S+ +\S+ +(\S+)( +sets n0)?$", printed, re.M)
+    assert len(rows) == 15 and all(float(vout) >= 1.2 for _, _, vout, _ in rows)
+    assert [(corner, temp) for corner, temp, _, mark in rows if mark] == [("fs", "-40")]
+
 
 @needs_ngspice
 @pytest.mark.parametrize("variant, short, status", [("traditional", "trad", 2), ("dc-bulk", "dc", 0)])
