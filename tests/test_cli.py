@@ -314,3 +314,15 @@ def test_layout_refuses_a_bad_gds_path(tmp_path, monkeypatch, capsys, target, sa
     error = capsys.readouterr().err
     assert error.count("\n") == 1 and error.startswith(f"argrectsizer: {says}")
     assert sorted(tmp_path.rglob("*")) == before
+
+
+def test_layout_folder_form_refuses_to_write_over_the_design(tmp_path, monkeypatch, capsys):
+    stand_in_generator(monkeypatch)
+    monkeypatch.chdir(tmp_path)
+    (tmp_path / "netlist").mkdir()
+    source = tmp_path / "netlist" / "rect900_gb.spice"
+    shutil.copy(ROOT / "designs" / "rect900_gb.json", source)
+    assert main(["layout", str(source), "--out", "."]) == 2
+    error = capsys.readouterr().err
+    assert error.count("\n") == 1 and error.startswith("argrectsizer: --out: . would write over the design file")
+    assert sorted(path.name for path in tmp_path.rglob("*")) == ["netlist", "rect900_gb.spice"]

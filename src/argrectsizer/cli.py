@@ -78,7 +78,8 @@ def run_layout(arguments):
     design = designs.load(arguments.design)
     paths = beside(arguments.gds) if arguments.gds else outputs(arguments.out, design.name)
     if Path(arguments.design).resolve() in {path.resolve() for path in paths.values()}:
-        raise Refusal(f"-o: {arguments.gds} would write over the design file {arguments.design}")
+        option = f"-o: {arguments.gds}" if arguments.gds else f"--out: {arguments.out}"
+        raise Refusal(f"{option} would write over the design file {arguments.design}")
     text = netlist.render(design, arguments.design)
     assembly = layout_module()
     layout, pins = assembly.build(design)
@@ -104,10 +105,10 @@ def entries(text, option):
     return items
 
 
-def corner_names(text, limits=None):
+def corner_names(text):
     from . import corners
 
-    known = corners.load(limits or corners.LIMITS)
+    known = corners.load()
     names = list(dict.fromkeys(entries(text, "--corners")))
     for name in names:
         if name not in known:

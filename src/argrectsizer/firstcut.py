@@ -443,7 +443,7 @@ def cut(request, name, limits=corners.LIMITS, side_um=SIDE_UM, runs=None, worker
 
 def _cut(request, name, variant, current, typical, points, folder, side_um, workers, command):
     finger, fingers = START
-    choice = table = None
+    choice = judged = typical_row = None
     settled = False
 
     # the typical point sets the device width; run it too where row vout leaves it out
@@ -452,14 +452,15 @@ def _cut(request, name, variant, current, typical, points, folder, side_um, work
     # thresholds at the device of the pass before, until the device stays the same
     for passes in range(1, PASSES + 1):
         table = thresholds(runs, current, finger, fingers, LENGTHS_UM, folder / f"pass{passes}", workers)
-        choice = pick(table[:len(points)], variant, request.amplitude, request.vout, request.stages)
+        judged, typical_row = table[:len(points)], table[runs.index(typical)]
+        choice = pick(judged, variant, request.amplitude, request.vout, request.stages)
         if choice is None:
-            least = min(chain_threshold(length, variant, STAGES_MAX, request.vout) for row in table for length in row)
+            least = min(chain_threshold(length, variant, STAGES_MAX, request.vout) for row in judged for length in row)
             raise RequestError(
                 f"stages: no stage count up to {STAGES_MAX} reaches {request.vout:g} V by equation (2) at any corner "
                 f"point of row vout; the least {request.variant} threshold is {least:.3f} V against the "
                 f"{request.amplitude:g} V amplitude")
-        chosen = table[runs.index(typical)][choice.index]
+        chosen = typical_row[choice.index]
         own = chosen.zero if variant == "trad" else chosen.gate
         wanted = fingers_of(device_width(own, request.amplitude, finger * fingers))
 
@@ -479,13 +480,13 @@ def _cut(request, name, variant, current, typical, points, folder, side_um, work
     # equation (2) at every corner point of row vout, at the chosen L and device
     rows, unreachable = [], []
     for index, point in enumerate(points):
-        length = table[index][choice.index]
+        length = judged[index][choice.index]
         vth, need, warning = judge_corner(point, length, request, n0)
         rows.append((point, vth, need, vout_eq2(request.amplitude, vth, n0)))
         if warning:
             warnings.append(warning)
         if index in choice.unreachable:
-            least = min(chain_threshold(item, variant, n0, request.vout) for item in table[index])
+            least = min(chain_threshold(item, variant, n0, request.vout) for item in judged[index])
             unreachable.append((point, least, max(0.0, vout_eq2(request.amplitude, vth, n0))))
     worst_point, vth, _, worst_vout = rows[choice.sets]
     short = [row for row in rows if row[3] < request.vout]
@@ -507,7 +508,7 @@ def _cut(request, name, variant, current, typical, points, folder, side_um, work
                         f"devices take that width")
 
     made = Cut(None, chosen, choice, vth, worst_vout, fingers * finger, fingers, finger, passes, cell,
-               table[runs.index(typical)], rows, warnings, cap_pf, unreachable, table[:len(points)])
+               typical_row, rows, warnings, cap_pf, unreachable, judged)
     text = notes(request, made, caps, side_um, command, area_variant != variant)
     made.design = build_design(name, request, variant, n0, choice.l_um, fingers, finger, caps, text)
     return made
