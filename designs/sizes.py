@@ -117,7 +117,8 @@ def main():
         path = HERE / f"{item.name}.json"
         design.save(design.from_dict(design.to_dict(item)), path)
         print(f"wrote {path.relative_to(HERE.parent)}")
-    stale = {path.stem for path in HERE.glob("*.json")} - {item.name for item in designs()}
+    # the first cut shares the folder, but make firstcut writes it
+    stale = {path.stem for path in HERE.glob("*.json")} - {item.name for item in designs()} - {"size_firstcut_gb"}
     if stale:
         sys.exit(f"sizes: files outside the spread in designs/sizes: {', '.join(sorted(stale))}")
 
