@@ -56,6 +56,7 @@ test:
 check-layout: build
 	PYTHONPATH=src $(PYTHON) -m argrectsizer.checks.guard_ring $(GDS)
 	PYTHONPATH=src $(PYTHON) -m argrectsizer.checks.plates $(GDS)
+	PYTHONPATH=src $(PYTHON) -m argrectsizer.checks.gate_contacts $(GDS)
 
 signoff: reduced benches
 	signoff run signoff/rect900.toml

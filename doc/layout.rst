@@ -91,11 +91,17 @@ Stacking costs no area, because the buses already lie a met4 plate space
 (cap2m.2b) from the plates. Where the tracks are tall enough, the met4 of
 ``a<k>`` and ``v<k>`` covers their whole span.
 
-Narrow fingers are contacted in every column. A drain column's met1 strip
-joins the gate bar, which carries the same net, and the bar joins the drain
-bus through its own vias. A source column's strip reaches below the
-diffusion to the source bus. Each bus is at least 0.8 um high, so a via
-stack fits on a track even at the kit's least finger width of 0.42 um. The
+Every gate finger runs from a poly bar above the diffusion to a second bar
+below it, and each bar carries a row of licon, li, mcon and met1 along its
+whole length. A drain column's met1 strip reaches both bars, which carry the
+same net, and the upper bar joins the drain bus through its own vias.
+A source column's strip stops a met1 space above the lower bar's met1. The
+lower bar lies 0.25 um below the diffusion, like the upper one above it,
+except on fingers narrower than 0.58 um. There it moves down until one via1
+fits between the source strip and the source bus, which lies below the
+middle of the device (0.41 um at the kit's least finger width of 0.42 um).
+Each bus is at least 0.8 um high, so a via stack fits on a track even at
+that width. The
 n+ rings of neighbours (p+ rings in ``trad``) are joined in met1 over the
 full height of both ring sides, so devices of other finger widths along a
 taper still join.
@@ -105,11 +111,164 @@ under a met2 pad of VSS that joins the VSS track. If it does not fit in the
 deep n-well beside the devices, ``layout`` refuses ``tie_diode_um`` and
 gives the largest side that fits.
 
+Gate contacts at both ends
+--------------------------
+
+A finger fed from one end keeps its far end behind the whole poly length of
+the finger, and the gate current of a diode-connected device flows at the RF
+frequency. The lower bar was added to every primitive for that reason, and
+it makes every device 0.49 um taller (0.65 um at 0.42 um fingers). The
+width of every cell stays the same. The design scripts fill a 148 um square,
+so they now give ``rect900_gb`` and ``rect900_trad`` capacitors 63.76 um tall
+in place of 64 um (4.24 pF a stacked capacitor), and ``size`` gives the first
+cut 7.02 pF in place of 7.04 pF.
+
+.. list-table:: Cells before and after the lower bars
+   :header-rows: 1
+
+   * - Cell
+     - One contact (um)
+     - Both, same design file (um)
+     - Both, regenerated (um)
+   * - ``rect900_gb``
+     - 147.96 x 147.98
+     - 147.96 x 148.47
+     - 147.96 x 147.99
+   * - ``size_firstcut_gb``
+     - 147.97 x 147.99
+     - 147.97 x 148.47
+     - 147.97 x 148.00
+
+``argrectsizer bench`` ran ``rect900_gb`` on its reduced netlist with the
+well junctions at fs and ss at 27 C and at fs -40 C, three times. The first
+runs (``one_end``) used the layout of commit aae3f97, which contacts each
+finger at the upper bar only. The second ones (``both_ends``) used the new
+layout of the same design file, so the contacts are the only change besides
+the 0.49 um. The third ones (``both_ends_regen``) used the regenerated
+design file, which is what ``signoff run`` now judges. The first runs were
+made in a checkout of commit aae3f97 after ``make
+build/reduced/rect900_gb.spice``. Each run wrote
+``build/bench/RUN/rect900_gb/steady.csv``, for example with
+``argrectsizer bench designs/rect900_gb.json --corners fs,ss --temps 27 --out
+build/bench/both_ends_27``, and the tables are kept as
+``doc/studies/gatecontacts/RUN.csv`` (``RUN`` is ``one_end_27``,
+``both_ends_m40``, ``both_ends_regen_firstcut`` and so on).
+
+.. list-table:: ``rect900_gb``, reduced netlist with the well junctions
+   :header-rows: 1
+
+   * - Point
+     - Layout
+     - VOUT (V)
+     - Input power (uW)
+     - PCE (%)
+   * - fs 27 C
+     - one contact
+     - 1.6159
+     - 48.327
+     - 13.51
+   * - fs 27 C
+     - both ends
+     - 1.6100
+     - 47.432
+     - 13.66
+   * - fs 27 C
+     - both ends, regenerated
+     - 1.6089
+     - 47.408
+     - 13.65
+   * - ss 27 C
+     - one contact
+     - 1.7577
+     - 50.693
+     - 15.24
+   * - ss 27 C
+     - both ends
+     - 1.7512
+     - 49.765
+     - 15.41
+   * - ss 27 C
+     - both ends, regenerated
+     - 1.7501
+     - 49.729
+     - 15.40
+   * - fs -40 C
+     - one contact
+     - 1.1835
+     - 37.702
+     - 9.29
+   * - fs -40 C
+     - both ends
+     - 1.1775
+     - 36.897
+     - 9.39
+   * - fs -40 C
+     - both ends, regenerated
+     - 1.1764
+     - 36.875
+     - 9.38
+
+The second contact saves 0.80 to 0.93 uW of input power and gains 0.10 to
+0.17 points of PCE, but it costs 5.9 to 6.5 mV of VOUT, so row vout at fs
+-40 C moves further from its 1.2 V. The first cut (5 stages, L = 0.5 um,
+fingers of 4.465 um) gained 0.24 points at fs 27 C, from 20.01 % (31.082 uW)
+to 20.25 % (30.542 uW), and lost 4.3 mV (``one_end_firstcut`` and
+``both_ends_firstcut``). That is less than the 0.5 to 0.7 points of the
+6-stage probe in section Measured on the extracted layout of the
+architecture, whose fingers were 5 um at L = 0.35 um (14.3 squares against
+8.9 here) and which had no well junctions.
+
+The gain matches a hand estimate of the gate loss. The kit's Magic
+extraction rules give poly 48.2 Ohm per square, so a finger of 5 um at
+L = 0.15 um has 33.3 squares and 1607 Ohm along its gate. Its RC corner
+lies far above 900 MHz (1607 Ohm times about 1.6 fF is 2.6 ps), so the
+gate current enters evenly along the finger. The loss is then that of R/3 =
+536 Ohm when one end is contacted and R/12 = 134 Ohm when both are. A
+second simulation of one such finger at fs 27 C, with its gate, drain and
+body at 0 V and its source driven with 0.1 - 0.6 cos(wt) V (a pump node
+swinging 0.6 V and VOUT/2n = 0.1 V), gave 3.77 uA rms of gate current
+(``doc/studies/gatecontacts/gate_current.sp`` and ``.txt``).
+The 0.25 um poly stub from the diffusion to the bar (80 Ohm) and the bar's
+9 licons at 152 Ohm each (135 Ohm for each finger's share) are halved by
+the second end as well. For the 128 fingers this gives
+
+    128 x (3.77 uA)^2 x (536 - 134 + (215 - 108)) Ohm = 0.93 uW,
+
+beside the 0.90 uW that the input power fell at fs 27 C. At the same VOUT
+that would lift PCE by 13.51 % x 0.93 / 48.33 = 0.26 points, and the 5.9 mV
+that VOUT fell takes 0.10 points, which leaves 0.16 points against the
+0.15 measured.
+
+The reduced netlist joins the gates of a device's fingers at one node.
+Between that node and the drain node it reads 135.1 Ohm for each M1 of 8
+fingers (1081 Ohm a finger) with one contact, and 69.9 Ohm (559 Ohm a
+finger) with both, and each M2 reads 0.8 Ohm less
+(``doc/studies/gatecontacts/gate_resistance.py`` on both reduced netlists,
+output in ``gate_resistance.txt``). The same hand figures with the gate
+lumped at the middle of the finger give 803 + 80 + 135 = 1018 Ohm and half
+of that, 509 Ohm, 6 % and 9 % below the extraction.
+
+Part of the VOUT that is lost comes from the added metal and poly. Magic's wiring
+capacitance of ``rect900_gb`` rose from 3549.1 fF to 3577.7 fF with the
+same design file. In the regenerated one each pump node ``a<k>`` (M2's gate)
+carries 1.21 to 1.24 fF more than before, and so does each ``v<k>``
+(``doc/studies/gatecontacts/node_capacitance.py``, output in
+``node_capacitance.txt``). Against the 4.24 pF of each Cc, 1.21 fF takes
+0.03 % of the pump swing, or about 3 mV of VOUT over 16 diodes at 0.6 V.
+The rest of the 5.9 mV was not traced.
+
 Layout checks of the project
 ----------------------------
 
-``make check-layout`` runs two checks on every built GDS. The guard-ring check
-is described in the README. The plate check
+``make check-layout`` runs three checks on every built GDS. The guard-ring
+check is described in the README. The gate contact check
+(``python -m argrectsizer.checks.gate_contacts GDS ...``) takes every gate
+(poly over diffusion) of the flattened GDS, finds the poly that it runs into
+past each edge of its diffusion, and requires a licon inside that piece of
+poly under li that carries an mcon under met1. It fails a finger whose poly
+stops at the diffusion on one side, whose two ends are one piece of poly
+(one contact would then serve both), or whose end has no such contact, and
+it names the primitive and the finger's centre. The plate check
 (``python -m argrectsizer.checks.plates GDS ...``) reads the flattened GDS,
 traces the nets from li to met5 with the MIM connectivity of SKY130 (a via3
 inside a capm reaches the top plate, one outside every capm reaches met3,
@@ -137,12 +296,12 @@ simulates these cells.
 
 The table gives each cell's devices as W in um, fingers and L in um, the
 capacitors at the kit's nominal 2 fF/um2, the core that ``layout`` printed and
-the wiring capacitance that ``pex`` reported. Every cell passed DRC, LVS and
-pex in the ``signoff run signoff/rect900.toml`` of ``.ci/run`` on a clean
-clone of the change that added the stacked capacitors and their met5 sheets.
-``size_firstcut_gb`` passed them in ``signoff run signoff/rect900.toml
---only drc,lvs,pex`` after its cut moved to the worst corner point, and its
-core and wiring capacitance are from that run.
+the wiring capacitance that ``pex`` reported. The cores and wiring
+capacitances are those of ``signoff run signoff/rect900.toml --only
+drc,lvs,pex`` after every finger got its lower gate bar, in which every cell
+passed DRC, LVS and pex. The table of commit aae3f97 had each height
+0.49 um lower (0.65 um at 0.42 um fingers) and each wiring capacitance 2 to
+42 fF lower.
 
 .. list-table::
    :header-rows: 1
@@ -162,8 +321,8 @@ core and wiring capacitance are from that run.
      - 10, 2, 0.15
      - 1
      - 1
-     - 45.96 x 69.98
-     - 310
+     - 45.96 x 70.47
+     - 315
      - the fewest stages and fingers
    * - ``size_trad_n2_w10``
      - 2
@@ -171,8 +330,8 @@ core and wiring capacitance are from that run.
      - 10, 2, 0.15
      - 1
      - 1
-     - 45.96 x 69.98
-     - 250
+     - 45.96 x 70.47
+     - 252
      - its ``trad`` twin
    * - ``size_gb_n3_cc5_cs1``
      - 3
@@ -180,8 +339,8 @@ core and wiring capacitance are from that run.
      - 60, 12, 0.15
      - 5
      - 1
-     - 127.44 x 107.48
-     - 1258
+     - 127.44 x 107.97
+     - 1275
      - the widest devices, Cc five times Cs
    * - ``size_trad_n3_cc1_cs5``
      - 3
@@ -189,8 +348,8 @@ core and wiring capacitance are from that run.
      - 20, 4, 0.5
      - 1
      - 5
-     - 127.44 x 107.48
-     - 937
+     - 127.44 x 107.97
+     - 943
      - Cs five times Cc
    * - ``size_gb_n4_l05``
      - 4
@@ -198,8 +357,8 @@ core and wiring capacitance are from that run.
      - 20, 4, 0.5
      - 2
      - 3
-     - 128.92 x 109.98
-     - 1272
+     - 128.92 x 110.47
+     - 1286
      - L = 0.5 um
    * - ``size_gb_n4_min_finger``
      - 4
@@ -207,8 +366,8 @@ core and wiring capacitance are from that run.
      - 5.04, 12, 0.15
      - 1
      - 1
-     - 80.97 x 115.4
-     - 593
+     - 80.97 x 116.05
+     - 610
      - 0.42 um fingers
    * - ``size_trad_n4_min_finger``
      - 4
@@ -216,8 +375,8 @@ core and wiring capacitance are from that run.
      - 3.36, 8, 0.5
      - 1
      - 2
-     - 90.61 x 165.4
-     - 723
+     - 90.61 x 166.05
+     - 732
      - 0.42 um fingers, a Cc 5 um wide
    * - ``size_gb_n5_unequal_roles``
      - 5
@@ -225,8 +384,8 @@ core and wiring capacitance are from that run.
      - 20, 4, 0.35
      - 3
      - 2
-     - 160.4 x 109.98
-     - 1653
+     - 160.4 x 110.47
+     - 1673
      - M1 and M2 of other sizes
    * - ``size_trad_n5_f6``
      - 5
@@ -234,8 +393,8 @@ core and wiring capacitance are from that run.
      - 30, 6, 0.35
      - 1.5
      - 4.5
-     - 210.4 x 113.73
-     - 1625
+     - 210.4 x 114.22
+     - 1639
      - six fingers, Cs three times Cc
    * - ``size_gb_n6_taper``
      - 6
@@ -243,8 +402,8 @@ core and wiring capacitance are from that run.
      - 60 to 19.98, 12, 0.15
      - 5 to 1
      - 3
-     - 191.88 x 153.31
-     - 2385
+     - 191.88 x 153.8
+     - 2414
      - devices and Cc tapered along the chain
    * - ``size_trad_n6_taper``
      - 6
@@ -252,8 +411,8 @@ core and wiring capacitance are from that run.
      - 16 to 40, 8, 0.15
      - 2
      - 1 to 4
-     - 161.88 x 139.98
-     - 1521
+     - 161.88 x 140.47
+     - 1539
      - devices and Cs growing along the chain
    * - ``size_gb_n6_w10_f8``
      - 6
@@ -261,8 +420,8 @@ core and wiring capacitance are from that run.
      - 10, 8, 0.15
      - 2
      - 2
-     - 131.88 x 116.23
-     - 1447
+     - 131.88 x 116.72
+     - 1478
      - 1.25 um fingers with a 0.5 um tie diode
    * - ``size_trad_n6_w10_f8``
      - 6
@@ -270,8 +429,8 @@ core and wiring capacitance are from that run.
      - 10, 8, 0.15
      - 2
      - 2
-     - 131.88 x 116.23
-     - 1308
+     - 131.88 x 116.72
+     - 1335
      - its ``trad`` twin, which has no tie diode
    * - ``size_gb_n7_w40``
      - 7
@@ -279,8 +438,8 @@ core and wiring capacitance are from that run.
      - 40, 8, 0.15
      - 4
      - 1.5
-     - 188.36 x 129.98
-     - 2539
+     - 188.36 x 130.47
+     - 2568
      - seven stages of the reference devices
    * - ``size_gb_n8_w10_f12``
      - 8
@@ -288,8 +447,8 @@ core and wiring capacitance are from that run.
      - 10.2, 12, 0.15
      - 1
      - 1
-     - 156.81 x 82.49
-     - 1164
+     - 156.81 x 82.98
+     - 1206
      - the most stages, 0.85 um fingers
    * - ``size_trad_n8_w10_f12``
      - 8
@@ -297,8 +456,8 @@ core and wiring capacitance are from that run.
      - 10.2, 12, 0.15
      - 1
      - 1
-     - 156.81 x 82.49
-     - 992
+     - 156.81 x 82.98
+     - 1031
      - its ``trad`` twin
    * - ``size_gb_n4_stacked``
      - 4
@@ -306,8 +465,8 @@ core and wiring capacitance are from that run.
      - 20, 4, 0.15
      - 1, stacked
      - 3, stacked
-     - 108.92 x 112.48
-     - 1038
+     - 108.92 x 112.97
+     - 1050
      - Cc and Cs stacked, Cc only 4 um wide
    * - ``size_trad_n3_stacked_cs``
      - 3
@@ -315,17 +474,17 @@ core and wiring capacitance are from that run.
      - 30, 6, 0.15
      - 1.5
      - 4, stacked
-     - 67.44 x 107.48
-     - 840
+     - 67.44 x 107.97
+     - 847
      - only Cs stacked, at more than twice Cc
    * - ``size_firstcut_gb``
      - 5
      - 53.58, 12, 0.5
      - 53.58, 12, 0.5
-     - 7.04, stacked
-     - 7.04, stacked
-     - 147.97 x 147.99
-     - 3523
+     - 7.02, stacked
+     - 7.02, stacked
+     - 147.97 x 148
+     - 3540
      - the first cut of the reference request, written by ``size``
 
 Note that several cells are wider than the 150 um of rows width and height.

@@ -260,8 +260,10 @@ n0 for each L.
      - 5
 
 The cut is 5 stages at L = 0.5 um, set by fs -40 C, where equation (2) gives
-1.311 V. W = 53.58 um in 12 fingers of 4.465 um, and Cc = Cs = 7.04 pF
-stacked, in a 147.97 by 147.99 um cell. Equation (2) asks for 5 stages at
+1.311 V. W = 53.58 um in 12 fingers of 4.465 um, and Cc = Cs = 7.02 pF
+stacked, in a 147.97 by 148.00 um cell. It was 7.04 pF in 147.97 by 147.99
+um before every gate finger was contacted at both ends, which made each
+device 0.49 um taller (page ``doc/layout.rst``). Equation (2) asks for 5 stages at
 ss -40 C as well, for 4 at the other -40 C points and at ss and fs 27 C, and
 for 3 at the rest, and no corner point puts the gate-bulk threshold above
 the amplitude. The earlier
@@ -320,6 +322,10 @@ the well junctions.
      - 27.30
      - 1.1300
      - 22.15
+
+These runs were made on the 7.04 pF cut with each finger contacted at its
+upper end only. With both ends contacted and 7.02 pF, the extracted cut
+read 1.5721 V and 20.24 % at fs 27 C (``doc/studies/gatecontacts``).
 
 Extracted, the 5-stage cut holds 1.2 V at both -40 C points, 100 mV above
 the target at fs -40 C, where equation (2) predicted 1.311 V. At 27 C its

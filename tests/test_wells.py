@@ -59,11 +59,12 @@ def test_one_junction_for_each_pwell_and_the_substrate(reference):
 def test_pwell_area_by_hand(reference):
     # W = 40 um in 8 fingers of 5 um at L = 0.15 um: diffusion 8 x 0.15 + 9 x 0.29 = 3.81 um wide,
     # p+ ring 0.4 + 0.29 um out on each side, hole 0.2 um past the ring: 3.81 + 2 x 0.89 = 5.59 um.
-    # Ring top 5 + 0.25 + 0.37 + 0.3 + 0.29 = 6.21 um, bottom -0.13 - 0.3 - 0.29 = -0.72 um, plus 0.2 um each: 7.33 um.
+    # Ring top 5 + 0.25 + 0.37 + 0.3 + 0.29 = 6.21 um, and the lower gate bar mirrors the upper one, so the
+    # bottom is -0.25 - 0.37 - 0.3 - 0.29 = -1.21 um, plus 0.2 um each: 7.82 um.
     junction = wells.junctions(reference)[-2]
     assert junction.name == "dpw_m2_8"
-    assert junction.area_um2 == pytest.approx(5.59 * 7.33, abs=1e-6)
-    assert junction.perimeter_um == pytest.approx(2 * (5.59 + 7.33), abs=1e-6)
+    assert junction.area_um2 == pytest.approx(5.59 * 7.82, abs=1e-6)
+    assert junction.perimeter_um == pytest.approx(2 * (5.59 + 7.82), abs=1e-6)
 
 
 def test_no_junction_without_a_deep_nwell():
@@ -82,9 +83,10 @@ def test_moved_body_moves_its_junction(reference):
 def test_perimeter_folded_into_the_area(reference):
     junction = wells.junctions(reference)[0]
     line = wells.element(junction)
-    area = 40.9747 + 25.84 * 3.743 / 3.824
+    area = 43.7138 + 26.82 * 3.743 / 3.824
     assert line == f"dpw_m1_1 0 vout {wells.WELL_MODEL} area={area:.6g} pj=0"
-    assert wells.element(wells.junctions(reference)[-1]).endswith("area=1296.29 perim=294.88")
+    # the deep n-well is 138.05 um wide, and the lower gate bars made it 0.49 um taller than 1296.29 um2 and 294.88 um
+    assert wells.element(wells.junctions(reference)[-1]).endswith("area=1363.93 perim=295.86")
 
 
 def test_schematic_gains_no_junction(reference):

@@ -13,8 +13,10 @@ SD = tech.SD_LENGTH
 BUS_OFF_MIDDLE = 0.15
 BUS_MIN_HEIGHT = 0.8
 
-# a source column reaches down past the diffusion to the source bus, a met1 space from the p+ ring
-SOURCE_STRIP_REACH = 0.25
+# gate bars: their gap from the diffusion and their height, which holds a licon row 0.1 um in from each edge
+BAR_GAP = 0.25
+BAR_HEIGHT = 0.37
+BAR_LICON_INSET = 0.1
 
 # drain column vias stop a via space below the vias of the gate bar
 GATE_VIA_CLEARANCE = 0.11
@@ -172,14 +174,25 @@ class Nfet:
     @property
     def bar(self):
         """Poly bar (y0, y1) above the diffusion."""
-        bottom = self.finger_w + 0.25
-        return bottom, bottom + 0.37
+        bottom = self.finger_w + BAR_GAP
+        return bottom, bottom + BAR_HEIGHT
+
+    @property
+    def lower_bar(self):
+        """Poly bar (y0, y1) below the diffusion, which contacts the other end of every finger."""
+        # A narrow finger's source column reaches below the diffusion for its via to the source bus, which
+        # lies under the middle, so the lower bar and its met1 move down until one via fits.
+        strip_low = tech.MET1_SPACE - (BAR_LICON_INSET - tech.MET1_OVER_MCON_END)
+        via_top = strip_low + tech.MET1_OVER_VIA1_END + tech.VIA1_SIZE + tech.MET2_OVER_VIA1 + BUS_OFF_MIDDLE
+        least = 2 * via_top - self.finger_w - BAR_GAP
+        top = -max(BAR_GAP, snap(math.ceil(least / tech.GRID - 1e-6) * tech.GRID))
+        return top - BAR_HEIGHT, top
 
     @property
     def pring(self):
         ring = tech.TAP_RING_WIDTH
         top = self.bar[1] + 0.3 + ring
-        bottom = -tech.POLY_ENDCAP - 0.3 - ring
+        bottom = self.lower_bar[0] - 0.3 - ring
         gap = self.ring_gap + ring
         return (-gap, bottom, self.diff_width + gap, top)
 
@@ -222,25 +235,21 @@ class Nfet:
         canvas.box(tech.LVTN, -tech.LVTN_OVER_GATE, -tech.LVTN_OVER_GATE, width + tech.LVTN_OVER_GATE,
                    finger_w + tech.LVTN_OVER_GATE)
 
-        # gates and the bar that joins them
+        # gates and the bars that join them at both ends
         bar_bottom, bar_top = self.bar
+        lower_bottom, lower_top = self.lower_bar
         for finger in range(self.fingers):
             x = self.column_x(finger) + SD
-            canvas.box(tech.POLY, x, -tech.POLY_ENDCAP, x + self.length, bar_top)
-        canvas.box(tech.POLY, SD, bar_bottom, width - SD, bar_top)
+            canvas.box(tech.POLY, x, lower_bottom, x + self.length, bar_top)
 
-        # gate contacts
-        licon_y = bar_bottom + 0.1
-        npc = tech.NPC_OVER_LICON
-        canvas.box(tech.NPC, SD - npc, bar_bottom, width - SD + npc, bar_top)
-        for x in cuts(SD, width - SD, tech.LICON_SIZE, tech.LICON_SPACE, tech.POLY_OVER_LICON):
-            canvas.box(tech.LICON, x, licon_y, x + tech.LICON_SIZE, licon_y + tech.LICON_SIZE)
+        # contacts along each bar, up to met1
         li, met1 = tech.LI_OVER_LICON_END, tech.MET1_OVER_MCON_END
-        canvas.box(tech.LI, SD, licon_y - li, width - SD, licon_y + tech.LICON_SIZE + li)
-        for x in cuts(SD, width - SD, tech.MCON_SIZE, tech.MCON_SPACE, met1):
-            canvas.box(tech.MCON, x, licon_y, x + tech.MCON_SIZE, licon_y + tech.MCON_SIZE)
+        licon_y = bar_bottom + BAR_LICON_INSET
         gate_met1 = (licon_y - met1, licon_y + tech.MCON_SIZE + met1)
-        canvas.box(tech.MET1, SD - met1, gate_met1[0], width - SD + met1, gate_met1[1])
+        lower_licon_y = lower_top - BAR_LICON_INSET - tech.LICON_SIZE
+        lower_met1 = (lower_licon_y - met1, lower_licon_y + tech.MCON_SIZE + met1)
+        for (low, high), contact_y in (((bar_bottom, bar_top), licon_y), ((lower_bottom, lower_top), lower_licon_y)):
+            self.draw_bar(canvas, low, high, contact_y)
 
         # source and drain columns
         drain_low, drain_high = self.drain_bus
@@ -261,12 +270,13 @@ class Nfet:
                 canvas.box(tech.MCON, left, y, left + tech.MCON_SIZE, y + tech.MCON_SIZE)
             strip_low, strip_high = mcons[0] - met1, mcons[-1] + tech.MCON_SIZE + met1
 
-            # drain columns join the gate bar, which is their own net; source columns reach down to their bus
+            # drain columns join both gate bars, which are their own net; source columns reach down to their
+            # bus, a met1 space above the lower bar
             if self.terminal(index) == "drain":
-                strip_high = gate_met1[1]
+                strip_low, strip_high = lower_met1[0], gate_met1[1]
                 span = (max(drain_low + tech.MET2_OVER_VIA1, strip_low + via), gate_met1[0] - GATE_VIA_CLEARANCE)
             else:
-                strip_low = min(strip_low, -SOURCE_STRIP_REACH)
+                strip_low = min(strip_low, lower_met1[1] + tech.MET1_SPACE)
                 span = (max(strip_low + via, source_low + tech.MET2_OVER_VIA1),
                         min(source_high - tech.MET2_OVER_VIA1, strip_high - via))
             canvas.box(tech.MET1, centre - 0.13, strip_low, centre + 0.13, strip_high)
@@ -286,6 +296,20 @@ class Nfet:
         TapRing(self.pring, "p").draw(canvas)
         if self.isolated and nwell_ring:
             TapRing(self.nring, "n").draw(canvas)
+
+    def draw_bar(self, canvas, low, high, licon_y):
+        """A poly bar across every finger from low to high, with a row of licon, li, mcon and met1."""
+        width = self.diff_width
+        canvas.box(tech.POLY, SD, low, width - SD, high)
+        npc = tech.NPC_OVER_LICON
+        canvas.box(tech.NPC, SD - npc, low, width - SD + npc, high)
+        for x in cuts(SD, width - SD, tech.LICON_SIZE, tech.LICON_SPACE, tech.POLY_OVER_LICON):
+            canvas.box(tech.LICON, x, licon_y, x + tech.LICON_SIZE, licon_y + tech.LICON_SIZE)
+        li, met1 = tech.LI_OVER_LICON_END, tech.MET1_OVER_MCON_END
+        canvas.box(tech.LI, SD, licon_y - li, width - SD, licon_y + tech.LICON_SIZE + li)
+        for x in cuts(SD, width - SD, tech.MCON_SIZE, tech.MCON_SPACE, met1):
+            canvas.box(tech.MCON, x, licon_y, x + tech.MCON_SIZE, licon_y + tech.MCON_SIZE)
+        canvas.box(tech.MET1, SD - met1, licon_y - met1, width - SD + met1, licon_y + tech.MCON_SIZE + met1)
 
     def tie_body_to_drain(self, canvas):
         x0, _, x1, _ = self.pring

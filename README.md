@@ -34,7 +34,7 @@ Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means
 | command | does |
 |---|---|
 | `make build` | every layout (`build/gds/{cell}.gds`), schematic (`build/netlist/{cell}.spice`) and pin map (`build/pins/{cell}.json`) from `designs/*.json` and the spread of sizes in `designs/sizes/*.json` |
-| `make check-layout` | the guard-ring check and the plate check on every built layout |
+| `make check-layout` | the guard-ring check, the plate check and the gate contact check on every built layout |
 | `make reduced` | Magic's R+C netlist of each cell (`build/extracted/{cell}.spice`, from `signoff extract`) and the reduced netlist that the benches simulate (`build/reduced/{cell}.spice`) |
 | `make compare` | a 1 us transient from zero on Magic's and the reduced netlist, which fails if VOUT differs by more than 3 mV (`CELL=rect900_gb POINTS="tt:27"` by default) |
 | `make benches` | the sign-off deck of the steady bench (`build/benches/steady.sp`) from `designs/rect900_gb.json`, with its junction lines on the body terminals of `build/reduced/rect900_gb.spice` |
@@ -82,7 +82,7 @@ In `rect900_gb` the n-well strips between the p-wells form the deep n-well tap, 
 
 ## Checks
 
-`signoff` judges DRC (the kit's KLayout deck and Magic's full rules), LVS, extraction, the specification and the planted faults of `signoff/rect900.toml`. The project's own checks are those of `make check-layout`. The guard-ring check finds every gate in the GDS and requires a closed, contacted p+ ring for an `nfet_sub` device, and a p+ ring in its p-well with an n+ ring on the n-well around it for an `nfet_iso` device. The plate check traces the nets of the flattened GDS up to met5 and fails a MIM capacitor whose plates are shorted, whose top plate is on RF or VSS or shared with another capacitor, or that has met4 of another net over it, and ports that are missing or joined. It holds each capm2 to the capm under it, and fails one whose plates are shorted, whose met4 is not that capm's top plate, whose top plate is not that capm's bottom plate, that has met5 of another net over it, or that stands on no capm.
+`signoff` judges DRC (the kit's KLayout deck and Magic's full rules), LVS, extraction, the specification and the planted faults of `signoff/rect900.toml`. The project's own checks are those of `make check-layout`. The guard-ring check finds every gate in the GDS and requires a closed, contacted p+ ring for an `nfet_sub` device, and a p+ ring in its p-well with an n+ ring on the n-well around it for an `nfet_iso` device. The plate check traces the nets of the flattened GDS up to met5 and fails a MIM capacitor whose plates are shorted, whose top plate is on RF or VSS or shared with another capacitor, or that has met4 of another net over it, and ports that are missing or joined. It holds each capm2 to the capm under it, and fails one whose plates are shorted, whose met4 is not that capm's top plate, whose top plate is not that capm's bottom plate, that has met5 of another net over it, or that stands on no capm. The gate contact check follows each gate past both edges of its diffusion and fails a finger whose poly at either end does not reach met1 through licon, li and mcon of its own piece of poly.
 
 The benches simulate the reduced netlist, which `signoff run` finds through `extracted` in `signoff/rect900.toml`, matches against the schematic in `lvs` and checks for Magic's wiring capacitance in `pex`. It keeps every capacitor and device of Magic's netlist and reduces each net's resistors exactly at DC onto the port, the node that carries the net's name and one node for each terminal of each drawn device. Inner nets keep their schematic names (`a1`, `v1`), so a bench can probe them. The schematic writes every transistor as the extraction does, as the width of one finger with `m` equal to the finger count and one finger's areas and perimeters. The page `doc/reduced.rst` gives the method and its comparison with Magic's netlist.
 
