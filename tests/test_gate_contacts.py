@@ -209,7 +209,7 @@ def test_layout_without_transistor(tmp_path):
 
 
 def test_layout_without_top_cell():
-    with pytest.raises(GateContactError, match="gate contacts: the layout: 0 top cells"):
+    with pytest.raises(GateContactError, match="gate contacts: the layout: no top cell"):
         gate_contacts.check_layout(db.Layout())
 
 

@@ -20,6 +20,16 @@ def read_layout(path, prefix, refusal):
     return layout
 
 
+def top_cell(layout, source, prefix, refusal):
+    """The single top cell of a layout, or a one-line refusal."""
+    tops = list(layout.top_cells())
+    if not tops:
+        raise refusal(f"{prefix}: {source}: no top cell")
+    if len(tops) > 1:
+        raise refusal(f"{prefix}: {source}: {len(tops)} top cells ({', '.join(sorted(cell.name for cell in tops))})")
+    return tops[0]
+
+
 def run(paths, prefix, read, survey, refusal, verdict):
     """Judge each GDS in turn: 0 when all pass, 1 when one has problems, 2 when one can't be judged.
 

@@ -4,7 +4,7 @@ import sys
 
 import klayout.db as db
 
-from . import read_layout, run
+from . import read_layout, run, top_cell
 from .guard_ring import Flat, assign_gates, cell_name, place_devices
 from ..layout import tech
 
@@ -15,14 +15,6 @@ class GateContactError(Exception):
 
 def read(path):
     return read_layout(path, "gate contacts", GateContactError)
-
-
-def top_cell(layout, source):
-    tops = list(layout.top_cells())
-    if len(tops) != 1:
-        found = ", ".join(cell.name for cell in tops) or "none"
-        raise GateContactError(f"gate contacts: {source}: {len(tops)} top cells ({found})")
-    return tops[0]
 
 
 def end_strips(gate):
@@ -47,7 +39,7 @@ def contacted(piece, flat):
 
 def survey(layout, source="the layout"):
     """(top cell name, number of gates, problems) of a layout."""
-    top = top_cell(layout, source)
+    top = top_cell(layout, source, "gate contacts", GateContactError)
     flat = Flat(layout, top)
     devices = place_devices(top)
     gates, strays = assign_gates(layout, top, devices, flat)

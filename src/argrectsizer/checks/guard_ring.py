@@ -6,7 +6,7 @@ from dataclasses import dataclass, field
 
 import klayout.db as db
 
-from . import read_layout, run
+from . import read_layout, run, top_cell
 from ..layout import tech
 
 PRIMITIVE = re.compile(r"^(nfet_iso|nfet_sub)_(.+)$")
@@ -63,15 +63,6 @@ class Flat:
 
 def read(path):
     return read_layout(path, "guard ring", GuardRingError)
-
-
-def top_cell(layout, source):
-    tops = list(layout.top_cells())
-    if not tops:
-        raise GuardRingError(f"guard ring: {source}: no top cell")
-    if len(tops) > 1:
-        raise GuardRingError(f"guard ring: {source}: {len(tops)} top cells ({', '.join(cell.name for cell in tops)})")
-    return tops[0]
 
 
 def place_devices(top):
@@ -252,7 +243,7 @@ def cell_name(layout, key, devices):
 
 def survey(layout, source="the layout"):
     """(top cell name, number of devices, problems) of a layout."""
-    top = top_cell(layout, source)
+    top = top_cell(layout, source, "guard ring", GuardRingError)
     flat = Flat(layout, top)
     devices = place_devices(top)
     gates, strays = assign_gates(layout, top, devices, flat)

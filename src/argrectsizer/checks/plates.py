@@ -5,7 +5,7 @@ from dataclasses import dataclass, field
 
 import klayout.db as db
 
-from . import read_layout, run
+from . import read_layout, run, top_cell
 from ..layout import tech
 
 PORTS = ("RF", "VOUT", "VSS")
@@ -56,15 +56,6 @@ class Label:
 
 def read(path):
     return read_layout(path, "plates", PlateError)
-
-
-def top_cell(layout, source):
-    tops = list(layout.top_cells())
-    if not tops:
-        raise PlateError(f"plates: {source}: no top cell")
-    if len(tops) > 1:
-        raise PlateError(f"plates: {source}: {len(tops)} top cells ({', '.join(sorted(cell.name for cell in tops))})")
-    return tops[0]
 
 
 def flat_region(layout, top, pair):
@@ -274,7 +265,7 @@ def judge_labels(top, layout, nets):
 
 def survey(layout, source="the layout"):
     """(top cell name, plates, problems) of a layout."""
-    top = top_cell(layout, source)
+    top = top_cell(layout, source, "plates", PlateError)
     capms = flat_region(layout, top, tech.CAPM)
     capms.merge()
     if capms.is_empty():
