@@ -339,6 +339,38 @@ this commit ``bench`` and ``size`` took their default of four workers from
 ``os.cpu_count``, which ``taskset`` does not narrow, and they now take it
 from the cores that the process may use.
 
+Gate contacts at both ends
+--------------------------
+
+Commit 7c7f19d contacted every gate finger at both ends and added the gate
+contact check to ``make check-layout``. The steady deck and the reduced
+netlist of ``rect900_gb`` kept their element counts (517 resistors and 269
+capacitors), with new values.
+``.ci/run`` on a clean clone under ``taskset -c 0,1`` took 1962 s and ended
+with ``SIGNOFF OPEN`` and exit 0, with nothing else running on the machine.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Item
+     - Time
+   * - ``make test`` (1357 cases)
+     - 317 s
+   * - build, own checks, reduction, benches and comparison
+     - 156 s
+   * - ``signoff run``: drc, lvs and pex of twenty-one cells
+     - 39 s, 178 s and 178 s
+   * - ``signoff run``: spec
+     - 520 s
+   * - ``signoff run``: faults
+     - 951 s
+
+The whole run was 624 s shorter than that of commit 73d01f3, and the
+faults item, whose fifteen reruns of ``cap_tenth`` are the same kind of
+steady run as the spec item's, was 454 s shorter. The benches did not get
+cheaper, so most of the difference is the speed of the machine on each day,
+which the sign-off logs cannot show because they record no CPU time.
+
 Plan for the remaining benches
 ------------------------------
 

@@ -124,10 +124,11 @@ and ``signoff`` ran each of the fifteen points once. Row vout is missed at
 fs -40 C (1.1835 V) and holds at the other fourteen points. Row pce is met
 at ff and sf and missed at ss (15.23 %), fs (13.51 %) and tt (19.75 %).
 Since every gate finger is contacted at both ends and the capacitors are
-63.76 um tall (page ``doc/layout.rst``), ``signoff run signoff/rect900.toml
---only spec`` read 1.1764 V at fs -40 C and 13.65 %, 15.40 % and 19.99 % at
-fs, ss and tt 27 C, and row vout still holds at the other fourteen points
-(1.3082 V at ss -40 C is the least of them). The
+63.76 um tall (page ``doc/layout.rst``), the ``signoff run`` of ``.ci/run``
+on a clean clone of commit 7c7f19d under ``taskset -c 0,1`` read 1.1764 V
+at fs -40 C and 13.65 %, 15.39 % and 19.99 % at fs, ss and tt 27 C, and row
+vout still holds at the other fourteen points (1.3082 V at ss -40 C is the
+least of them). The
 page *Well junctions* compares these runs with runs without the junctions,
 and the page *Sizing study* explains why no size inside the core reaches
 row pce. The run time is that of the ngspice run on one thread, from the
