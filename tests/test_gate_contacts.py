@@ -8,34 +8,12 @@ from pathlib import Path
 import klayout.db as db
 import pytest
 
-from argrectsizer import design
 from argrectsizer.checks import gate_contacts
 from argrectsizer.checks.gate_contacts import GateContactError
-from argrectsizer.layout import assembly, tech
+from argrectsizer.layout import tech
 from argrectsizer.layout.primitives import SD, Canvas, Nfet
 
 ROOT = Path(__file__).resolve().parents[1]
-
-
-@pytest.fixture(scope="module")
-def drawn(tmp_path_factory):
-    """Clean layouts of both reference designs, one for each primitive, with their floorplans."""
-    folder = tmp_path_factory.mktemp("gate_contacts")
-    layouts = {}
-    for variant in ("gb", "trad"):
-        built = design.load(ROOT / "designs" / f"rect900_{variant}.json")
-        layout, top, floorplan, shapes, pins = assembly.draw(built)
-        path = folder / f"rect900_{variant}.gds"
-        layout.write(str(path))
-        layouts[variant] = (path, floorplan)
-    return layouts
-
-
-def copy(drawn, variant):
-    path, floorplan = drawn[variant]
-    layout = db.Layout()
-    layout.read(str(path))
-    return layout, floorplan
 
 
 def area(layout, box):
@@ -90,7 +68,7 @@ def test_every_finger_reaches_metal_at_both_ends(drawn, variant, capsys):
 
 def test_upper_bar_alone_is_found(drawn):
     # the layout before the lower bar: every finger of one device loses its lower contact
-    layout, floorplan = copy(drawn, "gb")
+    layout, floorplan = drawn.copy("gb")
     delete_inside(layout, layout.cell("nfet_iso_m2_3"), lower_bar(floorplan, "m2_3"), tech.LICON)
     problems = only_problems(layout, "rect900_gb nfet_iso_m2_3:", "no licon, li, mcon and met1 contact",
                              "past its bottom end")
@@ -100,7 +78,7 @@ def test_upper_bar_alone_is_found(drawn):
 @pytest.mark.parametrize("variant, cell, device", [("gb", "nfet_iso_m2_5", "m2_5"), ("trad", "nfet_sub_m2_2", "m2_2")])
 def test_one_finger_cut_from_its_lower_bar(drawn, variant, cell, device):
     # poly cut between the diffusion and the lower bar under the third finger only
-    layout, floorplan = copy(drawn, variant)
+    layout, floorplan = drawn.copy(variant)
     nfet = floorplan.device(device).nfet
     x = nfet.column_x(2) + SD
     clip(layout, layout.cell(cell), tech.POLY, (x - 0.05, nfet.lower_bar[1] + 0.05, x + nfet.length + 0.05, -0.1))
@@ -110,7 +88,7 @@ def test_one_finger_cut_from_its_lower_bar(drawn, variant, cell, device):
 
 def test_mirrored_device_loses_its_upper_contact(drawn):
     # M1 is mirrored, so its own upper bar lies at the bottom in the cell
-    layout, floorplan = copy(drawn, "gb")
+    layout, floorplan = drawn.copy("gb")
     nfet = floorplan.device("m1_4").nfet
     low, high = nfet.bar
     delete_inside(layout, layout.cell("nfet_iso_m1_4"), (0.0, low, nfet.diff_width, high), tech.MCON)
@@ -120,7 +98,7 @@ def test_mirrored_device_loses_its_upper_contact(drawn):
 
 @pytest.mark.parametrize("pair", [tech.LICON, tech.LI, tech.MCON])
 def test_each_layer_of_the_lower_contact(drawn, pair):
-    layout, floorplan = copy(drawn, "trad")
+    layout, floorplan = drawn.copy("trad")
     delete_inside(layout, layout.cell("nfet_sub_m1_6"), lower_bar(floorplan, "m1_6"), pair)
     problems = only_problems(layout, "rect900_trad nfet_sub_m1_6:", "no licon, li, mcon and met1 contact")
     assert len(problems) == 8
@@ -128,7 +106,7 @@ def test_each_layer_of_the_lower_contact(drawn, pair):
 
 def test_drain_columns_alone_land_on_the_lower_contact(drawn):
     # the met1 strips of the drain columns cover some of the bar's mcons, so the bar's own met1 is not needed
-    layout, floorplan = copy(drawn, "trad")
+    layout, floorplan = drawn.copy("trad")
     delete_inside(layout, layout.cell("nfet_sub_m1_6"), lower_bar(floorplan, "m1_6"), tech.MET1)
     assert gate_contacts.check_layout(layout) == []
 
@@ -136,7 +114,7 @@ def test_drain_columns_alone_land_on_the_lower_contact(drawn):
 @pytest.mark.parametrize("past, passes", [(0.0, True), (tech.GRID, False)])
 def test_licon_at_the_edge_of_the_bar(drawn, past, passes):
     # one licon left on the lower bar, flush with its left end or one grid step past it
-    layout, floorplan = copy(drawn, "gb")
+    layout, floorplan = drawn.copy("gb")
     cell = layout.cell("nfet_iso_m2_6")
     nfet = floorplan.device("m2_6").nfet
     low, high = nfet.lower_bar
@@ -152,7 +130,7 @@ def test_licon_at_the_edge_of_the_bar(drawn, past, passes):
 # gates that are not straight fingers
 
 def test_poly_past_one_end_only(drawn):
-    layout, floorplan = copy(drawn, "gb")
+    layout, floorplan = drawn.copy("gb")
     loose = layout.create_cell("loose")
     loose.shapes(layout.layer(*tech.DIFF)).insert(db.DBox(0.0, 0.0, 1.0, 0.5))
     loose.shapes(layout.layer(*tech.POLY)).insert(db.DBox(0.4, 0.0, 0.55, 0.8))
@@ -162,7 +140,7 @@ def test_poly_past_one_end_only(drawn):
 
 
 def test_ends_joined_around_the_diffusion(drawn):
-    layout, floorplan = copy(drawn, "gb")
+    layout, floorplan = drawn.copy("gb")
     loose = layout.create_cell("loop")
     loose.shapes(layout.layer(*tech.DIFF)).insert(db.DBox(0.0, 0.0, 1.0, 0.5))
     poly = db.Region(db.DBox(0.4, -0.5, 1.5, 1.0).to_itype(layout.dbu)) - area(layout, (0.55, -0.3, 1.3, 0.8))
@@ -214,7 +192,7 @@ def test_layout_without_top_cell():
 
 
 def test_two_top_cells(drawn):
-    layout, floorplan = copy(drawn, "gb")
+    layout, floorplan = drawn.copy("gb")
     layout.create_cell("loose")
     with pytest.raises(GateContactError, match="gate contacts: the layout: 2 top cells"):
         gate_contacts.check_layout(layout)
@@ -242,7 +220,7 @@ def test_garbled_file(drawn, tmp_path, capsys, content):
 
 
 def test_command_reports_each_file(drawn, tmp_path, capsys):
-    layout, floorplan = copy(drawn, "gb")
+    layout, floorplan = drawn.copy("gb")
     nfet = floorplan.device("m2_1").nfet
     x = nfet.column_x(0) + SD
     clip(layout, layout.cell("nfet_iso_m2_1"), tech.POLY, (x - 0.05, nfet.lower_bar[1] + 0.05, x + nfet.length + 0.05, -0.1))

@@ -8,36 +8,14 @@ from pathlib import Path
 import klayout.db as db
 import pytest
 
-from argrectsizer import design
 from argrectsizer.checks import guard_ring
 from argrectsizer.checks.guard_ring import GuardRingError
-from argrectsizer.layout import assembly, tech
+from argrectsizer.layout import tech
 from argrectsizer.layout.placer import RING
 from argrectsizer.layout.primitives import Canvas, TapRing
 
 ROOT = Path(__file__).resolve().parents[1]
 GROW = tech.IMPLANT_OVER_TAP
-
-
-@pytest.fixture(scope="module")
-def drawn(tmp_path_factory):
-    """Clean layouts of both reference designs, written once, with their floorplans."""
-    folder = tmp_path_factory.mktemp("guard_ring")
-    layouts = {}
-    for variant in ("gb", "trad"):
-        built = design.load(ROOT / "designs" / f"rect900_{variant}.json")
-        layout, top, floorplan, shapes, pins = assembly.draw(built)
-        path = folder / f"rect900_{variant}.gds"
-        layout.write(str(path))
-        layouts[variant] = (path, floorplan)
-    return layouts
-
-
-def copy(drawn, variant):
-    path, floorplan = drawn[variant]
-    layout = db.Layout()
-    layout.read(str(path))
-    return layout, floorplan
 
 
 def nfet(floorplan, device):
@@ -150,7 +128,7 @@ def test_clean_layout_passes(drawn, variant, capsys):
     ("trad", "nfet_sub_m1_4", "m1_4", "pring", "p+ ring"),
 ])
 def test_ring_removed(drawn, variant, cell, device, ring, name):
-    layout, floorplan = copy(drawn, variant)
+    layout, floorplan = drawn.copy(variant)
     remove_ring(layout, cell, getattr(nfet(floorplan, device), ring))
     problems = only_problems(layout, f"rect900_{variant} {cell}:", name)
     assert problems == [f"guard ring: rect900_{variant} {cell}: no {name} in its outline"]
@@ -162,7 +140,7 @@ def test_ring_removed(drawn, variant, cell, device, ring, name):
     ("trad", "nfet_sub_m2_6", "m2_6", "pring", "p+ ring"),
 ])
 def test_ring_with_gap(drawn, variant, cell, device, ring, name):
-    layout, floorplan = copy(drawn, variant)
+    layout, floorplan = drawn.copy(variant)
     cut_gap(layout, cell, getattr(nfet(floorplan, device), ring))
     problems = only_problems(layout, f"rect900_{variant} {cell}:", name, "open")
     assert len(problems) == 1
@@ -171,7 +149,7 @@ def test_ring_with_gap(drawn, variant, cell, device, ring, name):
 # nfet_iso: implant, gate and outline
 
 def test_iso_gap_in_p_implant(drawn):
-    layout, floorplan = copy(drawn, "gb")
+    layout, floorplan = drawn.copy("gb")
     x0, y0, x1, y1 = nfet(floorplan, "m2_2").pring
     middle = (y0 + y1) / 2
     clip(layout, layout.cell("nfet_iso_m2_2"), tech.PSDM, (x0 - 0.2, middle - 0.2, x0 + RING + 0.2, middle + 0.2))
@@ -181,7 +159,7 @@ def test_iso_gap_in_p_implant(drawn):
 
 def test_iso_gate_outside_p_ring(drawn):
     # a small gate in the 0.45 um between the p+ and n+ rings lies inside the n+ ring only
-    layout, floorplan = copy(drawn, "gb")
+    layout, floorplan = drawn.copy("gb")
     device = nfet(floorplan, "m1_5")
     add_gate(layout, layout.cell("nfet_iso_m1_5"), device.diff_width / 2, device.pring[3] + 0.15, 0.15, 0.1)
     problems = only_problems(layout, "rect900_gb nfet_iso_m1_5:", "p+ ring", "does not enclose every gate")
@@ -191,7 +169,7 @@ def test_iso_gate_outside_p_ring(drawn):
 @pytest.mark.parametrize("grow, passes", [(0.0, True), (0.2, False)])
 def test_n_ring_tap_from_another_cell(drawn, grow, passes):
     # the cell keeps its n+ implant, so its outline stays put, and a ring just past that outline is not its own
-    layout, floorplan = copy(drawn, "gb")
+    layout, floorplan = drawn.copy("gb")
     top = layout.top_cell()
     placed = floorplan.device("m2_3")
     delete_inside(layout, layout.cell("nfet_iso_m2_3"), band(layout, placed.nfet.nring), [tech.TAP])
@@ -214,7 +192,7 @@ def test_n_ring_tap_from_another_cell(drawn, grow, passes):
     ("trad", "nfet_sub_m2_2", "m2_2", "pring"),
 ])
 def test_ring_without_contacts(drawn, variant, cell, device, ring):
-    layout, floorplan = copy(drawn, variant)
+    layout, floorplan = drawn.copy(variant)
     strip_contacts(layout, cell, getattr(nfet(floorplan, device), ring), ["left", "bottom", "right", "top"])
     name = "p+ ring" if ring == "pring" else "n+ ring"
     problems = only_problems(layout, f"rect900_{variant} {cell}:", name, "left, bottom, right and top sides")
@@ -223,7 +201,7 @@ def test_ring_without_contacts(drawn, variant, cell, device, ring):
 
 @pytest.mark.parametrize("pair", [tech.LICON, tech.LI, tech.MCON, tech.MET1])
 def test_each_layer_of_the_contacts(drawn, pair):
-    layout, floorplan = copy(drawn, "gb")
+    layout, floorplan = drawn.copy("gb")
     delete_inside(layout, layout.cell("nfet_iso_m2_4"), band(layout, nfet(floorplan, "m2_4").nring), [pair])
     problems = only_problems(layout, "rect900_gb nfet_iso_m2_4:", "n+ ring", "left, bottom, right and top sides")
     assert len(problems) == 1
@@ -231,7 +209,7 @@ def test_each_layer_of_the_contacts(drawn, pair):
 
 @pytest.mark.parametrize("side", ["left", "bottom", "right", "top"])
 def test_three_sides_contacted(drawn, side):
-    layout, floorplan = copy(drawn, "gb")
+    layout, floorplan = drawn.copy("gb")
     strip_contacts(layout, "nfet_iso_m2_5", nfet(floorplan, "m2_5").pring, [side])
     problems = only_problems(layout, "rect900_gb nfet_iso_m2_5:", "p+ ring")
     assert problems == [f"guard ring: rect900_gb nfet_iso_m2_5: the p+ ring has no licon, li, mcon and met1 contact"
@@ -241,28 +219,28 @@ def test_three_sides_contacted(drawn, side):
 # implants and wells
 
 def test_sub_n_ring_in_place_of_p_ring(drawn):
-    layout, floorplan = copy(drawn, "trad")
+    layout, floorplan = drawn.copy("trad")
     swap_implant(layout, "nfet_sub_m1_3", nfet(floorplan, "m1_3").pring, tech.PSDM, tech.NSDM)
     problems = only_problems(layout, "rect900_trad nfet_sub_m1_3:", "p+ ring", "n+ implant")
     assert len(problems) == 1
 
 
 def test_iso_n_ring_in_place_of_p_ring(drawn):
-    layout, floorplan = copy(drawn, "gb")
+    layout, floorplan = drawn.copy("gb")
     swap_implant(layout, "nfet_iso_m1_3", nfet(floorplan, "m1_3").pring, tech.PSDM, tech.NSDM)
     problems = only_problems(layout, "rect900_gb nfet_iso_m1_3:", "p+ ring", "n+ implant")
     assert len(problems) == 1
 
 
 def test_iso_p_ring_in_place_of_n_ring(drawn):
-    layout, floorplan = copy(drawn, "gb")
+    layout, floorplan = drawn.copy("gb")
     swap_implant(layout, "nfet_iso_m2_1", nfet(floorplan, "m2_1").nring, tech.NSDM, tech.PSDM)
     problems = only_problems(layout, "rect900_gb nfet_iso_m2_1:", "n+ ring", "p+ implant")
     assert len(problems) == 1
 
 
 def test_iso_p_ring_on_n_well(drawn):
-    layout, floorplan = copy(drawn, "gb")
+    layout, floorplan = drawn.copy("gb")
     top = layout.top_cell()
     top.shapes(layout.layer(*tech.NWELL)).insert(db.DBox(*floorplan.device("m2_4").ring("hole")))
     problems = only_problems(layout, "rect900_gb nfet_iso_m2_4:", "p+ ring", "n-well")
@@ -270,7 +248,7 @@ def test_iso_p_ring_on_n_well(drawn):
 
 
 def test_iso_without_deep_n_well(drawn):
-    layout, floorplan = copy(drawn, "gb")
+    layout, floorplan = drawn.copy("gb")
     layout.top_cell().shapes(layout.layer(*tech.DNWELL)).clear()
     problems = guard_ring.check_layout(layout)
     assert len(problems) == 16
@@ -278,7 +256,7 @@ def test_iso_without_deep_n_well(drawn):
 
 
 def test_second_placement_off_the_wells(drawn):
-    layout, floorplan = copy(drawn, "gb")
+    layout, floorplan = drawn.copy("gb")
     top = layout.top_cell()
     top.insert(db.DCellInstArray(layout.cell("nfet_iso_m1_1").cell_index(), db.DTrans(db.DVector(0.0, -40.0))))
     problems = only_problems(layout, "rect900_gb nfet_iso_m1_1 at (0.000, -40.000):")
@@ -289,7 +267,7 @@ def test_second_placement_off_the_wells(drawn):
 # gates
 
 def test_gate_in_unknown_cell(drawn):
-    layout, floorplan = copy(drawn, "gb")
+    layout, floorplan = drawn.copy("gb")
     top = layout.top_cell()
     stray = layout.create_cell("stray")
     add_gate(layout, stray, 0.0, 0.0)
@@ -299,14 +277,14 @@ def test_gate_in_unknown_cell(drawn):
 
 
 def test_gate_in_top_cell(drawn):
-    layout, floorplan = copy(drawn, "trad")
+    layout, floorplan = drawn.copy("trad")
     add_gate(layout, layout.top_cell(), -20.0, -20.0)
     problems = only_problems(layout, "rect900_trad rect900_trad:", "no known primitive")
     assert len(problems) == 1
 
 
 def test_poly_from_another_cell_over_a_device(drawn):
-    layout, floorplan = copy(drawn, "gb")
+    layout, floorplan = drawn.copy("gb")
     # top-cell poly over the first source and drain column, clear of the device's own gates
     placed = floorplan.device("m1_1")
     box = placed.shift((0.07, -tech.POLY_ENDCAP, 0.22, placed.nfet.finger_w + tech.POLY_ENDCAP))
@@ -316,7 +294,7 @@ def test_poly_from_another_cell_over_a_device(drawn):
 
 
 def test_primitive_without_gate(drawn):
-    layout, floorplan = copy(drawn, "gb")
+    layout, floorplan = drawn.copy("gb")
     layout.cell("nfet_iso_m2_2").shapes(layout.layer(*tech.POLY)).clear()
     problems = only_problems(layout, "rect900_gb nfet_iso_m2_2:", "no gate")
     assert len(problems) == 1
@@ -340,7 +318,7 @@ def test_layout_without_top_cell(tmp_path):
 
 
 def test_two_top_cells(drawn):
-    layout, floorplan = copy(drawn, "gb")
+    layout, floorplan = drawn.copy("gb")
     add_gate(layout, layout.create_cell("loose"), 0.0, 0.0)
     with pytest.raises(GuardRingError, match="guard ring: the layout: 2 top cells"):
         guard_ring.check_layout(layout)
@@ -370,7 +348,7 @@ def test_garbled_file(drawn, tmp_path, capsys, content):
 
 
 def test_command_reports_each_file(drawn, tmp_path, capsys):
-    layout, floorplan = copy(drawn, "gb")
+    layout, floorplan = drawn.copy("gb")
     remove_ring(layout, "nfet_iso_m2_3", nfet(floorplan, "m2_3").nring)
     faulty = tmp_path / "rect900_gb.gds"
     layout.write(str(faulty))
