@@ -7,7 +7,7 @@ CELLS := $(basename $(notdir $(DESIGNS)))
 GDS := $(CELLS:%=build/gds/%.gds)
 SOURCES := $(shell find src/argrectsizer -name '*.py' -o -name '*.j2')
 
-.PHONY: all build reduced benches compare test check-layout signoff designs firstcut clean
+.PHONY: all build reduced benches compare test check-layout signoff designs firstcut reference clean
 
 all: build
 
@@ -48,7 +48,15 @@ designs:
 # the first cut of the reference request, written by size into the spread of sizes
 firstcut:
 	PYTHONPATH=src $(PYTHON) -m argrectsizer size --load 400k --vout 1.2 --freq 900e6 --variant gate-bulk \
-		--stages auto -o designs/sizes/size_firstcut_gb.json
+		--stages auto --trials 0 -o designs/sizes/size_firstcut_gb.json
+
+# the reference: size's study on the extracted layout writes rect900_gb, and designs/rect900.py writes rect900_trad
+# as the same size with the traditional body nets; the study takes about an hour on four cores, outside CI
+reference:
+	rm -rf build/study/rect900_gb
+	PYTHONPATH=src $(PYTHON) -m argrectsizer size --load 400k --vout 1.2 --freq 900e6 --variant gate-bulk \
+		--stages auto --trials 120 --seed 1 --batch 4 --guard 20m -o designs/rect900_gb.json
+	PYTHONPATH=src $(PYTHON) designs/rect900.py
 
 test:
 	PYTHONPATH=src $(PYTHON) -m pytest -q tests

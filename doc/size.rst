@@ -4,8 +4,9 @@ First cut
 ``argrectsizer size`` turns a request into a design file that ``layout``
 draws and ``signoff`` judges without a hand edit. This page covers its
 first step, the cut from the equations of Bulk Biased RF Energy Harvesting
-Dedicated to 900MHz/2.4GHz ISM Bands (sections II.A and II.B). The
-refinement on the extracted layout is a later step.
+Dedicated to 900MHz/2.4GHz ISM Bands (sections II.A and II.B). The second
+step, a study on the extracted layout that starts from the cut, is covered
+on the page *Sizing study*. ``--trials 0`` stops ``size`` after the cut.
 
 .. code-block:: sh
 
@@ -51,6 +52,21 @@ refinement on the extracted layout is a later step.
    * - ``--runs``
      - a temporary folder
      - folder that keeps the threshold runs
+   * - ``--trials``
+     - ``120``
+     - trials of the study on the extracted layout, 0 for the cut alone
+   * - ``--seed``, ``--batch``
+     - ``1``, ``4``
+     - seed of the TPE sampler and trials asked for at once
+   * - ``--guard``
+     - ``20m``
+     - VOUT above the target that a trial must reach at fs and ss -40 C
+   * - ``--study``
+     - ``build/study/NAME``
+     - folder of the study's journal, trial table and runs
+   * - ``--workers``
+     - min(4, cores)
+     - runs at once, which the trials do not depend on
 
 ``size`` runs from any folder. Its corners and row temperatures come with
 the package, and the paths that you give are taken from your working

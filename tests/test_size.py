@@ -18,7 +18,8 @@ from argrectsizer.ngspice import NgspiceError
 
 ROOT = Path(__file__).resolve().parents[1]
 REFERENCE = ROOT / "designs" / "sizes" / "size_firstcut_gb.json"
-REQUEST = ["--load", "400k", "--vout", "1.2", "--freq", "900e6"]
+# --trials 0 stops size at the first cut, before the study on the extracted layout
+REQUEST = ["--load", "400k", "--vout", "1.2", "--freq", "900e6", "--trials", "0"]
 
 needs_ngspice = pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice is not on PATH")
 
@@ -50,6 +51,10 @@ def at_root(monkeypatch):
     (["--side", "inf"], "side"),
     (["--name", "9cell"], "name"),
     (["--limits", "tests/cases/firstcut/nokit.toml"], "limits"),
+    (["--trials", "-1"], "trials"),
+    (["--batch", "0"], "batch"),
+    (["--guard", "-1m"], "guard"),
+    (["--guard", "1x"], "guard"),
 ])
 def test_bad_request_writes_nothing(tmp_path, capsys, arguments, field):
     out = tmp_path / "cut.json"
@@ -61,6 +66,16 @@ def test_bad_request_writes_nothing(tmp_path, capsys, arguments, field):
     assert error.count("\n") == 1
     assert error.startswith(f"argrectsizer: {field}: ")
     assert list(tmp_path.iterdir()) == []
+
+
+def test_a_study_folder_that_holds_a_journal_is_refused_before_any_run(tmp_path, capsys):
+    study = tmp_path / "study"
+    study.mkdir()
+    (study / "journal.log").write_text("")
+    out = tmp_path / "cut.json"
+    assert main(["size", *REQUEST[:-2], "--trials", "4", "--study", str(study), "-o", str(out)]) == 2
+    assert "holds a study already" in capsys.readouterr().err
+    assert not out.exists() and [path.name for path in study.iterdir()] == ["journal.log"]
 
 
 @pytest.mark.parametrize("out, says", [("missing/cut.json", "out: folder"), ("cut.txt", "out: "), (".", "out: ")])
@@ -210,7 +225,8 @@ def test_fixed_stage_count_below_the_target_is_written_with_a_warning(tmp_path, 
 # the worst corner point of row vout, with threshold models that stand in for the runs
 
 MILLIVOLT = 2 ** -10
-SMALL_TARGET = ["--load", "400k", "--vout", f"{48 * MILLIVOLT}", "--freq", "900e6", "--amplitude", "0.75"]
+SMALL_TARGET = ["--load", "400k", "--vout", f"{48 * MILLIVOLT}", "--freq", "900e6", "--amplitude", "0.75",
+                "--trials", "0"]
 
 
 def stand_in_thresholds(monkeypatch, slow_vth):

@@ -15,6 +15,7 @@ from .corners import CornerError
 from .design import DesignError
 from .firstcut import SIDE_UM, FirstCutError
 from .ngspice import NgspiceError
+from .optimize import StudyError
 from .request import RequestError
 
 LATER = ("views",)
@@ -210,15 +211,54 @@ def run_size(arguments):
     if arguments.workers is not None and arguments.workers < 1:
         raise Refusal(f"workers: {arguments.workers} is below 1")
 
+    for option in ("trials", "batch"):
+        if getattr(arguments, option) < (0 if option == "trials" else 1):
+            raise Refusal(f"{option}: {getattr(arguments, option)} is below {0 if option == 'trials' else 1}")
+    guard = parse_value(arguments.guard, "guard")
+    if guard < 0:
+        raise Refusal(f"guard: {arguments.guard!r} must be a voltage of at least 0 V")
+    study = Path(arguments.study) if arguments.study else Path("build/study") / name
+    if arguments.trials and (study / "journal.log").exists():
+        raise Refusal(f"study: {study / 'journal.log'} holds a study already; remove {study} or give another --study")
+
     made = firstcut.cut(request, name, limits, side, arguments.runs, arguments.workers, command_line(arguments))
     print(firstcut.report(made, request))
-    designs.save(made.design, out)
-    print(f"wrote {out}")
 
     # an auto count with a corner point that no L reaches is written, then stops before any refinement
     stop = firstcut.stop_line(made, request)
-    if stop:
-        raise Refusal(stop)
+    if stop or not arguments.trials:
+        designs.save(made.design, out)
+        print(f"wrote {out}")
+        if stop:
+            raise Refusal(stop)
+        return 0
+    return refine(arguments, request, made, name, limits, side, guard, study, out)
+
+
+def refine(arguments, request, made, name, limits, side, guard, study, out):
+    from . import firstcut, optimize
+
+    study.mkdir(parents=True, exist_ok=True)
+    designs.save(made.design, study / "firstcut.json")
+    print(f"wrote the first cut to {study / 'firstcut.json'}")
+    settings = optimize.Settings(name, request, request.short_variant,
+                                 optimize.stage_range(made.n0, request.stages), side, limits,
+                                 trials=arguments.trials, batch=arguments.batch, seed=arguments.seed,
+                                 guard_v=guard, first=optimize.first_candidate(made))
+    print(f"study of {arguments.trials} trials in batches of {arguments.batch}, seed {arguments.seed}, stages "
+          f"{settings.stages[0]} to {settings.stages[1]}, in {study}")
+    refined = optimize.refine(settings, study, firstcut.corner_points(limits), arguments.workers,
+                              command_line(arguments), cache=study.parent / "cache")
+    if refined.verified:
+        table = optimize.verification_table(refined)
+        (study / "verify.md").write_text(table + "\n")
+        print(table)
+    print(f"wrote {study / 'trials.csv'}; the study took {refined.cpu_s / 3600:.2f} CPU hours, "
+          f"{refined.wall_s / 60:.1f} minutes on {refined.workers} workers")
+    designs.save(refined.design, out)
+    print(f"wrote {out}")
+    if refined.stop:
+        raise Refusal(refined.stop)
     return 0
 
 
@@ -233,6 +273,9 @@ def command_line(arguments):
         words.append(f"--side {arguments.side}")
     if arguments.limits:
         words.append(f"--limits {arguments.limits}")
+    words += [f"--trials {arguments.trials}"]
+    if arguments.trials:
+        words += [f"--seed {arguments.seed}", f"--batch {arguments.batch}", f"--guard {arguments.guard}"]
     return " ".join(words)
 
 
@@ -281,7 +324,7 @@ def parser():
     steady.add_argument("--out", default="build/bench")
     steady.set_defaults(run=run_bench)
 
-    size = commands.add_parser("size", help="write the first cut of a request as a design file")
+    size = commands.add_parser("size", help="size a request: first cut, then a study on the extracted layout")
     size.add_argument("--load", required=True, help="load resistance, such as 400k")
     size.add_argument("--vout", required=True, help="output voltage to reach, such as 1.2")
     size.add_argument("--freq", required=True, help="RF frequency, such as 900e6 or 900meg")
@@ -297,7 +340,15 @@ def parser():
                       help="limits file whose corners and row vout temperatures the cut checks "
                            "(default the packaged copy of rect900's)")
     size.add_argument("--runs", help="folder to keep the threshold runs in (default a temporary folder)")
-    size.add_argument("--workers", type=int, default=None)
+    size.add_argument("--workers", type=int, default=None,
+                      help="runs at once (default min(4, cores)); the trials do not depend on it")
+    size.add_argument("--trials", type=int, default=120,
+                      help="trials of the refinement study on the extracted layout (default 120; 0 writes the "
+                           "first cut alone)")
+    size.add_argument("--seed", type=int, default=1, help="seed of the study's sampler (default 1)")
+    size.add_argument("--batch", type=int, default=4, help="trials asked for at once (default 4)")
+    size.add_argument("--guard", default="20m", help="VOUT above the target that a trial must reach (default 20m)")
+    size.add_argument("--study", help="folder of the study's journal, trials and table (default build/study/NAME)")
     size.set_defaults(run=run_size)
 
     signoff = commands.add_parser("signoff", help="run the signoff flow from the project root")
@@ -335,6 +386,6 @@ def main(argv=None):
     except (DesignError, RequestError, Refusal) as error:
         print(f"argrectsizer: {error}", file=sys.stderr)
         return 2
-    except (BenchError, CornerError, NgspiceError, FirstCutError) as error:
+    except (BenchError, CornerError, NgspiceError, FirstCutError, StudyError) as error:
         print(f"argrectsizer: {error}", file=sys.stderr)
         return 1

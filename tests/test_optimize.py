@@ -1,0 +1,272 @@
+"""Refinement study of size"""
+
+import math
+
+import pytest
+
+from argrectsizer import bench, corners, optimize
+from argrectsizer.optimize import Candidate, Record, StudyError, Unfit, Verdict
+from argrectsizer.request import Request
+
+REQUEST = Request(load="400k", vout="1.2", freq="900e6")
+NEED = 1.22
+SIDE = 148.0
+
+# a 5-stage size in the spirit of the first cut, and one whose devices alone are wider than the square
+FITS = Candidate(5, 53.58, 0.5, 4.465, 40.0, 0.35, 5.0, 0.5, True, True)
+TOO_WIDE = Candidate(8, 100.0, 0.15, 0.5, 100.0, 0.15, 0.5, 0.5, True, True)
+
+
+def verdict(objective, feasible=True):
+    return Verdict(objective, "fs 27 C", 1.3, "fs -40 C", (-0.1, -1.0, -1.0), feasible)
+
+
+def record(number, objective, junction_ua=None, state="complete", feasible=True):
+    found = Record(number, f"cell_t{number:04d}", FITS, state)
+    found.verdict = verdict(objective, feasible) if objective is not None else None
+    found.junction_ua = junction_ua
+    return found
+
+
+# the worst of a table of figures
+
+
+@pytest.mark.parametrize("values, key", [({"fs 27 C": 20.1, "ss 27 C": 21.5}, "fs 27 C"),
+                                         ({"ss 27 C": 21.5, "fs 27 C": 20.1}, "fs 27 C"),
+                                         ({"fs 27 C": 21.5, "ss 27 C": 20.1}, "ss 27 C")])
+def test_worst_is_the_least_in_either_order(values, key):
+    assert optimize.worst(values, "pce") == (key, values[key])
+
+
+def test_worst_of_equal_values_keeps_the_first():
+    assert optimize.worst({"fs 27 C": 20.0, "ss 27 C": 20.0}, "pce")[0] == "fs 27 C"
+
+
+@pytest.mark.parametrize("values", [{}, {"fs 27 C": math.nan}, {"fs 27 C": None}, {"fs 27 C": "20.1"},
+                                    {"fs 27 C": True}, {"fs 27 C": 20.0, "ss 27 C": math.inf}])
+def test_worst_refuses_a_missing_or_garbled_figure(values):
+    with pytest.raises(StudyError):
+        optimize.worst(values, "pce")
+
+
+# constraints and objective
+
+
+def judge(vouts=None, pces=None, width=147.0, height=147.0):
+    return optimize.judge(vouts or {"fs -40 C": 1.3, "ss -40 C": 1.4}, pces or {"fs 27 C": 20.5, "ss 27 C": 21.9},
+                          NEED, width, height, SIDE)
+
+
+def test_objective_is_the_worst_pce():
+    found = judge(pces={"ss 27 C": 21.9, "fs 27 C": 20.5})
+    assert (found.objective, found.worst_pce_point) == (20.5, "fs 27 C")
+    assert judge(pces={"fs 27 C": 22.0, "ss 27 C": 20.7}).worst_pce_point == "ss 27 C"
+
+
+@pytest.mark.parametrize("vouts, point", [({"fs -40 C": 1.25, "ss -40 C": 1.4}, "fs -40 C"),
+                                          ({"ss -40 C": 1.4, "fs -40 C": 1.25}, "fs -40 C"),
+                                          ({"fs -40 C": 1.4, "ss -40 C": 1.25}, "ss -40 C")])
+def test_least_vout_is_judged_in_either_order(vouts, point):
+    found = judge(vouts=vouts)
+    assert (found.least_vout, found.least_vout_point) == (1.25, point)
+
+
+def test_vout_at_the_guard_band_is_feasible_and_just_below_is_not():
+    assert judge(vouts={"fs -40 C": NEED, "ss -40 C": 1.4}).feasible
+    below = judge(vouts={"fs -40 C": NEED - 1e-4, "ss -40 C": 1.4})
+    assert not below.feasible
+    assert below.constraints[0] == pytest.approx(1e-4)
+
+
+@pytest.mark.parametrize("side", ["width", "height"])
+def test_core_at_the_side_is_feasible_and_one_grid_step_past_is_not(side):
+    assert judge(**{side: SIDE}).feasible
+    past = judge(**{side: SIDE + 0.005})
+    assert not past.feasible
+    assert max(past.constraints) == pytest.approx(0.005)
+
+
+@pytest.mark.parametrize("bad", [{"width": math.nan}, {"height": None}, {"pces": {"fs 27 C": math.nan}},
+                                 {"vouts": {"fs -40 C": None}}])
+def test_judge_refuses_garbled_figures(bad):
+    with pytest.raises(StudyError):
+        judge(**bad)
+
+
+# finalists and the winner
+
+
+def test_finalists_leave_out_failed_rejected_and_infeasible_trials():
+    records = [record(0, 25.0, state="failed"), record(1, None, state="rejected"), record(2, 30.0, feasible=False),
+               record(3, 20.5), record(4, 21.0)]
+    assert [found.number for found in optimize.finalists_of(records)] == [4, 3]
+
+
+def test_finalists_are_the_five_best_with_ties_to_the_earlier_trial():
+    records = [record(number, value) for number, value in enumerate([20.0, 21.0, 21.0, 19.0, 22.0, 20.5, 18.0])]
+    assert [found.number for found in optimize.finalists_of(records)] == [4, 1, 2, 5, 0]
+
+
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
+def test_winner_is_the_best_that_meets_the_junction_rule(order):
+    both = [record(0, 21.0, junction_ua=0.02), record(1, 20.5, junction_ua=0.01)]
+    winner, met = optimize.pick_winner([both[index] for index in order], 0.03)
+    assert (winner.number, met) == (0, True)
+
+
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
+def test_winner_skips_a_better_trial_past_the_junction_rule(order):
+    both = [record(0, 21.0, junction_ua=0.031), record(1, 20.5, junction_ua=0.029)]
+    winner, met = optimize.pick_winner([both[index] for index in order], 0.03)
+    assert (winner.number, met) == (1, True)
+
+
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
+def test_winner_has_the_least_junction_current_where_none_meets_the_rule(order):
+    both = [record(0, 21.0, junction_ua=0.5), record(1, 20.5, junction_ua=0.2)]
+    winner, met = optimize.pick_winner([both[index] for index in order], 0.03)
+    assert (winner.number, met) == (1, False)
+
+
+@pytest.mark.parametrize("value", [None, math.nan, "0.01"])
+def test_winner_refuses_a_missing_junction_current(value):
+    with pytest.raises(StudyError):
+        optimize.pick_winner([record(0, 21.0, junction_ua=value)], 0.03)
+
+
+def test_winner_refuses_an_empty_list():
+    with pytest.raises(StudyError):
+        optimize.pick_winner([], 0.03)
+
+
+def test_junction_figure_is_the_largest_and_a_run_without_it_fails():
+    rows = {"fs 27 C": {"pw_fwd_ua": 0.01}, "ff 85 C": {"pw_fwd_ua": 0.4}, "ss 27 C": {"pw_fwd_ua": 0.02}}
+    assert optimize.junction_figure(rows) == ("ff 85 C", 0.4)
+    with pytest.raises(StudyError):
+        optimize.junction_figure({"fs 27 C": {"pw_fwd_ua": 0.01}, "ss 27 C": {}})
+
+
+# the space of the study
+
+
+@pytest.mark.parametrize("n0, given, wanted", [(5, "auto", (2, 8)), (4, "auto", (2, 7)), (2, "auto", (2, 5)),
+                                               (9, "auto", (6, 12)), (5, 6, (6, 6))])
+def test_stage_range(n0, given, wanted):
+    assert optimize.stage_range(n0, given) == wanted
+
+
+def test_a_candidate_fills_the_square_and_splits_it_by_its_share():
+    built, sizes = optimize.build("cell_t0000", REQUEST, "gb", FITS, SIDE)
+    assert sizes["width_um"] <= SIDE and sizes["height_um"] <= SIDE
+    assert sizes["m1_fingers"] % 2 == 0 and sizes["m2_fingers"] % 2 == 0
+    assert sizes["m1_w_um"] == pytest.approx(sizes["m1_fingers"] * sizes["m1_finger_um"])
+    assert sizes["cc_l_um"] == pytest.approx(sizes["cs_l_um"], abs=0.011)
+
+    # a plate one step wider, or both one step taller, leaves the square
+    from argrectsizer.layout.placer import footprint
+    from argrectsizer import design
+
+    def remade(width, cc_l, cs_l):
+        return footprint(design.build("cell_t0000", "gb", 5, {"m1": sizes["m1_w_um"], "m2": sizes["m2_w_um"]},
+                                      {"m1": sizes["m1_l_um"], "m2": sizes["m2_l_um"]},
+                                      {"m1": sizes["m1_fingers"], "m2": sizes["m2_fingers"]}, (width, cc_l),
+                                      (width, cs_l), REQUEST.to_dict(), stacked={"cc": True, "cs": True}))
+
+    assert remade(sizes["cap_w_um"], sizes["cc_l_um"], sizes["cs_l_um"]) == (sizes["width_um"], sizes["height_um"])
+    assert remade(sizes["cap_w_um"] + 0.01, sizes["cc_l_um"], sizes["cs_l_um"])[0] > SIDE
+    assert remade(sizes["cap_w_um"], sizes["cc_l_um"] + 0.01, sizes["cs_l_um"] + 0.01)[1] > SIDE
+
+    skewed, skewed_sizes = optimize.build("cell_t0001", REQUEST, "gb", Candidate(**{**FITS.params(), "share": 0.7}),
+                                          SIDE)
+    assert skewed_sizes["cc_l_um"] > 2 * skewed_sizes["cs_l_um"]
+    assert skewed_sizes["cc_pf"] == pytest.approx(skewed.capacitor("cc1").w_um * skewed.capacitor("cc1").l_um * 4e-3,
+                                                  abs=1e-4)
+
+
+def test_a_candidate_beyond_the_square_is_rejected_before_any_run():
+    with pytest.raises(Unfit, match="beyond the 148 um square"):
+        optimize.build("cell_t0000", REQUEST, "gb", TOO_WIDE, SIDE)
+
+
+def test_single_mim_has_half_the_capacitance_of_stacked():
+    assert optimize.capacitance(10.0, 10.0, False) == pytest.approx(0.2)
+    assert optimize.capacitance(10.0, 10.0, True) == pytest.approx(0.4)
+
+
+def test_trials_never_share_a_cell_name():
+    settings = optimize.Settings("rect900_gb", REQUEST, "gb", (2, 8), SIDE, corners.LIMITS)
+    names = [optimize.trial_name(settings, number) for number in range(10000)]
+    assert len(set(names)) == len(names)
+    assert "rect900_gb" not in names
+
+
+def test_first_cut_outside_the_ranges_is_not_enqueued():
+    class Cut:
+        n0, w_um, finger_um = 5, 53.58, 4.465
+
+        class length:
+            l_um = 0.5
+
+    assert optimize.first_candidate(Cut()).m1_l_um == 0.5
+    Cut.w_um = 120.0
+    assert optimize.first_candidate(Cut()) is None
+
+
+# short studies without the simulator
+
+
+def fake_row(vout=1.3, pce=20.5):
+    return bench.Steady("fs", 27.0, vout, 0.1, 40.0, 40.0, pce, 1.0, 100.0, 0.01, 0.001)
+
+
+def quick_settings(trials=4, batch=2):
+    return optimize.Settings("quick", REQUEST, "gb", (2, 3), SIDE, corners.LIMITS, trials=trials, batch=batch,
+                             kind="schematic", vout_points=(("tt", 27.0),), pce_points=(("tt", 27.0),))
+
+
+def test_a_trial_whose_run_fails_is_a_failed_trial_and_never_the_best(tmp_path, monkeypatch):
+    def steady(built, netlist, corner, folder):
+        # the first trial's run breaks, with the best figures that the others could not beat
+        if built.name.endswith("t0000"):
+            raise bench.BenchError(f"{folder}/run.log: no vout printed")
+        return fake_row(pce=20.0 + int(built.name[-1]) / 10)
+
+    monkeypatch.setattr(optimize.bench, "run_steady", steady)
+    records = optimize.run_study(quick_settings(), tmp_path / "study", workers=1, report=lambda text: None)
+    assert records[0].state == "failed" and "no vout printed" in records[0].reason
+    # the third draw of seed 1 is too wide for the square
+    assert records[2].state == "rejected"
+    assert [found.number for found in optimize.finalists_of(records)] == [3, 1]
+
+
+def test_a_study_in_a_folder_that_holds_one_is_refused(tmp_path, monkeypatch):
+    monkeypatch.setattr(optimize.bench, "run_steady", lambda *arguments: fake_row())
+    optimize.run_study(quick_settings(trials=1, batch=1), tmp_path, workers=1, report=lambda text: None)
+    assert (tmp_path / "journal.log").is_file()
+    with pytest.raises(StudyError, match="stored there already"):
+        optimize.run_study(quick_settings(trials=1, batch=1), tmp_path, workers=1, report=lambda text: None)
+
+
+@pytest.mark.parametrize("field, value", [("trials", 0), ("batch", 0), ("trials", 1.5)])
+def test_a_study_with_no_trials_or_batch_is_refused(tmp_path, field, value):
+    settings = quick_settings()
+    setattr(settings, field, value)
+    with pytest.raises(StudyError):
+        optimize.run_study(settings, tmp_path, workers=1, report=lambda text: None)
+
+
+# a short study on the schematic, as CI runs it
+
+
+def trials_of(records):
+    return [(found.number, found.state, found.candidate, found.sizes.get("cc_pf"),
+             {key: (row.get("vout"), row.get("pce")) for key, row in found.points.items()}) for found in records]
+
+
+def test_the_same_seed_gives_the_same_trials_on_one_and_two_workers(tmp_path):
+    lines = []
+    one = optimize.run_study(quick_settings(), tmp_path / "one", workers=1, report=lines.append)
+    two = optimize.run_study(quick_settings(), tmp_path / "two", workers=2, report=lines.append)
+    assert trials_of(one) == trials_of(two)
+    assert [found.state for found in one].count("complete") >= 2
+    assert len(lines) == 8 and all(line.startswith("trial ") for line in lines)
