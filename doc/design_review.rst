@@ -170,7 +170,7 @@ for this page.
      - At the study point the optimiser's VOUT and PCE agree with
        ``steady`` within 10 mV and 0.5 points, and a unit test of the
        worst-corner pick uses unequal values in both orders.
-     - waits for ``size`` and the optimiser
+     - covered; see *Review items of the sizing study*
    * - D10
      - A design that meets pce at ss needs VOUT(ss, 27 C) of at least 0.26 n
        volts, which leaves 90 mV or more of vout margin at ss -40 C. The
@@ -580,5 +580,85 @@ of your own judged by ``signoff``, to the issue that builds
        count (``tests/test_firstcut.py``, ``tests/test_size.py``), and
        ``size --variant traditional --stages auto`` on the reference
        request, which stops at fs -40 C (page *First cut*).
-     - covered for the first cut; the refinement's range and the footprint
-       rejection wait for the optimiser
+     - covered; the study's stage range and its footprint rejection are
+       in *Review items of the sizing study*
+
+Review items of the sizing study
+--------------------------------
+
+The refinement of ``size`` answers the cases that waited for it. The page
+*Sizing study* gives the runs.
+
+.. list-table:: Cases that the sizing study answers
+   :header-rows: 1
+   :widths: 5 30 8 27 22 8
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix in the design
+     - Test or run
+     - Status
+   * - D9
+     - The optimiser scored PCE with VOUT held at 1.2 V and sized every
+       stage apart.
+     - medium
+     - Each trial runs the steady bench, which finds the load point, and
+       sizes are shared by role.
+     - The sign-off figures of the reference agree with the study's
+       figures of its trial within 0.1 mV and 0.01 points at the study's
+       points (page *Sizing study*); ``tests/test_optimize.py`` picks the
+       least VOUT and the worst PCE with unequal values in both orders.
+     - covered
+   * - D16
+     - The 1 % junction rule was checked nowhere in the study.
+     - high
+     - The study records the well figures at its points, runs ff 85 C for
+       its five best feasible trials and picks the best that meets the
+       rule, else the least junction current.
+     - ``tests/test_optimize.py`` (the pick with unequal values in both
+       orders, and a missing current that fails); the study's table with
+       the well figures. None of the five met 30 nA at ff 85 C (0.233 to
+       0.311 uA), so trial 118 was chosen for the least current.
+     - covered; the rule itself is missed and stays listed as
+       ``rect900-gb:review:pwell_junction``
+   * - D17
+     - Parallel trials were not reproducible and could share a cell name.
+     - medium
+     - Fixed batches of four, told in trial order, and a cell name for
+       each trial (``rect900_gb_t0042``).
+     - ``tests/test_optimize.py`` runs four trials on the schematic at
+       tt 27 C with one worker and with two and expects the same trials,
+       and checks that no two trials share a name. The recorded study cost
+       3.18 CPU hours, 51.6 minutes on four workers.
+     - covered
+   * - D20
+     - ``cap_tenth`` may no longer fail row vout on a size with wide
+       margins.
+     - high
+     - The design is never narrowed to catch it, and the drop is predicted
+       on the chosen size before sign-off.
+     - ``doc/studies/sizing/cap_tenth.py`` predicted 1.1525 V at fs -40 C
+       and 1.1886 V at ss -40 C on the chosen size, and the sign-off rerun
+       of the fault read the same, so row vout fails under it.
+     - covered; the fault is caught on the chosen size
+   * - D22
+     - Row pce at fs 27 C had little room, and the steady bench had never
+       been compared with a run from zero at 27 C with the junctions.
+     - high
+     - The comparison runs at ss and fs 27 C on the chosen reference.
+     - ``doc/studies/steady-checks/run.py --points fs:27 ss:27`` on the
+       reference: -0.08 mV and -0.013 points at fs 27 C, -0.04 mV and
+       -0.010 points at ss 27 C, against 1.05 points of room in row pce.
+     - covered
+   * - D25
+     - An auto stage count with a point that no L reaches would run every
+       trial for nothing.
+     - high
+     - ``size`` stops before any trial, and the study draws only n0 - 3 to
+       n0 + 3 stages, at least 2.
+     - ``tests/test_size.py`` (the stop before any trial, and a study
+       folder that holds a journal refused before any run);
+       ``tests/test_optimize.py`` (the stage range and a candidate beyond
+       the square rejected before any run).
+     - covered

@@ -1,21 +1,432 @@
 Sizing study
 ============
 
-The first reference size of ``rect900_gb`` and ``rect900_trad`` comes from a
-study inside the 150 um core, made with the tool's own steady bench
-(``argrectsizer.bench.run_steady``) and corner decks (``corners.py``, which
-load the same process, resistor and capacitor corners as ``signoff``). Every
-candidate is placed by the layout generator's ``footprint()`` in a 148 um
-square: the stages, W and finger count are chosen, and the widest and then
-tallest capacitors that fit are taken. Cc and Cs share the plate height
-equally unless the table says otherwise. The schematic carries the areas and
-perimeters of the drawn fingers, and a stacked capacitor is a
-``cap_mim_m3_2`` over a ``cap_mim_m3_1`` of the same size. L is 0.15 um
-throughout. The capacitances in the tables are at the kit's nominal
-2 fF/um2 for each layer.
+``rect900_gb`` is the size that ``argrectsizer size`` chose for the
+reference request, and ``rect900_trad`` is the same size with every body on
+VSS (``designs/rect900.py``), because row margin compares cells of equal
+size. ``make reference`` writes both. The first cut of the request (page
+*First cut*) gives the stage count n0 and a starting size, and an Optuna
+study then sizes the cell on its extracted layout.
+
+The study
+---------
+
+Sizes are shared by role. The study draws the stage count, W, L and finger
+width of M1 and of M2, the split of the capacitor height between Cc and Cs,
+and whether each of Cc and Cs is stacked.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Range
+     - Drawn as
+   * - stage count
+     - n0 - 3 to n0 + 3, at least 2 (2 to 8 for n0 = 5); the count asked
+       for with ``--stages N``
+     - integer
+   * - W of M1 and of M2
+     - 10 to 100 um
+     - log-uniform, then the even finger count nearest to W over the finger
+       width, and W = fingers x finger width
+   * - L of M1 and of M2
+     - 0.15 to 0.6 um
+     - steps of 0.05 um
+   * - finger width of M1 and of M2
+     - 0.5 to 7 um
+     - on the 5 nm grid, at least the kit's 0.42 um
+   * - share of the plate height in Cc
+     - 0.2 to 0.8
+     - uniform
+   * - stacking of Cc and of Cs
+     - single or stacked MIM
+     - categorical
+
+The capacitors always fill the 148 um square that the devices leave. Cc and
+Cs share the widest plate width that fits, and split the tallest total
+height that fits by the share. The footprint comes from the layout
+generator's ``footprint()`` without drawing, and a candidate whose devices
+and least capacitors do not fit is rejected before any run. The first cut
+is the study's first trial.
+
+Each other trial is drawn under a cell name of its own
+(``rect900_gb_t0042``), extracted with ``signoff extract``, reduced and run
+through the steady bench with the well junctions at fs and ss, -40 C for
+VOUT and 27 C for PCE, on the tool's own corner decks. The objective is the
+worst PCE of the two 27 C points. A trial is feasible when its least VOUT
+at -40 C is at least the target plus the guard band (1.22 V with the
+default 20 mV) and its core lies within the square. The constraints reach
+the TPE sampler through Optuna's constraint values, so an infeasible trial
+counts behind every feasible one. A rejected candidate is told as pruned,
+and a trial whose extraction or run fails is told as failed, so it can
+never be the best.
+
+The study asks for a batch of four trials, runs them on up to four workers
+(one ngspice thread each) and tells the results in trial order. The trials
+therefore depend on the seed, the batch size and the trial count, and not
+on the number of workers. ``tests/test_optimize.py`` runs a short study of
+four trials on the schematic at tt 27 C with one worker and with two, and
+expects the same trials.
+
+The five best feasible trials are then run at ff 85 C, where the review
+study found the largest junction current. The winner is the best of them
+whose largest junction current over its points stays within 1 % of the
+load current (30 nA), or the one with the least junction current where none
+does. The rule is applied to ``pw_fwd_ua``, the current at the peak, as the
+page *Well junctions* applies it. The winner is then run at all fifteen
+corner points of row vout, reusing the five points that it has already
+run, before the design file is written.
+
+Trials of the reference study
+-----------------------------
+
+``make reference`` ran ``size --load 400k --vout 1.2 --freq 900e6 --variant
+gate-bulk --stages auto --trials 120 --seed 1 --batch 4 --guard 20m``. The
+first cut gave n0 = 5 at L = 0.5 um, so the study drew 2 to 8 stages. It
+took 3.18 CPU hours of its child processes (extraction, reduction and
+ngspice) and 51.6 minutes on four workers, with the finalists and the
+check at all fifteen points included. Its table of every trial, with the
+sizes, VOUT and PCE at its four points, the well figures and the reason of
+each rejection, is ``doc/studies/sizing/study.csv``.
+
+Of the 120 trials, 17 were rejected by the footprint before any run (6 to 8
+stages of narrow fingers, whose device row alone was wider than the square),
+103 ran to the end and none failed. 85 met the constraints, and all of them
+had 5 to 8 stages.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Stages
+     - Trials run
+     - Feasible
+     - Best worst PCE (%)
+     - Highest least VOUT (V)
+   * - 2
+     - 3
+     - 0
+     - none
+     - 0.651
+   * - 3
+     - 2
+     - 0
+     - none
+     - 0.840
+   * - 4
+     - 12
+     - 0
+     - none
+     - 1.163
+   * - 5
+     - 77
+     - 76
+     - 21.17
+     - 1.338
+   * - 6
+     - 5
+     - 5
+     - 20.37
+     - 1.484
+   * - 7
+     - 2
+     - 2
+     - 17.67
+     - 1.458
+   * - 8
+     - 2
+     - 2
+     - 15.66
+     - 1.411
+
+Four stages fall short of 1.22 V at fs -40 C, and every stage above five
+costs PCE at fs 27 C, so the study settled on five stages from about its
+twentieth trial. The first cut (trial 0: 5 stages, 53.58 um at L = 0.5 um
+for both devices) read 1.2954 V and 20.24 %. The best worst PCE rose to
+20.78 % at trial 20, 20.97 % at trial 32 and 21.17 % at trial 107. Nearly
+every later trial stacked both capacitors (92 of 103), kept L between 0.35
+and 0.5 um, and gave M2 about half the width of M1, as the length probe had
+suggested (page *Well junctions* and the architecture's section
+Feasibility).
+
+The five best feasible trials, all five stages with both capacitors
+stacked, were run at ff 85 C:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Trial
+     - M1 W / L (um), fingers
+     - M2 W / L (um), fingers
+     - Cc, Cs (pF)
+     - VOUT fs -40 C (V)
+     - PCE fs 27 C (%)
+     - PCE ss 27 C (%)
+     - Junction current ff 85 C (uA)
+   * - 107
+     - 68.81 / 0.40, 14
+     - 31.04 / 0.40, 8
+     - 6.55, 7.49
+     - 1.2939
+     - 21.17
+     - 22.46
+     - 0.3105
+   * - 101
+     - 81.84 / 0.40, 16
+     - 31.36 / 0.40, 8
+     - 6.69, 7.34
+     - 1.3028
+     - 21.15
+     - 22.43
+     - 0.3101
+   * - 113
+     - 80.88 / 0.40, 16
+     - 35.60 / 0.35, 8
+     - 6.76, 7.27
+     - 1.3150
+     - 21.10
+     - 22.47
+     - 0.2495
+   * - 115
+     - 87.12 / 0.45, 18
+     - 33.84 / 0.35, 8
+     - 6.83, 7.22
+     - 1.3075
+     - 21.06
+     - 22.39
+     - 0.2645
+   * - 118
+     - 83.84 / 0.45, 16
+     - 41.30 / 0.35, 10
+     - 7.09, 6.92
+     - 1.3232
+     - 21.05
+     - 22.40
+     - 0.2330
+
+None of them keeps its junction current within 30 nA at ff 85 C, where the
+last M2's p-well conducts near the RF peak, so the rule chose trial 118,
+the one with the least current. The five lie within 0.12 points of PCE, so
+the choice cost 0.12 points at fs 27 C and gained 29 mV at fs -40 C. At the
+study's own points trial 118 carried at most 18 nA. The review case of the
+1 % rule therefore stays open with its figure (``signoff/pending``).
+
+The reference
+-------------
+
+``designs/rect900_gb.json`` is trial 118 under the name ``rect900_gb``:
+5 stages, M1 of W = 83.84 um in 16 fingers of 5.24 um at L = 0.45 um, M2 of
+W = 41.3 um in 10 fingers of 4.13 um at L = 0.35 um, and Cc = 7.09 pF and
+Cs = 6.92 pF, each a ``cap_mim_m3_2`` stacked over a ``cap_mim_m3_1``
+(plates 27.52 x 64.42 um and 27.52 x 62.87 um). The core is 148 x
+148 um, as is that of ``rect900_trad``, which has the same devices and
+capacitors with every body on VSS.
+
+Before the design file was written, ``size`` ran the steady bench on the
+trial's reduced netlist at the ten corner points that the study had not
+run (table in ``build/study/rect900_gb/verify.md``). VOUT was at least
+1.3232 V (fs -40 C) at every point, and PCE at 27 C was 26.53 % at tt,
+22.40 % at ss, 30.59 % at ff, 31.99 % at sf and 21.05 % at fs.
+
+Sign-off of the reference
+-------------------------
+
+``signoff run signoff/rect900.toml`` on the new reference met rows vout and
+pce at every point. Each figure below is from the steady runs of that
+sign-off (``build/signoff/rect900/spec/steady``), on the reduced netlist of
+``rect900_gb`` with the well junctions.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Temperature (C)
+     - VOUT (V)
+     - PCE (%)
+     - Input power (uW)
+     - Junction current (uA)
+   * - tt
+     - -40
+     - 1.5813
+     - 22.02
+     - 28.38
+     - 0.0000
+   * - tt
+     - 27
+     - 1.8716
+     - 26.52
+     - 33.02
+     - 0.0072
+   * - tt
+     - 85
+     - 2.1139
+     - 30.33
+     - 36.83
+     - 0.3998
+   * - ss
+     - -40
+     - 1.3729
+     - 18.10
+     - 26.03
+     - 0.0000
+   * - ss
+     - 27
+     - 1.6585
+     - 22.40
+     - 30.70
+     - 0.0136
+   * - ss
+     - 85
+     - 1.9000
+     - 26.14
+     - 34.52
+     - 0.6732
+   * - ff
+     - -40
+     - 1.7883
+     - 25.92
+     - 30.84
+     - 0.0000
+   * - ff
+     - 27
+     - 2.0826
+     - 30.59
+     - 35.45
+     - 0.0038
+   * - ff
+     - 85
+     - 2.3254
+     - 34.37
+     - 39.33
+     - 0.2330
+   * - sf
+     - -40
+     - 1.8479
+     - 27.30
+     - 31.27
+     - 0.0000
+   * - sf
+     - 27
+     - 2.1418
+     - 31.99
+     - 35.85
+     - 0.0028
+   * - sf
+     - 85
+     - 2.3846
+     - 35.88
+     - 39.62
+     - 0.1838
+   * - fs
+     - -40
+     - 1.3232
+     - 16.85
+     - 25.98
+     - 0.0000
+   * - fs
+     - 27
+     - 1.6085
+     - 21.05
+     - 30.73
+     - 0.0179
+   * - fs
+     - 85
+     - 1.8510
+     - 24.73
+     - 34.64
+     - 0.8406
+
+Row vout holds with 123 mV to spare at fs -40 C, the least point, and row
+pce with 1.05 points at fs 27 C (21.05 %). Row pce_tt, a stretch row, reads
+26.52 % against its 40 %. The junction current stays below 30 nA at every
+point at -40 C and 27 C and passes it at all five 85 C points, by most at
+fs 85 C (0.84 uA at the peak), where the last M2's p-well conducts.
+
+At the study's four points and at ff 85 C the sign-off figures agree with
+the study's figures of trial 118 within 0.1 mV and 0.01 points (1.3232 V
+and 1.3729 V at fs and ss -40 C, 21.05 % and 22.40 % at fs and ss 27 C),
+because the trial and the reference are the same layout under two cell
+names and both run the same deck. Design review D9 asks for 10 mV and 0.5
+points.
+
+Runs from zero at 27 C
+~~~~~~~~~~~~~~~~~~~~~~
+
+``python3 doc/studies/steady-checks/run.py --points fs:27 ss:27 --label
+zero27`` ran the steady bench and a run from zero with the junctions on the
+reduced netlist of the reference. Each run from zero went on for at least
+200 windows of 270 periods, until two windows agreed within 0.2 mV
+(``doc/studies/steady-checks/zero27.csv``).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Point
+     - Steady VOUT (V)
+     - From zero VOUT (V)
+     - Difference (mV)
+     - Steady PCE (%)
+     - From zero PCE (%)
+     - Difference (points)
+   * - fs 27 C
+     - 1.60848
+     - 1.60856
+     - -0.08
+     - 21.049
+     - 21.062
+     - -0.013
+   * - ss 27 C
+     - 1.65847
+     - 1.65851
+     - -0.04
+     - 22.396
+     - 22.406
+     - -0.010
+
+Both lie well inside 2 mV and 0.1 points, and the 1.05 points by which row
+pce is met at fs are eighty times the disagreement found there.
+The fault cap_tenth
+~~~~~~~~~~~~~~~~~~~
+
+The fault ``cap_tenth`` cuts the height of ``cc2`` to a tenth (6.44 um
+instead of 64.42 um). Before the sign-off, ``python3
+doc/studies/sizing/cap_tenth.py`` drew, extracted and reduced the faulted
+reference and ran the steady bench on it at fs and ss -40 C
+(``doc/studies/sizing/cap_tenth.csv``). That prediction put VOUT below
+1.2 V at both points, so the fault fails row vout without any change to the
+design. The fault's rerun in the sign-off confirmed it.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Point
+     - Clean (V)
+     - Predicted with cap_tenth (V)
+     - Sign-off rerun with cap_tenth (V)
+   * - fs -40 C
+     - 1.3232
+     - 1.1525
+     - 1.1525
+   * - ss -40 C
+     - 1.3729
+     - 1.1886
+     - 1.1886
+
+The fault takes 171 mV at fs -40 C and 184 mV at ss -40 C, more than the
+123 mV and 173 mV of margin there. The prediction and the rerun run the
+same deck on the same reduced netlist, so they agree to 0.1 mV, and they
+show only that the fault's build step redraws and reduces the faulted cell
+as the study script does.
+
+Earlier hand passes
+-------------------
+
+Before ``size`` had its study, the first reference size came from hand
+passes inside the 148 um square with L held at 0.15 um, on the same steady
+bench and corner decks. Their tables stay here because the record of row
+pce rests on them.
 
 Schematic passes
-----------------
+~~~~~~~~~~~~~~~~
 
 The first four passes simulated the schematic at ss -40 C (row vout) and
 ss 27 C (row pce), because the architecture names ss -40 C as the slowest
@@ -112,7 +523,7 @@ both figures up to about 100 um, and every added stage raised VOUT by about
 100 um in 10 fingers met both rows at ss, which the fourth pass chose.
 
 Extracted pass
---------------
+~~~~~~~~~~~~~~
 
 The size of the fourth pass, drawn and extracted, read 2.069 V and a PCE of
 12.2 % at tt 27 C on the reduced netlist, against 2.251 V and 26.4 % on its
@@ -228,14 +639,17 @@ no room for the capacitors in the row.
      - 16.06
      - 14.49
 
-No candidate meets rows vout and pce together. Eight stages of 40 um in 8
-fingers of 5 um are the only point that holds 1.2 V at fs -40 C, and they
-are the first reference size of both cells (``designs/rect900.py``). The best
-PCE at fs 27 C, 17.3 % at five stages, is 2.7 points short of row pce, and
-that point gives only 1.01 V. The out-of-reach record of row pce starts with
-the attempts of this page: stacked MIM (+110 mV, and no PCE gain once
-extracted), the Cc and Cs split, W from 20 um to 140 um and 5 to 8 stages in
-the schematic, and the lower wiring resistance of the layout. The row stays
-on ``signoff/pending`` with its best figure. The well junctions, which the benches now
-simulate, lower both figures further: on the reference size they cost 43 mV at fs -40 C and
-1.7 points at fs 27 C (page *Well junctions*), and this study was run without them.
+
+No candidate of these passes met rows vout and pce together. Eight stages
+of 40 um in 8 fingers of 5 um held 1.2 V at fs -40 C and were the first
+reference size, and the best PCE at fs 27 C, 17.3 % at five stages, gave
+only 1.01 V. This page then recorded row pce as out of reach. That record
+was wrong for two reasons. Every pass held L at 0.15 um, although the
+threshold of the lvt model falls with L (0.15 to 0.5 um), so an attempt
+that held the first lever fixed did not count as an attempt. Once L was
+free, the length probe met both rows without the well junctions. The well
+junctions, which the benches simulate since, then took 3.0 to 3.4 points
+of PCE at fs 27 C, mostly through each M2's p-well capacitance, and only a
+5-stage size still met row pce, by 0.25 points. The study on this page,
+with L, W and finger width free for M1 and M2 apart and the junctions in
+every trial, met row pce at fs with 1.05 points to spare.

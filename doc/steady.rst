@@ -115,6 +115,10 @@ junction lines.
 Rows vout and pce of the reference
 ----------------------------------
 
+The reference is now the 5-stage size that ``size`` chose, and the page
+*Sizing study* gives its figures at the fifteen points from its sign-off
+run. The table below stays as the record of the earlier 8-stage reference.
+
 The table gives the figures of ``rect900_gb`` (8 stages of 40 um, stacked
 MIM) on its reduced extracted netlist with the well junctions at the fifteen
 points of row vout, from the ``signoff run signoff/rect900.toml`` of

@@ -53,9 +53,10 @@ def test_deck_settings(deck):
 
 def test_first_step_follows_the_stage_count():
     # 2 n diodes of 1.2 kT/q for each e-fold of current
-    assert bench.first_slope(design.load(REFERENCE)) == pytest.approx(16 * 1.2 * 0.02585)
+    # the reference has 5 stages, so 10 diodes
+    assert bench.first_slope(design.load(REFERENCE)) == pytest.approx(10 * 1.2 * 0.02585)
     assert bench.first_slope(design.load(SMALL)) == pytest.approx(4 * 1.2 * 0.02585)
-    assert "let move = gap*0.49632" in bench.steady(design.load(REFERENCE))
+    assert "let move = gap*0.3102" in bench.steady(design.load(REFERENCE))
 
 
 def test_missing_netlist_fails(tmp_path):

@@ -127,7 +127,8 @@ def test_bench_writes_the_signoff_deck(tmp_path, capsys):
                  "--netlist", str(schematic)]) == 0
     deck = (out / "steady.sp").read_text()
     assert deck.startswith("* steady: rect900_gb") and "xdut rf vout 0 rect900_gb" in deck
-    assert "dpw_m2_8 xdut.a8 vout " in deck
+    last = design.load(ROOT / "designs" / "rect900_gb.json").stages
+    assert f"dpw_m2_{last} xdut.a{last} vout " in deck
     assert capsys.readouterr().out == f"wrote {out / 'steady.sp'}\n"
 
 

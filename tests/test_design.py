@@ -28,13 +28,13 @@ REFUSALS = {
     "design_not_an_object": "design: ",
     "duplicate_device": "devices[3].name: ",
     "renamed_device": "devices[4].name: ",
-    "device_stage_out_of_range": "devices[13].stage: ",
-    "missing_device": "devices: m2_8 missing",
+    "device_stage_out_of_range": "devices[9].stage: ",
+    "missing_device": "devices: m2_5 missing",
     "device_not_an_object": "devices[0]: ",
     "devices_not_a_list": "devices: ",
     "devices_as_object": "devices: ",
     "capacitors_not_a_list": "capacitors: ",
-    "cap_stage_out_of_range": "capacitors[12].stage: ",
+    "cap_stage_out_of_range": "capacitors[9].stage: ",
     "cc_on_other_stage": "capacitors[2].top: 'a3' must be a2",
     "cs_plates_swapped": "capacitors[1].top: 'VSS' must be v1",
     "small_capacitor": "capacitors[0].w_um: ",
@@ -147,7 +147,7 @@ def test_non_finite_cases_use_bare_tokens(case, token):
 @pytest.mark.parametrize("variant", ["gb", "trad"])
 def test_reference_design_loads(variant):
     loaded = design.load(ROOT / "designs" / f"rect900_{variant}.json")
-    assert (loaded.name, loaded.variant, loaded.stages) == (f"rect900_{variant}", variant, 8)
+    assert (loaded.name, loaded.variant, loaded.stages) == (f"rect900_{variant}", variant, 5)
 
 
 @pytest.mark.parametrize("variant", ["gb", "trad", "dc"])
@@ -489,7 +489,7 @@ def test_request_variant_defaults_to_gate_bulk(tmp_path):
     refused(tmp_path, lambda record: record["request"].pop("variant"), r"^request\.variant: gate-bulk", "trad")
 
 
-@pytest.mark.parametrize("stages", [5, 7])
+@pytest.mark.parametrize("stages", [4, 7])
 def test_request_stage_mismatch(tmp_path, stages):
     refused(tmp_path, lambda record: record["request"].update(stages=stages), rf"^request\.stages: {stages} differs")
 

@@ -8,12 +8,18 @@ from pathlib import Path
 import klayout.db as db
 import pytest
 
+from argrectsizer import design
 from argrectsizer.checks import gate_contacts
 from argrectsizer.checks.gate_contacts import GateContactError
 from argrectsizer.layout import tech
 from argrectsizer.layout.primitives import SD, Canvas, Nfet
 
 ROOT = Path(__file__).resolve().parents[1]
+
+
+def gates(variant):
+    """Gate fingers of a reference design, one for each finger of each device."""
+    return sum(device.fingers for device in design.load(ROOT / "designs" / f"rect900_{variant}.json").devices)
 
 
 def area(layout, box):
@@ -62,7 +68,7 @@ def test_every_finger_reaches_metal_at_both_ends(drawn, variant, capsys):
     assert gate_contacts.check(path) == []
     assert gate_contacts.main([str(path)]) == 0
     out = capsys.readouterr().out
-    assert out == f"rect900_{variant}: 128 gates, each contacted at both ends\n"
+    assert out == f"rect900_{variant}: {gates(variant)} gates, each contacted at both ends\n"
     assert "gate contacts" not in out
 
 
@@ -72,10 +78,10 @@ def test_upper_bar_alone_is_found(drawn):
     delete_inside(layout, layout.cell("nfet_iso_m2_3"), lower_bar(floorplan, "m2_3"), tech.LICON)
     problems = only_problems(layout, "rect900_gb nfet_iso_m2_3:", "no licon, li, mcon and met1 contact",
                              "past its bottom end")
-    assert len(problems) == 8
+    assert len(problems) == floorplan.device("m2_3").nfet.fingers
 
 
-@pytest.mark.parametrize("variant, cell, device", [("gb", "nfet_iso_m2_5", "m2_5"), ("trad", "nfet_sub_m2_2", "m2_2")])
+@pytest.mark.parametrize("variant, cell, device", [("gb", "nfet_iso_m2_3", "m2_3"), ("trad", "nfet_sub_m2_2", "m2_2")])
 def test_one_finger_cut_from_its_lower_bar(drawn, variant, cell, device):
     # poly cut between the diffusion and the lower bar under the third finger only
     layout, floorplan = drawn.copy(variant)
@@ -89,42 +95,36 @@ def test_one_finger_cut_from_its_lower_bar(drawn, variant, cell, device):
 def test_mirrored_device_loses_its_upper_contact(drawn):
     # M1 is mirrored, so its own upper bar lies at the bottom in the cell
     layout, floorplan = drawn.copy("gb")
-    nfet = floorplan.device("m1_4").nfet
+    nfet = floorplan.device("m1_2").nfet
     low, high = nfet.bar
-    delete_inside(layout, layout.cell("nfet_iso_m1_4"), (0.0, low, nfet.diff_width, high), tech.MCON)
-    problems = only_problems(layout, "rect900_gb nfet_iso_m1_4:", "past its bottom end")
-    assert len(problems) == 8
+    delete_inside(layout, layout.cell("nfet_iso_m1_2"), (0.0, low, nfet.diff_width, high), tech.MCON)
+    problems = only_problems(layout, "rect900_gb nfet_iso_m1_2:", "past its bottom end")
+    assert len(problems) == nfet.fingers
 
 
-@pytest.mark.parametrize("pair", [tech.LICON, tech.LI, tech.MCON])
+# the bar's mcons do not line up with the drain strips of the reference's M1, so its met1 is needed too
+@pytest.mark.parametrize("pair", [tech.LICON, tech.LI, tech.MCON, tech.MET1])
 def test_each_layer_of_the_lower_contact(drawn, pair):
     layout, floorplan = drawn.copy("trad")
-    delete_inside(layout, layout.cell("nfet_sub_m1_6"), lower_bar(floorplan, "m1_6"), pair)
-    problems = only_problems(layout, "rect900_trad nfet_sub_m1_6:", "no licon, li, mcon and met1 contact")
-    assert len(problems) == 8
-
-
-def test_drain_columns_alone_land_on_the_lower_contact(drawn):
-    # the met1 strips of the drain columns cover some of the bar's mcons, so the bar's own met1 is not needed
-    layout, floorplan = drawn.copy("trad")
-    delete_inside(layout, layout.cell("nfet_sub_m1_6"), lower_bar(floorplan, "m1_6"), tech.MET1)
-    assert gate_contacts.check_layout(layout) == []
+    delete_inside(layout, layout.cell("nfet_sub_m1_3"), lower_bar(floorplan, "m1_3"), pair)
+    problems = only_problems(layout, "rect900_trad nfet_sub_m1_3:", "no licon, li, mcon and met1 contact")
+    assert len(problems) == floorplan.device("m1_3").nfet.fingers
 
 
 @pytest.mark.parametrize("past, passes", [(0.0, True), (tech.GRID, False)])
 def test_licon_at_the_edge_of_the_bar(drawn, past, passes):
     # one licon left on the lower bar, flush with its left end or one grid step past it
     layout, floorplan = drawn.copy("gb")
-    cell = layout.cell("nfet_iso_m2_6")
-    nfet = floorplan.device("m2_6").nfet
+    cell = layout.cell("nfet_iso_m2_2")
+    nfet = floorplan.device("m2_2").nfet
     low, high = nfet.lower_bar
-    delete_inside(layout, cell, lower_bar(floorplan, "m2_6"), tech.LICON)
+    delete_inside(layout, cell, lower_bar(floorplan, "m2_2"), tech.LICON)
     y = low + (high - low - tech.LICON_SIZE) / 2
     cell.shapes(layout.layer(*tech.LICON)).insert(db.DBox(SD - past, y, SD - past + tech.LICON_SIZE, y + tech.LICON_SIZE))
     if passes:
         assert gate_contacts.check_layout(layout) == []
     else:
-        assert len(only_problems(layout, "rect900_gb nfet_iso_m2_6:", "past its bottom end")) == 8
+        assert len(only_problems(layout, "rect900_gb nfet_iso_m2_2:", "past its bottom end")) == nfet.fingers
 
 
 # gates that are not straight fingers
@@ -228,10 +228,10 @@ def test_command_reports_each_file(drawn, tmp_path, capsys):
     layout.write(str(faulty))
     assert gate_contacts.main([str(drawn["trad"][0]), str(faulty)]) == 1
     lines = capsys.readouterr().out.splitlines()
-    assert lines[0] == "rect900_trad: 128 gates, each contacted at both ends"
+    assert lines[0] == f"rect900_trad: {gates('trad')} gates, each contacted at both ends"
     assert lines[1].startswith("gate contacts: rect900_gb nfet_iso_m2_1: finger at (")
     assert lines[1].endswith(") um: no licon, li, mcon and met1 contact on the poly past its bottom end")
-    assert lines[2:] == ["rect900_gb: 128 gates, 1 gate contact problem"]
+    assert lines[2:] == [f"rect900_gb: {gates('gb')} gates, 1 gate contact problem"]
     assert gate_contacts.main([str(drawn["gb"][0]), str(tmp_path / "absent.gds")]) == 2
     assert gate_contacts.main([]) == 2
 
@@ -241,5 +241,5 @@ def test_python_module(drawn, tmp_path):
     command = [sys.executable, "-m", "argrectsizer.checks.gate_contacts", str(drawn["gb"][0]), str(tmp_path / "absent.gds")]
     result = subprocess.run(command, capture_output=True, text=True, env=environment, cwd=tmp_path)
     assert result.returncode == 2
-    assert result.stdout == "rect900_gb: 128 gates, each contacted at both ends\n"
+    assert result.stdout == f"rect900_gb: {gates('gb')} gates, each contacted at both ends\n"
     assert "gate contacts" in result.stderr

@@ -8,6 +8,7 @@ from pathlib import Path
 import klayout.db as db
 import pytest
 
+from argrectsizer import design
 from argrectsizer.checks import guard_ring
 from argrectsizer.checks.guard_ring import GuardRingError
 from argrectsizer.layout import tech
@@ -15,6 +16,8 @@ from argrectsizer.layout.placer import RING
 from argrectsizer.layout.primitives import Canvas, TapRing
 
 ROOT = Path(__file__).resolve().parents[1]
+# M1 and M2 of every stage of the reference
+DEVICES = len(design.load(ROOT / "designs" / "rect900_gb.json").devices)
 GROW = tech.IMPLANT_OVER_TAP
 
 
@@ -112,7 +115,7 @@ def test_clean_layout_passes(drawn, variant, capsys):
     assert guard_ring.check(path) == []
     assert guard_ring.main([str(path)]) == 0
     out = capsys.readouterr().out
-    assert out == f"rect900_{variant}: 16 devices, each ring closed and contacted\n"
+    assert out == f"rect900_{variant}: {DEVICES} devices, each ring closed and contacted\n"
 
     # the planted fault is judged by the words 'guard ring', so a pass must not print them
     assert "guard ring" not in out
@@ -125,7 +128,7 @@ def test_clean_layout_passes(drawn, variant, capsys):
     # neighbouring n+ rings still tie the deep n-well, so extraction would not see this one missing
     ("gb", "nfet_iso_m2_3", "m2_3", "nring", "n+ ring"),
     # the outer substrate ring encloses the device but lies outside its outline
-    ("trad", "nfet_sub_m1_4", "m1_4", "pring", "p+ ring"),
+    ("trad", "nfet_sub_m1_3", "m1_3", "pring", "p+ ring"),
 ])
 def test_ring_removed(drawn, variant, cell, device, ring, name):
     layout, floorplan = drawn.copy(variant)
@@ -137,7 +140,7 @@ def test_ring_removed(drawn, variant, cell, device, ring, name):
 @pytest.mark.parametrize("variant, cell, device, ring, name", [
     ("gb", "nfet_iso_m1_2", "m1_2", "pring", "p+ ring"),
     ("gb", "nfet_iso_m2_3", "m2_3", "nring", "n+ ring"),
-    ("trad", "nfet_sub_m2_6", "m2_6", "pring", "p+ ring"),
+    ("trad", "nfet_sub_m2_2", "m2_2", "pring", "p+ ring"),
 ])
 def test_ring_with_gap(drawn, variant, cell, device, ring, name):
     layout, floorplan = drawn.copy(variant)
@@ -160,9 +163,9 @@ def test_iso_gap_in_p_implant(drawn):
 def test_iso_gate_outside_p_ring(drawn):
     # a small gate in the 0.45 um between the p+ and n+ rings lies inside the n+ ring only
     layout, floorplan = drawn.copy("gb")
-    device = nfet(floorplan, "m1_5")
-    add_gate(layout, layout.cell("nfet_iso_m1_5"), device.diff_width / 2, device.pring[3] + 0.15, 0.15, 0.1)
-    problems = only_problems(layout, "rect900_gb nfet_iso_m1_5:", "p+ ring", "does not enclose every gate")
+    device = nfet(floorplan, "m1_3")
+    add_gate(layout, layout.cell("nfet_iso_m1_3"), device.diff_width / 2, device.pring[3] + 0.15, 0.15, 0.1)
+    problems = only_problems(layout, "rect900_gb nfet_iso_m1_3:", "p+ ring", "does not enclose every gate")
     assert len(problems) == 1
 
 
@@ -202,17 +205,17 @@ def test_ring_without_contacts(drawn, variant, cell, device, ring):
 @pytest.mark.parametrize("pair", [tech.LICON, tech.LI, tech.MCON, tech.MET1])
 def test_each_layer_of_the_contacts(drawn, pair):
     layout, floorplan = drawn.copy("gb")
-    delete_inside(layout, layout.cell("nfet_iso_m2_4"), band(layout, nfet(floorplan, "m2_4").nring), [pair])
-    problems = only_problems(layout, "rect900_gb nfet_iso_m2_4:", "n+ ring", "left, bottom, right and top sides")
+    delete_inside(layout, layout.cell("nfet_iso_m2_1"), band(layout, nfet(floorplan, "m2_1").nring), [pair])
+    problems = only_problems(layout, "rect900_gb nfet_iso_m2_1:", "n+ ring", "left, bottom, right and top sides")
     assert len(problems) == 1
 
 
 @pytest.mark.parametrize("side", ["left", "bottom", "right", "top"])
 def test_three_sides_contacted(drawn, side):
     layout, floorplan = drawn.copy("gb")
-    strip_contacts(layout, "nfet_iso_m2_5", nfet(floorplan, "m2_5").pring, [side])
-    problems = only_problems(layout, "rect900_gb nfet_iso_m2_5:", "p+ ring")
-    assert problems == [f"guard ring: rect900_gb nfet_iso_m2_5: the p+ ring has no licon, li, mcon and met1 contact"
+    strip_contacts(layout, "nfet_iso_m2_2", nfet(floorplan, "m2_2").pring, [side])
+    problems = only_problems(layout, "rect900_gb nfet_iso_m2_2:", "p+ ring")
+    assert problems == [f"guard ring: rect900_gb nfet_iso_m2_2: the p+ ring has no licon, li, mcon and met1 contact"
                         f" on its {side} side"]
 
 
@@ -242,8 +245,8 @@ def test_iso_p_ring_in_place_of_n_ring(drawn):
 def test_iso_p_ring_on_n_well(drawn):
     layout, floorplan = drawn.copy("gb")
     top = layout.top_cell()
-    top.shapes(layout.layer(*tech.NWELL)).insert(db.DBox(*floorplan.device("m2_4").ring("hole")))
-    problems = only_problems(layout, "rect900_gb nfet_iso_m2_4:", "p+ ring", "n-well")
+    top.shapes(layout.layer(*tech.NWELL)).insert(db.DBox(*floorplan.device("m2_1").ring("hole")))
+    problems = only_problems(layout, "rect900_gb nfet_iso_m2_1:", "p+ ring", "n-well")
     assert len(problems) == 1
 
 
@@ -251,7 +254,7 @@ def test_iso_without_deep_n_well(drawn):
     layout, floorplan = drawn.copy("gb")
     layout.top_cell().shapes(layout.layer(*tech.DNWELL)).clear()
     problems = guard_ring.check_layout(layout)
-    assert len(problems) == 16
+    assert len(problems) == DEVICES
     assert all(problem.endswith("the p+ ring is not entirely on deep n-well") for problem in problems)
 
 
@@ -354,9 +357,9 @@ def test_command_reports_each_file(drawn, tmp_path, capsys):
     layout.write(str(faulty))
     assert guard_ring.main([str(drawn["trad"][0]), str(faulty)]) == 1
     assert capsys.readouterr().out.splitlines() == [
-        "rect900_trad: 16 devices, each ring closed and contacted",
+        f"rect900_trad: {DEVICES} devices, each ring closed and contacted",
         "guard ring: rect900_gb nfet_iso_m2_3: no n+ ring in its outline",
-        "rect900_gb: 16 devices, 1 guard ring problem",
+        f"rect900_gb: {DEVICES} devices, 1 guard ring problem",
     ]
     assert guard_ring.main([str(drawn["gb"][0]), str(tmp_path / "absent.gds")]) == 2
     assert guard_ring.main([]) == 2
@@ -367,5 +370,5 @@ def test_python_module(drawn, tmp_path):
     command = [sys.executable, "-m", "argrectsizer.checks.guard_ring", str(drawn["gb"][0]), str(tmp_path / "absent.gds")]
     result = subprocess.run(command, capture_output=True, text=True, env=environment, cwd=tmp_path)
     assert result.returncode == 2
-    assert result.stdout == "rect900_gb: 16 devices, each ring closed and contacted\n"
+    assert result.stdout == f"rect900_gb: {DEVICES} devices, each ring closed and contacted\n"
     assert "guard ring" in result.stderr

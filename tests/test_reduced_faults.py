@@ -52,7 +52,9 @@ def test_fault_that_keeps_lvs_reduces(tmp_path, fault):
     assert benches.returncode == 0, benches.stdout + benches.stderr
     faulted = design.load(folder / "designs" / "rect900_gb.json")
     deck = (folder / "build" / "benches" / "steady.sp").read_text()
-    assert bench.check_junctions(deck, faulted, folder / "build" / "reduced" / "rect900_gb.spice") == 17
+    # one junction for each device and one for the substrate
+    assert bench.check_junctions(deck, faulted, folder / "build" / "reduced" / "rect900_gb.spice") == \
+        2 * faulted.stages + 1
 
     # the schematic carries the sizes, areas and perimeters that the extraction finds
     for cell in CELLS:

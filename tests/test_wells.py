@@ -16,6 +16,8 @@ ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases" / "wells"
 REFERENCE = ROOT / "designs" / "rect900_gb.json"
 TRADITIONAL = ROOT / "designs" / "rect900_trad.json"
+# seven stages of W = 40 um in 8 fingers of 5 um at L = 0.15 um
+FIVE_UM_FINGERS = ROOT / "designs" / "sizes" / "size_gb_n7_w40.json"
 
 
 @pytest.fixture(scope="module")
@@ -56,13 +58,13 @@ def test_one_junction_for_each_pwell_and_the_substrate(reference):
     assert found[-1].name == "xsub" and found[-1].anode == "VSS" and found[-1].model == wells.SUBSTRATE_MODEL
 
 
-def test_pwell_area_by_hand(reference):
+def test_pwell_area_by_hand():
     # W = 40 um in 8 fingers of 5 um at L = 0.15 um: diffusion 8 x 0.15 + 9 x 0.29 = 3.81 um wide,
     # p+ ring 0.4 + 0.29 um out on each side, hole 0.2 um past the ring: 3.81 + 2 x 0.89 = 5.59 um.
     # Ring top 5 + 0.25 + 0.37 + 0.3 + 0.29 = 6.21 um, and the lower gate bar mirrors the upper one, so the
     # bottom is -0.25 - 0.37 - 0.3 - 0.29 = -1.21 um, plus 0.2 um each: 7.82 um.
-    junction = wells.junctions(reference)[-2]
-    assert junction.name == "dpw_m2_8"
+    junction = wells.junctions(design.load(FIVE_UM_FINGERS))[-2]
+    assert junction.name == "dpw_m2_7"
     assert junction.area_um2 == pytest.approx(5.59 * 7.82, abs=1e-6)
     assert junction.perimeter_um == pytest.approx(2 * (5.59 + 7.82), abs=1e-6)
 
@@ -73,20 +75,23 @@ def test_no_junction_without_a_deep_nwell():
 
 
 def test_moved_body_moves_its_junction(reference):
-    devices = [replace(device, body="VOUT") if device.name == "m2_8" else device for device in reference.devices]
+    last = reference.stages
+    devices = [replace(device, body="VOUT") if device.name == f"m2_{last}" else device for device in reference.devices]
     moved = replace(reference, devices=devices)
     lines = wells.deck(moved)["elements"]
-    assert any(line.startswith("dpw_m2_8 vout vout ") for line in lines)
-    assert not any(line.startswith("dpw_m2_8 xdut.a8 ") for line in lines)
+    assert any(line.startswith(f"dpw_m2_{last} vout vout ") for line in lines)
+    assert not any(line.startswith(f"dpw_m2_{last} xdut.a{last} ") for line in lines)
 
 
 def test_perimeter_folded_into_the_area(reference):
-    junction = wells.junctions(reference)[0]
+    # M1 of W = 40 um in 8 fingers of 5 um: 5.59 x 7.82 um of p-well and 26.82 um of perimeter
+    junction = wells.junctions(design.load(FIVE_UM_FINGERS))[0]
     line = wells.element(junction)
     area = 43.7138 + 26.82 * 3.743 / 3.824
     assert line == f"dpw_m1_1 0 vout {wells.WELL_MODEL} area={area:.6g} pj=0"
-    # the deep n-well is 138.05 um wide, and the lower gate bars made it 0.49 um taller than 1296.29 um2 and 294.88 um
-    assert wells.element(wells.junctions(reference)[-1]).endswith("area=1363.93 perim=295.86")
+    # the deep n-well of the reference runs from x = 1.69 to 136.03 um and from y = 68.165 to 78.285 um
+    assert wells.element(wells.junctions(reference)[-1]).endswith(
+        f"area={134.34 * 10.12:.6g} perim={2 * (134.34 + 10.12):.6g}")
 
 
 def test_schematic_gains_no_junction(reference):
@@ -107,7 +112,8 @@ def test_junctions_land_on_the_body_terminals(reference, tmp_path):
     assert any(line.startswith("dpw_m1_2 xdut.v1 vout ") for line in lines)
     assert any(line.startswith("dpw_m1_1 xdut.VSS__m1_1_b vout ") for line in lines)
     assert any(line.startswith("xsub 0 vout ") for line in lines)
-    assert wells.check_nodes(bench.steady(reference, netlist=cell), cell) == 17
+    # one junction for each device and one for the substrate
+    assert wells.check_nodes(bench.steady(reference, netlist=cell), cell) == 2 * reference.stages + 1
 
 
 def test_body_on_another_net_than_the_design_file_fails(reference, tmp_path):
@@ -121,7 +127,7 @@ def test_body_on_another_net_than_the_design_file_fails(reference, tmp_path):
 
 def test_steady_deck_names_nodes_of_the_schematic(reference, schematic):
     deck = bench.steady(reference, netlist=schematic)
-    assert bench.check_junctions(deck, reference, schematic) == 17
+    assert bench.check_junctions(deck, reference, schematic) == 2 * reference.stages + 1
     assert bench.foreign_nets(deck) == []
 
 
@@ -151,7 +157,7 @@ def test_deck_without_junction_lines_fails(reference, schematic):
 def test_junction_probe_is_no_foreign_net_but_a_precharge_is(reference):
     deck = bench.steady(reference)
     assert bench.foreign_nets(deck) == []
-    assert bench.foreign_nets(deck.replace(".end\n", ".ic v(xdut.a8)=1\n.end\n")) == ["xdut.a8"]
+    assert bench.foreign_nets(deck.replace(".end\n", ".ic v(xdut.a2)=1\n.end\n")) == ["xdut.a2"]
 
 
 # picking the largest

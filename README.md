@@ -12,7 +12,7 @@ Two variants of equal size are drawn. `rect900_gb` puts each transistor in its o
 
 ## Set-up
 
-You need Python 3.11, GNU make, and these tools of the machine on PATH: `signoff` (the project's sign-off command), `ngspice`, `magic`, `netgen` and `klayout`, with the sky130A kit in `$PDK_ROOT`. Install the package in a venv, which also brings Jinja2, KLayout's Python module, NumPy and SciPy from PyPI:
+You need Python 3.11, GNU make, and these tools of the machine on PATH: `signoff` (the project's sign-off command), `ngspice`, `magic`, `netgen` and `klayout`, with the sky130A kit in `$PDK_ROOT`. Install the package in a venv, which also brings Jinja2, KLayout's Python module, NumPy, Optuna and SciPy from PyPI:
 
 ```
 python3.11 -m venv .venv
@@ -27,7 +27,7 @@ make test      # the unit tests, which must pass
 make signoff   # builds and reduces the rect900 layouts, then runs signoff run signoff/rect900.toml
 ```
 
-Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending` with its reason, and the block is not signed off. The current state is `SIGNOFF OPEN`: with the well junctions in the benches, row vout is met at fourteen of the fifteen points and missed at fs -40 C, row pce is met at ff and sf and missed at ss, fs and tt (the pages `doc/wells.rst` and `doc/sizing.rst` give the figures), the fault `cap_tenth` can no longer turn row vout from passing to failing, and the benches of rows margin and t90 are not built yet.
+Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending` with its reason, and the block is not signed off. The current state is `SIGNOFF OPEN`. The reference that `size` chose meets rows vout and pce at every point with the well junctions in the benches (1.3232 V at fs -40 C and 21.05 % at fs 27 C, the least points), and the fault `cap_tenth` fails row vout as it must (the page `doc/sizing.rst` gives the figures). The benches of rows margin and t90 are not built yet, and the other open items are listed in `signoff/pending`.
 
 ## Commands
 
@@ -38,9 +38,10 @@ Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means
 | `make reduced` | Magic's R+C netlist of each cell (`build/extracted/{cell}.spice`, from `signoff extract`) and the reduced netlist that the benches simulate (`build/reduced/{cell}.spice`) |
 | `make compare` | a 1 us transient from zero on Magic's and the reduced netlist, which fails if VOUT differs by more than 3 mV (`CELL=rect900_gb POINTS="tt:27"` by default) |
 | `make benches` | the sign-off deck of the steady bench (`build/benches/steady.sp`) from `designs/rect900_gb.json`, with its junction lines on the body terminals of `build/reduced/rect900_gb.spice` |
-| `argrectsizer size --load 400k --vout 1.2 --freq 900e6 --variant gate-bulk --stages auto -o FILE.json` | the first cut of a request as a design file, from equations (2) and (3) of Bulk Biased RF Energy Harvesting Dedicated to 900MHz/2.4GHz ISM Bands with thresholds from the kit's operating points at every corner point of row vout, so that the worst point sets the stage count; `--cload`, `--amplitude`, `--stages N`, `--side`, `--limits`, and the variants `traditional`, `gate-bulk` and `dc-bulk`. The page `doc/size.rst` gives the method and the figures |
-| `make firstcut` | rewrites `designs/sizes/size_firstcut_gb.json`, the first cut of the reference request, with `size` |
-| `make designs` | rewrites `designs/rect900_*.json` from `designs/rect900.py` and `designs/sizes/*.json` from `designs/sizes.py` |
+| `argrectsizer size --load 400k --vout 1.2 --freq 900e6 --variant gate-bulk --stages auto -o FILE.json` | sizes a request in two steps. The first cut comes from equations (2) and (3) of Bulk Biased RF Energy Harvesting Dedicated to 900MHz/2.4GHz ISM Bands with thresholds from the kit's operating points at every corner point of row vout, so that the worst point sets the stage count. An Optuna study then draws, extracts and reduces each trial and runs the steady bench with the well junctions at fs and ss (-40 C for VOUT, 27 C for PCE), and the winner is checked at all fifteen points before the design file is written. `--trials N` (default 120, 0 writes the first cut alone), `--seed`, `--batch`, `--guard` (VOUT above the target, default 20m), `--study FOLDER` (default `build/study/NAME`), `--cload`, `--amplitude`, `--stages N`, `--side`, `--limits`, and the variants `traditional`, `gate-bulk` and `dc-bulk`. The pages `doc/size.rst` and `doc/sizing.rst` give the method and the figures |
+| `make reference` | rewrites `designs/rect900_gb.json` with `size` and its recorded arguments (about an hour on four cores), then `designs/rect900_trad.json`, the same size with the traditional body nets |
+| `make firstcut` | rewrites `designs/sizes/size_firstcut_gb.json`, the first cut of the reference request, with `size --trials 0` |
+| `make designs` | rewrites `designs/rect900_trad.json` from `designs/rect900_gb.json` with `designs/rect900.py`, and `designs/sizes/*.json` from `designs/sizes.py` |
 | `argrectsizer layout DESIGN -o FILE.gds` | one design's GDS, with its schematic (`FILE.spice`) and pin map (`FILE.pins.json`) beside it, and prints the width and height of its core; `--out FOLDER` writes `FOLDER/gds`, `FOLDER/netlist` and `FOLDER/pins` instead, as `make build` does |
 | `argrectsizer netlist DESIGN` | one design's schematic |
 | `argrectsizer bench DESIGN --corners tt,ss,ff,sf,fs --temps -40,27,85` | the steady bench of one design at every corner and temperature of the two comma lists (these are the defaults), at the amplitude, frequency, load and target of the design's request, with a table of VOUT, PCE and the well figures in `build/bench/NAME/steady.md` and `.csv`. It runs `build/reduced/NAME.spice` where `make reduced` made one (`--netlist` names another), and the design's schematic with the well junctions on its body nets otherwise; the table's title and each progress line say `extracted` or `schematic`. `--decks FOLDER` writes only the sign-off deck |
@@ -57,11 +58,13 @@ argrectsizer layout build/r900.json -o build/r900.gds
 argrectsizer bench build/r900.json --corners tt,ss,ff,sf,fs --temps -40,27,85
 ```
 
-`size` and `layout -o` write into a folder that exists and refuse a missing one, so the example makes `build` first.
+`size` and `layout -o` write into a folder that exists and refuse a missing one, so the example makes `build` first. The study of `size` takes about an hour on four cores. Add `--trials 0` to stop at the first cut, which takes about a minute.
+
+The study runs its trials in fixed batches of `--batch` and tells Optuna their results in trial order, so the same seed, batch and trial count give the same trials and the same winner on any number of cores. Its journal (`journal.log`), its trial table (`trials.csv`) and every trial's layout and runs lie in the study folder, and `size` refuses a folder that holds a journal already. The figures of every trial that ran to the end are kept in `build/study/cache`, keyed by the trial's design file and the sources that its runs use, so a study that is run again, or stopped and run again, reuses them.
 
 The schematic carries a hash of the design file in its header (`* design sha256 ...`), and the reduced netlist keeps it. `bench` refuses a reduced netlist whose hash differs from the design file as it stands, in one line that names the netlist, so a design edited after `make reduced` is never reported with the old layout's figures.
 
-`views` is not part of this release, and `size` writes only the first cut so far: its refinement on the extracted layout comes in a later release. With `--stages auto`, a corner point of row vout that no stage count reaches (the traditional variant at -40 C, where its threshold lies above 0.65 V) makes `size` write the cut of the other points with that shortfall in its notes and stop with one line that names the point, the threshold and the amplitude, exit status 2. A request or a design file that can't be used stops with one line that names the field and exit status 2, before any file or folder is written. The layout of the dc-bulk variant is not drawn yet, so `layout` refuses its design file in one line. The page `doc/layout.rst` lists the rules of the design file.
+`views` is not part of this release. With `--stages auto`, a corner point of row vout that no stage count reaches (the traditional variant at -40 C, where its threshold lies above 0.65 V) makes `size` write the cut of the other points with that shortfall in its notes and stop with one line that names the point, the threshold and the amplitude, exit status 2, before any trial. Where no trial meets the constraints, `size` writes the least short one with its shortfall and stops with one line that names `--stages`. A request or a design file that can't be used stops with one line that names the field and exit status 2, before any file or folder is written. The layout of the dc-bulk variant is not drawn yet, so `layout` refuses its design file in one line. The page `doc/layout.rst` lists the rules of the design file.
 
 ## Layout
 
