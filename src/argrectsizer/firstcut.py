@@ -386,6 +386,22 @@ def extrapolated(path, vds):
 # the cut
 
 
+def largest(low, high, test):
+    """Largest value on the CAP_STEP_UM grid from low to high that passes test, or None where low fails."""
+    steps_low, steps_high = round(low / CAP_STEP_UM), round(high / CAP_STEP_UM)
+    if not test(steps_low * CAP_STEP_UM):
+        return None
+    if test(steps_high * CAP_STEP_UM):
+        return round(steps_high * CAP_STEP_UM, 2)
+    while steps_high - steps_low > 1:
+        middle = (steps_low + steps_high) // 2
+        if test(middle * CAP_STEP_UM):
+            steps_low = middle
+        else:
+            steps_high = middle
+    return round(steps_low * CAP_STEP_UM, 2)
+
+
 def fill(build, side_um):
     """Widest, then tallest equal capacitors whose cell fits the square, bisected on CAP_STEP_UM.
 
@@ -393,18 +409,6 @@ def fill(build, side_um):
     and the square's height, and the returned width of the cell tells the overrun.
     """
     from .layout.placer import footprint
-
-    def largest(low, high, test):
-        steps_low, steps_high = round(low / CAP_STEP_UM), round(high / CAP_STEP_UM)
-        if not test(steps_low * CAP_STEP_UM):
-            return None
-        while steps_high - steps_low > 1:
-            middle = (steps_low + steps_high) // 2
-            if test(middle * CAP_STEP_UM):
-                steps_low = middle
-            else:
-                steps_high = middle
-        return round(steps_low * CAP_STEP_UM, 2)
 
     least = designs.STACKED_SIDE_MIN_UM
     # the capacitor columns may widen the devices' own width by OVERRUN before they set it

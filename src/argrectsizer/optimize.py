@@ -14,6 +14,7 @@ from pathlib import Path
 
 from . import __version__, bench, corners, design as designs, netlist, ngspice, wells
 from .design import DesignError
+from .firstcut import CAP_STEP_UM, largest
 
 # the study, as the architecture's section Sizing sets it
 SEED = 1
@@ -37,7 +38,6 @@ L_STEP_UM = 0.05
 W_RANGE_UM = (10.0, 100.0)
 FINGER_RANGE_UM = (0.5, 7.0)
 SHARE_RANGE = (0.2, 0.8)
-CAP_STEP_UM = 0.01
 MIM_FF_UM2 = 2.0
 
 # source files whose change makes a cached trial stale: all but those that only choose or report the sizes, whose
@@ -250,20 +250,6 @@ def build(name, request, variant, candidate, side_um, notes=""):
 
 def capacitance(width, height, stacked):
     return round(width * height * MIM_FF_UM2 * (2 if stacked else 1) * 1e-3, 4)
-
-
-def largest(low, high, test):
-    """Largest value on the CAP_STEP_UM grid between low and high that passes test, where low passes."""
-    steps_low, steps_high = round(low / CAP_STEP_UM), round(high / CAP_STEP_UM)
-    if test(steps_high * CAP_STEP_UM):
-        return round(steps_high * CAP_STEP_UM, 2)
-    while steps_high - steps_low > 1:
-        middle = (steps_low + steps_high) // 2
-        if test(middle * CAP_STEP_UM):
-            steps_low = middle
-        else:
-            steps_high = middle
-    return round(steps_low * CAP_STEP_UM, 2)
 
 
 # runs of one trial
