@@ -270,3 +270,27 @@ def test_the_same_seed_gives_the_same_trials_on_one_and_two_workers(tmp_path):
     assert trials_of(one) == trials_of(two)
     assert [found.state for found in one].count("complete") >= 2
     assert len(lines) == 8 and all(line.startswith("trial ") for line in lines)
+
+
+def test_a_garbled_cached_trial_fails(tmp_path, monkeypatch):
+    # run one trial into the cache, garble its entry, then run the same study again
+    monkeypatch.setattr(optimize.bench, "run_steady", lambda *arguments: fake_row())
+    cache = tmp_path / "cache"
+    optimize.run_study(quick_settings(trials=1, batch=1), tmp_path / "first", workers=1, report=lambda text: None,
+                       cache=cache)
+    (entry,) = cache.iterdir()
+    entry.write_text("{not json")
+    with pytest.raises(StudyError, match="garbled cached trial"):
+        optimize.run_study(quick_settings(trials=1, batch=1), tmp_path / "second", workers=1,
+                           report=lambda text: None, cache=cache)
+
+
+def test_a_cached_trial_gives_the_same_record(tmp_path, monkeypatch):
+    monkeypatch.setattr(optimize.bench, "run_steady", lambda *arguments: fake_row(pce=21.3))
+    cache = tmp_path / "cache"
+    first = optimize.run_study(quick_settings(trials=2, batch=2), tmp_path / "first", workers=1,
+                               report=lambda text: None, cache=cache)
+    monkeypatch.setattr(optimize.bench, "run_steady", lambda *arguments: pytest.fail("a cached trial ran again"))
+    again = optimize.run_study(quick_settings(trials=2, batch=2), tmp_path / "second", workers=1,
+                               report=lambda text: None, cache=cache)
+    assert trials_of(first) == trials_of(again) and all(found.cached for found in again)

@@ -40,10 +40,10 @@ FINGER_RANGE_UM = (0.5, 7.0)
 SHARE_RANGE = (0.2, 0.8)
 MIM_FF_UM2 = 2.0
 
-# source files whose change makes a cached trial stale: all but those that only choose or report the sizes, whose
-# effect on a trial the design file's hash already carries
+# source files whose change makes a cached trial stale: all but those whose effect on a trial the design file's
+# hash already carries, or that no trial runs
 SOURCE_SUFFIXES = (".py", ".j2", ".toml")
-NOT_RUN = ("optimize.py", "cli.py", "firstcut.py", "compare.py", "checks")
+NOT_RUN = ("cli.py", "firstcut.py", "compare.py", "checks")
 
 
 class StudyError(RuntimeError):
@@ -450,7 +450,10 @@ def run_study(settings, folder, workers=None, report=ngspice.say, cache=None):
         for record in todo:
             path = cache / f"{keys[record.number]}.json" if cache is not None else None
             if path is not None and path.is_file():
-                record.points, record.cached = json.loads(path.read_text()), True
+                try:
+                    record.points, record.cached = json.loads(path.read_text()), True
+                except json.JSONDecodeError as error:
+                    raise StudyError(f"{path}: garbled cached trial ({error}); remove it") from None
         fresh = [record for record in todo if not record.cached]
 
         def make(record):
