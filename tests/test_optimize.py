@@ -294,3 +294,39 @@ def test_a_cached_trial_gives_the_same_record(tmp_path, monkeypatch):
     again = optimize.run_study(quick_settings(trials=2, batch=2), tmp_path / "second", workers=1,
                                report=lambda text: None, cache=cache)
     assert trials_of(first) == trials_of(again) and all(found.cached for found in again)
+
+
+# the whole refinement without the simulator
+
+
+def test_refine_checks_the_winner_at_every_corner_point(tmp_path, monkeypatch):
+    # every run meets the constraints; the junction current grows with the trial number
+    def steady(built, netlist, corner, folder):
+        return bench.Steady(corner.name, corner.temp, 1.3, 0.1, 40.0, 40.0, 20.0 + int(built.name[-1]) / 10, 1.0,
+                            100.0, 0.02 * (1 + int(built.name[-1])), 0.001)
+
+    monkeypatch.setattr(optimize.bench, "run_steady", steady)
+    points = [corners.corner(name, temp) for name in ("tt", "fs") for temp in (-40.0, 27.0)]
+    refined = optimize.refine(quick_settings(), tmp_path, points, workers=1, command="--trials 4",
+                              report=lambda text: None)
+
+    # trial 0 is the only finalist within 30 nA, so it wins over the better trials 3 and 1
+    assert [found.number for found in refined.finalists] == [3, 1, 0]
+    assert (refined.winner.number, refined.junction_met) == (0, True)
+    assert list(refined.verified) == ["tt -40 C", "tt 27 C", "fs -40 C", "fs 27 C"]
+    assert refined.stop is None and refined.design.name == "quick"
+    assert "Trial 0 (quick_t0000) was chosen" in refined.design.notes
+    assert (tmp_path / "trials.csv").read_text().count("\n") == 5
+
+
+def test_refine_without_a_feasible_trial_writes_the_least_short_and_names_stages(tmp_path, monkeypatch):
+    def steady(built, netlist, corner, folder):
+        return bench.Steady(corner.name, corner.temp, 1.0 + int(built.name[-1]) / 100, 0.1, 40.0, 40.0, 20.0, 1.0,
+                            100.0, 0.01, 0.001)
+
+    monkeypatch.setattr(optimize.bench, "run_steady", steady)
+    refined = optimize.refine(quick_settings(), tmp_path, [corners.corner("tt", 27.0)], workers=1,
+                              report=lambda text: None)
+    assert refined.winner.number == 3 and not refined.verified
+    assert "no trial of 4 met the constraints" in refined.stop and "--stages" in refined.stop
+    assert "Shortfall: no trial of 4" in refined.design.notes

@@ -60,7 +60,7 @@ argrectsizer bench build/r900.json --corners tt,ss,ff,sf,fs --temps -40,27,85
 
 `size` and `layout -o` write into a folder that exists and refuse a missing one, so the example makes `build` first. The study of `size` takes about an hour on four cores. Add `--trials 0` to stop at the first cut, which takes about a minute.
 
-The study runs its trials in fixed batches of `--batch` and tells Optuna their results in trial order, so the same seed, batch and trial count give the same trials and the same winner on any number of cores. Its journal (`journal.log`), its trial table (`trials.csv`) and every trial's layout and runs lie in the study folder, and `size` refuses a folder that holds a journal already. The figures of every trial that ran to the end are kept in `build/study/cache`, keyed by the trial's design file and the sources that its runs use, so a study that is run again, or stopped and run again, reuses them.
+The study runs its trials in fixed batches of `--batch` and tells Optuna their results in trial order, so the same seed, batch and trial count give the same trials and the same winner on any number of cores. Its journal (`journal.log`), its trial table (`trials.csv`) and every trial's layout and runs lie in the study folder, and `size` refuses a folder that holds a journal already. The figures of every trial that ran to the end are kept in a folder `cache` beside the study folder (`build/study/cache` by default), keyed by the trial's design file, its points and the sources that its runs use, so a study that is run again, or stopped and run again, reuses them.
 
 The schematic carries a hash of the design file in its header (`* design sha256 ...`), and the reduced netlist keeps it. `bench` refuses a reduced netlist whose hash differs from the design file as it stands, in one line that names the netlist, so a design edited after `make reduced` is never reported with the old layout's figures.
 
