@@ -371,6 +371,38 @@ steady run as the spec item's, was 454 s shorter. The benches did not get
 cheaper, so most of the difference is the speed of the machine on each day,
 which the sign-off logs cannot show because they record no CPU time.
 
+Reference chosen by the sizing study
+------------------------------------
+
+Commit 922338d made the 5-stage size that ``size`` chose the reference
+(page *Sizing study*) and added the study's tests to ``make test``.
+``.ci/run`` on a clean clone under ``taskset -c 0,1`` took 1270 s and ended
+with ``SIGNOFF OPEN`` and exit 0, with nothing else running on the machine.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Item
+     - Time
+   * - ``make test`` (1413 cases)
+     - 267 s
+   * - build, own checks, reduction, benches and comparison
+     - 197 s
+   * - ``signoff run``: drc, lvs and pex of twenty-one cells
+     - 33 s, 160 s and 160 s
+   * - ``signoff run``: spec
+     - 281 s
+   * - ``signoff run``: faults
+     - 503 s
+
+The spec and faults items took 239 s and 448 s less than at commit 7c7f19d,
+because a steady point of five stages settles sooner than one of eight. The
+short study of four trials on the schematic at tt 27 C, run once with one
+worker and once with two, took 32 s of the test time in a run of the test
+file alone. The study itself runs outside CI: the recorded study of 120
+trials took 3.18 CPU hours and 51.6 minutes on four workers, against the
+5 to 6 core-hours that the plan had priced.
+
 Plan for the remaining benches
 ------------------------------
 

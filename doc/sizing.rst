@@ -139,14 +139,14 @@ had 5 to 8 stages.
      - 1.411
 
 Four stages fall short of 1.22 V at fs -40 C, and every stage above five
-costs PCE at fs 27 C, so the study settled on five stages from about its
-twentieth trial. The first cut (trial 0: 5 stages, 53.58 um at L = 0.5 um
+costs PCE at fs 27 C, so from trial 20 on the study drew five stages in 78
+of its 100 trials and four to seven stages in the rest. The first cut (trial 0: 5 stages, 53.58 um at L = 0.5 um
 for both devices) read 1.2954 V and 20.24 %. The best worst PCE rose to
-20.78 % at trial 20, 20.97 % at trial 32 and 21.17 % at trial 107. Nearly
-every later trial stacked both capacitors (92 of 103), kept L between 0.35
-and 0.5 um, and gave M2 about half the width of M1, as the length probe had
-suggested (page *Well junctions* and the architecture's section
-Feasibility).
+20.78 % at trial 20, 20.97 % at trial 32 and 21.17 % at trial 107. Most
+trials stacked both capacitors (92 of the 103 that ran). From trial 40 on,
+L of M1 stayed between 0.35 and 0.55 um and M2 was about half as wide as M1
+(median ratio 0.54), as the length probe of
+*argrectsizer architecture* (section Feasibility) had suggested.
 
 The five best feasible trials, all five stages with both capacitors
 stacked, were run at ff 85 C:
@@ -230,10 +230,13 @@ run (table in ``build/study/rect900_gb/verify.md``). VOUT was at least
 Sign-off of the reference
 -------------------------
 
-``signoff run signoff/rect900.toml`` on the new reference met rows vout and
-pce at every point. Each figure below is from the steady runs of that
-sign-off (``build/signoff/rect900/spec/steady``), on the reduced netlist of
-``rect900_gb`` with the well junctions.
+The ``signoff run signoff/rect900.toml`` of ``.ci/run`` on a clean clone of
+commit 922338d under ``taskset -c 0,1`` met rows vout and pce at every point.
+Each figure below is from the steady runs of that sign-off
+(``build/signoff/rect900/spec/steady``), on the reduced netlist of
+``rect900_gb`` with the well junctions. A sign-off run of the same tree in
+the working checkout before that commit gave the same figures to every
+printed digit.
 
 .. list-table::
    :header-rows: 1
@@ -393,7 +396,8 @@ doc/studies/sizing/cap_tenth.py`` drew, extracted and reduced the faulted
 reference and ran the steady bench on it at fs and ss -40 C
 (``doc/studies/sizing/cap_tenth.csv``). That prediction put VOUT below
 1.2 V at both points, so the fault fails row vout without any change to the
-design. The fault's rerun in the sign-off confirmed it.
+design. The fault's rerun in the sign-off of the working checkout confirmed it, and
+the faults check of the clean-clone run passed with it.
 
 .. list-table::
    :header-rows: 1
