@@ -29,13 +29,14 @@ file moves its junction too.
      - ``sky130_fd_pr__model__parasitic__diode_pw2dn_noresistor``
      - the device's body terminal
      - VOUT
-     - the hole in the n-well around the device's p+ ring, 5.59 um by
-       7.33 um (40.97 um2, 25.84 um)
+     - the hole in the n-well around the device's p+ ring, 13.91 um by
+       8.06 um for M1 (112.11 um2, 43.94 um) and 8.47 um by 6.95 um for M2
+       (58.87 um2, 30.84 um)
    * - ``xsub``
      - ``sky130_fd_pr__model__parasitic__diode_ps2dn``
      - VSS
      - VOUT
-     - the deep n-well, 138.05 um by 9.39 um (1296.29 um2, 294.88 um)
+     - the deep n-well, 134.34 um by 10.12 um (1359.52 um2, 288.92 um)
 
 The anode of a p-well junction is the node of the device's body terminal in
 the netlist that the bench will simulate (``xdut.a1__m2_1_b`` in the reduced
@@ -262,6 +263,11 @@ from zero agree too. Halving the step moved the input power at ss 27 C by
 
 Well figures at the fifteen points
 ----------------------------------
+
+The 5-stage reference that ``size`` chose meets the 1 % rule at -40 C and
+27 C and misses it at the five 85 C points, by most at fs 85 C (0.84 uA at
+the peak), and the page *Sizing study* gives its figures. The table below is
+the record of the earlier 8-stage reference.
 
 The table gives the well figures of the fifteen steady runs of the
 ``signoff run`` in ``.ci/run`` on a clean clone of commit 5d5c1ec, and the
