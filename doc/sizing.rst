@@ -64,7 +64,18 @@ never be the best.
 The study asks for a batch of four trials, runs them on up to four workers
 (one ngspice thread each) and tells the results in trial order. The trials
 therefore depend on the seed, the batch size and the trial count, and not
-on the number of workers. ``tests/test_optimize.py`` runs a short study of
+on the number of workers. They also depend on the figures, and Magic's
+resistance extraction of one GDS is not the same in every run: the
+clean-clone runs of ``.ci/run`` at commits 922338d and 187d450 extracted
+7448 and 7392 resistors from the same ``rect900_gb`` layout, and their
+steady runs differed by 0.1 uV and 0.004 points at fs 27 C. A study run
+again in a fresh folder can therefore drift from the recorded one after the
+first trial whose figures move. The cache of ``build/study/cache`` replays
+the figures of every trial that ran with the same sources, so a rerun
+repeats a study only while the code that its trials run is unchanged. The
+recorded study ran with the code of commit 5f80c36. Trial 118's sizes,
+drawn again with the code of commit 922338d, give the committed design file
+field for field. ``tests/test_optimize.py`` runs a short study of
 four trials on the schematic at tt 27 C with one worker and with two, and
 expects the same trials.
 
@@ -236,7 +247,9 @@ Each figure below is from the steady runs of that sign-off
 (``build/signoff/rect900/spec/steady``), on the reduced netlist of
 ``rect900_gb`` with the well junctions. A sign-off run of the same tree in
 the working checkout before that commit gave the same figures to every
-printed digit.
+printed digit. The clean-clone run of commit 187d450 read the same VOUT
+to 0.1 uV and PCE up to 0.004 points apart (21.0532 % at fs 27 C), from the
+extraction difference that the section *The study* describes.
 
 .. list-table::
    :header-rows: 1
