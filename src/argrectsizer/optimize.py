@@ -318,12 +318,20 @@ def prepare(built, folder, kind):
         raise StudyError(f"signoff extract of {built.name}: exit {done.returncode} ({last.strip()})")
     reduced = folder / f"{built.name}.reduced.spice"
     try:
-        result = reduce.reduce(reduce.read(extracted), reduce.read(schematic))
-        kept = netlist.digest_lines(schematic.read_text(), schematic)
+        reduce.write(extracted, schematic, reduced)
     except (reduce.ReduceError, ValueError) as error:
         raise StudyError(f"reduce {built.name}: {error}") from None
-    reduced.write_text(reduce.render(result, f"{extracted} and {schematic}", kept))
     return reduced
+
+
+def trial_netlist(record, settings, folder):
+    """The design of a trial and the netlist that its runs simulate, made again where its folder lacks it."""
+    built, _ = build(record.name, settings.request, settings.variant, record.candidate, settings.side_um)
+    trial = Path(folder) / "trials" / record.name
+    path = trial / (f"{record.name}.reduced.spice" if settings.kind == "extracted" else f"{record.name}.spice")
+    if not path.is_file():
+        path = prepare(built, trial, settings.kind)
+    return built, path, trial
 
 
 def row_record(row):
@@ -609,11 +617,7 @@ def finalise(records, settings, folder, workers=None, report=ngspice.say):
     key = point_key(*JUNCTION_POINT)
     jobs = []
     for record in finalists:
-        built, _ = build(record.name, settings.request, settings.variant, record.candidate, settings.side_um)
-        trial = Path(folder) / "trials" / record.name
-        path = trial / (f"{record.name}.reduced.spice" if settings.kind == "extracted" else f"{record.name}.spice")
-        if not path.is_file():
-            path = prepare(built, trial, settings.kind)
+        built, path, trial = trial_netlist(record, settings, folder)
         jobs.append((built, path, point, trial / f"steady_{point.name}_{point.temp:g}C"))
     has_wells = bool(wells.junctions(jobs[0][0]))
     for record, row in zip(finalists, run_points(jobs, workers or ngspice.default_workers())):
@@ -632,10 +636,6 @@ def finalise(records, settings, folder, workers=None, report=ngspice.say):
 def children_cpu_s():
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     return usage.ru_utime + usage.ru_stime
-
-
-def now():
-    return time.monotonic()
 
 
 @dataclass
@@ -657,11 +657,7 @@ class Refined:
 
 def verify(record, settings, corner_points, folder, workers, report=ngspice.say):
     """steady at every corner point of row vout on the winner's netlist, reusing the points that the study ran."""
-    built, _ = build(record.name, settings.request, settings.variant, record.candidate, settings.side_um)
-    trial = Path(folder) / "trials" / record.name
-    path = trial / (f"{record.name}.reduced.spice" if settings.kind == "extracted" else f"{record.name}.spice")
-    if not path.is_file():
-        path = prepare(built, trial, settings.kind)
+    built, path, trial = trial_netlist(record, settings, folder)
     rows, jobs, keys = {}, [], []
     for point in corner_points:
         key = point_key(point.name, point.temp)
@@ -681,7 +677,7 @@ def verify(record, settings, corner_points, folder, workers, report=ngspice.say)
 def refine(settings, folder, corner_points, workers=None, command="", report=ngspice.say, cache=None):
     """The study, its finalists at the junction point, the winner and its check at every corner point."""
     workers = ngspice.default_workers() if workers is None else workers
-    start_cpu, start = children_cpu_s(), now()
+    start_cpu, start = children_cpu_s(), time.monotonic()
     records = run_study(settings, folder, workers, report, cache)
     winner, finalists, met = finalise(records, settings, folder, workers, report)
     refined = Refined(settings, records, finalists, winner, met, workers=workers)
@@ -703,7 +699,7 @@ def refine(settings, folder, corner_points, workers=None, command="", report=ngs
             refined.stop = (f"the winner, trial {winner.number}, gives {value:.4f} V at {key}, below the "
                             f"{settings.request.vout:g} V target, at {len(short)} of {len(refined.verified)} corner "
                             f"points of row vout")
-    refined.cpu_s, refined.wall_s = children_cpu_s() - start_cpu, now() - start
+    refined.cpu_s, refined.wall_s = children_cpu_s() - start_cpu, time.monotonic() - start
     write_table(Path(folder) / "trials.csv", records, settings)
     refined.design, _ = build(settings.name, settings.request, settings.variant, refined.winner.candidate,
                               settings.side_um, notes(refined, command))

@@ -450,18 +450,24 @@ def main(argv=None):
     parser.add_argument("-o", "--out", required=True, help="the reduced netlist to write")
     arguments = parser.parse_args(argv)
     try:
-        reduced = reduce(read(arguments.extracted), read(arguments.schematic))
-
-        # carry the schematic's design hash on, so that a bench can tell a netlist of another design file
-        kept = digest_lines(Path(arguments.schematic).read_text(), arguments.schematic)
+        reduced = write(arguments.extracted, arguments.schematic, arguments.out)
     except (ReduceError, ValueError) as error:
         print(f"reduce: {error}", file=sys.stderr)
         return 2
-    out = Path(arguments.out)
-    out.parent.mkdir(parents=True, exist_ok=True)
-    out.write_text(render(reduced, f"{arguments.extracted} and {arguments.schematic}", kept))
-    print(f"wrote {out}: {reduced.summary()}")
+    print(f"wrote {arguments.out}: {reduced.summary()}")
     return 0
+
+
+def write(extracted, schematic, out):
+    """Reduce Magic's netlist of a cell against its schematic and write it to out; nothing is written on an error."""
+    reduced = reduce(read(extracted), read(schematic))
+
+    # carry the schematic's design hash on, so that a bench can tell a netlist of another design file
+    kept = digest_lines(Path(schematic).read_text(), schematic)
+    out = Path(out)
+    out.parent.mkdir(parents=True, exist_ok=True)
+    out.write_text(render(reduced, f"{extracted} and {schematic}", kept))
+    return reduced
 
 
 if __name__ == "__main__":
