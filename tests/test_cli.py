@@ -327,3 +327,75 @@ def test_layout_folder_form_refuses_to_write_over_the_design(tmp_path, monkeypat
     error = capsys.readouterr().err
     assert error.count("\n") == 1 and error.startswith("argrectsizer: --out: . would write over the design file")
     assert sorted(path.name for path in tmp_path.rglob("*")) == ["netlist", "rect900_gb.spice"]
+
+
+# negative values and temperatures
+
+
+@pytest.mark.parametrize("option, value, says", [
+    ("--freq", "-9e8", "freq: '-9e8' must be above 0 Hz"),
+    ("--load", "-400k", "load: '-400k' must be above 0 ohm"),
+    ("--cload", "-1p", "cload: '-1p' must be at least 0 F"),
+    ("--amplitude", "-0.65", "amplitude: '-0.65' must be above 0 V"),
+    ("--seed", "-1", "seed: -1 is not a whole number"),
+])
+def test_size_refuses_a_negative_value_in_one_line(tmp_path, monkeypatch, capsys, option, value, says):
+    monkeypatch.chdir(tmp_path)
+    words = {"--load": "400k", "--vout": "1.2", "--freq": "900e6"}
+    words[option] = value
+    argv = ["size", *[word for pair in words.items() for word in pair], "-o", "out.json"]
+    print("argrectsizer", " ".join(argv))
+    assert main(argv) == 2
+    error = capsys.readouterr().err
+    assert error.count("\n") == 1 and error.startswith(f"argrectsizer: {says}")
+    assert list(tmp_path.iterdir()) == []
+
+
+def test_a_value_that_looks_like_an_option_is_not_joined():
+    from argrectsizer.cli import joined
+
+    assert joined(["size", "--load", "-400k", "--freq", "-9e8"]) == ["size", "--load=-400k", "--freq=-9e8"]
+    assert joined(["size", "--load", "--vout", "1.2"]) == ["size", "--load", "--vout", "1.2"]
+    assert joined(["size", "--load", "-o", "x.json"]) == ["size", "--load", "-o", "x.json"]
+
+
+def test_a_parser_error_is_one_line(capsys):
+    with pytest.raises(SystemExit) as caught:
+        main(["size", "--load", "400k", "--vout", "1.2", "--freq", "9e8", "--trials", "-1e3", "-o", "x.json"])
+    assert caught.value.code == 2
+    error = capsys.readouterr().err
+    assert error.count("\n") == 1 and error.startswith("argrectsizer: argument --trials: invalid int value")
+
+
+@pytest.mark.parametrize("temps, accepted", [("-40", True), ("125", True), ("-40.001", False), ("125.001", False),
+                                             ("-40,27,1e9", False)])
+def test_bench_holds_temperatures_to_the_range_of_the_models(tmp_path, monkeypatch, captured, capsys, temps,
+                                                             accepted):
+    monkeypatch.chdir(tmp_path)
+    code = main(["bench", str(ROOT / "designs" / "rect900_gb.json"), "--corners", "tt", "--temps", temps])
+    if accepted:
+        assert code == 0 and [point.temp for point in captured["points"]] == [float(temps)]
+        return
+    assert code == 2 and captured == {} and list(tmp_path.iterdir()) == []
+    error = capsys.readouterr().err
+    assert error.count("\n") == 1 and error.startswith("argrectsizer: --temps: ")
+    assert "outside -40 to 125 C" in error
+
+
+# set-up
+
+
+def test_make_test_makes_the_venv_where_it_is_missing(tmp_path):
+    for name in ("Makefile", "pyproject.toml"):
+        shutil.copy(ROOT / name, tmp_path / name)
+    done = subprocess.run(["make", "-n", "test"], cwd=tmp_path, capture_output=True, text=True)
+    print(done.stdout)
+    assert done.returncode == 0
+    assert "-m venv .venv" in done.stdout and "pip install -q -e '.[test]'" in done.stdout
+    assert done.stdout.strip().splitlines()[-1].endswith("/.venv/bin/python -m pytest -q tests")
+
+    # a venv newer than pyproject.toml is kept
+    (tmp_path / ".venv").mkdir()
+    (tmp_path / ".venv" / "installed").touch()
+    again = subprocess.run(["make", "-n", "test"], cwd=tmp_path, capture_output=True, text=True)
+    assert "-m venv" not in again.stdout and "pytest" in again.stdout

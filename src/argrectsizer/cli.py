@@ -28,6 +28,13 @@ class Refusal(Exception):
     """An error that ends the command with one line and status 2."""
 
 
+class Parser(argparse.ArgumentParser):
+    """argparse with its errors in one line, as every other refusal of the tool."""
+
+    def error(self, message):
+        self.exit(2, f"argrectsizer: {message} (see {self.prog} -h)\n")
+
+
 def project_root():
     here = Path.cwd().resolve()
     for folder in (here, *here.parents, Path(__file__).resolve().parents[2]):
@@ -118,6 +125,9 @@ def corner_names(text):
 
 
 def temperatures(text):
+    from .corners import TEMP_RANGE_C
+
+    low, high = TEMP_RANGE_C
     values = []
     for item in entries(text, "--temps"):
         try:
@@ -126,6 +136,9 @@ def temperatures(text):
             value = math.nan
         if not math.isfinite(value):
             raise Refusal(f"--temps: {item!r} in {text!r} is not a temperature in C")
+        if not low <= value <= high:
+            raise Refusal(f"--temps: {item!r} in {text!r} lies outside {low:g} to {high:g} C, the range that the "
+                          f"tool runs the kit's models in")
         values.append(value)
     return list(dict.fromkeys(values))
 
@@ -211,6 +224,8 @@ def run_size(arguments):
     if arguments.workers is not None and arguments.workers < 1:
         raise Refusal(f"workers: {arguments.workers} is below 1")
 
+    if not 0 <= arguments.seed < 2 ** 32:
+        raise Refusal(f"seed: {arguments.seed} is not a whole number from 0 to 2**32 - 1")
     for option in ("trials", "batch"):
         if getattr(arguments, option) < (0 if option == "trials" else 1):
             raise Refusal(f"{option}: {getattr(arguments, option)} is below {0 if option == 'trials' else 1}")
@@ -295,7 +310,7 @@ def run_later(arguments):
 
 
 def parser():
-    top = argparse.ArgumentParser(prog="argrectsizer", description="Dickson RF rectifiers on SKY130")
+    top = Parser(prog="argrectsizer", description="Dickson RF rectifiers on SKY130")
     top.add_argument("--version", action="version", version=f"argrectsizer {__version__}")
     commands = top.add_subparsers(dest="command", required=True, metavar="COMMAND")
 
@@ -361,14 +376,30 @@ def parser():
     return top
 
 
-def joined(argv):
-    """The words of a command line with the word after --corners and --temps joined to its option.
+def option_words(top):
+    """The long options that take a value, and every option word, of all subcommands."""
+    valued, known = set(), set()
+    for action in top._actions:
+        for command in getattr(action, "choices", None) or {}:
+            for option in action.choices[command]._actions:
+                known.update(option.option_strings)
+                if option.nargs != 0:
+                    valued.update(word for word in option.option_strings if word.startswith("--"))
+    return valued, known
 
-    argparse takes a word that starts with a minus sign for an option, so --temps -40,27,85 would lose its value."""
+
+def joined(argv, top=None):
+    """The words of a command line with a value that starts with a minus sign joined to its option.
+
+    argparse takes a word that starts with a minus sign for an option unless it looks like a plain number, so
+    --temps -40,27,85 and --freq -9e8 would lose their values and end in the usage text. The word after
+    --corners and --temps is always their value."""
+    valued, known = option_words(top or parser())
     words, joined_words = list(argv), []
     while words:
         word = words.pop(0)
-        if word in LISTS and words:
+        if words and (word in LISTS or (word in valued and words[0].startswith("-") and words[0] not in known
+                                        and words[0] != "--")):
             word = f"{word}={words.pop(0)}"
         joined_words.append(word)
     return joined_words
@@ -377,7 +408,7 @@ def joined(argv):
 def main(argv=None):
     # let the subcommands of later releases take any arguments
     top = parser()
-    arguments, rest = top.parse_known_args(joined(sys.argv[1:] if argv is None else argv))
+    arguments, rest = top.parse_known_args(joined(sys.argv[1:] if argv is None else argv, top))
     if rest and arguments.command not in LATER:
         top.error(f"unrecognized arguments: {' '.join(rest)}")
 

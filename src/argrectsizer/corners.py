@@ -13,6 +13,9 @@ LIMITS = Path(str(files("argrectsizer") / "data" / "rect900.limits.toml"))
 KIT = "sky130A"
 PROCESSES = ("tt", "ss", "ff", "sf", "fs")
 PASSIVES = ("high", "low")
+# The kit's device pages give voltage ranges but no temperature range for the model cards, so runs are held to
+# the industrial junction range, which holds every characterised corner of the kit's cell libraries (-40 to 100 C)
+TEMP_RANGE_C = (-40.0, 125.0)
 SPICEINIT = ("set num_threads=1", "set ng_nomodcheck", "set norefvalue", "set numdgt=10", "set ngbehavior=hsa")
 
 
