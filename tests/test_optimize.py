@@ -1,5 +1,6 @@
 """Refinement study of size"""
 
+import json
 import math
 
 import pytest
@@ -144,6 +145,94 @@ def test_junction_figure_is_the_largest_and_a_run_without_it_fails():
     assert optimize.junction_figure(rows) == ("ff 85 C", 0.4)
     with pytest.raises(StudyError):
         optimize.junction_figure({"fs 27 C": {"pw_fwd_ua": 0.01}, "ss 27 C": {}})
+
+
+# finalists judged in DRC and LVS
+
+
+def screened(records, failing):
+    lines = []
+    chosen, dropped = optimize.screen(records, None, None, workers=2, report=lines.append,
+                                      judge=lambda found: failing.get(found.number, []))
+    return [found.number for found in chosen], [found.number for found in dropped], lines
+
+
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
+def test_a_best_trial_that_fails_drc_is_dropped_for_the_next(order):
+    # trial 0 is the best and fails met1.3a; the sixth best takes its place
+    values = [22.0, 21.5, 21.0, 20.9, 20.8, 20.7, 20.6]
+    records = [record(number, value) for number, value in enumerate(values)]
+    records[0], records[1] = [records[index] for index in order]
+    chosen, dropped, lines = screened(records, {0: ["drc met1.3a"]})
+    assert chosen == [1, 2, 3, 4, 5] and dropped == [0]
+    assert records[order.index(0)].layout == "fails drc met1.3a"
+    assert "finalist cell_t0000: dropped, fails drc met1.3a in signoff run --only drc,lvs" in lines
+
+
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
+def test_a_second_best_that_fails_drc_leaves_the_best_first(order):
+    records = [record(0, 22.0), record(1, 21.5), record(2, 21.0)]
+    records[0], records[1] = [records[index] for index in order]
+    chosen, dropped, _ = screened(records, {1: ["drc met1.3a", "lvs (2 devices differ)"]})
+    assert chosen == [0, 2] and dropped == [1]
+    assert next(found for found in records if found.number == 1).layout == \
+        "fails drc met1.3a, lvs (2 devices differ)"
+
+
+def test_every_finalist_failing_leaves_no_finalist():
+    records = [record(number, 22.0 - number) for number in range(3)]
+    chosen, dropped, _ = screened(records, {number: ["drc met1.3a"] for number in range(3)})
+    assert chosen == [] and dropped == [0, 1, 2]
+
+
+def test_a_study_whose_every_feasible_trial_fails_drc_stops(tmp_path, monkeypatch):
+    monkeypatch.setattr(optimize.bench, "run_steady", lambda built, netlist, corner, folder: bench.Steady(
+        corner.name, corner.temp, 1.3, 0.1, 40.0, 40.0, 21.0, 1.0, 100.0, 0.01, 0.001))
+    monkeypatch.setattr(optimize, "layout_verdict", lambda built, folder: ["drc met1.3a"])
+    with pytest.raises(StudyError, match="every feasible trial of 4 fails DRC or LVS: trial 0 fails drc met1.3a"):
+        optimize.refine(quick_settings(), tmp_path, [corners.corner("tt", 27.0)], workers=1, report=lambda text: None)
+    assert "fails drc met1.3a" in (tmp_path / "trials.csv").read_text()
+
+
+def write_report(path, checks):
+    path.write_text(json.dumps({"verdict": "FAIL", "checks": checks}))
+    return path
+
+
+PASS = {"status": "pass", "items": [{"name": "cell", "status": "pass", "text": "11 devices and 3 ports match"}]}
+
+
+def test_failing_rules_name_each_failing_item(tmp_path):
+    drc = {"status": "fail", "items": [{"name": "cell/met1.3a", "status": "fail", "text": "Magic: 4 of ..."},
+                                       {"name": "cell/klayout", "status": "pass", "text": ""}]}
+    lvs = {"status": "fail", "items": [{"name": "cell", "status": "fail", "text": "2 devices differ"}]}
+    assert optimize.failing_rules(write_report(tmp_path / "r.json", {"drc": drc, "lvs": PASS}), "cell") == \
+        ["drc met1.3a"]
+    assert optimize.failing_rules(write_report(tmp_path / "r.json", {"drc": drc, "lvs": lvs}), "cell") == \
+        ["drc met1.3a", "lvs (2 devices differ)"]
+    assert optimize.failing_rules(write_report(tmp_path / "r.json", {"drc": PASS, "lvs": PASS}), "cell") == []
+
+
+@pytest.mark.parametrize("checks", [
+    {"lvs": PASS},
+    {"drc": PASS},
+    {"drc": {"items": []}, "lvs": PASS},
+    {"drc": {"status": "n/a", "items": []}, "lvs": PASS},
+    {"drc": {"status": "fail"}, "lvs": PASS},
+    {"drc": {"status": "fail", "items": ["met1.3a"]}, "lvs": PASS},
+    "drc",
+])
+def test_failing_rules_refuse_a_report_without_a_readable_check(tmp_path, checks):
+    with pytest.raises(StudyError):
+        optimize.failing_rules(write_report(tmp_path / "r.json", checks), "cell")
+
+
+def test_failing_rules_refuse_a_missing_or_garbled_report(tmp_path):
+    with pytest.raises(StudyError, match="missing"):
+        optimize.failing_rules(tmp_path / "none.json", "cell")
+    (tmp_path / "r.json").write_text('{"checks": {"drc"')
+    with pytest.raises(StudyError, match="garbled"):
+        optimize.failing_rules(tmp_path / "r.json", "cell")
 
 
 # the space of the study
@@ -306,6 +395,7 @@ def test_refine_checks_the_winner_at_every_corner_point(tmp_path, monkeypatch):
                             100.0, 0.02 * (1 + int(built.name[-1])), 0.001)
 
     monkeypatch.setattr(optimize.bench, "run_steady", steady)
+    monkeypatch.setattr(optimize, "layout_verdict", lambda built, folder: [])
     points = [corners.corner(name, temp) for name in ("tt", "fs") for temp in (-40.0, 27.0)]
     refined = optimize.refine(quick_settings(), tmp_path, points, workers=1, command="--trials 4",
                               report=lambda text: None)
@@ -319,14 +409,30 @@ def test_refine_checks_the_winner_at_every_corner_point(tmp_path, monkeypatch):
     assert (tmp_path / "trials.csv").read_text().count("\n") == 5
 
 
+def test_refine_names_a_finalist_dropped_in_drc_in_the_notes(tmp_path, monkeypatch):
+    def steady(built, netlist, corner, folder):
+        return bench.Steady(corner.name, corner.temp, 1.3, 0.1, 40.0, 40.0, 20.0 + int(built.name[-1]) / 10, 1.0,
+                            100.0, 0.01, 0.001)
+
+    monkeypatch.setattr(optimize.bench, "run_steady", steady)
+    monkeypatch.setattr(optimize, "layout_verdict",
+                        lambda built, folder: ["drc met1.3a"] if built.name.endswith("t0003") else [])
+    refined = optimize.refine(quick_settings(), tmp_path, [corners.corner("tt", 27.0)], workers=1,
+                              report=lambda text: None)
+    assert [found.number for found in refined.finalists] == [1, 0] and refined.winner.number == 1
+    assert "trial 3 (quick_t0003), fails drc met1.3a" in refined.design.notes
+
+
 def test_refine_without_a_feasible_trial_writes_the_least_short_and_names_stages(tmp_path, monkeypatch):
     def steady(built, netlist, corner, folder):
         return bench.Steady(corner.name, corner.temp, 1.0 + int(built.name[-1]) / 100, 0.1, 40.0, 40.0, 20.0, 1.0,
                             100.0, 0.01, 0.001)
 
     monkeypatch.setattr(optimize.bench, "run_steady", steady)
+    monkeypatch.setattr(optimize, "layout_verdict", lambda built, folder: ["drc met1.3a"])
     refined = optimize.refine(quick_settings(), tmp_path, [corners.corner("tt", 27.0)], workers=1,
                               report=lambda text: None)
     assert refined.winner.number == 3 and not refined.verified
+    assert "its layout fails drc met1.3a" in refined.stop
     assert "no trial of 4 met the constraints" in refined.stop and "--stages" in refined.stop
     assert "Shortfall: no trial of 4" in refined.design.notes

@@ -105,6 +105,7 @@ class Record:
     verdict: Verdict = None
     junction_ua: float = None
     cached: bool = False
+    layout: str = ""
 
     @property
     def objective(self):
@@ -271,7 +272,7 @@ def cache_key(built, kind, points, code):
     return hashlib.sha256(text.encode()).hexdigest()[:24]
 
 
-EXTRACT_CONFIG = """# written by argrectsizer {version} size for one trial of its study; extraction only
+TRIAL_CONFIG = """# written by argrectsizer {version} size for one trial of its study
 kind = "analog"
 kit = "sky130"
 name = "{cell}"
@@ -286,6 +287,12 @@ name = "{cell}"
 ports = "RF VOUT VSS"
 parasitics = "rc"
 """
+
+
+def trial_config(built, folder):
+    config = Path(folder) / "trial.toml"
+    config.write_text(TRIAL_CONFIG.format(version=__version__, cell=built.name, folder=Path(folder).resolve()))
+    return config
 
 
 def prepare(built, folder, kind):
@@ -305,8 +312,7 @@ def prepare(built, folder, kind):
     command = shutil.which("signoff")
     if command is None:
         raise StudyError("signoff: not found on PATH, and the trials are extracted with signoff extract")
-    config = folder / "extract.toml"
-    config.write_text(EXTRACT_CONFIG.format(version=__version__, cell=built.name, folder=folder))
+    config = trial_config(built, folder)
     done = subprocess.run([command, "extract", "-j", "1", "--out", str(folder / "signoff"), "--to",
                            str(folder / "extracted"), str(config), built.name], cwd=folder,
                           stdin=subprocess.DEVNULL, stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True,
@@ -351,6 +357,102 @@ def run_points(jobs, workers):
 
     with ThreadPoolExecutor(max_workers=workers) as pool:
         return list(pool.map(one, jobs))
+
+
+# DRC and LVS of the finalists
+
+LAYOUT_CHECKS = ("drc", "lvs")
+
+
+def layout_verdict(built, folder):
+    """The failing rules of signoff run --only drc,lvs on a trial's own configuration; empty when both pass.
+
+    A run that can't be read, or a report without either check, fails the study."""
+    from .layout import assembly
+
+    folder = Path(folder).resolve()
+    folder.mkdir(parents=True, exist_ok=True)
+    gds, schematic = folder / f"{built.name}.gds", folder / f"{built.name}.spice"
+    if not schematic.is_file():
+        netlist.write(built, schematic, f"trial {built.name}")
+    if not gds.is_file():
+        layout, _ = assembly.build(built)
+        layout.write(str(gds))
+    command = shutil.which("signoff")
+    if command is None:
+        raise StudyError("signoff: not found on PATH, and the finalists are judged with signoff run --only drc,lvs")
+    out = folder / "drc_lvs"
+    done = subprocess.run([command, "run", str(trial_config(built, folder)), "--only", ",".join(LAYOUT_CHECKS),
+                           "-j", "1", "--out", str(out)], cwd=folder, stdin=subprocess.DEVNULL,
+                          stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True, errors="replace")
+    (folder / "drc_lvs.log").write_text(done.stdout)
+    if done.returncode not in (0, 1):
+        last = (done.stdout.strip().splitlines() or ["no output"])[-1]
+        raise StudyError(f"signoff run --only drc,lvs of {built.name}: exit {done.returncode} ({last.strip()})")
+    return failing_rules(out / "report.json", built.name)
+
+
+def failing_rules(path, cell):
+    """The failing items of the drc and lvs checks of a report.json, as 'drc met1.3a'; empty when both pass."""
+    path = Path(path)
+    try:
+        report = json.loads(path.read_text())
+    except FileNotFoundError:
+        raise StudyError(f"{path}: missing, so DRC and LVS of {cell} can't be judged") from None
+    except (OSError, UnicodeDecodeError, json.JSONDecodeError) as error:
+        raise StudyError(f"{path}: garbled report ({error})") from None
+    checks = report.get("checks") if isinstance(report, dict) else None
+    if not isinstance(checks, dict):
+        raise StudyError(f"{path}: no checks in the report")
+    failing = []
+    for name in LAYOUT_CHECKS:
+        check = checks.get(name)
+        if not isinstance(check, dict) or "status" not in check:
+            raise StudyError(f"{path}: no {name} check in the report")
+        if check["status"] == "pass":
+            continue
+        if check["status"] != "fail":
+            raise StudyError(f"{path}: {name} is {check['status']!r}, neither pass nor fail")
+        items = check.get("items")
+        if not isinstance(items, list):
+            raise StudyError(f"{path}: {name} failed without its items")
+        found = []
+        for item in items:
+            if not isinstance(item, dict) or not isinstance(item.get("name"), str):
+                raise StudyError(f"{path}: {name} has an item that can't be read ({item!r})")
+            if item.get("status") != "pass":
+                rule = item["name"].removeprefix(f"{cell}/")
+                found.append(f"{name} {rule}" if rule != cell else f"{name} ({item.get('text', 'no text')})")
+        failing += found or [name]
+    return failing
+
+
+def screen(records, settings, folder, workers=1, report=ngspice.say, judge=None):
+    """The best feasible trials that pass DRC and LVS, up to FINALISTS, and the ones dropped on the way.
+
+    A dropped trial's place goes to the next best feasible trial, so a finalist is never a layout that fails."""
+    if judge is None:
+        def judge(record):
+            built, _, trial = trial_netlist(record, settings, folder)
+            return layout_verdict(built, trial)
+
+    ranked = finalists_of(records, count=len(records))
+    chosen, dropped, position = [], [], 0
+    while len(chosen) < FINALISTS and position < len(ranked):
+        wave = ranked[position:position + FINALISTS - len(chosen)]
+        position += len(wave)
+        with ThreadPoolExecutor(max_workers=max(1, workers)) as pool:
+            verdicts = list(pool.map(judge, wave))
+        for record, failing in zip(wave, verdicts):
+            if failing:
+                record.layout = "fails " + ", ".join(failing)
+                dropped.append(record)
+                report(f"finalist {record.name}: dropped, {record.layout} in signoff run --only drc,lvs")
+            else:
+                record.layout = "clean"
+                chosen.append(record)
+                report(f"finalist {record.name}: drc and lvs pass")
+    return chosen, dropped
 
 
 # the study
@@ -550,7 +652,8 @@ def table_columns(settings):
     columns = list(COLUMNS)
     for corner, temp in settings.points:
         columns += [f"vout {corner} {temp:g} C", f"pce {corner} {temp:g} C"]
-    columns += ["pw_fwd_ua", "pw_avg_ua", "least_vout", "worst_pce", "feasible", "junction_ff85_ua", "reason"]
+    columns += ["pw_fwd_ua", "pw_avg_ua", "least_vout", "worst_pce", "feasible", "drc_lvs", "junction_ff85_ua",
+                "reason"]
     return columns
 
 
@@ -582,6 +685,7 @@ def table_rows(records, settings):
         row["least_vout"] = _cell(record.verdict.least_vout if record.verdict else None, 4)
         row["worst_pce"] = _cell(record.objective, 2)
         row["feasible"] = "" if record.verdict is None else ("yes" if record.feasible else "no")
+        row["drc_lvs"] = record.layout
         row["junction_ff85_ua"] = _cell(record.junction_ua, 4)
         rows.append(row)
     return rows
@@ -609,10 +713,12 @@ def junction_figure(rows):
 
 
 def finalise(records, settings, folder, workers=None, report=ngspice.say):
-    """Run the junction point for the finalists and pick the winner by the 1 % rule."""
-    finalists = finalists_of(records)
+    """Judge the best feasible trials in DRC and LVS, run the junction point for the five best that pass and pick
+    the winner by the 1 % rule. Returns the winner, the finalists, whether the winner met the rule and the trials
+    dropped in DRC or LVS."""
+    finalists, dropped = screen(records, settings, folder, workers or ngspice.default_workers(), report)
     if not finalists:
-        return None, finalists, False
+        return None, finalists, False, dropped
     point = corners.corner(*JUNCTION_POINT, settings.limits)
     key = point_key(*JUNCTION_POINT)
     jobs = []
@@ -630,7 +736,7 @@ def finalise(records, settings, folder, workers=None, report=ngspice.say):
                f"{record.junction_ua:.4f} uA over its points and {key}")
     limit_ua = JUNCTION_SHARE * settings.request.vout / settings.request.load * 1e6
     winner, met = pick_winner(finalists, limit_ua)
-    return winner, finalists, met
+    return winner, finalists, met, dropped
 
 
 def children_cpu_s():
@@ -647,6 +753,7 @@ class Refined:
     finalists: list
     winner: Record = None
     junction_met: bool = False
+    dropped: list = field(default_factory=list)
     verified: dict = field(default_factory=dict)
     design: object = None
     cpu_s: float = 0.0
@@ -679,8 +786,13 @@ def refine(settings, folder, corner_points, workers=None, command="", report=ngs
     workers = ngspice.default_workers() if workers is None else workers
     start_cpu, start = children_cpu_s(), time.monotonic()
     records = run_study(settings, folder, workers, report, cache)
-    winner, finalists, met = finalise(records, settings, folder, workers, report)
-    refined = Refined(settings, records, finalists, winner, met, workers=workers)
+    winner, finalists, met, dropped = finalise(records, settings, folder, workers, report)
+    refined = Refined(settings, records, finalists, winner, met, dropped, workers=workers)
+    if winner is None and dropped:
+        write_table(Path(folder) / "trials.csv", records, settings)
+        raise StudyError(f"every feasible trial of {settings.trials} fails DRC or LVS: "
+                         + "; ".join(f"trial {record.number} {record.layout}" for record in dropped)
+                         + f"; see {folder}/trials.csv")
     if winner is None:
         # no candidate met the constraints: the best by the least shortfall of VOUT, else the first drawn
         done = [record for record in records if record.state == "complete"]
@@ -688,9 +800,15 @@ def refine(settings, folder, corner_points, workers=None, command="", report=ngs
             raise StudyError(f"no trial of {settings.trials} ran to the end; see {folder}/trials.csv")
         best = min(done, key=lambda record: (max(record.verdict.constraints), -record.objective, record.number))
         refined.winner = best
+        # judge the written design in DRC and LVS too, so that its notes never hide a failing layout
+        built, _, trial = trial_netlist(best, settings, folder)
+        failing = layout_verdict(built, trial)
+        best.layout = "fails " + ", ".join(failing) if failing else "clean"
         refined.stop = (f"no trial of {settings.trials} met the constraints; the least short, trial {best.number}, "
                         f"is written with {best.verdict.least_vout:.4f} V at {best.verdict.least_vout_point} "
-                        f"against {settings.need_v:.3f} V; set --stages to try another count")
+                        f"against {settings.need_v:.3f} V"
+                        + (f" and its layout {best.layout} in signoff run --only drc,lvs" if failing else "")
+                        + "; set --stages to try another count")
     else:
         refined.verified = verify(winner, settings, corner_points, folder, workers, report)
         short = [(key, row["vout"]) for key, row in refined.verified.items() if row["vout"] < settings.request.vout]
@@ -737,6 +855,10 @@ def notes(refined, command):
                         if refined.junction_met else
                         f"none met 1 % of the load current ({limit:.0f} nA), so it is the one with the least "
                         f"junction current") + f", {winner.junction_ua:.4f} uA at the peak.")
+    if refined.dropped:
+        parts.append("Dropped before the junction point because signoff run --only drc,lvs failed: "
+                     + "; ".join(f"trial {record.number} ({record.name}), {record.layout}"
+                                 for record in refined.dropped) + ".")
     if refined.verified:
         key, least = worst({key: row["vout"] for key, row in refined.verified.items()}, "vout")
         parts.append(f"The steady bench at all {len(refined.verified)} corner points of row vout gave at least "
