@@ -1,13 +1,17 @@
 # argrectsizer: build, test and sign off the rect900 reference designs
 
-PYTHON ?= python3
+# the project's venv, made by make test and make signoff when it is missing or older than pyproject.toml
+VENV := .venv
+VENV_PYTHON := $(abspath $(VENV))/bin/python
+BOOTSTRAP ?= $(shell command -v python3.11 || command -v python3)
+PYTHON ?= $(if $(wildcard $(VENV_PYTHON)),$(VENV_PYTHON),python3)
 # the reference designs and the fixed spread of sizes that every layout change is judged on
 DESIGNS := $(wildcard designs/*.json) $(wildcard designs/sizes/*.json)
 CELLS := $(basename $(notdir $(DESIGNS)))
 GDS := $(CELLS:%=build/gds/%.gds)
 SOURCES := $(shell find src/argrectsizer -name '*.py' -o -name '*.j2')
 
-.PHONY: all build reduced benches compare test check-layout signoff designs firstcut reference clean
+.PHONY: all venv build reduced benches compare test check-layout signoff designs firstcut reference clean
 
 all: build
 
@@ -58,16 +62,27 @@ reference:
 		--stages auto --trials 120 --seed 1 --batch 4 --guard 20m -o designs/rect900_gb.json
 	PYTHONPATH=src $(PYTHON) designs/rect900.py
 
-test:
-	PYTHONPATH=src $(PYTHON) -m pytest -q tests
+venv: $(VENV)/installed
+
+$(VENV)/installed: pyproject.toml
+	$(BOOTSTRAP) -c 'import sys; sys.exit(sys.version_info < (3, 11))' || { echo "make: Python 3.11 or newer is needed"; exit 1; }
+	$(BOOTSTRAP) -m venv $(VENV)
+	$(VENV)/bin/python -m pip install -q --upgrade pip
+	$(VENV)/bin/python -m pip install -q -e '.[test]'
+	touch $@
+
+test: venv
+	PATH=$(abspath $(VENV))/bin:$$PATH PYTHONPATH=src $(VENV_PYTHON) -m pytest -q tests
 
 check-layout: build
 	PYTHONPATH=src $(PYTHON) -m argrectsizer.checks.guard_ring $(GDS)
 	PYTHONPATH=src $(PYTHON) -m argrectsizer.checks.plates $(GDS)
 	PYTHONPATH=src $(PYTHON) -m argrectsizer.checks.gate_contacts $(GDS)
 
-signoff: reduced benches
-	signoff run signoff/rect900.toml
+# the rules and the sign-off run with the venv's Python first on PATH, which the post scripts and faults call
+signoff: venv
+	$(MAKE) PYTHON=$(VENV_PYTHON) reduced benches
+	PATH=$(abspath $(VENV))/bin:$$PATH PYTHON=$(VENV_PYTHON) signoff run signoff/rect900.toml
 
 clean:
 	rm -rf build

@@ -12,20 +12,14 @@ Two variants of equal size are drawn. `rect900_gb` puts each transistor in its o
 
 ## Set-up
 
-You need Python 3.11, GNU make, and these tools of the machine on PATH: `signoff` (the project's sign-off command), `ngspice`, `magic`, `netgen` and `klayout`, with the sky130A kit in `$PDK_ROOT`. Install the package in a venv, which also brings Jinja2, KLayout's Python module, NumPy, Optuna and SciPy from PyPI:
+You need Python 3.11, GNU make, and these tools of the machine on PATH: `signoff` (the project's sign-off command), `ngspice`, `magic`, `netgen` and `klayout`, with the sky130A kit in `$PDK_ROOT`. Two commands then do the whole set-up and the main work:
 
 ```
-python3.11 -m venv .venv
-.venv/bin/pip install -e '.[test]'
-export PATH=$PWD/.venv/bin:$PATH PYTHON=python
-```
-
-Then two commands do the main work:
-
-```
-make test      # the unit tests, which must pass
+make test      # makes .venv with the package and its test extras, then runs the unit tests, which must pass
 make signoff   # builds and reduces the rect900 layouts, then runs signoff run signoff/rect900.toml
 ```
+
+Both make `.venv` where it is missing or older than `pyproject.toml`, with `python3.11 -m venv` and `pip install -e '.[test]'`, which brings Jinja2, KLayout's Python module, NumPy, Optuna and SciPy from PyPI, and both run with it. `make venv` does that step alone. To call `argrectsizer` yourself, put `.venv/bin` first on your PATH.
 
 Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending` with its reason, and the block is not signed off. The current state is `SIGNOFF OPEN`. The reference that `size` chose meets rows vout and pce at every point with the well junctions in the benches (1.3232 V at fs -40 C and 21.05 % at fs 27 C, the least points), and the fault `cap_tenth` fails row vout as it must (the page `doc/sizing.rst` gives the figures). The benches of rows margin and t90 are not built yet, and the other open items are listed in `signoff/pending`.
 
@@ -44,7 +38,7 @@ Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means
 | `make designs` | rewrites `designs/rect900_trad.json` from `designs/rect900_gb.json` with `designs/rect900.py`, and `designs/sizes/*.json` from `designs/sizes.py` |
 | `argrectsizer layout DESIGN -o FILE.gds` | one design's GDS, with its schematic (`FILE.spice`) and pin map (`FILE.pins.json`) beside it, and prints the width and height of its core; `--out FOLDER` writes `FOLDER/gds`, `FOLDER/netlist` and `FOLDER/pins` instead, as `make build` does |
 | `argrectsizer netlist DESIGN` | one design's schematic |
-| `argrectsizer bench DESIGN --corners tt,ss,ff,sf,fs --temps -40,27,85` | the steady bench of one design at every corner and temperature of the two comma lists (these are the defaults), at the amplitude, frequency, load and target of the design's request, with a table of VOUT, PCE and the well figures in `build/bench/NAME/steady.md` and `.csv`. It runs `build/reduced/NAME.spice` where `make reduced` made one (`--netlist` names another), and the design's schematic with the well junctions on its body nets otherwise; the table's title and each progress line say `extracted` or `schematic`. `--decks FOLDER` writes only the sign-off deck |
+| `argrectsizer bench DESIGN --corners tt,ss,ff,sf,fs --temps -40,27,85` | the steady bench of one design at every corner and temperature of the two comma lists (these are the defaults), at the amplitude, frequency, load and target of the design's request, with a table of VOUT, PCE and the well figures in `build/bench/NAME/steady.md` and `.csv`. It runs `build/reduced/NAME.spice` where `make reduced` made one (`--netlist` names another), and the design's schematic with the well junctions on its body nets otherwise; the table's title and each progress line say `extracted` or `schematic`. `--decks FOLDER` writes only the sign-off deck. A temperature outside -40 to 125 C is refused before any run: the kit's device pages give no temperature range for its model cards, so the tool holds its runs to the industrial junction range, which covers every characterised corner of the kit's cell libraries (-40 to 100 C) |
 | `argrectsizer signoff` | `signoff run signoff/rect900.toml` from the project root |
 | `python -m argrectsizer.reduce EXTRACTED SCHEMATIC -o OUT` | reduces one Magic netlist against its schematic |
 | `python -m argrectsizer.compare --cell CELL --point tt:27 ss:-40` | the comparison at the given corners and temperatures, with `--views` to add the schematic and Magic's netlist on the default solver |
@@ -62,9 +56,11 @@ argrectsizer bench build/r900.json --corners tt,ss,ff,sf,fs --temps -40,27,85
 
 The study runs its trials in fixed batches of `--batch` and tells Optuna their results in trial order, so the same seed, batch and trial count give the same trials and the same winner on any number of cores. Its journal (`journal.log`), its trial table (`trials.csv`) and every trial's layout and runs lie in the study folder, and `size` refuses a folder that holds a journal already. The figures of every trial that ran to the end are kept in a folder `cache` beside the study folder (`build/study/cache` by default), keyed by the trial's design file, its points and the sources that its runs use, so a study that is run again, or stopped and run again, reuses them.
 
+Before the study picks its winner, it judges its best feasible trials with `signoff run --only drc,lvs` on each trial's own configuration (`trials/NAME/trial.toml`) and reads the verdict from its `report.json`. A trial that fails is dropped, its progress line and the design file's notes name the failing rule (such as `drc met1.3a`), and the next best feasible trial takes its place until five finalists pass. A report that can't be read, or that lacks either check, stops the study, and where every feasible trial fails, `size` stops with one line that names them and writes no design file. The least short trial that a study without a feasible trial writes is judged in the same way, and its stop line names a failing rule. One finalist took 12 to 14 s on one core (`rect900_gb` and `rect900_trad`), so the five finalists add about a minute of CPU time to a study of three CPU hours.
+
 The schematic carries a hash of the design file in its header (`* design sha256 ...`), and the reduced netlist keeps it. `bench` refuses a reduced netlist whose hash differs from the design file as it stands, in one line that names the netlist, so a design edited after `make reduced` is never reported with the old layout's figures.
 
-`views` is not part of this release. With `--stages auto`, a corner point of row vout that no stage count reaches (the traditional variant at -40 C, where its threshold lies above 0.65 V) makes `size` write the cut of the other points with that shortfall in its notes and stop with one line that names the point, the threshold and the amplitude, exit status 2, before any trial. Where no trial meets the constraints, `size` writes the least short one with its shortfall and stops with one line that names `--stages`. A request or a design file that can't be used stops with one line that names the field and exit status 2, before any file or folder is written. The layout of the dc-bulk variant is not drawn yet, so `layout` refuses its design file in one line. The page `doc/layout.rst` lists the rules of the design file.
+`views` is not part of this release. With `--stages auto`, a corner point of row vout that no stage count reaches (the traditional variant at -40 C, where its threshold lies above 0.65 V) makes `size` write the cut of the other points with that shortfall in its notes and stop with one line that names the point, the threshold and the amplitude, exit status 2, before any trial. Where no trial meets the constraints, `size` writes the least short one with its shortfall and stops with one line that names `--stages`. A request or a design file that can't be used stops with one line that names the field and exit status 2, before any file or folder is written. A value after an option may start with a minus sign (`--freq -9e8`, `--load -400k`), so it reaches the field's own check and is refused there, and an option's value that can't be read at all (`--trials -1e3`) is refused in one line too. The layout of the dc-bulk variant is not drawn yet, so `layout` refuses its design file in one line. The page `doc/layout.rst` lists the rules of the design file.
 
 ## Layout
 
@@ -93,7 +89,7 @@ Rows vout and pce come from the `steady` bench. It starts with every node at 0 V
 
 The deck also carries the junctions that the layout has and the extraction lacks: one `sky130_fd_pr__model__parasitic__diode_pw2dn_noresistor` from each p-well to the deep n-well and one `sky130_fd_pr__model__parasitic__diode_ps2dn` from the substrate to the deep n-well, written from the design file's body nets and the drawn wells onto each device's body terminal in the reduced netlist. `signoff/rect900.toml` brings the `noresistor` card in through `[spice] include`. `make benches` and the post script fail a deck whose junction node is not a node of the netlist that it simulates. Each p-well's perimeter is folded into its area, because ngspice 45 steps the sidewall charge of these cards where the last pump node swings; the page `doc/wells.rst` gives the reason, the checks and the figures.
 
-The planted faults are patches in `tests/faults/`, which `signoff` applies to a copy of the project. `dnw_to_vss` routes the deep n-well tap to VSS and must fail LVS. `guard_ring` drops one n+ ring and must fail `make check-layout`. `cap_tenth` cuts the stage-2 coupling capacitor of `rect900_gb` to a tenth of its area in the design file, so that schematic and layout follow, rebuilds its reduced netlist and must fail row vout; `tests/faults/make_cap_tenth.py` writes its patch from the current design file. While row vout fails on the clean design, which it does with the well junctions at fs -40 C, `signoff` counts the fault as catching nothing, and it stays on `signoff/pending`.
+The planted faults are patches in `tests/faults/`, which `signoff` applies to a copy of the project. `dnw_to_vss` routes the deep n-well tap to VSS and must fail LVS. `guard_ring` drops one n+ ring and must fail `make check-layout`. `cap_tenth` cuts the stage-2 coupling capacitor of `rect900_gb` to a tenth of its area in the design file, so that schematic and layout follow, rebuilds its reduced netlist and must fail row vout; `tests/faults/make_cap_tenth.py` writes its patch from the current design file. Row vout is met on the clean reference, and the fault is caught: its rerun gave 1.1525 V at fs -40 C against 1.3232 V clean (the clean-clone run of 922338d, page `doc/sizing.rst`).
 
 ## Simulation settings
 
@@ -101,4 +97,4 @@ Every deck that the tool writes (the benches, the input-power check decks and th
 
 ## CI
 
-`.ci/run` installs what it uses (make, patch, git, python3-venv and python3-pip from Debian, the package and its test extras from PyPI), runs `make test`, `make build`, `make check-layout`, `make -j2 reduced`, `make benches`, `make compare` and the whole `signoff run signoff/rect900.toml`, and prints `signoff/pending`. It passes with an empty HOME. Its run time on two cores is in `doc/budget.rst`.
+`.ci/run` installs what it uses (make, patch, git, python3-venv and python3-pip from Debian), removes `.venv` and runs `make test`, which makes it anew with the package and its test extras from PyPI, then `make build`, `make check-layout`, `make -j2 reduced`, `make benches`, `make compare` and the whole `signoff run signoff/rect900.toml`, and prints `signoff/pending`. It passes with an empty HOME. Its run time on two cores is in `doc/budget.rst`.
