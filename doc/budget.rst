@@ -9,6 +9,10 @@ rather than assumed.
 Extracted against schematic netlist
 -----------------------------------
 
+The figures of this section belong to the first size of ``rect900_gb``
+(6 stages of W = 40 um in 8 fingers at L = 0.15 um, Cc = Cs of 22.68 um by
+64 um in single MIM) and were made by ``doc/studies/budget/run.py`` below.
+
 One transient of ``rect900_gb`` at tt and 27 C, 2 us long (1800 RF periods),
 trapezoidal integration with a maximum step of T/20, one thread, from zero
 with the real load (400 kOhm in parallel with 10 pF) and a 0.65 V peak sine
@@ -68,6 +72,10 @@ is set again from its own timed runs.
 Reduced netlist
 ---------------
 
+The times of this section belong to the first size and come from the
+comparison runs of commit 0f22dd7, which the page *Reduced netlist* has
+since replaced with those of commit 84da117.
+
 The benches simulate the reduced netlist of ``make reduced`` instead of
 Magic's, and the page *Reduced netlist* gives its comparison with Magic's
 netlist. A 1 us transient of ``rect900_gb`` (900 RF periods, the deck of
@@ -81,6 +89,9 @@ until the benches time their own runs.
 
 CI run time
 -----------
+
+Both reference cells still had the first size at commit 84da117, on which
+this run was made.
 
 ``.ci/run`` took 210 s on a clean clone with an empty HOME under
 ``taskset -c 0,1``, and ended with ``SIGNOFF OPEN`` and exit 0. No bench
@@ -122,6 +133,10 @@ The clean-clone run was made on commit ``84da117`` by::
 
 Steady bench
 ------------
+
+The runs of this section were made on the earlier 8-stage reference
+(8 stages of W = 40 um in 8 fingers at L = 0.15 um, with stacked Cc = Cs of
+about 4.25 pF in the 148 um square).
 
 The steady bench adds twenty held runs to the sign-off (the fifteen points
 of row vout and, for row pce, each corner at its own 27 C again), and the
@@ -166,6 +181,9 @@ final VOUT than the 1.2 V of ``vdd``, fewer load windows, and the cost of the
 
 Steady bench on KLU from 0 V
 ----------------------------
+
+The three runs of this section, of commits 2a98f26, cab46e2 and 7b415e9,
+were made on the earlier 8-stage reference.
 
 Every deck now runs on ngspice's KLU solver, and the held run of ``steady``
 starts from every node at 0 V and takes its secant steps on extrapolated
@@ -248,6 +266,9 @@ all against 120).
 Steady bench with the well junctions
 ------------------------------------
 
+Both runs of this section, of commits 5d5c1ec and bb53d85, were made on the
+earlier 8-stage reference.
+
 Commit 5d5c1ec added the junction lines and the well figures to the steady
 deck, and commit bb53d85 moved the first M1's junction onto its body
 terminal. ``.ci/run`` on a clean clone under ``taskset -c 0,1`` ended with
@@ -291,6 +312,9 @@ held run and the card checks of the junctions.
 First cut in the spread
 -----------------------
 
+The clean-clone run of commit e3c9e3f still judged the earlier 8-stage
+reference.
+
 Commit e3c9e3f added ``size``, its tests and the cell ``size_firstcut_gb``
 to the spread that DRC, LVS and pex judge. ``.ci/run`` on a clean clone under
 ``taskset -c 0,1`` took 2037 s and ended with ``SIGNOFF OPEN`` and exit 0.
@@ -302,6 +326,9 @@ and LVS and pex at 206 s for the twenty-one cells, and the faults item at
 
 Commands from any folder
 ------------------------
+
+The clean-clone run of commit 73d01f3 and the single steady point after it
+were made on the earlier 8-stage reference.
 
 Commit 73d01f3 moved the first cut to the worst corner point of row vout,
 so each pass of ``size`` runs the operating points at fifteen corner points
@@ -341,6 +368,10 @@ from the cores that the process may use.
 
 Gate contacts at both ends
 --------------------------
+
+The figures of this section belong to the earlier 8-stage reference, whose
+capacitors commit 7c7f19d refilled to 4.24 pF, and come from the
+clean-clone run of that commit.
 
 Commit 7c7f19d contacted every gate finger at both ends and added the gate
 contact check to ``make check-layout``. The steady deck and the reduced
@@ -405,6 +436,10 @@ trials took 3.18 CPU hours and 51.6 minutes on four workers, against the
 
 Plan for the remaining benches
 ------------------------------
+
+The plan is priced from the steady runs of the earlier 8-stage reference at
+commits cab46e2 and bb53d85, and it has not been priced again for the
+5-stage reference.
 
 The plan prices every bench that is still to come from the measured 1.72 s a
 window on two cores, with a factor for each cost that is not measured yet.

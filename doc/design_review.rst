@@ -39,9 +39,12 @@ for this page.
      - A unit test that the ss deck loads cap low and res high, the study
        rerun inside the capacitor budget on the extracted layout, and
        ``steady`` on the extracted ``rect900_gb``.
-     - covered now. No point of the study meets rows vout and pce
-       together, and row pce stays on ``signoff/pending`` with its best
-       figure
+     - covered now. This status was written at commit eee7331 for the
+       earlier 8-stage reference. No point of the study meets rows vout and
+       pce together, and row pce stays on ``signoff/pending`` with its best
+       figure. The 5-stage reference that the sizing study chose meets rows
+       vout and pce at every point, and row pce is off ``signoff/pending``
+       (page *Sizing study*)
    * - D2
      - On 2 cores, 15-point transients from zero, their 2.4 GHz copies and
        the ``cap_tenth`` rerun add up to 95 to 140 CPU-minutes, because an
@@ -52,7 +55,9 @@ for this page.
        Only ``tran`` starts from zero, at the five 27 C points, and it stops
        at the 90 % crossing. Faults rerun only short benches, lengths are
        counted in RF periods and the budget is a table of runs times cost.
-     - One 2 us (1800 period) transient of ``rect900_gb`` at tt took
+     - These are figures of the first size (6 stages of W = 40 um),
+       written at commits 89f5330 and 5b79806.
+       One 2 us (1800 period) transient of ``rect900_gb`` at tt took
        5.5 s on the schematic and 81.3 s on the extracted RC netlist, and
        its transient analysis alone 2.1 s against 77.5 s, a ratio of 37.5
        where the plan assumed five. ``.ci/run`` took 44 s on a clean clone
@@ -130,7 +135,9 @@ for this page.
        14.075 uW, and 9.10 uW for the 1 pF under the gear patch, and a run
        at T/40 moved the input power at ss 27 C by -0.121 % (page
        *Steady bench*), and by -0.200 % with the junctions (page *Well
-       junctions*). The benches ``tran`` and ``sense`` wait
+       junctions*). Both step checks were run on the earlier 8-stage
+       reference, at commits eee7331 and bb53d85. The benches ``tran`` and
+       ``sense`` wait
    * - D7
      - The RF bus ran on met4 over the Cc top plates. Capm is reached only
        through via3 and met4, so RF would short to every pump node.
@@ -432,7 +439,8 @@ junctions*).
        ``tests/test_wells.py`` fails a missing node, a port named as an
        inner node, a body on another net than the design file's, and a
        schematic that gains a junction. The junctions cost 35 mV at tt 27 C
-       and 45 mV at ss -40 C on the reduced netlist.
+       and 45 mV at ss -40 C on the reduced netlist of the earlier 8-stage
+       reference, in the runs of commit 5d5c1ec.
      - covered
    * - D13
      - ``sky130_fd_pr__model__parasitic__diode_pw2dn`` on the twelve wells
@@ -520,7 +528,8 @@ for it.
        and 0.1 points.
      - ``doc/studies/steady-checks/run.py`` (page *Steady bench*, +0.07 to
        +1.41 mV and -0.028 to +0.060 points); ``tests/test_settle.py`` on a
-       cell of known output.
+       cell of known output. The comparison was run on the earlier 8-stage
+       reference at commit cab46e2.
      - covered; the runs with the junctions at ss -40 C and fs -40 C are on
        the page *Well junctions*, and the post script
        ``python3 -m argrectsizer.wells`` fails a run whose junction node is

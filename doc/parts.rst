@@ -10,7 +10,9 @@ Output limiter
 
 The rectifier has no maximum output. The schematic study of the second
 review put 2.35 V on VOUT at ff and 85 C, above the 1.95 V maximum of the
-1.8 V devices of the charge amplifier that runs from this rail. A shunt
+1.8 V devices of the charge amplifier that runs from this rail. That figure
+belongs to the first size of ``rect900_gb`` (6 stages of W = 40 um in
+8 fingers at L = 0.15 um), from ``doc/studies/second-review/run.py``. A shunt
 limiter is therefore placed on VOUT ahead of the charge amplifier. It takes
 the excess load current above a set voltage, so the multiplier itself keeps
 its size. The limiter gets its own limits file with a maximum-voltage row over

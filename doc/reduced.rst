@@ -7,7 +7,12 @@ benches of ``signoff run`` simulate the project's reduced netlist
 reduction keeps every capacitor and every drawn device of Magic's netlist
 and replaces the resistor network of each net by the exact DC equivalent
 between a few kept nodes. It cuts a 1 us transient of ``rect900_gb`` from
-about 20 s with KLU to 2 s and moves VOUT by at most 1.1 mV.
+about 20 s with KLU to 2 s and moves VOUT by at most 1.1 mV. These figures,
+like every figure on this page, were taken on the first size of both cells
+(6 stages of W = 40 um in 8 fingers at L = 0.15 um, Cc = Cs of 22.68 um by
+64 um in single MIM), which came before the 8-stage reference and the
+5-stage size that ``size`` chose, and were written at commits 0f22dd7 and
+84da117.
 
 Making it
 ---------
@@ -93,7 +98,8 @@ builds from ``signoff/rect900.limits.toml``. VOUT is the mean over the last
 Magic's by more than 3 mV at any point. CI runs ``make compare``, which is
 the tt point of ``rect900_gb`` with Magic's netlist on KLU.
 
-The table was made after ``make reduced`` by::
+The table holds figures of the first size, written at commit 84da117, and
+was made after ``make reduced`` by::
 
     python -m argrectsizer.compare --cell rect900_gb --point tt:27 ss:-40 ff:85 \
         --views schematic magic magic-klu reduced --workers 4 --out build/compare/gb

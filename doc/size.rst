@@ -349,8 +349,8 @@ PCE lies above the 20 % of row pce at ss and meets it at fs by 0.01 points,
 a margin below the spread of the steady bench against runs from zero, so
 this is no sign-off claim. The 3-stage cut read a similar PCE at an output
 below 1.2 V. ``size_firstcut_gb`` is judged in drc, lvs and pex only, and
-the reference cell of rows vout and pce is still ``rect900_gb``, which the
-refinement replaces.
+the reference cell of rows vout and pce is ``rect900_gb``, which the
+refinement wrote (page *Sizing study*).
 
 Before layout, ``bench`` runs the schematic with the junction lines on the
 body nets. At tt 27 C it read 1.8748 V and 30.32 % on the schematic and

@@ -49,7 +49,9 @@ bias and conduction current of every well junction over the same periods go
 to ``steady.wells``, from which ``python3 -m argrectsizer.wells`` prints the
 well figures.
 
-Three choices of the method are not obvious.
+Three choices of the method are not obvious. The figures given with them
+were measured on the earlier 8-stage reference of section *Rows vout and
+pce of the reference* and written at commits 2a98f26, cab46e2 and 7b415e9.
 
 * No operating point is solved. With RF at 0 V and VOUT held, the inner
   nodes of the chain are set only by the leakage of devices at zero
@@ -329,6 +331,10 @@ first two columns then fail.
 Checks of the method
 --------------------
 
+The checks of this section were run on the earlier 8-stage reference,
+without the well junctions, on the benches of commits 2a98f26 and cab46e2
+that the text names.
+
 The held run is held to runs from zero at tt 27 C, fs -40 C, fs 27 C and
 ff 85 C on the reduced netlist of the reference ``rect900_gb``, by::
 
@@ -493,6 +499,9 @@ same as through 1 kOhm.
 
 Far below the start voltage
 ---------------------------
+
+These runs were made on both cells of the earlier 8-stage reference, and
+their figures were written at commit cab46e2.
 
 The sense bench and the sizing study reach points whose output lies far
 below the 1.2 V at which the held run starts. ``python3

@@ -58,6 +58,12 @@ junction has the capacitance of the combined library's
 Perimeter folded into the area
 ------------------------------
 
+The drawn p-well of this section and the runs of ``charge.py`` and
+``run.py --drawn`` below belong to the earlier 8-stage reference (8 stages
+of W = 40 um in 8 fingers at L = 0.15 um, with stacked Cc = Cs of about
+4.25 pF in the 148 um square), and their figures were written at commit
+887797a.
+
 Above fc x php, ngspice 45 takes the constant term of a diode's sidewall
 charge from the bottom junction's pb and mj. For this card (pb = 0.588 V and mj = 0.340 at
 the bottom, php = 0.535 V and mjsw = 0.234 on the sidewall) the charge of a
@@ -143,6 +149,8 @@ a period, which is the share of the load current that it takes.
 With and without the junctions
 ------------------------------
 
+These runs were made on the earlier 8-stage reference.
+
 ``python3 doc/studies/wells/run.py`` runs the steady deck of ``rect900_gb``
 on its reduced netlist at four points, once with the junction lines and once
 without (``doc/studies/wells/with-without.csv``, run on commit 5d5c1ec).
@@ -204,10 +212,15 @@ scripts found every junction node in that netlist. The fault moved VOUT
 from 1.1835 V to 1.0315 V at fs -40 C and from 1.3159 V to 1.1469 V at
 ss -40 C, so it will be caught again once row vout holds on the clean
 design with less than about 150 mV to spare. ``rect900:faults:cap_tenth``
-is on ``signoff/pending`` until then.
+was on ``signoff/pending`` until then. On the 5-stage reference that the
+sizing study chose, row vout is met and the fault is caught, so both rows
+are off the list (page *Sizing study*).
 
 Against runs from zero
 ----------------------
+
+This comparison was made on the earlier 8-stage reference, at the commits
+5d5c1ec and bb53d85 named below.
 
 With the junctions, the held run starts from every node at 0 V as before,
 so the inner nodes do not start near VOUT as in the runs of design review
@@ -405,6 +418,8 @@ smaller drop. That belongs to the sizing work.
 
 Cost
 ----
+
+These costs were measured on the earlier 8-stage reference.
 
 The paired runs of ``python3 doc/studies/wells/run.py`` took 1.78 s a
 window on average with the junctions and 1.72 s without, 3.7 % more, and
