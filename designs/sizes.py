@@ -10,7 +10,8 @@ MIM_FF_PER_UM2 = 2.0
 GRID_UM = 0.005
 VARIANT_NAMES = {"gb": "gate-bulk", "trad": "traditional"}
 
-# name: variant, stages, (W, fingers, L) of M1 and M2, Cc and Cs as (pF, width in um), what the cell covers
+# name: variant, stages, (W, fingers, L) of M1 and M2, Cc and Cs as (pF, width in um) or None where PLATES
+# gives their plates, what the cell covers
 SPREAD = {
     "size_gb_n2_w10": ("gb", 2, (10, 2, 0.15), (10, 2, 0.15), (1, 20), (1, 20),
                        "two stages of the narrowest devices in two wide fingers, Cc = Cs = 1 pF"),
@@ -44,13 +45,22 @@ SPREAD = {
                            "Cc and Cs stacked, cap_mim_m3_2 over cap_mim_m3_1, and Cc only 4 um wide"),
     "size_trad_n3_stacked_cs": ("trad", 3, (30, 6, 0.15), (30, 6, 0.15), (1.5, 20), (4, 20),
                                 "only Cs stacked, at more than twice Cc"),
+    "size_gb_n2_narrow_m1": ("gb", 2, (9.76, 16, 0.5), (12.62, 2, 0.45), None, None,
+                             "M1 in sixteen fingers of 0.61 um beside an M2 of two 6.31 um fingers, whose rings"
+                             " differ by 2.85 um in height across the 37 um between the stages"),
 }
 
 # tie diodes other than the default
 TIE_DIODES = {"size_gb_n6_w10_f8": 0.5}
 
 # stacked capacitors, which hold their capacitance on half the area
-STACKED = {"size_gb_n4_stacked": {"cc": True, "cs": True}, "size_trad_n3_stacked_cs": {"cs": True}}
+STACKED = {"size_gb_n4_stacked": {"cc": True, "cs": True}, "size_trad_n3_stacked_cs": {"cs": True},
+           "size_gb_n2_narrow_m1": {"cs": True}}
+
+# Plates as (width, height) in um, for cells that hold a drawn design's exact sizes, which side() would round
+# off from a capacitance. size_gb_n2_narrow_m1 is a random draw from the sizing study's space that failed
+# Magic's met1.3a.
+PLATES = {"size_gb_n2_narrow_m1": {"cc": (71.02, 66.77), "cs": (71.02, 59.45)}}
 
 # tapers: name: variant, stages, (W first, W last, fingers, L), (Cc first, Cc last, width), (Cs first, Cs last, width)
 TAPERS = {
@@ -77,8 +87,14 @@ def notes(text):
 def spread_design(name, variant, stages, m1, m2, cc, cs, text):
     stacked = STACKED.get(name, {})
     layers = {kind: 2 if stacked.get(kind) else 1 for kind in ("cc", "cs")}
+
+    # plates from the capacitance, unless given in um
+    plates = dict(PLATES.get(name, {}))
+    for kind, given in (("cc", cc), ("cs", cs)):
+        if kind not in plates:
+            plates[kind] = (given[1], side(*given, layers[kind]))
     built = design.build(name, variant, stages, {"m1": m1[0], "m2": m2[0]}, {"m1": m1[2], "m2": m2[2]},
-                         {"m1": m1[1], "m2": m2[1]}, (cc[1], side(*cc, layers["cc"])), (cs[1], side(*cs, layers["cs"])),
+                         {"m1": m1[1], "m2": m2[1]}, plates["cc"], plates["cs"],
                          request=request(variant, stages), notes=notes(text), stacked=stacked)
     built.tie_diode_um = TIE_DIODES.get(name, built.tie_diode_um)
     return built

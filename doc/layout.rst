@@ -102,9 +102,11 @@ fits between the source strip and the source bus, which lies below the
 middle of the device (0.41 um at the kit's least finger width of 0.42 um).
 Each bus is at least 0.8 um high, so a via stack fits on a track even at
 that width. The
-n+ rings of neighbours (p+ rings in ``trad``) are joined in met1 over the
-full height of both ring sides, so devices of other finger widths along a
-taper still join.
+n+ rings of neighbours (p+ rings in ``trad``) are joined in met1 along their
+top and bottom sides. Where the rings differ in height, each bridge reaches
+from the side of the shorter ring outwards over the side of the taller one,
+so devices of other finger widths still join, but it is never taller than
+3 um (see Large met1 between the stages).
 
 In ``gb`` the tie diode sits in the deep n-well left of the first device,
 under a met2 pad of VSS that joins the VSS track. If it does not fit in the
@@ -477,6 +479,15 @@ passed DRC, LVS and pex. The table of commit aae3f97 had each height
      - 67.44 x 107.97
      - 847
      - only Cs stacked, at more than twice Cc
+   * - ``size_gb_n2_narrow_m1``
+     - 2
+     - 9.76, 16, 0.5
+     - 12.62, 2, 0.45
+     - 9.48
+     - 16.89, stacked
+     - 148 x 148
+     - 2535
+     - M1 and M2 of other finger widths, a random draw of the sizing study
    * - ``size_firstcut_gb``
      - 5
      - 53.58, 12, 0.5
@@ -490,3 +501,137 @@ passed DRC, LVS and pex. The table of commit aae3f97 had each height
 Note that several cells are wider than the 150 um of rows width and height.
 Those rows judge ``rect900_gb`` only, and the spread tests the generator, not
 a block.
+
+``size_gb_n2_narrow_m1`` was added later, and its wiring capacitance comes
+from a ``pex`` run of that cell alone. Its plates are given in um in the
+script (71.02 x 66.77 um for Cc, 71.02 x 59.45 um for Cs), because they are
+those of the drawn design and a height computed from the capacitance would
+round them off.
+
+Coverage of the sizing study
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``size`` draws its trials from a wider space than the spread holds. The table
+compares the two.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Size
+     - Drawn by the study
+     - Held by the spread
+   * - Stages
+     - 2 to 8
+     - 2 to 8
+   * - W
+     - 10 to 100 um, log-uniform
+     - 3.36 to 60 um
+   * - Finger width
+     - 0.5 to 7 um, M1 and M2 apart
+     - 0.42 to 6.31 um, equal within a stage except in
+       ``size_gb_n2_narrow_m1``
+   * - Fingers
+     - even, 2 to 200 (W over the finger width)
+     - 2 to 16
+   * - L
+     - 0.15 to 0.6 um in 0.05 um steps
+     - 0.15, 0.25, 0.35, 0.45 and 0.5 um
+   * - Cc and Cs
+     - one plate width, Cc taking 0.2 to 0.8 of the plate height, plates as
+       large as the 148 um square allows
+     - Cc to Cs from 1:5 to 5:1 in capacitance, mostly 1 to 5 pF on plates
+       of their own widths, and only ``size_firstcut_gb`` and
+       ``size_gb_n2_narrow_m1`` filling the square
+   * - Stacking
+     - Cc and Cs each stacked or not
+     - both stacked, Cs alone stacked, or neither
+
+The spread therefore does not hold W above 60 um, finger widths above
+6.31 um, more than 16 fingers, L of 0.55 and 0.6 um, or a stacked Cc over a
+plain Cs. Wide plates, which set wide gaps between the stages, appear in two
+cells only. The random draws of the next section cover part of that space in
+DRC and LVS.
+
+Large met1 between the stages
+-----------------------------
+
+A bridge between two rings that was drawn over the full height of both ring
+sides became large met1 (wider than 3 um, rule met1.3a in Magic's deck,
+m1.3ab in the KLayout deck) where the rings differ by more than 2.71 um in
+height and lie more than 2.42 um apart. Met1 attached to large met1 and
+within 0.28 um of it must keep 0.28 um from other such met1. Where the bridge
+ends on the shorter ring, that ring's side column next to the bridge and its
+side past the bridge are both in that halo and meet only at a corner of the
+bridge, which Magic's full DRC flags as a spacing of zero. The KLayout
+deck, LVS and the own layout checks all pass such a cell. The fault was
+found in a random draw from the study's space (2 stages, M1 in 16 fingers of
+0.61 um, M2 in 2 fingers of 6.31 um, plates 71.02 um wide), whose rings
+differ by 2.85 um across the 37 um between its stages. That draw is held in the spread as ``size_gb_n2_narrow_m1``.
+
+The router now holds each bridge to 3 um in height from the side of the
+shorter ring. It meets the taller ring on its side column, so no bridge is
+large met1. The change moves no shape of the 21 cells that were signed off
+before it, whose rings never differed by more than 0.56 um. Their GDS
+geometry is the same on every layer, so ``rect900_gb`` and ``rect900_trad``
+are still 148 x 148 um. A unit test draws every design and requires that no
+met1 lies within 0.28 um of large met1 without being part of it, and
+``tests/cases/patches/undo_met1_spacing.patch`` puts the old bridge back as a
+deliberate test bug.
+
+``python doc/studies/random-draw/run.py`` draws designs from the study's
+space as ``size`` does (an Unfit candidate is drawn again), builds each
+design file with the study's own plate fit into the 148 um square, lays it
+out under ``/tmp/random-draw`` and runs the three own checks on each GDS and
+one ``signoff run --only drc,lvs`` over all of them. It writes one row per design
+to ``doc/studies/random-draw/draws.csv`` and the counts below to
+``summary.txt`` beside it. The column Held counts the designs with at least
+one bridge that the new rule holds to 3 um. The seeds 20261225 and 1225 are
+those of the earlier draw that found the fault, but the script draws its own
+designs from them, which differ from that draw's.
+
+.. list-table:: Random draws, designs that pass each check
+   :header-rows: 1
+
+   * - Seed
+     - Designs
+     - Drawn again
+     - Held
+     - Guard ring
+     - Plates
+     - Gate contacts
+     - DRC
+     - LVS
+   * - 20261225
+     - 12
+     - 12
+     - 0
+     - 12
+     - 12
+     - 12
+     - 12
+     - 12
+   * - 1225
+     - 24
+     - 14
+     - 1
+     - 24
+     - 24
+     - 24
+     - 24
+     - 24
+   * - 7919
+     - 24
+     - 19
+     - 0
+     - 24
+     - 24
+     - 24
+     - 24
+     - 24
+
+The same 60 designs were drawn once more in a copy of the sources with the
+test bug applied. There ``draw1225_10_gb`` (2 stages, M1 in 2 fingers of
+6.87 um, M2 in 44 fingers of 1.195 um), the one design with a held bridge,
+failed met1.3a in Magic and all the others passed. Only one draw in 60
+reaches the fault, so a clean random draw says little about it, and the
+spread cell and the unit test are what hold the fix.

@@ -102,19 +102,21 @@ def test_spread_is_the_generated_one():
 
 
 def test_spread_covers_the_ranges():
-    # stage counts 2 to 8, widths 10 to 60 um, fingers 2 to 12, L 0.15 to 0.5 um, Cc and Cs 1 to 5 pF both ways
-    spread = spread_script().designs()
+    # stage counts 2 to 8, widths 10 to 60 um, fingers 2 to 16, L 0.15 to 0.5 um, and Cc and Cs 1 to 5 pF both ways
+    # in the cells given by capacitance
+    script = spread_script()
+    spread = script.designs()
     variants = {item.variant for item in spread}
     stages = {item.stages for item in spread}
     devices = [device for item in spread for device in item.devices]
     layers = lambda capacitor: 2 if capacitor.stacked else 1
     capacitance = lambda capacitor: capacitor.w_um * capacitor.l_um * tech.MIM_FF_PER_UM2 * layers(capacitor) / 1000
     pairs = [(capacitance(item.capacitors[2 * index]), capacitance(item.capacitors[2 * index + 1]))
-             for item in spread for index in range(item.stages)]
+             for item in spread if item.name not in script.PLATES for index in range(item.stages)]
     assert len(spread) >= 12 and variants == {"gb", "trad"}
     assert min(stages) == 2 and max(stages) == 8
     assert min(device.w_um for device in devices) <= 10 and max(device.w_um for device in devices) >= 60
-    assert min(device.fingers for device in devices) == 2 and max(device.fingers for device in devices) == 12
+    assert min(device.fingers for device in devices) == 2 and max(device.fingers for device in devices) == 16
     assert min(device.l_um for device in devices) == 0.15 and max(device.l_um for device in devices) == 0.5
     assert min(device.finger_w_um for device in devices) == pytest.approx(0.42)
     assert min(min(pair) for pair in pairs) == pytest.approx(1, abs=0.01)

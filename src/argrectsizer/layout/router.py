@@ -68,6 +68,15 @@ def _bridge(wires, net, left, right, ring):
         # span both sides where the devices differ in height
         low = min(_segment(left, ring, side)[0], _segment(right, ring, side)[0])
         high = max(_segment(left, ring, side)[1], _segment(right, ring, side)[1])
+
+        # A bridge over a wide gap between rings of very different height would be large met1, and Magic's
+        # met1.3a then flags the shorter ring at its end, whose two pieces beside the bridge meet only at the
+        # bridge's corner. Hold the bridge to the large-metal width from the shorter ring's side, so that it
+        # meets the taller ring on its side column.
+        if side == "top":
+            high = min(high, low + tech.MET1_LARGE_WIDTH)
+        else:
+            low = max(low, high - tech.MET1_LARGE_WIDTH)
         wires.box(net, "met1", left.ring(ring)[2] - RING, low, right.ring(ring)[0] + RING, high)
 
 

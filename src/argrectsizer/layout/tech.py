@@ -94,6 +94,7 @@ MET1_OVER_MCON_END = 0.06     # m1.5
 MET1_WIDTH = 0.14             # m1.1
 MET1_SPACE = 0.14             # m1.2
 MET1_WIDE_SPACE = 0.28        # m1.3ab
+MET1_LARGE_WIDTH = 3.0        # m1.3ab, met1.3a in Magic, met1 wider than this is large
 MET1_AREA = 0.083             # m1.6
 VIA1_SIZE = 0.15              # via.1a
 VIA1_SPACE = 0.17             # via.2

@@ -64,7 +64,7 @@ The schematic carries a hash of the design file in its header (`* design sha256 
 
 ## Layout
 
-The layout is drawn with `klayout.db` from the project's own primitives (`nfet_iso`, `nfet_sub`, `mim`, `pd2nw`, `via_stack`), and every rule value lives in `src/argrectsizer/layout/tech.py` with its rule name. The stages sit in one row. M1 of every stage is mirrored about the band's middle, so the pump node `a<k>` lies on the upper met2 track of both devices of a stage and the stage output `v<k>` on the lower track that runs on into the next stage. Storage capacitors lie below the band, coupling capacitors above it. The RF bus runs on met3 above the coupling row and reaches each bottom plate through a met3 tab, and met4 over a coupling capacitor carries only its pump node. VSS and VOUT are met2 rails at the row ends, and the ports are labelled on metal in the top cell. Each part of a column is placed against its own outline, so Cc and Cs of other sizes, a taper along the chain and fingers down to 0.42 um are drawn clean. Twenty-one cells are judged in every `signoff run`: the two reference cells, a fixed spread of eighteen sizes of both variants (2 to 8 stages, 10 to 60 um devices in 2 to 12 fingers, L of 0.15 to 0.5 um, Cc and Cs of 1 to 5 pF in both orders, tapers and stacked capacitors), which `doc/layout.rst` lists, and `size_firstcut_gb`, the first cut that `size` writes for the reference request.
+The layout is drawn with `klayout.db` from the project's own primitives (`nfet_iso`, `nfet_sub`, `mim`, `pd2nw`, `via_stack`), and every rule value lives in `src/argrectsizer/layout/tech.py` with its rule name. The stages sit in one row. M1 of every stage is mirrored about the band's middle, so the pump node `a<k>` lies on the upper met2 track of both devices of a stage and the stage output `v<k>` on the lower track that runs on into the next stage. Storage capacitors lie below the band, coupling capacitors above it. The RF bus runs on met3 above the coupling row and reaches each bottom plate through a met3 tab, and met4 over a coupling capacitor carries only its pump node. VSS and VOUT are met2 rails at the row ends, and the ports are labelled on metal in the top cell. Each part of a column is placed against its own outline, so Cc and Cs of other sizes, a taper along the chain and fingers down to 0.42 um are drawn clean. Twenty-two cells are judged in every `signoff run`: the two reference cells, a fixed spread of nineteen sizes of both variants (2 to 8 stages, 3.4 to 60 um devices in 2 to 16 fingers, L of 0.15 to 0.5 um, Cc and Cs of 1 to 5 pF in both orders, tapers and stacked capacitors, and `size_gb_n2_narrow_m1`, a random draw of the sizing study that once failed met1.3a), which `doc/layout.rst` lists with the part of the study's space that it covers, and `size_firstcut_gb`, the first cut that `size` writes for the reference request. A met1 bridge between the rings of two stages is never taller than 3 um, so it never becomes large met1 (met1.3a).
 
 ### Stacked capacitors
 
