@@ -2,6 +2,11 @@
 
 import json
 import math
+import os
+import shutil
+import subprocess
+import sys
+from pathlib import Path
 
 import pytest
 
@@ -436,3 +441,47 @@ def test_refine_without_a_feasible_trial_writes_the_least_short_and_names_stages
     assert "its layout fails drc met1.3a" in refined.stop
     assert "no trial of 4 met the constraints" in refined.stop and "--stages" in refined.stop
     assert "Shortfall: no trial of 4" in refined.design.notes
+
+
+# one real DRC run through the finalist step
+
+# the draw of the sizing study's space that failed Magic's met1.3a before the generator was mended
+NARROW_M1 = Candidate(2, 9.76, 0.5, 0.61, 12.62, 0.45, 6.31, 0.529, False, True)
+UNDO_FIX = Path(__file__).resolve().parent / "cases" / "patches" / "undo_met1_spacing.patch"
+FINALIST_STEP = """
+import sys
+from argrectsizer import corners, optimize
+from argrectsizer.optimize import Candidate, Record
+from argrectsizer.request import Request
+
+candidate = Candidate(*{candidate!r})
+settings = optimize.Settings("draw", Request(load="400k", vout="1.2", freq="900meg"), "gb", (2, 2), 148.0,
+                             corners.LIMITS, kind="schematic")
+record = Record(0, "draw_t0000", candidate, "complete")
+record.verdict = optimize.Verdict(21.0, "fs 27 C", 1.3, "fs -40 C", (-0.1, -1.0, -1.0), True)
+chosen, dropped = optimize.screen([record], settings, sys.argv[1], workers=1)
+print("chosen", [found.name for found in chosen], "dropped", [(found.name, found.layout) for found in dropped])
+"""
+
+
+@pytest.mark.skipif(shutil.which("signoff") is None or shutil.which("patch") is None,
+                    reason="needs signoff and patch on PATH")
+@pytest.mark.parametrize("patched", [True, False])
+def test_the_finalist_step_drops_a_layout_that_fails_met1_3a(tmp_path, patched):
+    # a copy of the sources, with the deliberate test bug that undoes the generator's met1.3a fix
+    root = Path(__file__).resolve().parents[1]
+    copy = tmp_path / "copy"
+    shutil.copytree(root / "src", copy / "src", ignore=shutil.ignore_patterns("__pycache__"))
+    if patched:
+        done = subprocess.run(["patch", "-p1", "-i", str(UNDO_FIX)], cwd=copy, capture_output=True, text=True)
+        assert done.returncode == 0, done.stdout + done.stderr
+    script = FINALIST_STEP.format(candidate=tuple(NARROW_M1.params().values()))
+    done = subprocess.run([sys.executable, "-c", script, str(tmp_path / "study")], capture_output=True, text=True,
+                          env={**os.environ, "PYTHONPATH": str(copy / "src")}, timeout=600)
+    print(done.stdout, done.stderr)
+    assert done.returncode == 0
+    if patched:
+        assert "dropped [('draw_t0000', 'fails drc met1.3a')]" in done.stdout
+        assert "finalist draw_t0000: dropped, fails drc met1.3a in signoff run --only drc,lvs" in done.stdout
+    else:
+        assert "chosen ['draw_t0000'] dropped []" in done.stdout
