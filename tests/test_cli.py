@@ -388,7 +388,10 @@ def test_bench_holds_temperatures_to_the_range_of_the_models(tmp_path, monkeypat
 def test_make_test_makes_the_venv_where_it_is_missing(tmp_path):
     for name in ("Makefile", "pyproject.toml"):
         shutil.copy(ROOT / name, tmp_path / name)
-    done = subprocess.run(["make", "-n", "test"], cwd=tmp_path, capture_output=True, text=True)
+    # a make of its own, as from a shell, even where make test runs this test
+    environment = {key: value for key, value in os.environ.items() if key not in ("MAKEFLAGS", "MAKELEVEL", "MFLAGS")}
+    done = subprocess.run(["make", "--no-print-directory", "-n", "test"], cwd=tmp_path, capture_output=True,
+                          text=True, env=environment)
     print(done.stdout)
     assert done.returncode == 0
     assert "-m venv .venv" in done.stdout and "pip install -q -e '.[test]'" in done.stdout
@@ -397,5 +400,6 @@ def test_make_test_makes_the_venv_where_it_is_missing(tmp_path):
     # a venv newer than pyproject.toml is kept
     (tmp_path / ".venv").mkdir()
     (tmp_path / ".venv" / "installed").touch()
-    again = subprocess.run(["make", "-n", "test"], cwd=tmp_path, capture_output=True, text=True)
+    again = subprocess.run(["make", "--no-print-directory", "-n", "test"], cwd=tmp_path, capture_output=True,
+                           text=True, env=environment)
     assert "-m venv" not in again.stdout and "pytest" in again.stdout
