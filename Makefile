@@ -33,9 +33,9 @@ build/reduced/%.spice: build/gds/%.gds src/argrectsizer/reduce.py
 
 # the sign-off decks of the benches, written from the reference design; their junction nodes are held to
 # the reduced netlist that the benches simulate
-benches: build/benches/steady.sp
+benches: build/benches/steady.sp build/benches/tran.sp
 
-build/benches/steady.sp: designs/rect900_gb.json build/reduced/rect900_gb.spice $(SOURCES)
+build/benches/steady.sp build/benches/tran.sp &: designs/rect900_gb.json build/reduced/rect900_gb.spice $(SOURCES)
 	PYTHONPATH=src $(PYTHON) -m argrectsizer bench $< --decks build/benches --netlist build/reduced/rect900_gb.spice
 
 # VOUT of the reduced netlist against Magic's after 1 us from zero, within 3 mV

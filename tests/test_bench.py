@@ -174,3 +174,52 @@ def test_netlist_without_a_hash_is_refused(tmp_path):
         bench.check_source(design.load(SMALL), path)
     with pytest.raises(BenchError, match="can't read"):
         bench.check_source(design.load(SMALL), tmp_path / "none.spice")
+
+
+# tran
+
+
+def test_tran_deck_names_only_the_ports_and_its_junction_nodes():
+    deck = bench.tran(design.load(REFERENCE))
+    nets, probes, charged = bench.named_nets(deck)
+    assert nets == {"rf", "vout", "0", "held"} and not charged
+    assert bench.foreign_nets(deck) == []
+
+
+def test_tran_deck_settings():
+    deck = bench.tran(design.load(REFERENCE))
+    lines = [line.strip() for line in deck.splitlines()]
+    assert lines[0].startswith("* tran: rect900_gb from zero") and ".options method=trap klu" in lines
+    # the held secant of steady first, then a run from zero with the real load that stops at 90 %
+    assert "tran $&step $&limit 0 $&step uic" in lines and "tran $&step $&zero_limit 0 $&step uic" in lines
+    assert "alter rhold = 1e15" in lines and "alter rload = 400000" in lines
+    assert "let level = 0.9*vfinal" in lines and "stop when v(vout) > $level" in lines
+    # 45000 periods of 900 MHz cover row t90's 50 us, and no initial condition sets an inner net
+    assert "let zero_limit = 45000*period" in lines and ".ic" not in deck
+    assert "print vfinal" in lines and "wrdata tran.vout v(vout)" in lines
+
+
+def test_tran_prints_no_figure_without_a_final_value(tmp_path, monkeypatch):
+    netlist = tmp_path / "cell.spice"
+    netlist.write_text(schematic.render(design.load(SMALL)))
+    monkeypatch.setattr(ngspice, "run", lambda *arguments, **options: ngspice.Result(tmp_path, 0, 1.0, {}))
+    with pytest.raises(BenchError, match="no vfinal printed"):
+        bench.run_tran(design.load(SMALL), netlist, corners.corner("tt", 27), tmp_path / "run")
+
+
+def test_tran_on_a_small_cell(tmp_path):
+    # two stages on their schematic: the held final value, the run from zero and its crossing
+    small = design.load(SMALL)
+    netlist = tmp_path / "cell.spice"
+    netlist.write_text(schematic.render(small))
+    print("running tran on size_gb_n2_w10 at tt 27 C", flush=True)
+    row = bench.run_tran(small, netlist, corners.corner("tt", 27), tmp_path / "run")
+    print(f"t90 {row.t90_us:.4f} us, vfinal {row.vfinal:.4f} V, wells {row.pw_fwd_mv} mV {row.pw_fwd_ua} uA")
+    assert 0 < row.t90_us < 50 and 0.3 < row.vfinal < 4 * 0.65
+    assert row.pw_fwd_mv is not None and row.pw_fwd_ua is not None
+
+    # the run from zero stopped just past the level, from 0 V
+    from argrectsizer import startup
+    time, vout = startup.read_wave(tmp_path / "run" / startup.WAVE_FILE)
+    assert time[0] < 1 / 900e6 / 20 and abs(vout[0]) < 1e-3
+    assert vout[-1] >= 0.9 * row.vfinal > vout[-2]

@@ -129,7 +129,9 @@ def test_bench_writes_the_signoff_deck(tmp_path, capsys):
     assert deck.startswith("* steady: rect900_gb") and "xdut rf vout 0 rect900_gb" in deck
     last = design.load(ROOT / "designs" / "rect900_gb.json").stages
     assert f"dpw_m2_{last} xdut.a{last} vout " in deck
-    assert capsys.readouterr().out == f"wrote {out / 'steady.sp'}\n"
+    tran = (out / "tran.sp").read_text()
+    assert tran.startswith("* tran: rect900_gb") and f"dpw_m2_{last} xdut.a{last} vout " in tran
+    assert capsys.readouterr().out == f"wrote {out / 'steady.sp'}\nwrote {out / 'tran.sp'}\n"
 
 
 def test_bench_deck_of_a_cell_without_wells_needs_no_netlist(tmp_path, capsys):

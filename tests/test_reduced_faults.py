@@ -55,6 +55,9 @@ def test_fault_that_keeps_lvs_reduces(tmp_path, fault):
     # one junction for each device and one for the substrate
     assert bench.check_junctions(deck, faulted, folder / "build" / "reduced" / "rect900_gb.spice") == \
         2 * faulted.stages + 1
+    tran = (folder / "build" / "benches" / "tran.sp").read_text()
+    assert bench.check_junctions(tran, faulted, folder / "build" / "reduced" / "rect900_gb.spice") == \
+        2 * faulted.stages + 1
 
     # the schematic carries the sizes, areas and perimeters that the extraction finds
     for cell in CELLS:

@@ -6,7 +6,7 @@ from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, replace
 from pathlib import Path
 
-from . import __version__, corners, ngspice, power, wells
+from . import __version__, corners, ngspice, power, startup, wells
 from .design import digest
 from .netlist import ENVIRONMENT, design_digest
 from .request import Request, format_value
@@ -71,16 +71,30 @@ def first_slope(design):
     return 2 * design.stages * SUBTHRESHOLD_SLOPE * THERMAL_VOLTAGE_V
 
 
+def _held(design):
+    """The settings of the held secant that steady and tran share."""
+    return {"max_windows": MAX_WINDOWS, "settle": _number(SETTLE), "max_ratio": _number(MAX_RATIO),
+            "release": _number(RELEASE), "secant": _number(SECANT), "stuck_windows": STUCK_WINDOWS,
+            "stuck_fraction": _number(STUCK_FRACTION), "hold_ohm": _number(HOLD_OHM),
+            "hold_text": format_value(HOLD_OHM) + "Ohm", "first_slope_v": _number(first_slope(design)),
+            "max_move": _number(MAX_MOVE_V)}
+
+
 def steady(design, header=None, source=None, netlist=None):
     """The steady deck of one design; header and netlist come from signoff unless given.
 
     The netlist, when given, places each p-well junction on its device's body terminal."""
     return ENVIRONMENT.get_template("steady.sp.j2").render(
-        **_common(design, header, source, netlist), max_windows=MAX_WINDOWS, load_windows=LOAD_WINDOWS,
-        settle=_number(SETTLE), max_ratio=_number(MAX_RATIO), release=_number(RELEASE), secant=_number(SECANT),
-        stuck_windows=STUCK_WINDOWS, stuck_fraction=_number(STUCK_FRACTION), hold_ohm=_number(HOLD_OHM),
-        hold_text=format_value(HOLD_OHM) + "Ohm", first_slope_v=_number(first_slope(design)),
-        max_move=_number(MAX_MOVE_V), drift_mv=_number(DRIFT_MV))
+        **_common(design, header, source, netlist), **_held(design), load_windows=LOAD_WINDOWS,
+        drift_mv=_number(DRIFT_MV))
+
+
+def tran(design, header=None, source=None, netlist=None):
+    """The tran deck of one design: its own held secant for the final VOUT, then a run from zero with the real
+    load that stops once VOUT crosses 90 % of it, within the periods that cover row t90's 50 us."""
+    return ENVIRONMENT.get_template("tran.sp.j2").render(
+        **_common(design, header, source, netlist), **_held(design), fraction=_number(startup.FRACTION), percent=f"{startup.FRACTION * 100:g}",
+        zero_periods=startup.limit_periods(Request.from_dict(design.request).freq))
 
 
 def _windows(name, periods, least):
@@ -188,6 +202,40 @@ def run_steady(design, netlist, corner, folder):
         except wells.WellError as error:
             raise BenchError(str(error)) from None
         row.pw_fwd_mv, row.pw_fwd_ua, row.pw_avg_ua = found.bias_mv, found.current_ua, found.average_ua
+    return row
+
+
+@dataclass
+class Tran:
+    corner: str
+    temp: float
+    t90_us: float
+    vfinal: float
+    wall_s: float
+    pw_fwd_mv: float = None
+    pw_fwd_ua: float = None
+
+
+def run_tran(design, netlist, corner, folder):
+    """One tran run on the tool's own corner deck, with the request's target as the held start."""
+    netlist = Path(netlist)
+    if not netlist.is_file():
+        raise BenchError(f"{netlist}: missing")
+    target = replace(corner, vdd=Request.from_dict(design.request).vout)
+    header = corners.header(target, f"tran {design.name}") + f'.include "{netlist.resolve()}"\n'
+    deck = tran(design, header, netlist=netlist)
+    check_junctions(deck, design, netlist)
+    result = ngspice.run(deck, folder, usage=())
+    if "vfinal" not in result.figures:
+        raise BenchError(f"{folder}/run.log: no vfinal printed, the held current did not settle on VOUT / load "
+                         f"within {MAX_WINDOWS} windows")
+    try:
+        found = startup.measure(folder, deck="deck.sp", netlist=netlist)
+    except startup.StartupError as error:
+        raise BenchError(f"{folder}: {error}") from None
+    row = Tran(corner.name, corner.temp, found.t90_us, result.figure("vfinal"), result.wall_s)
+    if found.wells is not None:
+        row.pw_fwd_mv, row.pw_fwd_ua = found.wells.bias_mv, found.wells.current_ua
     return row
 
 

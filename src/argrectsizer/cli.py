@@ -173,13 +173,16 @@ def run_bench(arguments):
             if not netlist_path.is_file():
                 raise BenchError(f"{netlist_path}: missing, and the deck's junctions land on its body terminals")
             wells_netlist = netlist_path
-        deck = bench.steady(design, source=arguments.design, netlist=wells_netlist)
-        bench.check_junctions(deck, design, netlist_path)
+        decks = {"steady": bench.steady(design, source=arguments.design, netlist=wells_netlist),
+                 "tran": bench.tran(design, source=arguments.design, netlist=wells_netlist)}
+        for deck in decks.values():
+            bench.check_junctions(deck, design, netlist_path)
         folder = Path(arguments.decks)
         folder.mkdir(parents=True, exist_ok=True)
-        path = folder / "steady.sp"
-        path.write_text(deck)
-        print(f"wrote {path}")
+        for name, deck in decks.items():
+            path = folder / f"{name}.sp"
+            path.write_text(deck)
+            print(f"wrote {path}")
         return 0
 
     # run steady at every corner and temperature on the tool's own decks
@@ -330,7 +333,7 @@ def parser():
 
     steady = commands.add_parser("bench", help="run the steady bench of a design, or write its sign-off deck")
     steady.add_argument("design", metavar="DESIGN")
-    steady.add_argument("--decks", metavar="FOLDER", help="only write the sign-off deck into FOLDER")
+    steady.add_argument("--decks", metavar="FOLDER", help="only write the sign-off decks (steady, tran) into FOLDER")
     steady.add_argument("--netlist", help="netlist of the cell, which the deck's junction nodes are held to "
                                           "(default build/reduced/NAME.spice)")
     steady.add_argument("--corners", default="tt,ss,ff,sf,fs", help="comma list of corners (default tt,ss,ff,sf,fs)")
