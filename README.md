@@ -21,7 +21,7 @@ make signoff   # builds and reduces the rect900 layouts, then runs signoff run s
 
 Both make `.venv` where it is missing or older than `pyproject.toml`, with `python3.11 -m venv` and `pip install -e '.[test]'`, which brings Jinja2, KLayout's Python module, NumPy, Optuna and SciPy from PyPI, and both run with it. `make venv` does that step alone. To call `argrectsizer` yourself, put `.venv/bin` first on your PATH.
 
-Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending` with its reason, and the block is not signed off. The current state is `SIGNOFF OPEN`. The reference that `size` chose meets rows vout and pce at every point with the well junctions in the benches (1.3232 V at fs -40 C and 21.05 % at fs 27 C, the least points), and the fault `cap_tenth` fails row vout as it must (the page `doc/sizing.rst` gives the figures). The benches of rows margin and t90 are not built yet, and the other open items are listed in `signoff/pending`.
+Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending` with its reason, and the block is not signed off. The current state is `SIGNOFF OPEN`. The reference that `size` chose meets rows vout and pce at every point with the well junctions in the benches (1.3232 V at fs -40 C and 21.05 % at fs 27 C, the least points), and the fault `cap_tenth` fails row vout as it must (the page `doc/sizing.rst` gives the figures). Row t90 is met at the five corners at 27 C (3.87 us at fs, the slowest, against 50 us, page `doc/startup.rst`). The bench of row margin is not built yet, and the other open items are listed in `signoff/pending`.
 
 ## Commands
 
@@ -31,7 +31,7 @@ Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means
 | `make check-layout` | the guard-ring check, the plate check and the gate contact check on every built layout |
 | `make reduced` | Magic's R+C netlist of each cell (`build/extracted/{cell}.spice`, from `signoff extract`) and the reduced netlist that the benches simulate (`build/reduced/{cell}.spice`) |
 | `make compare` | a 1 us transient from zero on Magic's and the reduced netlist, which fails if VOUT differs by more than 3 mV (`CELL=rect900_gb POINTS="tt:27"` by default) |
-| `make benches` | the sign-off deck of the steady bench (`build/benches/steady.sp`) from `designs/rect900_gb.json`, with its junction lines on the body terminals of `build/reduced/rect900_gb.spice` |
+| `make benches` | the sign-off decks of the steady and tran benches (`build/benches/steady.sp` and `tran.sp`) from `designs/rect900_gb.json`, with their junction lines on the body terminals of `build/reduced/rect900_gb.spice` |
 | `argrectsizer size --load 400k --vout 1.2 --freq 900e6 --variant gate-bulk --stages auto -o FILE.json` | sizes a request in two steps. The first cut comes from equations (2) and (3) of Bulk Biased RF Energy Harvesting Dedicated to 900MHz/2.4GHz ISM Bands with thresholds from the kit's operating points at every corner point of row vout, so that the worst point sets the stage count. An Optuna study then draws, extracts and reduces each trial and runs the steady bench with the well junctions at fs and ss (-40 C for VOUT, 27 C for PCE), and the winner is checked at all fifteen points before the design file is written. `--trials N` (default 120, 0 writes the first cut alone), `--seed`, `--batch`, `--guard` (VOUT above the target, default 20m), `--study FOLDER` (default `build/study/NAME`), `--cload`, `--amplitude`, `--stages N`, `--side`, `--limits`, and the variants `traditional`, `gate-bulk` and `dc-bulk`. The pages `doc/size.rst` and `doc/sizing.rst` give the method and the figures |
 | `make reference` | rewrites `designs/rect900_gb.json` with `size` and its recorded arguments (about an hour on four cores), then `designs/rect900_trad.json`, the same size with the traditional body nets |
 | `make firstcut` | rewrites `designs/sizes/size_firstcut_gb.json`, the first cut of the reference request, with `size --trials 0` |
@@ -86,6 +86,8 @@ In `rect900_gb` the n-well strips between the p-wells form the deep n-well tap, 
 The benches simulate the reduced netlist, which `signoff run` finds through `extracted` in `signoff/rect900.toml`, matches against the schematic in `lvs` and checks for Magic's wiring capacitance in `pex`. It keeps every capacitor and device of Magic's netlist and reduces each net's resistors exactly at DC onto the port, the node that carries the net's name and one node for each terminal of each drawn device. Inner nets keep their schematic names (`a1`, `v1`), so a bench can probe them. The schematic writes every transistor as the extraction does, as the width of one finger with `m` equal to the finger count and one finger's areas and perimeters. The page `doc/reduced.rst` gives the method and its comparison with Magic's netlist.
 
 Rows vout and pce come from the `steady` bench. It starts with every node at 0 V, holds VOUT at DC through 1 kOhm from a source, so that the 10 pF load still sets the RF ripple on VOUT, and moves the held voltage by secant steps on the logarithm of the held current until the cell delivers VOUT / 400 kOhm. A held voltage counts as settled when two windows agree or when two successive extrapolations of its geometric approach agree. The bench then loads VOUT with the real load from that state. Its `post` scripts compute the input power as the time average of v times i at RF over 270 whole periods, checked against the FFT fundamentals (`python3 -m argrectsizer.power`), and the well figures `pw_fwd_mv`, `pw_fwd_ua` and `pw_avg_ua` (`python3 -m argrectsizer.wells`). The page `doc/steady.rst` gives the method, its checks and the figures at the fifteen points.
+
+Row t90 comes from the `tran` bench. It finds the final VOUT at the corner with the same held secant, prints it as `vfinal`, then runs the cell again from every node at 0 V with the real load and stops once VOUT crosses 90 % of that value, at the latest after the whole RF periods that cover 50 us. Its `post` script (`python3 -m argrectsizer.startup`) finds the first crossing and prints `t90_us`, with the well figures of the start-up, when every p-well swings above the still discharged deep n-well. A run with no crossing prints no `t90_us` and fails the row. The page `doc/startup.rst` gives the method, its comparison with a run to the end and a hand estimate.
 
 The deck also carries the junctions that the layout has and the extraction lacks: one `sky130_fd_pr__model__parasitic__diode_pw2dn_noresistor` from each p-well to the deep n-well and one `sky130_fd_pr__model__parasitic__diode_ps2dn` from the substrate to the deep n-well, written from the design file's body nets and the drawn wells onto each device's body terminal in the reduced netlist. `signoff/rect900.toml` brings the `noresistor` card in through `[spice] include`. `make benches` and the post script fail a deck whose junction node is not a node of the netlist that it simulates. Each p-well's perimeter is folded into its area, because ngspice 45 steps the sidewall charge of these cards where the last pump node swings; the page `doc/wells.rst` gives the reason, the checks and the figures.
 
