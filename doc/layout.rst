@@ -35,7 +35,10 @@ these rules, and each refusal names the field that breaks one.
        ``v<k>`` (``VSS`` below the first stage, ``VOUT`` above the last)
    * - ``body``
      - the drain in ``gb``, VSS in ``trad``, the node below the stage in
-       ``dc``
+       ``dc``, or the device's source where ``tie`` is given
+   * - ``tie``
+     - on a device, ``"source"`` only, in ``gb`` and ``dc`` only, and with
+       ``body`` equal to ``source`` (left out on every other device)
    * - ``fingers``
      - even, 2 to 200, so that both end columns of diffusion carry the
        terminal that is not the pump node
@@ -258,6 +261,106 @@ carries 1.21 to 1.24 fF more than before, and so does each ``v<k>``
 ``node_capacitance.txt``). Against the 4.24 pF of each Cc, 1.21 fF takes
 0.03 % of the pump swing, or about 3 mV of VOUT over 16 diodes at 0.6 V.
 The rest of the 5.9 mV was not traced.
+
+Body tied to the source
+-----------------------
+
+Each device of ``gb`` sits in its own p-well, which its p+ ring contacts.
+The ring's side columns cross both met2 buses of the device, and a via1 on
+each side column where it crosses the drain bus ties the p-well to the
+drain, which is the gate of the diode-connected device. A device with
+``"tie": "source"`` in the design file gets these two via1 groups on the
+source bus instead, and none on the drain bus, so its p-well is on its
+source net. The schematic writes the source as the device's body pin.
+Nothing else is drawn differently, so the cell keeps its size. Every
+reference cell and every cell of the spread draws as before, and an XOR of
+the old and new GDS is empty on every layer.
+
+You can tie any device of ``rect900_gb``. Each one was tied in a copy of
+its own, named ``rect900_gb_b2s_`` and the device, and run through the
+three checks of the next section and ``signoff run --only drc,lvs`` (Magic's
+full DRC and the KLayout deck).
+
+.. list-table:: ``rect900_gb`` with one device tied to its source
+   :header-rows: 1
+
+   * - Device
+     - Drain
+     - Body and source
+     - Guard ring, plates, gate contacts
+     - DRC
+     - LVS
+   * - ``m1_1``
+     - VSS
+     - ``a1``
+     - pass
+     - pass
+     - pass
+   * - ``m2_1``
+     - ``a1``
+     - ``v1``
+     - pass
+     - pass
+     - pass
+   * - ``m1_2``
+     - ``v1``
+     - ``a2``
+     - pass
+     - pass
+     - pass
+   * - ``m2_2``
+     - ``a2``
+     - ``v2``
+     - pass
+     - pass
+     - pass
+   * - ``m1_3``
+     - ``v2``
+     - ``a3``
+     - pass
+     - pass
+     - pass
+   * - ``m2_3``
+     - ``a3``
+     - ``v3``
+     - pass
+     - pass
+     - pass
+   * - ``m1_4``
+     - ``v3``
+     - ``a4``
+     - pass
+     - pass
+     - pass
+   * - ``m2_4``
+     - ``a4``
+     - ``v4``
+     - pass
+     - pass
+     - pass
+   * - ``m1_5``
+     - ``v4``
+     - ``a5``
+     - pass
+     - pass
+     - pass
+   * - ``m2_5``
+     - ``a5``
+     - VOUT
+     - pass
+     - pass
+     - pass
+
+LVS sees the tie. The layout with ``m2_3`` tied, compared with the untied
+schematic, fails with unmatched nets. In the reduced netlists of the copies
+with ``m2_5`` and ``m1_1`` tied, the body terminal of the tied device lies on
+its source net (VOUT and ``a1``), so the benches can place its well junction
+there. With ``m2_5`` tied, that junction has VOUT on both sides, because the
+deep n-well is on VOUT as well.
+
+``python tests/faults/make_bulk_to_source.py DEVICE`` writes the planted
+fault ``bulk_to_source``, a patch of ``designs/rect900_gb.json`` that ties
+one device to its source (``m2_5`` when no device is given).
 
 Layout checks of the project
 ----------------------------

@@ -60,6 +60,9 @@ REFUSALS = {
     "zero_fingers": "devices[2].fingers: ",
     "trad_body_on_drain": "devices[m1_2].body: 'v1' must be VSS",
     "gb_body_on_source": "devices[m2_3].body: 'v3' must be a3",
+    "trad_tie_source": "devices[m2_2].tie: the trad variant",
+    "gb_tie_body_on_gate": "devices[m2_3].tie: source needs the body on the source v3, got 'a3'",
+    "gb_tie_drain": "devices[m1_2].tie: must be source, got 'drain'",
     "trad_with_tie_diode": "design.tie_diode_um: ",
     "small_tie_diode": "design.tie_diode_um: ",
     "finger_past_bin": "devices[0].w_um: ",
@@ -448,6 +451,54 @@ def test_isolated_body_on_vss_refused(tmp_path, variant):
             rf"^devices\[m2_2\]\.body: 'VSS' must be .* in the {variant} variant", variant)
 
 
+# body tied to the source
+
+def tie_to_source(record, name):
+    device = next(item for item in record["devices"] if item["name"] == name)
+    device.update(body=device["source"], tie="source")
+
+
+@pytest.mark.parametrize("variant", ["gb", "dc"])
+@pytest.mark.parametrize("name", ["m1_1", "m2_3", "m2_6"])
+def test_tie_to_source_round_trip(tmp_path, variant, name):
+    path = write_record(tmp_path, lambda record: tie_to_source(record, name), variant)
+    loaded = design.load(path)
+    tied = loaded.device(name)
+    assert (tied.body, tied.tie) == (tied.source, "source")
+    assert all(device.tie is None for device in loaded.devices if device.name != name)
+
+    # save and load again, with the key written for the tied device alone, after outer
+    design.save(loaded, tmp_path / "again.json")
+    assert design.load(tmp_path / "again.json") == loaded
+    record = json.loads((tmp_path / "again.json").read_text())
+    assert [list(item)[-1] for item in record["devices"]] == ["tie" if item["name"] == name else "outer"
+                                                              for item in record["devices"]]
+    assert design.from_dict(record) == loaded
+
+
+def test_untied_devices_write_no_tie():
+    assert all("tie" not in item for item in design.to_dict(make("gb"))["devices"])
+    assert all(device.tie is None for device in make("gb").devices)
+
+
+@pytest.mark.parametrize("value", ["drain", "Source", "", None, True, 1, ["source"], {"net": "source"}], ids=repr)
+def test_unknown_tie_refused(tmp_path, value):
+    refused(tmp_path, lambda record: record["devices"][3].update(body="v2", tie=value),
+            r"^devices\[m2_2\]\.tie: must be source, got ")
+
+
+def test_tie_on_trad_refused(tmp_path):
+    refused(tmp_path, lambda record: tie_to_source(record, "m1_4"),
+            r"^devices\[m1_4\]\.tie: the trad variant has every body on VSS .* leave the key out$", "trad")
+
+
+@pytest.mark.parametrize("variant, body", [("gb", "a2"), ("gb", "VSS"), ("dc", "v1"), ("gb", "v1")])
+def test_tie_with_body_off_the_source_refused(tmp_path, variant, body):
+    # m2_2 runs from a2 to v2: its gate, VSS, the dc body net and another node are all refused
+    refused(tmp_path, lambda record: record["devices"][3].update(body=body, tie="source"),
+            rf"^devices\[m2_2\]\.tie: source needs the body on the source v2, got '{body}'$", variant)
+
+
 @pytest.mark.parametrize("source, target, name", [(0, 2, "cc1"), (2, 0, "cc2")])
 def test_duplicate_capacitor_named(tmp_path, source, target, name):
     # the later of the two copies is refused, whichever way the copy was made
@@ -510,6 +561,7 @@ def places(record):
             yield record[kind][index], key
         yield record[kind], index
     yield record["capacitors"][2], "stacked"
+    yield record["devices"][1], "tie"
     for key in list(record["request"]) + ["cload"]:
         yield record["request"], key
 

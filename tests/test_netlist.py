@@ -88,6 +88,20 @@ def test_junctions_odd_fingers():
     assert junctions["source"] == pytest.approx(junctions["drain"])
 
 
+@pytest.mark.parametrize("name", ["m1_1", "m2_3", "m2_6"])
+def test_tied_body_on_the_source(name):
+    record = design.to_dict(make("gb"))
+    device = next(item for item in record["devices"] if item["name"] == name)
+    device.update(body=device["source"], tie="source")
+    tied = design.from_dict(record)
+    plain = {line[0]: line for line in instances(netlist.render(make("gb")), design.MODEL)}
+
+    # expect the body pin of the tied device alone to move, onto its source net
+    for line in instances(netlist.render(tied), design.MODEL):
+        expected = plain[line[0]][:4] + [device["source"]] if line[0] == f"x{name}" else plain[line[0]][:5]
+        assert line[:5] == expected
+
+
 def test_foreign_net_fails():
     built = make("gb")
     built.capacitors[3].bottom = "VDD"

@@ -400,6 +400,36 @@ def test_body_on_source_refused_before_drawing():
         design.from_dict(record)
 
 
+def ring_landings(layout, placed):
+    """Buses that the via1 on the left and on the right side column of a device's p+ ring land on."""
+    nfet = placed.nfet
+    cell = layout.cell(assembly.primitive_name(placed.device, True))
+    vias = db.Region(cell.begin_shapes_rec(layout.layer(*tech.VIA1)))
+    area = lambda box: db.Region(db.Box(*(round(value * 1000) for value in box)))
+    x0, y0, x1, y1 = nfet.pring
+    buses = {"drain": nfet.drain_bus, "source": nfet.source_bus}
+    found = []
+    for left in (x0, x1 - placer.RING):
+        column = vias.inside(area((left, y0, left + placer.RING, y1)))
+        landed = {terminal: column.inside(area((x0, low, x1, high))).count() for terminal, (low, high) in buses.items()}
+        assert sum(landed.values()) == column.count(), f"{placed.device.name}: via1 on the ring off both buses"
+        found.append({terminal for terminal, count in landed.items() if count})
+    return found
+
+
+@pytest.mark.parametrize("name", ["m1_1", "m2_3", "m2_5"])
+def test_source_tie_lands_the_ring_on_the_source_bus(name):
+    record = design.to_dict(load("gb"))
+    device = next(item for item in record["devices"] if item["name"] == name)
+    device.update(body=device["source"], tie="source")
+    layout, _, floorplan, _, _ = assembly.draw(design.from_dict(record))
+
+    # expect the tied device's ring on its source bus and every other ring on its drain bus
+    for placed in floorplan.placed:
+        expected = {"source"} if placed.device.name == name else {"drain"}
+        assert ring_landings(layout, placed) == [expected, expected], placed.device.name
+
+
 def vias_of(nfet):
     """Via1 boxes and met1 shapes of one drawn device, in its own frame, as klayout regions."""
     layout = db.Layout()

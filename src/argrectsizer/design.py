@@ -19,9 +19,13 @@ STACKED_CAP_MODEL = "sky130_fd_pr__cap_mim_m3_2"
 TIE_DIODE = "sky130_fd_pr__diode_pd2nw_05v5"
 
 DESIGN_KEYS = ("name", "tool_version", "variant", "stages", "request", "notes", "tie_diode_um", "devices", "capacitors")
-DEVICE_KEYS = ("name", "role", "stage", "w_um", "l_um", "fingers", "drain", "source", "body", "outer")
+DEVICE_KEYS = ("name", "role", "stage", "w_um", "l_um", "fingers", "drain", "source", "body", "outer", "tie")
 CAPACITOR_KEYS = ("name", "stage", "top", "bottom", "w_um", "l_um", "stacked")
 CAPACITOR_KINDS = ("cc", "cs")
+
+# variants whose devices sit each in its own p-well, and the nets that such a body can be tied to instead
+ISOLATED = ("gb", "dc")
+TIES = ("source",)
 
 # The name becomes the .subckt name and the stem of every output file
 NAME = re.compile(r"[A-Za-z_][A-Za-z0-9_]*")
@@ -78,6 +82,8 @@ class Device:
     body: str
     # the terminal that gets the two end columns of diffusion
     outer: str = "drain"
+    # "source" where the body leaves the variant's net for the device's own source
+    tie: str = None
 
     @property
     def finger_w_um(self):
@@ -114,7 +120,7 @@ class Design:
 
     @property
     def isolated(self):
-        return self.variant in ("gb", "dc")
+        return self.variant in ISOLATED
 
     def device(self, name):
         return next(device for device in self.devices if device.name == name)
@@ -331,13 +337,30 @@ def _device(item, where, variant, stages, seen, index):
         if net != expected:
             raise DesignError(f"{where}.{key}: {net!r} must be {expected}, the {key} of {name} in the chain")
     body = _text(item, "body", where)
+    tie = _tie(item, name, variant, source, body)
     expected = body_net(variant, role, stage, stages)
-    if body != expected:
+    if tie is None and body != expected:
         raise DesignError(f"devices[{name}].body: {body!r} must be {expected} in the {variant} variant")
     terminal = _text(item, "outer", where)
     if terminal != outer:
         raise DesignError(f"{where}.outer: {terminal!r} must be {outer}, to keep the end columns off the pump node a{stage}")
-    return Device(name, role, stage, w_um, l_um, fingers, drain, source, body, outer)
+    return Device(name, role, stage, w_um, l_um, fingers, drain, source, body, outer, tie)
+
+
+def _tie(item, name, variant, source, body):
+    if "tie" not in item:
+        return None
+    value = item["tie"]
+    if value not in TIES:
+        raise DesignError(f"devices[{name}].tie: must be {' or '.join(TIES)}, got {_show(value)}")
+
+    # allow a tie only where the device has a p-well of its own
+    if variant not in ISOLATED:
+        raise DesignError(f"devices[{name}].tie: the {variant} variant has every body on VSS in the substrate, "
+                          f"leave the key out")
+    if body != source:
+        raise DesignError(f"devices[{name}].tie: {value} needs the body on the source {source}, got {body!r}")
+    return value
 
 
 def _capacitor(item, where, stages, seen, index):
@@ -483,8 +506,16 @@ def to_dict(design):
     # the trad variant has no tie diode
     if design.isolated:
         record["tie_diode_um"] = design.tie_diode_um
-    record["devices"] = [dict(vars(device)) for device in design.devices]
+    record["devices"] = [_device_record(device) for device in design.devices]
     record["capacitors"] = [_capacitor_record(capacitor) for capacitor in design.capacitors]
+    return record
+
+
+def _device_record(device):
+    # write tie only where it is set, so that every device without one reads back unchanged
+    record = dict(vars(device))
+    if record["tie"] is None:
+        del record["tie"]
     return record
 
 

@@ -56,6 +56,13 @@ def stack_narrow(record):
     capacitor.update(w_um=1.75, stacked=True)
 
 
+def tie(index, value, body=None):
+    def change(record):
+        device = record["devices"][index]
+        device.update(body=body or device["source"], tie=value)
+    return change
+
+
 def drop_request(record):
     del record["request"]
 
@@ -114,6 +121,12 @@ CASES = {
                            setter("devices", 2, "body", value="v1")),
     "gb_body_on_source": ("gb", "devices[5] (m2_3) has its body on its source v3",
                           setter("devices", 5, "body", value="v3")),
+    "trad_tie_source": ("trad", "devices[3] (m2_2) has its body tied to its source v2",
+                        tie(3, "source")),
+    "gb_tie_body_on_gate": ("gb", "devices[5] (m2_3) is tied to its source with its body left on its gate a3",
+                            tie(5, "source", body="a3")),
+    "gb_tie_drain": ("gb", "devices[2] (m1_2) has tie drain with its body on its drain v1",
+                     tie(2, "drain", body="v1")),
     "trad_with_tie_diode": ("trad", "tie_diode_um is 1.0", setter("tie_diode_um", value=1.0)),
     "small_tie_diode": ("gb", "tie_diode_um is 0.495", setter("tie_diode_um", value=0.495)),
     "finger_past_bin": ("gb", "devices[0].w_um is 2000, at least 100 um a finger", setter("devices", 0, "w_um", value=2000.0)),

@@ -24,8 +24,11 @@ def draw(design):
         device = placed.device
         canvas = Canvas(layout, primitive_name(device, design.isolated))
         placed.nfet.draw(canvas)
+        # tie the p+ ring to the bus of the terminal that carries the body
         if device.body == device.drain:
-            placed.nfet.tie_body_to_drain(canvas)
+            placed.nfet.tie_body(canvas, "drain")
+        elif device.tie == "source":
+            placed.nfet.tie_body(canvas, "source")
         mirror = db.DTrans.M0 if placed.mirrored else db.DTrans.R0
         shift = placed.y + (2 * placed.nfet.middle if placed.mirrored else 0)
         top.cell.insert(db.DCellInstArray(canvas.cell.cell_index(), db.DTrans(mirror, db.DVector(placed.x, shift))))

@@ -311,9 +311,10 @@ class Nfet:
             canvas.box(tech.MCON, x, licon_y, x + tech.MCON_SIZE, licon_y + tech.MCON_SIZE)
         canvas.box(tech.MET1, SD - met1, licon_y - met1, width - SD + met1, licon_y + tech.MCON_SIZE + met1)
 
-    def tie_body_to_drain(self, canvas):
+    def tie_body(self, canvas, terminal):
+        """Via1 from both side columns of the p+ ring up to the met2 bus of the drain or the source."""
         x0, _, x1, _ = self.pring
-        low, high = self.drain_bus
+        low, high = self.drain_bus if terminal == "drain" else self.source_bus
         via = tech.MET1_OVER_VIA1_END
         for left in (x0, x1 - tech.TAP_RING_WIDTH):
             for y in cuts(low + via, high - via, tech.VIA1_SIZE, tech.VIA1_SPACE):
