@@ -6,7 +6,7 @@ from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, replace
 from pathlib import Path
 
-from . import __version__, corners, ngspice, power, startup, wells
+from . import __version__, corners, ngspice, power, sense as search, startup, wells
 from .design import digest
 from .netlist import ENVIRONMENT, design_digest
 from .request import Request, format_value
@@ -95,6 +95,83 @@ def tran(design, header=None, source=None, netlist=None):
     return ENVIRONMENT.get_template("tran.sp.j2").render(
         **_common(design, header, source, netlist), **_held(design), fraction=_number(startup.FRACTION), percent=f"{startup.FRACTION * 100:g}",
         zero_periods=startup.limit_periods(Request.from_dict(design.request).freq))
+
+
+def same_size(first, second):
+    """Fail unless two designs differ only in their variant and their body nets, as row margin needs."""
+    from .design import to_dict
+
+    def sizes(built):
+        record = to_dict(built)
+        for key in ("name", "variant", "notes", "tool_version", "tie_diode_um"):
+            record.pop(key, None)
+        record["request"] = {key: value for key, value in record["request"].items() if key != "variant"}
+        for device in record["devices"]:
+            device.pop("body", None)
+            device.pop("tie", None)
+        return record
+
+    left, right = sizes(first), sizes(second)
+    if left != right:
+        keys = sorted(key for key in set(left) | set(right) if left.get(key) != right.get(key))
+        raise BenchError(f"{first.name} and {second.name} differ in more than the variant and the body nets "
+                         f"({', '.join(keys)})")
+
+
+SENSE_KEYS = {"gb": search.GATE_BULK, "trad": search.TRADITIONAL}
+
+
+def sense(gate_bulk, traditional, header=None, source=None, netlists=None):
+    """The sense deck of a gate-bulk cell and its traditional twin: the amplitude at which each delivers the
+    request's VOUT into its load with VOUT held there, bisected in one transient for both cells.
+
+    netlists maps each cell name to its netlist, on whose body terminals the junction lines land. Twins that
+    differ in more than the variant and the body nets get a deck that runs no analysis and says why, so the
+    bench fails while a fault that resizes one cell for another row can still write the other decks."""
+    try:
+        same_size(gate_bulk, traditional)
+        mismatch = None
+    except BenchError as error:
+        mismatch = str(error)
+    netlists = netlists or {}
+    cells = []
+    for built, wanted in ((gate_bulk, "gb"), (traditional, "trad")):
+        if built.variant != wanted:
+            raise BenchError(f"{built.name}: variant {built.variant}, the sense bench needs {wanted} here")
+        key = SENSE_KEYS[wanted]
+        ports = {"RF": f"rf_{key}", "VOUT": f"vout_{key}", "VSS": "0"}
+        try:
+            junctions = wells.deck(built, netlists.get(built.name), instance=f"x{key}", ports=ports)
+        except wells.WellError as error:
+            raise BenchError(str(error)) from None
+        cells.append({"name": built.name, "key": key, "wells": junctions})
+    common = _common(gate_bulk, header, source)
+    request = Request.from_dict(gate_bulk.request)
+    target = request.vout / request.load
+    return ENVIRONMENT.get_template("sense.sp.j2").render(
+        **{name: common[name] for name in ("version", "header", "freq", "cload", "options", "step",
+                                           "window_periods", "load_text")},
+        source=source or f"designs/{gate_bulk.name}.json and designs/{traditional.name}.json", cells=cells,
+        vout_text=f"{request.vout:g}", target=_number(target), hold_ohm=_number(HOLD_OHM),
+        hold_text=format_value(HOLD_OHM) + "Ohm", hold_v=_number(request.vout - target * HOLD_OHM),
+        low_v=_number(search.LOW_MV / 1000), low_mv=search.LOW_MV, high_mv=search.HIGH_MV, grid_mv=search.GRID_MV,
+        max_windows=search.SEARCH_WINDOWS, step_windows=search.STEP_WINDOWS, settle=_number(SETTLE),
+        max_ratio=_number(MAX_RATIO), mismatch=mismatch)
+
+
+def check_sense_junctions(deck, gate_bulk, netlist):
+    """Fail unless every junction node of the sense deck is an inner node of the gate-bulk cell's netlist."""
+    if not wells.junctions(gate_bulk):
+        return 0
+    netlist = Path(netlist)
+    if not netlist.is_file():
+        raise BenchError(f"{netlist}: missing, so the junction nodes of the deck can't be checked")
+    key = SENSE_KEYS["gb"]
+    try:
+        return wells.check_nodes(deck, netlist, instance=f"x{key}",
+                                 ports={"RF": f"rf_{key}", "VOUT": f"vout_{key}", "VSS": "0"})
+    except wells.WellError as error:
+        raise BenchError(str(error)) from None
 
 
 def _windows(name, periods, least):
@@ -237,6 +314,24 @@ def run_tran(design, netlist, corner, folder):
     if found.wells is not None:
         row.pw_fwd_mv, row.pw_fwd_ua = found.wells.bias_mv, found.wells.current_ua
     return row
+
+
+def run_sense(gate_bulk, traditional, netlists, corner, folder):
+    """One sense run on the tool's own corner deck; returns each cell's search by its key."""
+    paths = {name: Path(path) for name, path in netlists.items()}
+    for name in (gate_bulk.name, traditional.name):
+        if name not in paths or not paths[name].is_file():
+            raise BenchError(f"{paths.get(name, name)}: missing")
+    target = replace(corner, vdd=Request.from_dict(gate_bulk.request).vout)
+    header = corners.header(target, f"sense {gate_bulk.name} {traditional.name}") + "".join(
+        f'.include "{path.resolve()}"\n' for path in paths.values())
+    deck = sense(gate_bulk, traditional, header, netlists=paths)
+    check_sense_junctions(deck, gate_bulk, paths[gate_bulk.name])
+    ngspice.run(deck, folder, usage=())
+    try:
+        return search.measure(folder)
+    except search.SenseError as error:
+        raise BenchError(f"{folder}: {error}") from None
 
 
 COLUMNS = ("netlist", "corner", "temp_c", "vout_v", "drift_mv", "pin_uw", "pin_fft_uw", "pce_pct", "pw_fwd_mv",

@@ -177,6 +177,18 @@ def run_bench(arguments):
                  "tran": bench.tran(design, source=arguments.design, netlist=wells_netlist)}
         for deck in decks.values():
             bench.check_junctions(deck, design, netlist_path)
+
+        # the sense deck of row margin, with the traditional twin of equal size
+        if arguments.twin:
+            twin = designs.load(arguments.twin)
+            decks["sense"] = bench.sense(design, twin, source=f"{arguments.design} and {arguments.twin}",
+                                         netlists={design.name: wells_netlist} if wells_netlist else None)
+            bench.check_sense_junctions(decks["sense"], design, netlist_path)
+            try:
+                bench.same_size(design, twin)
+            except BenchError as error:
+                print(f"argrectsizer: warning: {error}, so the sense deck runs nothing and row margin fails",
+                      file=sys.stderr)
         folder = Path(arguments.decks)
         folder.mkdir(parents=True, exist_ok=True)
         for name, deck in decks.items():
@@ -334,6 +346,8 @@ def parser():
     steady = commands.add_parser("bench", help="run the steady bench of a design, or write its sign-off deck")
     steady.add_argument("design", metavar="DESIGN")
     steady.add_argument("--decks", metavar="FOLDER", help="only write the sign-off decks (steady, tran) into FOLDER")
+    steady.add_argument("--twin", metavar="DESIGN",
+                        help="with --decks, also write the sense deck of DESIGN's traditional twin of equal size")
     steady.add_argument("--netlist", help="netlist of the cell, which the deck's junction nodes are held to "
                                           "(default build/reduced/NAME.spice)")
     steady.add_argument("--corners", default="tt,ss,ff,sf,fs", help="comma list of corners (default tt,ss,ff,sf,fs)")

@@ -79,16 +79,17 @@ def junctions(design):
     return found
 
 
-def node(net, instance="xdut"):
-    return PORT_NODES.get(net, f"{instance}.{net}")
+def node(net, instance="xdut", ports=None):
+    return (ports or PORT_NODES).get(net, f"{instance}.{net}")
 
 
 def _number(value):
     return f"{value:.6g}"
 
 
-def element(junction, instance="xdut"):
-    nodes = f"{junction.name} {node(junction.anode, instance)} {node(junction.cathode, instance)} {junction.model}"
+def element(junction, instance="xdut", ports=None):
+    nodes = (f"{junction.name} {node(junction.anode, instance, ports)} {node(junction.cathode, instance, ports)} "
+             f"{junction.model}")
     if junction.model == WELL_MODEL:
         area = junction.area_um2 + SIDEWALL_UM * junction.perimeter_um
         return f"{nodes} area={_number(area)} pj=0"
@@ -101,8 +102,8 @@ def current(junction):
     return f"@{device}[id] - @{device}[capcur]", (f"@{device}[id]", f"@{device}[capcur]")
 
 
-def bias(junction, instance="xdut"):
-    anode, cathode = node(junction.anode, instance), node(junction.cathode, instance)
+def bias(junction, instance="xdut", ports=None):
+    anode, cathode = node(junction.anode, instance, ports), node(junction.cathode, instance, ports)
     first = "0" if anode == "0" else f"v({anode})"
     second = "0" if cathode == "0" else f"v({cathode})"
     probes = tuple(f"v({name})" for name in (anode, cathode) if name != "0")
@@ -131,11 +132,12 @@ def body_nodes(design, netlist):
     return found
 
 
-def deck(design, netlist=None, instance="xdut"):
+def deck(design, netlist=None, instance="xdut", ports=None):
     """What a bench deck needs: parameter lines, element lines, and for each junction its bias and current.
 
     With a netlist, each p-well junction lands on its device's body terminal there; without one, on the node
-    that carries the body net's own name."""
+    that carries the body net's own name. ports maps the cell's ports to the deck's nets where they are not
+    rf, vout and 0."""
     found = junctions(design)
     if not found:
         return {"params": [], "elements": [], "junctions": [], "saves": []}
@@ -146,13 +148,14 @@ def deck(design, netlist=None, instance="xdut"):
     saves = []
     rows = []
     for junction in found:
-        bias_text, bias_probes = bias(junction, instance)
+        bias_text, bias_probes = bias(junction, instance, ports)
         current_text, current_probes = current(junction)
         # the decks save the ports already
         saves += [probe for probe in bias_probes + current_probes if probe not in saves and probe not in PORT_PROBES]
         rows.append({"name": junction.name, "bias": bias_text, "current": current_text})
     return {"params": [f".param {name} = {{{value}}}" for name, value in MULTIPLIERS],
-            "elements": [element(junction, instance) for junction in found], "junctions": rows, "saves": saves}
+            "elements": [element(junction, instance, ports) for junction in found], "junctions": rows,
+            "saves": saves}
 
 
 # ---- junction lines of a deck and the nodes they name
@@ -212,7 +215,7 @@ def cell_nodes(path, cell):
     return nodes - {port.lower() for port in netlist.ports}
 
 
-def check_nodes(text, netlist, instance="xdut"):
+def check_nodes(text, netlist, instance="xdut", ports=None):
     """Fail unless every inner node that a junction line names is a node of the simulated cell.
 
     ngspice leaves an element on a node that does not exist floating, without an error."""
@@ -227,7 +230,7 @@ def check_nodes(text, netlist, instance="xdut"):
             raise WellError(f"deck: junction {name} has {len(nodes)} nodes, expected 2")
         for item in nodes:
             lowered = item.lower()
-            if lowered in PORT_NODES.values():
+            if lowered in (ports or PORT_NODES).values():
                 continue
             if not lowered.startswith(prefix) or lowered[len(prefix):] not in inner:
                 missing.append(f"{name} {item}")
