@@ -21,7 +21,7 @@ make signoff   # builds and reduces the rect900 layouts, then runs signoff run s
 
 Both make `.venv` where it is missing or older than `pyproject.toml`, with `python3.11 -m venv` and `pip install -e '.[test]'`, which brings Jinja2, KLayout's Python module, NumPy, Optuna and SciPy from PyPI, and both run with it. `make venv` does that step alone. To call `argrectsizer` yourself, put `.venv/bin` first on your PATH.
 
-Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending` with its reason, and the block is not signed off. The current state is `SIGNOFF OPEN`. The reference that `size` chose meets rows vout and pce at every point with the well junctions in the benches (1.3232 V at fs -40 C and 21.05 % at fs 27 C, the least points), and the fault `cap_tenth` fails row vout as it must (the page `doc/sizing.rst` gives the figures). Row t90 is met at the five corners at 27 C (3.87 us at fs, the slowest, against 50 us, page `doc/startup.rst`). The bench of row margin is not built yet, and the other open items are listed in `signoff/pending`.
+Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending` with its reason, and the block is not signed off. The current state is `SIGNOFF OPEN`. The reference that `size` chose meets rows vout and pce at every point with the well junctions in the benches (1.3232 V at fs -40 C and 21.05 % at fs 27 C, the least points), and the fault `cap_tenth` fails row vout as it must (the page `doc/sizing.rst` gives the figures). Row t90 is met at the five corners at 27 C (3.87 us at fs, the slowest, against 50 us, page `doc/startup.rst`). Row margin is met at tt: `rect900_gb` needs 560.5 mV and `rect900_trad` 714.5 mV for 1.2 V into the load, a margin of 154.0 mV against 30 mV (page `doc/sense.rst`). The fault `bulk_to_source` leaves it at 142.0 mV, so the fault is listed as an expected miss, and the other open items are listed in `signoff/pending` too.
 
 ## Commands
 
@@ -31,14 +31,14 @@ Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means
 | `make check-layout` | the guard-ring check, the plate check and the gate contact check on every built layout |
 | `make reduced` | Magic's R+C netlist of each cell (`build/extracted/{cell}.spice`, from `signoff extract`) and the reduced netlist that the benches simulate (`build/reduced/{cell}.spice`) |
 | `make compare` | a 1 us transient from zero on Magic's and the reduced netlist, which fails if VOUT differs by more than 3 mV (`CELL=rect900_gb POINTS="tt:27"` by default) |
-| `make benches` | the sign-off decks of the steady and tran benches (`build/benches/steady.sp` and `tran.sp`) from `designs/rect900_gb.json`, with their junction lines on the body terminals of `build/reduced/rect900_gb.spice` |
+| `make benches` | the sign-off decks of the steady, tran and sense benches (`build/benches/steady.sp`, `tran.sp` and `sense.sp`) from `designs/rect900_gb.json` and, for sense, its twin `designs/rect900_trad.json`, with their junction lines on the body terminals of `build/reduced/rect900_gb.spice` |
 | `argrectsizer size --load 400k --vout 1.2 --freq 900e6 --variant gate-bulk --stages auto -o FILE.json` | sizes a request in two steps. The first cut comes from equations (2) and (3) of Bulk Biased RF Energy Harvesting Dedicated to 900MHz/2.4GHz ISM Bands with thresholds from the kit's operating points at every corner point of row vout, so that the worst point sets the stage count. An Optuna study then draws, extracts and reduces each trial and runs the steady bench with the well junctions at fs and ss (-40 C for VOUT, 27 C for PCE), and the winner is checked at all fifteen points before the design file is written. `--trials N` (default 120, 0 writes the first cut alone), `--seed`, `--batch`, `--guard` (VOUT above the target, default 20m), `--study FOLDER` (default `build/study/NAME`), `--cload`, `--amplitude`, `--stages N`, `--side`, `--limits`, and the variants `traditional`, `gate-bulk` and `dc-bulk`. The pages `doc/size.rst` and `doc/sizing.rst` give the method and the figures |
 | `make reference` | rewrites `designs/rect900_gb.json` with `size` and its recorded arguments (about an hour on four cores), then `designs/rect900_trad.json`, the same size with the traditional body nets |
 | `make firstcut` | rewrites `designs/sizes/size_firstcut_gb.json`, the first cut of the reference request, with `size --trials 0` |
 | `make designs` | rewrites `designs/rect900_trad.json` from `designs/rect900_gb.json` with `designs/rect900.py`, and `designs/sizes/*.json` from `designs/sizes.py` |
 | `argrectsizer layout DESIGN -o FILE.gds` | one design's GDS, with its schematic (`FILE.spice`) and pin map (`FILE.pins.json`) beside it, and prints the width and height of its core; `--out FOLDER` writes `FOLDER/gds`, `FOLDER/netlist` and `FOLDER/pins` instead, as `make build` does |
 | `argrectsizer netlist DESIGN` | one design's schematic |
-| `argrectsizer bench DESIGN --corners tt,ss,ff,sf,fs --temps -40,27,85` | the steady bench of one design at every corner and temperature of the two comma lists (these are the defaults), at the amplitude, frequency, load and target of the design's request, with a table of VOUT, PCE and the well figures in `build/bench/NAME/steady.md` and `.csv`. It runs `build/reduced/NAME.spice` where `make reduced` made one (`--netlist` names another), and the design's schematic with the well junctions on its body nets otherwise; the table's title and each progress line say `extracted` or `schematic`. `--decks FOLDER` writes only the sign-off deck. A temperature outside -40 to 125 C is refused before any run: the kit's device pages give no temperature range for its model cards, so the tool holds its runs to the industrial junction range, which covers every characterised corner of the kit's cell libraries (-40 to 100 C) |
+| `argrectsizer bench DESIGN --corners tt,ss,ff,sf,fs --temps -40,27,85` | the steady bench of one design at every corner and temperature of the two comma lists (these are the defaults), at the amplitude, frequency, load and target of the design's request, with a table of VOUT, PCE and the well figures in `build/bench/NAME/steady.md` and `.csv`. It runs `build/reduced/NAME.spice` where `make reduced` made one (`--netlist` names another), and the design's schematic with the well junctions on its body nets otherwise; the table's title and each progress line say `extracted` or `schematic`. `--decks FOLDER` writes only the sign-off decks, and `--twin DESIGN` adds the sense deck of the design and its traditional twin. A temperature outside -40 to 125 C is refused before any run: the kit's device pages give no temperature range for its model cards, so the tool holds its runs to the industrial junction range, which covers every characterised corner of the kit's cell libraries (-40 to 100 C) |
 | `argrectsizer signoff` | `signoff run signoff/rect900.toml` from the project root |
 | `python -m argrectsizer.reduce EXTRACTED SCHEMATIC -o OUT` | reduces one Magic netlist against its schematic |
 | `python -m argrectsizer.compare --cell CELL --point tt:27 ss:-40` | the comparison at the given corners and temperatures, with `--views` to add the schematic and Magic's netlist on the default solver |
@@ -87,11 +87,13 @@ The benches simulate the reduced netlist, which `signoff run` finds through `ext
 
 Rows vout and pce come from the `steady` bench. It starts with every node at 0 V, holds VOUT at DC through 1 kOhm from a source, so that the 10 pF load still sets the RF ripple on VOUT, and moves the held voltage by secant steps on the logarithm of the held current until the cell delivers VOUT / 400 kOhm. A held voltage counts as settled when two windows agree or when two successive extrapolations of its geometric approach agree. The bench then loads VOUT with the real load from that state. Its `post` scripts compute the input power as the time average of v times i at RF over 270 whole periods, checked against the FFT fundamentals (`python3 -m argrectsizer.power`), and the well figures `pw_fwd_mv`, `pw_fwd_ua` and `pw_avg_ua` (`python3 -m argrectsizer.wells`). The page `doc/steady.rst` gives the method, its checks and the figures at the fifteen points.
 
+Row margin comes from the `sense` bench. Both cells sit in one transient, each with VOUT held at 1.2 V through 1 kOhm from a source 3 mV lower, so that VOUT itself sits at 1.2 V where the cell delivers the load current. Each amplitude is measured once its held current settles, the bracket of 300 to 900 mV must hold a crossing, and the search bisects to 1 mV. Its `post` script (`python3 -m argrectsizer.sense`) takes the bisection again from the recorded currents, fails where the deck searched otherwise, and prints `vin_gb_mv`, `vin_trad_mv` (the middle of each final bracket), the bracket ends and `margin_mv`. `make benches` refuses twins that differ in anything but the variant and the body nets. The page `doc/sense.rst` gives the method, steady runs at both ends of the final bracket and a hand estimate by equation (2).
+
 Row t90 comes from the `tran` bench. It finds the final VOUT at the corner with the same held secant, prints it as `vfinal`, then runs the cell again from every node at 0 V with the real load and stops once VOUT crosses 90 % of that value, at the latest after the whole RF periods that cover 50 us. Its `post` script (`python3 -m argrectsizer.startup`) finds the first crossing and prints `t90_us`, with the well figures of the start-up, when every p-well swings above the still discharged deep n-well. A run with no crossing prints no `t90_us` and fails the row. The page `doc/startup.rst` gives the method, its comparison with a run to the end and a hand estimate.
 
 The deck also carries the junctions that the layout has and the extraction lacks: one `sky130_fd_pr__model__parasitic__diode_pw2dn_noresistor` from each p-well to the deep n-well and one `sky130_fd_pr__model__parasitic__diode_ps2dn` from the substrate to the deep n-well, written from the design file's body nets and the drawn wells onto each device's body terminal in the reduced netlist. `signoff/rect900.toml` brings the `noresistor` card in through `[spice] include`. `make benches` and the post script fail a deck whose junction node is not a node of the netlist that it simulates. Each p-well's perimeter is folded into its area, because ngspice 45 steps the sidewall charge of these cards where the last pump node swings; the page `doc/wells.rst` gives the reason, the checks and the figures.
 
-The planted faults are patches in `tests/faults/`, which `signoff` applies to a copy of the project. `dnw_to_vss` routes the deep n-well tap to VSS and must fail LVS. `guard_ring` drops one n+ ring and must fail `make check-layout`. `cap_tenth` cuts the stage-2 coupling capacitor of `rect900_gb` to a tenth of its area in the design file, so that schematic and layout follow, rebuilds its reduced netlist and must fail row vout; `tests/faults/make_cap_tenth.py` writes its patch from the current design file. Row vout is met on the clean reference, and the fault is caught: its rerun gave 1.1525 V at fs -40 C against 1.3232 V clean (the clean-clone run of 922338d, page `doc/sizing.rst`).
+The planted faults are patches in `tests/faults/`, which `signoff` applies to a copy of the project. `bulk_to_source` ties the body of `m1_5` of `rect900_gb`, the device whose body moves VOUT most, to its source in the design file (`"tie": "source"`), rebuilds the reduced netlist and must fail row margin; `tests/faults/make_bulk_to_source.py` writes its patch. It moves the margin by 12 mV only, so it is listed on `signoff/pending` as an expected miss. `dnw_to_vss` routes the deep n-well tap to VSS and must fail LVS. `guard_ring` drops one n+ ring and must fail `make check-layout`. `cap_tenth` cuts the stage-2 coupling capacitor of `rect900_gb` to a tenth of its area in the design file, so that schematic and layout follow, rebuilds its reduced netlist and must fail row vout; `tests/faults/make_cap_tenth.py` writes its patch from the current design file. Row vout is met on the clean reference, and the fault is caught: its rerun gave 1.1525 V at fs -40 C against 1.3232 V clean (the clean-clone run of 922338d, page `doc/sizing.rst`).
 
 ## Simulation settings
 
