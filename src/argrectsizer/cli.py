@@ -16,9 +16,12 @@ from .design import DesignError
 from .firstcut import SIDE_UM, FirstCutError
 from .ngspice import NgspiceError
 from .optimize import StudyError
-from .request import RequestError
+from .request import PCE_PCT, SIDE_UM as SIDE_LIMIT_UM, RequestError
 
 LATER = ("views",)
+
+# the square that size fills lies this far inside the request's side
+SIDE_MARGIN_UM = SIDE_LIMIT_UM - SIDE_UM
 
 # options whose value is a comma list that may start with a minus sign
 LISTS = ("--corners", "--temps")
@@ -219,7 +222,8 @@ def run_size(arguments):
 
     # check the whole request and the output before the first run
     request = Request(load=arguments.load, vout=arguments.vout, freq=arguments.freq, cload=arguments.cload,
-                      amplitude=arguments.amplitude, variant=arguments.variant, stages=arguments.stages)
+                      amplitude=arguments.amplitude, variant=arguments.variant, stages=arguments.stages,
+                      pce=arguments.pce, side=arguments.side)
     out = Path(arguments.out)
     if out.suffix != ".json":
         raise Refusal(f"out: {out} does not end in .json")
@@ -230,9 +234,10 @@ def run_size(arguments):
     name = arguments.name or out.stem
     if not designs.NAME.fullmatch(name):
         raise Refusal(f"name: {name!r} is not a SPICE identifier (letters, digits and _, not starting with a digit)")
-    side = parse_value(arguments.side, "side")
+    # the cell fills a square a little inside the rows width and height, as the reference does
+    side = request.side - SIDE_MARGIN_UM
     if side <= 0:
-        raise Refusal(f"side: {arguments.side!r} must be a length above 0 um")
+        raise Refusal(f"side: {arguments.side!r} leaves no square inside the {SIDE_MARGIN_UM:g} um margin")
     limits = Path(arguments.limits) if arguments.limits else corners.LIMITS
     if not limits.is_file():
         raise Refusal(f"limits: no file {limits}")
@@ -299,8 +304,10 @@ def command_line(arguments):
     words = [f"--load {arguments.load}", f"--vout {arguments.vout}", f"--freq {arguments.freq}",
              f"--cload {arguments.cload}", f"--amplitude {arguments.amplitude}", f"--variant {arguments.variant}",
              f"--stages {arguments.stages}"]
-    if parse_value(arguments.side) != SIDE_UM:
+    if parse_value(arguments.side) != SIDE_LIMIT_UM:
         words.append(f"--side {arguments.side}")
+    if parse_value(arguments.pce) != PCE_PCT:
+        words.append(f"--pce {arguments.pce}")
     if arguments.limits:
         words.append(f"--limits {arguments.limits}")
     words += [f"--trials {arguments.trials}"]
@@ -310,13 +317,23 @@ def command_line(arguments):
 
 
 def run_signoff(arguments):
+    from . import retarget
+
     command = shutil.which("signoff")
     if command is None:
         raise Refusal("signoff: the signoff command is not on PATH")
+
+    # a design of your own, judged against its own request
+    if arguments.stem:
+        try:
+            return retarget.run(arguments.stem, arguments.only)
+        except retarget.RetargetError as error:
+            raise Refusal(str(error)) from None
     root = project_root()
     if not (root / arguments.config).is_file():
         raise Refusal(f"signoff: no config {arguments.config} in {root}")
-    return subprocess.run([command, "run", arguments.config], cwd=root).returncode
+    extra = ["--only", arguments.only] if arguments.only else []
+    return subprocess.run([command, "run", arguments.config, *extra], cwd=root).returncode
 
 
 def run_later(arguments):
@@ -366,8 +383,11 @@ def parser():
     size.add_argument("--stages", default="auto", help="stage count, or auto (default)")
     size.add_argument("-o", "--out", required=True, help="design file to write (.json); its folder must exist")
     size.add_argument("--name", help="cell name (default the output file's stem)")
-    size.add_argument("--side", default=f"{SIDE_UM:g}",
-                      help=f"side of the square that the cell fills in um (default {SIDE_UM:g})")
+    size.add_argument("--side", default=f"{SIDE_LIMIT_UM:g}",
+                      help=f"most width and height of the core in um, rows width and height (default "
+                           f"{SIDE_LIMIT_UM:g}); the cell fills a square {SIDE_MARGIN_UM:g} um smaller")
+    size.add_argument("--pce", default=f"{PCE_PCT:g}",
+                      help=f"least power conversion efficiency in %% at 27 C, row pce (default {PCE_PCT:g})")
     size.add_argument("--limits", default=None,
                       help="limits file whose corners and row vout temperatures the cut checks "
                            "(default the packaged copy of rect900's)")
@@ -383,8 +403,13 @@ def parser():
     size.add_argument("--study", help="folder of the study's journal, trials and table (default build/study/NAME)")
     size.set_defaults(run=run_size)
 
-    signoff = commands.add_parser("signoff", help="run the signoff flow from the project root")
-    signoff.add_argument("--config", default="signoff/rect900.toml")
+    signoff = commands.add_parser("signoff", help="sign off a design of your own against its request, or the "
+                                                  "project's rect900 without STEM")
+    signoff.add_argument("stem", nargs="?", metavar="STEM",
+                         help="what layout -o STEM.gds wrote, beside the design file STEM.json of size")
+    signoff.add_argument("--only", help="checks or groups for signoff run, with commas between them")
+    signoff.add_argument("--config", default="signoff/rect900.toml",
+                         help="the project's configuration, without STEM (default signoff/rect900.toml)")
     signoff.set_defaults(run=run_signoff)
 
     for name in LATER:

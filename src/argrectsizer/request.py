@@ -14,6 +14,10 @@ STAGES_MAX = 32
 # Each diode blocks about twice the amplitude in its off half-cycle, which must stay within the 1.8 V rating
 AMPLITUDE_MAX = 0.9
 
+# rows pce, width and height of the reference request
+PCE_PCT = 20.0
+SIDE_UM = 150.0
+
 NUMBER = re.compile(r"\s*([+-]?(?:\d+\.?\d*|\.\d+)(?:[eE][+-]?\d+)?)([a-zA-Z]*)\s*")
 
 
@@ -78,16 +82,20 @@ class Request:
     amplitude: float = 0.65
     variant: str = "gate-bulk"
     stages: object = "auto"
+    pce: float = PCE_PCT
+    side: float = SIDE_UM
 
     def __post_init__(self):
-        # parse and bound each number
+        # parse and bound each number; pce is the least efficiency in %, side the most width and height in um
         checks = (("load", lambda value: value > 0, "must be above 0 ohm"),
                   ("vout", lambda value: 0 < value <= 1.8, "must be above 0 V and at most 1.8 V"),
                   ("freq", lambda value: value > 0, "must be above 0 Hz"),
                   ("cload", lambda value: value >= 0, "must be at least 0 F"),
                   ("amplitude", lambda value: 0 < value <= AMPLITUDE_MAX,
                    f"must be above 0 V and at most {AMPLITUDE_MAX} V peak, as each diode blocks about twice "
-                   f"the amplitude and is rated for 1.8 V"))
+                   f"the amplitude and is rated for 1.8 V"),
+                  ("pce", lambda value: 0 < value <= 100, "must be an efficiency above 0 % and at most 100 %"),
+                  ("side", lambda value: value > 0, "must be a length above 0 um"))
         for name, within, limit in checks:
             value = parse_value(getattr(self, name), name)
             if not within(value):
@@ -119,4 +127,4 @@ class Request:
     def to_dict(self):
         return {"load": format_value(self.load), "vout": format_value(self.vout), "freq": format_value(self.freq),
                 "cload": format_value(self.cload), "amplitude": format_value(self.amplitude), "variant": self.variant,
-                "stages": self.stages}
+                "stages": self.stages, "pce": format_value(self.pce), "side": format_value(self.side)}

@@ -32,14 +32,14 @@ Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means
 | `make reduced` | Magic's R+C netlist of each cell (`build/extracted/{cell}.spice`, from `signoff extract`) and the reduced netlist that the benches simulate (`build/reduced/{cell}.spice`) |
 | `make compare` | a 1 us transient from zero on Magic's and the reduced netlist, which fails if VOUT differs by more than 3 mV (`CELL=rect900_gb POINTS="tt:27"` by default) |
 | `make benches` | the sign-off decks of the steady, tran and sense benches (`build/benches/steady.sp`, `tran.sp` and `sense.sp`) from `designs/rect900_gb.json` and, for sense, its twin `designs/rect900_trad.json`, with their junction lines on the body terminals of `build/reduced/rect900_gb.spice` |
-| `argrectsizer size --load 400k --vout 1.2 --freq 900e6 --variant gate-bulk --stages auto -o FILE.json` | sizes a request in two steps. The first cut comes from equations (2) and (3) of Bulk Biased RF Energy Harvesting Dedicated to 900MHz/2.4GHz ISM Bands with thresholds from the kit's operating points at every corner point of row vout, so that the worst point sets the stage count. An Optuna study then draws, extracts and reduces each trial and runs the steady bench with the well junctions at fs and ss (-40 C for VOUT, 27 C for PCE), and the winner is checked at all fifteen points before the design file is written. `--trials N` (default 120, 0 writes the first cut alone), `--seed`, `--batch`, `--guard` (VOUT above the target, default 20m), `--study FOLDER` (default `build/study/NAME`), `--cload`, `--amplitude`, `--stages N`, `--side`, `--limits`, and the variants `traditional`, `gate-bulk` and `dc-bulk`. The pages `doc/size.rst` and `doc/sizing.rst` give the method and the figures |
+| `argrectsizer size --load 400k --vout 1.2 --freq 900e6 --variant gate-bulk --stages auto -o FILE.json` | sizes a request in two steps. The first cut comes from equations (2) and (3) of Bulk Biased RF Energy Harvesting Dedicated to 900MHz/2.4GHz ISM Bands with thresholds from the kit's operating points at every corner point of row vout, so that the worst point sets the stage count. An Optuna study then draws, extracts and reduces each trial and runs the steady bench with the well junctions at fs and ss (-40 C for VOUT, 27 C for PCE), and the winner is checked at all fifteen points before the design file is written. `--trials N` (default 120, 0 writes the first cut alone), `--seed`, `--batch`, `--guard` (VOUT above the target, default 20m), `--study FOLDER` (default `build/study/NAME`), `--cload`, `--amplitude`, `--stages N`, `--side` (the most width and height of the core, default 150 um, of which the cell fills a square 2 um smaller), `--pce` (the least PCE at 27 C, default 20 %), `--limits`, and the variants `traditional`, `gate-bulk` and `dc-bulk`. The pages `doc/size.rst` and `doc/sizing.rst` give the method and the figures |
 | `make reference` | rewrites `designs/rect900_gb.json` with `size` and its recorded arguments (about an hour on four cores), then `designs/rect900_trad.json`, the same size with the traditional body nets |
 | `make firstcut` | rewrites `designs/sizes/size_firstcut_gb.json`, the first cut of the reference request, with `size --trials 0` |
 | `make designs` | rewrites `designs/rect900_trad.json` from `designs/rect900_gb.json` with `designs/rect900.py`, and `designs/sizes/*.json` from `designs/sizes.py` |
 | `argrectsizer layout DESIGN -o FILE.gds` | one design's GDS, with its schematic (`FILE.spice`) and pin map (`FILE.pins.json`) beside it, and prints the width and height of its core; `--out FOLDER` writes `FOLDER/gds`, `FOLDER/netlist` and `FOLDER/pins` instead, as `make build` does |
 | `argrectsizer netlist DESIGN` | one design's schematic |
 | `argrectsizer bench DESIGN --corners tt,ss,ff,sf,fs --temps -40,27,85` | the steady bench of one design at every corner and temperature of the two comma lists (these are the defaults), at the amplitude, frequency, load and target of the design's request, with a table of VOUT, PCE and the well figures in `build/bench/NAME/steady.md` and `.csv`. It runs `build/reduced/NAME.spice` where `make reduced` made one (`--netlist` names another), and the design's schematic with the well junctions on its body nets otherwise; the table's title and each progress line say `extracted` or `schematic`. `--decks FOLDER` writes only the sign-off decks, and `--twin DESIGN` adds the sense deck of the design and its traditional twin. A temperature outside -40 to 125 C is refused before any run: the kit's device pages give no temperature range for its model cards, so the tool holds its runs to the industrial junction range, which covers every characterised corner of the kit's cell libraries (-40 to 100 C) |
-| `argrectsizer signoff` | `signoff run signoff/rect900.toml` from the project root |
+| `argrectsizer signoff STEM` | signs off a design of your own against its own request, where STEM is what `layout -o STEM.gds` wrote beside the design file `STEM.json`. It writes `STEM.limits.toml` from the request (the five corners with the target as vdd, rows vout, pce, t90, width and height) and `STEM.toml`, extracts and reduces the layout, writes the decks of the steady and tran benches, runs `signoff run STEM.toml` from STEM's folder and returns its exit code. `--only` passes checks to `signoff run`. Without STEM it runs `signoff run signoff/rect900.toml` from the project root |
 | `python -m argrectsizer.reduce EXTRACTED SCHEMATIC -o OUT` | reduces one Magic netlist against its schematic |
 | `python -m argrectsizer.compare --cell CELL --point tt:27 ss:-40` | the comparison at the given corners and temperatures, with `--views` to add the schematic and Magic's netlist on the default solver |
 
@@ -50,7 +50,10 @@ mkdir -p build
 argrectsizer size --load 400k --vout 1.2 --freq 900e6 --variant gate-bulk --stages auto -o build/r900.json
 argrectsizer layout build/r900.json -o build/r900.gds
 argrectsizer bench build/r900.json --corners tt,ss,ff,sf,fs --temps -40,27,85
+argrectsizer signoff build/r900
 ```
+
+The last command judges the design against its own request, so a retarget to another load, target, amplitude or band is never judged against rect900's limits. Its limits file holds rows vout and pce at the request's target and `--pce`, row t90 and rows width and height at the request's `--side`. Row margin needs a traditional twin of equal size and the stretch rows need the 2.4 GHz benches, so both are left out, printed and named in the configuration's comments. The post scripts of the configuration call the Python that runs the tool, with the installed package, so the files work from any folder. The page `doc/retarget.rst` gives a whole run of a request of another band.
 
 `size` and `layout -o` write into a folder that exists and refuse a missing one, so the example makes `build` first. The study of `size` takes about an hour on four cores. Add `--trials 0` to stop at the first cut, which takes about a minute.
 
