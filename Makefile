@@ -33,12 +33,12 @@ build/reduced/%.spice: build/gds/%.gds src/argrectsizer/reduce.py
 
 # the sign-off decks of the benches, written from the reference design; their junction nodes are held to
 # the reduced netlist that the benches simulate
-benches: build/benches/steady.sp build/benches/tran.sp build/benches/sense.sp
+DECKS := $(addprefix build/benches/,steady.sp tran.sp sense.sp steady24.sp)
+benches: $(DECKS)
 
-build/benches/steady.sp build/benches/tran.sp build/benches/sense.sp &: designs/rect900_gb.json \
-		designs/rect900_trad.json build/reduced/rect900_gb.spice $(SOURCES)
+$(DECKS) &: designs/rect900_gb.json designs/rect900_trad.json build/reduced/rect900_gb.spice $(SOURCES)
 	PYTHONPATH=src $(PYTHON) -m argrectsizer bench $< --decks build/benches --netlist build/reduced/rect900_gb.spice \
-		--twin designs/rect900_trad.json
+		--twin designs/rect900_trad.json --band 2.4e9
 
 # VOUT of the reduced netlist against Magic's after 1 us from zero, within 3 mV
 CELL ?= rect900_gb

@@ -223,3 +223,59 @@ def test_tran_on_a_small_cell(tmp_path):
     time, vout = startup.read_wave(tmp_path / "run" / startup.WAVE_FILE)
     assert time[0] < 1 / 900e6 / 20 and abs(vout[0]) < 1e-3
     assert vout[-1] >= 0.9 * row.vfinal > vout[-2]
+
+
+# windows in any band
+
+
+@pytest.mark.parametrize("freq, periods", [(900e6, 270), (2.4e9, 720), (2.45e9, 735), (866e6, 260), (450e6, 135)])
+def test_a_window_covers_the_same_time_in_every_band(freq, periods):
+    assert bench.window_periods(freq) == periods
+    # the bound of held windows covers 30 us in every band, to a period
+    assert bench.MAX_WINDOWS * periods / freq == pytest.approx(bench.MAX_WINDOWS * 270 / 900e6, abs=1 / freq * 100)
+
+
+@pytest.mark.parametrize("freq", [0, -2.4e9, float("inf"), float("nan"), "2.4g", True])
+def test_a_window_of_no_band_is_refused(freq):
+    with pytest.raises(BenchError, match="freq"):
+        bench.window_periods(freq)
+
+
+def band(built, freq):
+    moved = design.from_dict(design.to_dict(built))
+    moved.request = dict(moved.request, freq=freq)
+    return moved
+
+
+def test_the_steady_deck_at_2_4_ghz_carries_the_band_and_its_step():
+    deck = bench.steady(band(design.load(REFERENCE), "2.4g"))
+    lines = [line.strip() for line in deck.splitlines()]
+    assert "vrf rf 0 sin(0 0.65 2.4e+09)" in lines and "let freq = 2.4e+09" in lines
+    assert f"let step = {1 / 2.4e9 / 20:.9g}" in lines and "let window = 720*period" in lines
+    assert "let limit = 103*window" in lines
+    # the deck at 900 MHz keeps its window of 270 periods
+    assert "let window = 270*period" in bench.steady(design.load(REFERENCE))
+
+
+def test_a_run_from_zero_at_2_4_ghz_counts_its_windows_in_that_band():
+    moved = band(design.load(REFERENCE), "2.4g")
+    deck = bench.from_zero(moved, 200 * 720, least=100 * 720)
+    assert "let limit = 200*window" in deck and "let least = 100" in deck and "let window = 720*period" in deck
+    # one period past a whole window, and a bound just past the run, are refused
+    with pytest.raises(BenchError, match="720-period windows"):
+        bench.from_zero(moved, 200 * 720 + 1)
+    with pytest.raises(BenchError, match="longer than the run"):
+        bench.from_zero(moved, 100 * 720, least=101 * 720)
+
+
+def test_held_run_at_2_4_ghz_settles_on_a_small_cell(tmp_path):
+    # the two stages of the held run at 2.4 GHz, with its windows of 720 periods, reach a figure
+    small = band(design.load(SMALL), "2.4g")
+    netlist = tmp_path / "cell.spice"
+    netlist.write_text(schematic.render(small))
+    print("running steady on size_gb_n2_w10 at 2.4 GHz, tt 27 C", flush=True)
+    row = bench.run_steady(small, netlist, corners.corner("tt", 27), tmp_path / "run")
+    windows = (tmp_path / "run" / "run.log").read_text().count("held window")
+    print(f"VOUT {row.vout:.4f} V, PCE {row.pce:.2f} % after {windows} held windows")
+    assert abs(row.drift_mv) <= bench.DRIFT_MV and 0.3 < row.vout < 4 * 0.65 and windows < bench.MAX_WINDOWS
+    assert row.pin_fft_uw == pytest.approx(row.pin_uw, rel=0.02)

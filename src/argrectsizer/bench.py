@@ -12,8 +12,10 @@ from .netlist import ENVIRONMENT, design_digest
 from .request import Request, format_value
 from .simulation import options, step
 
-# held secant of steady, in windows of RF periods
+# held secant of steady, in windows of RF periods: 270 periods at 900 MHz, and as many more in a higher band as
+# its periods are shorter, because the chain charges in about the same time in every band
 WINDOW_PERIODS = 270
+WINDOW_BAND_HZ = 900e6
 MAX_WINDOWS = 100
 LOAD_WINDOWS = 3
 HOLD_OHM = 1e3
@@ -49,6 +51,14 @@ def _number(value):
     return f"{value:.9g}"
 
 
+def window_periods(freq):
+    """RF periods in a window of the held runs: 270 at 900 MHz, in proportion to the band, so that a window and
+    a bound of windows cover the same charging of the chain in every band."""
+    if isinstance(freq, bool) or not isinstance(freq, (int, float)) or not freq > 0 or freq == float("inf"):
+        raise BenchError(f"freq: {freq!r} is not a frequency above 0 Hz")
+    return max(1, round(WINDOW_PERIODS * freq / WINDOW_BAND_HZ))
+
+
 def _common(design, header, source, netlist=None):
     request = Request.from_dict(design.request)
     try:
@@ -60,7 +70,7 @@ def _common(design, header, source, netlist=None):
             "freq": _number(request.freq),
             "load": _number(request.load), "load_text": format_value(request.load) + "Ohm",
             "cload": _number(request.cload), "cload_text": format_value(request.cload) + "F",
-            "options": options(), "step": _number(step(request.freq)), "window_periods": WINDOW_PERIODS,
+            "options": options(), "step": _number(step(request.freq)), "window_periods": window_periods(request.freq),
             "wells": junctions}
 
 
@@ -174,23 +184,22 @@ def check_sense_junctions(deck, gate_bulk, netlist):
         raise BenchError(str(error)) from None
 
 
-def _windows(name, periods, least):
-    if isinstance(periods, bool) or not isinstance(periods, int) or periods < least * WINDOW_PERIODS \
-            or periods % WINDOW_PERIODS:
-        raise BenchError(f"{name}: {periods!r} is not a whole number of {WINDOW_PERIODS}-period windows, "
-                         f"at least {least}")
-    return periods // WINDOW_PERIODS
+def _windows(name, periods, least, window):
+    if isinstance(periods, bool) or not isinstance(periods, int) or periods < least * window or periods % window:
+        raise BenchError(f"{name}: {periods!r} is not a whole number of {window}-period windows, at least {least}")
+    return periods // window
 
 
-def from_zero(design, periods, header=None, source=None, least=2 * WINDOW_PERIODS, settle_mv=ZERO_SETTLE_MV,
-              netlist=None):
+def from_zero(design, periods, header=None, source=None, least=None, settle_mv=ZERO_SETTLE_MV, netlist=None):
     """A run from every node at 0 V with the real load, window by window until VOUT settles.
 
     The run stops once two successive window averages of VOUT agree within settle_mv, after at least least
-    periods, and prints no vout if that has not happened within periods. Its last window is written as steady
-    writes it."""
-    max_windows = _windows("periods", periods, 2)
-    min_windows = _windows("least", least, 2)
+    periods (two windows by default), and prints no vout if that has not happened within periods. Both are whole
+    windows of the design's band. Its last window is written as steady writes it."""
+    window = window_periods(Request.from_dict(design.request).freq)
+    least = 2 * window if least is None else least
+    max_windows = _windows("periods", periods, 2, window)
+    min_windows = _windows("least", least, 2, window)
     if min_windows > max_windows:
         raise BenchError(f"least: {least} periods is longer than the run of {periods}")
     return ENVIRONMENT.get_template("zero.sp.j2").render(

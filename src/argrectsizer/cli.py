@@ -146,6 +146,20 @@ def temperatures(text):
     return list(dict.fromkeys(values))
 
 
+def band_design(design, text):
+    """The design with its request's band moved to text, and the suffix of its benches (24 for 2.4 GHz)."""
+    import copy
+
+    from .request import format_value, parse_value
+
+    freq = parse_value(text, "--band")
+    if not freq > 0:
+        raise Refusal(f"--band: {text!r} must be a frequency above 0 Hz")
+    moved = copy.deepcopy(design)
+    moved.request = dict(moved.request, freq=format_value(freq))
+    return moved, f"{freq / 1e9:g}".replace(".", "")
+
+
 def run_bench(arguments):
     from . import bench, corners, wells
 
@@ -192,6 +206,13 @@ def run_bench(arguments):
             except BenchError as error:
                 print(f"argrectsizer: warning: {error}, so the sense deck runs nothing and row margin fails",
                       file=sys.stderr)
+
+        # the steady deck again in each other band, with the band as its only change
+        for text in arguments.band or ():
+            moved, suffix = band_design(design, text)
+            decks[f"steady{suffix}"] = bench.steady(moved, source=f"{arguments.design} at {text} Hz",
+                                                    netlist=wells_netlist)
+            bench.check_junctions(decks[f"steady{suffix}"], moved, netlist_path)
         folder = Path(arguments.decks)
         folder.mkdir(parents=True, exist_ok=True)
         for name, deck in decks.items():
@@ -363,6 +384,9 @@ def parser():
     steady = commands.add_parser("bench", help="run the steady bench of a design, or write its sign-off deck")
     steady.add_argument("design", metavar="DESIGN")
     steady.add_argument("--decks", metavar="FOLDER", help="only write the sign-off decks (steady, tran) into FOLDER")
+    steady.add_argument("--band", action="append", metavar="FREQ",
+                        help="with --decks, also write the steady deck at FREQ as steadyNN.sp, NN its GHz without "
+                             "the point (2.4e9 gives steady24.sp); may be given more than once")
     steady.add_argument("--twin", metavar="DESIGN",
                         help="with --decks, also write the sense deck of DESIGN's traditional twin of equal size")
     steady.add_argument("--netlist", help="netlist of the cell, which the deck's junction nodes are held to "
