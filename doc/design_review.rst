@@ -378,10 +378,16 @@ by ``python3 doc/studies/second-review/run.py`` (folders in
    retargeted design would be judged against the wrong target. The case
    holds.
 
-   Resolution: not built yet (listed as
-   ``rect900-gb:review:design_limits``). ``size`` will write a limits file
-   for each new design from its request, and sign-off of a design without
-   one will stop with an error.
+   Resolution: built. ``argrectsizer signoff STEM`` writes
+   ``STEM.limits.toml`` from the request of the design file ``STEM.json``
+   (the five corners with the request's target as their vdd, rows vout,
+   pce, t90, width and height at the request's target, ``--pce`` and
+   ``--side``) and ``STEM.toml`` beside it, and runs ``signoff run`` on
+   them, so a retargeted design is judged against its own target. A test
+   writes the limits of the reference request and compares each row with
+   the same row of the locked file. A STEM without its design file, GDS or
+   schematic stops in one line. The page *Sign-off of a design of your own*
+   gives a whole run.
 
 Review of the changed plan
 --------------------------

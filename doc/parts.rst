@@ -43,7 +43,10 @@ Limits of a retargeted design
 
 A design retargeted with ``size`` (for example ``--vout 1.8``) cannot be
 judged against the limits of ``rect900``, whose corner vdd of 1.2 V is the
-benches' target. ``size`` therefore writes ``signoff/<name>.limits.toml``
-from the request, with the rows of the ``rect900`` specification at the new
-target, load and band, and ``signoff`` of a design without its own limits
-file stops with an error. The locked file stays that of ``rect900``.
+benches' target. ``argrectsizer signoff STEM`` therefore writes
+``STEM.limits.toml`` from the design's request, with rows vout, pce, t90,
+width and height at the new target, ``--pce`` and ``--side``, and
+``STEM.toml`` beside it, and a STEM without its design file stops with an
+error. Rows margin and the stretch rows need a traditional twin and the
+2.4 GHz benches, so a design of your own leaves them out and its
+configuration names them. The locked file stays that of ``rect900``.

@@ -43,9 +43,14 @@ on the page *Sizing study*. ``--trials 0`` stops ``size`` after the cut.
      - the file's stem
      - cell name
    * - ``--side``
-     - ``148``
-     - side of the square that the cell fills in um, 2 um inside the
-       150 um of rows width and height
+     - ``150``
+     - the most width and height of the core in um, rows width and height
+       of the design's own limits; the cell fills a square 2 um smaller
+       (148 um by default)
+   * - ``--pce``
+     - ``20``
+     - the least power conversion efficiency in % at 27 C, row pce of the
+       design's own limits
    * - ``--limits``
      - the packaged copy of ``signoff/rect900.limits.toml``
      - limits file whose corners and row vout temperatures set the cut

@@ -14,9 +14,10 @@ from argrectsizer.request import Request  # noqa: E402
 
 BUILD = ROOT / "build" / "studies" / "steady-checks"
 POINTS = ("tt:27", "fs:-40", "fs:27", "ff:85")
-# from zero: at least 60 us, then until two windows agree within 0.2 mV, at most 120 us
-LEAST_PERIODS = 200 * bench.WINDOW_PERIODS
-MOST_PERIODS = 400 * bench.WINDOW_PERIODS
+# from zero: at least 200 windows (60 us), then until two windows agree within 0.2 mV, at most 400 windows
+# (120 us); a window is bench.window_periods of the design's band, so the counts cover the same time in any band
+LEAST_WINDOWS = 200
+MOST_WINDOWS = 400
 VOUT_LIMIT_MV = 2.0
 PCE_LIMIT = 0.1
 STEP_LIMIT = 0.005
@@ -32,10 +33,14 @@ def main():
     parser.add_argument("--step-point", default=None, help="also run T/20 against T/40 at CORNER:TEMP")
     parser.add_argument("--workers", type=int, default=ngspice.default_workers())
     parser.add_argument("--label", default="comparison", help="name of the table written in the run folder")
+    parser.add_argument("--band", default=None, help="move the request's band to FREQ, nothing else changed")
     options = parser.parse_args()
     built = design.load(ROOT / options.design)
     netlist = Path(options.netlist or ROOT / "build" / "reduced" / f"{built.name}.spice").resolve()
     out = BUILD / built.name
+    if options.band:
+        built.request = dict(built.request, freq=options.band)
+        out = BUILD / f"{built.name}_{options.band}"
 
     # every held run and every run from zero, four at once
     jobs = []
@@ -108,7 +113,8 @@ def held(built, netlist, corner, out):
 
 def zero(built, netlist, corner, out):
     header = corners.header(corner, "from zero") + f'.include "{netlist}"\n'
-    deck = bench.from_zero(built, MOST_PERIODS, header, least=LEAST_PERIODS, netlist=netlist)
+    window = bench.window_periods(Request.from_dict(built.request).freq)
+    deck = bench.from_zero(built, MOST_WINDOWS * window, header, least=LEAST_WINDOWS * window, netlist=netlist)
     return run_deck(deck, out / f"zero_{corner.name}_{corner.temp:g}", built, netlist)
 
 
