@@ -434,6 +434,58 @@ file alone. The study itself runs outside CI: the recorded study of 120
 trials took 3.18 CPU hours and 51.6 minutes on four workers, against the
 5 to 6 core-hours that the plan had priced.
 
+Start-up, sense and steady24 benches
+------------------------------------
+
+Commit 4c6316b added the benches tran, sense and steady24 to the sign-off
+and the fault ``bulk_to_source``. ``.ci/run`` on a clean clone under
+``taskset -c 0,1`` with an empty HOME took 2200 s (36.7 minutes) and ended
+with ``SIGNOFF OPEN`` and exit 0, while a study of ``size`` ran with two
+workers on two other cores of the eight-core machine.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Item
+     - Time
+   * - ``make test`` (1643 cases)
+     - 563 s
+   * - build, own checks, reduction, benches and comparison
+     - 173 s
+   * - ``signoff run``: drc, lvs and pex of twenty-two cells
+     - 34 s, 154 s and 154 s
+   * - ``signoff run``: spec
+     - 988 s
+   * - ``signoff run``: faults
+     - 471 s
+
+The spec item ran 41 runs on two threads. From the time between each deck
+and the end of its log in ``build/signoff/rect900/spec``, one run of
+``steady`` took 22 to 56 s (the longest two shared the threads with
+lvs and pex), ``steady24`` 58 to 81 s (70 s on average, 2.5 times a
+``steady`` run, for 2.67 times the steps of a window and the same count of
+windows), ``tran`` 34 to 39 s and ``sense`` 105 s. ``steady24`` alone took
+about 520 s of the item's wall time. The faults item ran ``cap_tenth``
+(fifteen points) beside ``bulk_to_source`` (one sense run).
+
+``tran24`` and ``sense24`` are not built. Priced as ``tran`` and ``sense``
+with 2.67 times the steps, they would add about 5 x 90 s / 2 = 230 s and
+280 s, and the run would end after about 2,710 s (45.2 minutes), just past
+the 45 minutes that each issue keeps. Their levers, which change run
+lengths and never corners or rows:
+
+* ``tran24`` spends most of each run on its held secant (24 to 28 windows
+  of the 35 to 39 s of ``tran``). Its final value at the five corners at
+  27 C is a figure that ``steady24`` measures at the same points, so its
+  first held voltage can start near that value and its secant needs a few
+  windows instead of about 25.
+* ``sense24`` bisects both twins from the bracket of 300 to 900 mV, ten
+  halvings to 1 mV after its two ends. VOUT at 2.4 GHz lies within 6 mV of
+  its 900 MHz figure at every point of ``steady24``, so a bracket of 64 mV
+  around each twin's 900 MHz amplitude would hold the crossing and need
+  six halvings, four fewer runs of each twin.
+* ``make test`` takes 563 s, a quarter of the whole run, on one thread.
+
 Plan for the remaining benches
 ------------------------------
 

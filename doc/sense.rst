@@ -70,6 +70,14 @@ reduced netlists with the well junctions of ``rect900_gb``, in 115 s.
      - 11
 
 The margin is 154.0 mV against the 30 mV of the row, so row margin is met.
+The whole sign-off gave the same figures: the clean-clone ``.ci/run`` of
+commit 4c6316b under ``taskset -c 0,1`` printed ``154 mV (at least 30) at
+tt`` for row margin, from ``vin_gb_mv`` 560.5, ``vin_trad_mv`` 714.5 and
+``margin_mv`` 154 in ``build/signoff/rect900/spec/sense/tt/post.log``, in
+104.7 s from the deck to the end of the log. Its faults item reran the
+bench under ``bulk_to_source`` and read ``vin_gb_mv`` 572.5,
+``vin_trad_mv`` 714.5 and ``margin_mv`` 142, the figures of the patched
+copy below.
 The search took 63 windows. A run of the same deck from ``bench.run_sense``
 gave the same brackets, and the currents at their ends were 2.970 and
 3.045 uA for ``rect900_gb``, 2.998 and 3.067 uA for ``rect900_trad``.

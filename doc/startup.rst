@@ -144,6 +144,47 @@ corner on the reduced netlist of ``rect900_gb``, one corner at a time.
      - 0.0281
      - 43.5
 
+The same figures came from the whole sign-off: the clean-clone ``.ci/run`` of
+commit 4c6316b under ``taskset -c 0,1`` ran ``signoff run
+signoff/rect900.toml``, whose spec item printed ``3.87139 us (at most 50) at
+fs; 5 values from 2.7436 to 3.8714``. Each point's run time is the time
+from its deck to the end of its log in
+``build/signoff/rect900/spec/tran/CORNER``, with two runs at once.
+
+.. list-table:: Row t90 of ``rect900_gb``, ``signoff run`` of commit 4c6316b at 27 C
+   :header-rows: 1
+
+   * - Corner
+     - vfinal (V)
+     - t90 (us)
+     - Held windows
+     - Run (s)
+   * - tt
+     - 1.87158
+     - 3.22918
+     - 26
+     - 34.3
+   * - ss
+     - 1.65866
+     - 3.46806
+     - 24
+     - 38.9
+   * - ff
+     - 2.08251
+     - 3.04584
+     - 28
+     - 35.4
+   * - sf
+     - 2.14173
+     - 2.74361
+     - 25
+     - 34.5
+   * - fs
+     - 1.60864
+     - 3.87139
+     - 25
+     - 38.5
+
 Row t90 is met at every corner, by more than 46 us. Each ``vfinal`` lies
 within 0.2 mV of the VOUT that the steady bench prints at the same point
 (page *Sizing study*). During start-up every p-well swings above the still

@@ -66,6 +66,38 @@ def test_held_run_at_its_need_prints_vout(held, tmp_path, monkeypatch):
     assert row.vout == pytest.approx(held[0].vout, abs=1e-6)
 
 
+def at_band(freq):
+    moved = synthetic()
+    return replace(moved, request=dict(moved.request, freq=freq))
+
+
+@pytest.fixture(scope="module")
+def held24(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("held24")
+    print("running steady on the Thevenin cell at 2.4 GHz", flush=True)
+    row = bench.run_steady(at_band("2.4g"), THEVENIN, corners.corner("tt", 27), folder)
+    return row, folder
+
+
+def test_held_run_at_2_4_ghz_takes_the_windows_of_900_mhz(held, held24):
+    # the inner node settles in us, and a window of 720 periods at 2.4 GHz lasts as long as one of 270 at 900 MHz,
+    # so the held run needs the same count of windows in both bands and finds the same VOUT
+    assert "let window = 720*period" in (held24[1] / "deck.sp").read_text()
+    assert abs(windows(held24[1]) - windows(held[1])) <= 1
+    assert held24[0].vout == pytest.approx(VOUT, abs=2e-3)
+
+
+def test_held_run_at_2_4_ghz_one_window_short_of_its_need_prints_no_vout(held24, tmp_path, monkeypatch):
+    needed = windows(held24[1])
+    monkeypatch.setattr(bench, "MAX_WINDOWS", needed - 1)
+    print(f"running steady on the Thevenin cell at 2.4 GHz with {needed - 1} windows", flush=True)
+    with pytest.raises(BenchError, match="no vout printed"):
+        bench.run_steady(at_band("2.4g"), THEVENIN, corners.corner("tt", 27), tmp_path / "short")
+    monkeypatch.setattr(bench, "MAX_WINDOWS", needed)
+    row = bench.run_steady(at_band("2.4g"), THEVENIN, corners.corner("tt", 27), tmp_path / "exact")
+    assert row.vout == pytest.approx(held24[0].vout, abs=1e-6)
+
+
 def test_held_voltage_beyond_reach_steps_down(tmp_path):
     # held at 1.2 V the cell delivers a falling nA, which never settles by either rule
     print("running steady on a cell that can't reach 1.2 V", flush=True)

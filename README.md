@@ -31,14 +31,14 @@ Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means
 | `make check-layout` | the guard-ring check, the plate check and the gate contact check on every built layout |
 | `make reduced` | Magic's R+C netlist of each cell (`build/extracted/{cell}.spice`, from `signoff extract`) and the reduced netlist that the benches simulate (`build/reduced/{cell}.spice`) |
 | `make compare` | a 1 us transient from zero on Magic's and the reduced netlist, which fails if VOUT differs by more than 3 mV (`CELL=rect900_gb POINTS="tt:27"` by default) |
-| `make benches` | the sign-off decks of the steady, tran and sense benches (`build/benches/steady.sp`, `tran.sp` and `sense.sp`) from `designs/rect900_gb.json` and, for sense, its twin `designs/rect900_trad.json`, with their junction lines on the body terminals of `build/reduced/rect900_gb.spice` |
+| `make benches` | the sign-off decks of the steady, tran and sense benches (`build/benches/steady.sp`, `tran.sp` and `sense.sp`) from `designs/rect900_gb.json` and, for sense, its twin `designs/rect900_trad.json`, and `steady24.sp`, the steady deck with the request's band moved to 2.4 GHz for the stretch rows vout_24 and pce_24, with their junction lines on the body terminals of `build/reduced/rect900_gb.spice` |
 | `argrectsizer size --load 400k --vout 1.2 --freq 900e6 --variant gate-bulk --stages auto -o FILE.json` | sizes a request in two steps. The first cut comes from equations (2) and (3) of Bulk Biased RF Energy Harvesting Dedicated to 900MHz/2.4GHz ISM Bands with thresholds from the kit's operating points at every corner point of row vout, so that the worst point sets the stage count. An Optuna study then draws, extracts and reduces each trial and runs the steady bench with the well junctions at fs and ss (-40 C for VOUT, 27 C for PCE), and the winner is checked at all fifteen points before the design file is written. `--trials N` (default 120, 0 writes the first cut alone), `--seed`, `--batch`, `--guard` (VOUT above the target, default 20m), `--study FOLDER` (default `build/study/NAME`), `--cload`, `--amplitude`, `--stages N`, `--side` (the most width and height of the core, default 150 um, of which the cell fills a square 2 um smaller), `--pce` (the least PCE at 27 C, default 20 %), `--limits`, and the variants `traditional`, `gate-bulk` and `dc-bulk`. The pages `doc/size.rst` and `doc/sizing.rst` give the method and the figures |
 | `make reference` | rewrites `designs/rect900_gb.json` with `size` and its recorded arguments (about an hour on four cores), then `designs/rect900_trad.json`, the same size with the traditional body nets |
 | `make firstcut` | rewrites `designs/sizes/size_firstcut_gb.json`, the first cut of the reference request, with `size --trials 0` |
 | `make designs` | rewrites `designs/rect900_trad.json` from `designs/rect900_gb.json` with `designs/rect900.py`, and `designs/sizes/*.json` from `designs/sizes.py` |
 | `argrectsizer layout DESIGN -o FILE.gds` | one design's GDS, with its schematic (`FILE.spice`) and pin map (`FILE.pins.json`) beside it, and prints the width and height of its core; `--out FOLDER` writes `FOLDER/gds`, `FOLDER/netlist` and `FOLDER/pins` instead, as `make build` does |
 | `argrectsizer netlist DESIGN` | one design's schematic |
-| `argrectsizer bench DESIGN --corners tt,ss,ff,sf,fs --temps -40,27,85` | the steady bench of one design at every corner and temperature of the two comma lists (these are the defaults), at the amplitude, frequency, load and target of the design's request, with a table of VOUT, PCE and the well figures in `build/bench/NAME/steady.md` and `.csv`. It runs `build/reduced/NAME.spice` where `make reduced` made one (`--netlist` names another), and the design's schematic with the well junctions on its body nets otherwise; the table's title and each progress line say `extracted` or `schematic`. `--decks FOLDER` writes only the sign-off decks, and `--twin DESIGN` adds the sense deck of the design and its traditional twin. A temperature outside -40 to 125 C is refused before any run: the kit's device pages give no temperature range for its model cards, so the tool holds its runs to the industrial junction range, which covers every characterised corner of the kit's cell libraries (-40 to 100 C) |
+| `argrectsizer bench DESIGN --corners tt,ss,ff,sf,fs --temps -40,27,85` | the steady bench of one design at every corner and temperature of the two comma lists (these are the defaults), at the amplitude, frequency, load and target of the design's request, with a table of VOUT, PCE and the well figures in `build/bench/NAME/steady.md` and `.csv`. It runs `build/reduced/NAME.spice` where `make reduced` made one (`--netlist` names another), and the design's schematic with the well junctions on its body nets otherwise; the table's title and each progress line say `extracted` or `schematic`. `--decks FOLDER` writes only the sign-off decks, `--twin DESIGN` adds the sense deck of the design and its traditional twin, and `--band FREQ` adds the steady deck with the request's band moved to FREQ as `steadyNN.sp` (NN the GHz without the point, `steady24.sp` for 2.4e9). A temperature outside -40 to 125 C is refused before any run: the kit's device pages give no temperature range for its model cards, so the tool holds its runs to the industrial junction range, which covers every characterised corner of the kit's cell libraries (-40 to 100 C) |
 | `argrectsizer signoff STEM` | signs off a design of your own against its own request, where STEM is what `layout -o STEM.gds` wrote beside the design file `STEM.json`. It writes `STEM.limits.toml` from the request (the five corners with the target as vdd, rows vout, pce, t90, width and height) and `STEM.toml`, extracts and reduces the layout, writes the decks of the steady and tran benches, runs `signoff run STEM.toml` from STEM's folder and returns its exit code. `--only` passes checks to `signoff run`. Without STEM it runs `signoff run signoff/rect900.toml` from the project root |
 | `python -m argrectsizer.reduce EXTRACTED SCHEMATIC -o OUT` | reduces one Magic netlist against its schematic |
 | `python -m argrectsizer.compare --cell CELL --point tt:27 ss:-40` | the comparison at the given corners and temperatures, with `--views` to add the schematic and Magic's netlist on the default solver |
@@ -88,7 +88,7 @@ In `rect900_gb` the n-well strips between the p-wells form the deep n-well tap, 
 
 The benches simulate the reduced netlist, which `signoff run` finds through `extracted` in `signoff/rect900.toml`, matches against the schematic in `lvs` and checks for Magic's wiring capacitance in `pex`. It keeps every capacitor and device of Magic's netlist and reduces each net's resistors exactly at DC onto the port, the node that carries the net's name and one node for each terminal of each drawn device. Inner nets keep their schematic names (`a1`, `v1`), so a bench can probe them. The schematic writes every transistor as the extraction does, as the width of one finger with `m` equal to the finger count and one finger's areas and perimeters. The page `doc/reduced.rst` gives the method and its comparison with Magic's netlist.
 
-Rows vout and pce come from the `steady` bench. It starts with every node at 0 V, holds VOUT at DC through 1 kOhm from a source, so that the 10 pF load still sets the RF ripple on VOUT, and moves the held voltage by secant steps on the logarithm of the held current until the cell delivers VOUT / 400 kOhm. A held voltage counts as settled when two windows agree or when two successive extrapolations of its geometric approach agree. The bench then loads VOUT with the real load from that state. Its `post` scripts compute the input power as the time average of v times i at RF over 270 whole periods, checked against the FFT fundamentals (`python3 -m argrectsizer.power`), and the well figures `pw_fwd_mv`, `pw_fwd_ua` and `pw_avg_ua` (`python3 -m argrectsizer.wells`). The page `doc/steady.rst` gives the method, its checks and the figures at the fifteen points.
+Rows vout and pce come from the `steady` bench. It starts with every node at 0 V, holds VOUT at DC through 1 kOhm from a source, so that the 10 pF load still sets the RF ripple on VOUT, and moves the held voltage by secant steps on the logarithm of the held current until the cell delivers VOUT / 400 kOhm. A held voltage counts as settled when two windows agree or when two successive extrapolations of its geometric approach agree. The bench then loads VOUT with the real load from that state. Its `post` scripts compute the input power as the time average of v times i at RF over 270 whole periods, checked against the FFT fundamentals (`python3 -m argrectsizer.power`), and the well figures `pw_fwd_mv`, `pw_fwd_ua` and `pw_avg_ua` (`python3 -m argrectsizer.wells`). The page `doc/steady.rst` gives the method, its checks and the figures at the fifteen points. A window is 270 RF periods at 900 MHz and as many more as the band is higher (720 at 2.4 GHz), so that a window and the bound of 100 held windows cover the same charging in every band; the stretch rows vout_24 and pce_24 come from `steady24`, the same deck at 2.4 GHz. Row vout_24 is met at all fifteen points (least 1.3181 V at fs -40 C) and row pce_24 is missed (9.24 % at fs 27 C) on the 900 MHz size, because the input power nearly doubles with the band (page `doc/band.rst`, with the clean-clone run of 4c6316b).
 
 Row margin comes from the `sense` bench. Both cells sit in one transient, each with VOUT held at 1.2 V through 1 kOhm from a source 3 mV lower, so that VOUT itself sits at 1.2 V where the cell delivers the load current. Each amplitude is measured once its held current settles, the bracket of 300 to 900 mV must hold a crossing, and the search bisects to 1 mV. Its `post` script (`python3 -m argrectsizer.sense`) takes the bisection again from the recorded currents, fails where the deck searched otherwise, and prints `vin_gb_mv`, `vin_trad_mv` (the middle of each final bracket), the bracket ends and `margin_mv`. `make benches` refuses twins that differ in anything but the variant and the body nets. The page `doc/sense.rst` gives the method, steady runs at both ends of the final bracket and a hand estimate by equation (2).
 
