@@ -20,7 +20,9 @@ and ngspice's KLU solver, and its lengths are all counts of RF periods:
    by a voltage source at the corner's ``vdd`` of 1.2 V through 1 kOhm. The
    10 pF load capacitor stays on VOUT, and the 400 kOhm load resistor is
    1e15 Ohm.
-2. The held current is averaged over windows of 270 periods. A held voltage
+2. The held current is averaged over windows of 270 periods at 900 MHz, and
+   as many more in a higher band as its periods are shorter (720 at
+   2.4 GHz, page *Steady bench in any band*). A held voltage
    is settled once three successive windows agree within 0.1 %, or once the
    last three windows approach a value geometrically, each change less than
    0.97 of the one before, and two successive extrapolations of that
