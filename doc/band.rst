@@ -300,3 +300,79 @@ through the diodes is a small part. PCE at 2.4 GHz therefore needs less
 capacitance on the pump nodes or less resistance in series with it:
 smaller M2 gates and p-wells, or more contacts to them, and a size of its
 own for the band.
+
+``size`` at 2.44 GHz
+--------------------
+
+Before the change, ``size`` on a gate-bulk request at 2.45 GHz with
+``--trials 8`` told all six trials that ran as failed, each because the
+held current did not settle within 100 windows. At commit f542e13 the
+request of the issue was run from ``/work/runs/size244``, a folder outside
+the checkout, with the package installed in its own venv, on two cores
+(``taskset -c 0,1``)::
+
+    argrectsizer size --load 600k --vout 1.0 --freq 2.44e9 --variant gate-bulk --stages auto --trials 8 --workers 2 -o r244.json
+
+The first cut took 4 stages at L = 0.5 um (W = 29.64 um in 6 fingers, Cc =
+Cs = 8.87 pF stacked). Of the 8 trials, 2 were rejected before any run
+because 6 and 7 stages with the least capacitors leave the 148 um square,
+and the other 6 ran to the end at their four points; none failed.
+
+.. list-table:: Trials of ``size`` at 2.44 GHz (target 1.0 V, guard 20 mV)
+   :header-rows: 1
+
+   * - Trial
+     - Stages
+     - Least VOUT at fs -40 C (V)
+     - Worst PCE at fs 27 C (%)
+     - Verdict
+   * - 0 (first cut)
+     - 4
+     - 1.1276
+     - 7.63
+     - feasible
+   * - 1
+     - 4
+     - 0.6036
+     - 5.66
+     - infeasible
+   * - 2
+     - 3
+     - 0.7106
+     - 5.04
+     - infeasible
+   * - 3
+     - 7
+     -
+     -
+     - rejected (footprint)
+   * - 4
+     - 6
+     -
+     -
+     - rejected (footprint)
+   * - 5
+     - 3
+     - 0.6145
+     - 5.86
+     - infeasible
+   * - 6
+     - 2
+     - 0.5937
+     - 6.24
+     - infeasible
+   * - 7
+     - 2
+     - 0.6872
+     - 3.41
+     - infeasible
+
+The first cut, the only feasible trial, passed DRC and LVS as a finalist
+and was written as ``r244.json``: least VOUT 1.1276 V at fs -40 C and PCE
+at 27 C of 12.26 % at tt, 8.82 % at ss, 16.55 % at ff, 18.54 % at sf and
+7.63 % at fs, with the largest junction current 0.18 uA at ff 85 C. The
+study took 0.50 CPU hours and 16.2 minutes on two workers, and the whole
+command 990 s. Eight trials are a probe of the band, not a study: the
+reference's study ran 120. At 2.44 GHz every trial that ran lost more than
+twice the PCE that the same request would at 900 MHz, as the section on
+the input power predicts for sizes with more pump-node capacitance.
