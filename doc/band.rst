@@ -373,6 +373,6 @@ at 27 C of 12.26 % at tt, 8.82 % at ss, 16.55 % at ff, 18.54 % at sf and
 7.63 % at fs, with the largest junction current 0.18 uA at ff 85 C. The
 study took 0.50 CPU hours and 16.2 minutes on two workers, and the whole
 command 990 s. Eight trials are a probe of the band, not a study: the
-reference's study ran 120. At 2.44 GHz every trial that ran lost more than
-twice the PCE that the same request would at 900 MHz, as the section on
-the input power predicts for sizes with more pump-node capacitance.
+reference's study ran 120. No trial reached 20 % PCE at fs 27 C, the row
+pce of the reference; the request of this run was not run at 900 MHz, so
+the loss to the band is not measured for it.
