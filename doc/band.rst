@@ -23,7 +23,16 @@ T/20, so a window at 2.4 GHz takes 14,400 steps against 5,400 at 900 MHz.
 The steady deck of ``rect900_gb`` at 900 MHz is byte for byte the deck of
 commit 7b4bb7d, before the change: both commits wrote the steady, tran and
 sense decks from the same reduced netlist, and ``cmp`` found them equal. So
-the 900 MHz figures of ``signoff run`` do not move with this change.
+the 900 MHz figures of ``signoff run`` do not move with this change. The
+clean-clone run of commit 4c6316b gave the same VOUT, PCE and input power
+at all fifteen points of ``steady``, to the printed digits (0.1 mV, 0.01
+points, 0.01 uW), as the table of the clean-clone run of commit 922338d on
+the page *Sizing study*. Magic's resistance extraction of the same layout
+gives one of two netlists from run to run (7448 or 7392 resistors, page
+*Sizing study*). The clean-clone run of commit 1bd7c36 had the other one
+and read 26.5287 % at tt 27 C against 26.5244 %, and 9.2492 % against
+9.2436 % for row pce_24 at fs 27 C; its VOUT at fs -40 C was the same
+within 0.2 uV in both bands.
 
 The tests hold the arithmetic at 900 MHz, 866 MHz, 2.4 GHz, 2.45 GHz and
 450 MHz, a band of zero, a negative, an infinite and a garbled band, and a

@@ -22,8 +22,15 @@ and KLU, and with every length a count of RF periods.
 2. The hold is released, the load resistor set to 400 kOhm, and a new
    transient starts with every node at 0 V (``uic`` and no initial
    condition on any net). It stops at the first time step at which VOUT
-   exceeds 90 % of ``vfinal``, and at the latest after the whole periods
-   that cover 50 us (45,000 periods at 900 MHz, 120,000 at 2.4 GHz).
+   exceeds 90 % of ``vfinal`` by 1 mV, and at the latest after the whole
+   periods that cover 50 us (45,000 periods at 900 MHz, 120,000 at
+   2.4 GHz). The 1 mV lies past the level because ngspice's ``echo`` and
+   ``set`` keep six digits: until commit 1bd7c36 the run stopped at the
+   level rounded to six digits, and the clean-clone run of that commit
+   stopped at tt at 1.6844310 V, below the 1.684431 V that the post script
+   takes from the six digits of ``vfinal``, so it found no crossing and
+   row t90 failed. That run's reduced netlist, with the mended deck, gave
+   3.23027 us at tt (``signoff sim``).
 3. VOUT of that run goes to ``tran.vout``, ``vfinal`` and the run's bound to
    ``tran.final``, and the bias and conduction current of every well
    junction to ``tran.wells``. The bench's ``post`` script

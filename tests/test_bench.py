@@ -193,7 +193,8 @@ def test_tran_deck_settings():
     # the held secant of steady first, then a run from zero with the real load that stops at 90 %
     assert "tran $&step $&limit 0 $&step uic" in lines and "tran $&step $&zero_limit 0 $&step uic" in lines
     assert "alter rhold = 1e15" in lines and "alter rload = 400000" in lines
-    assert "let level = 0.9*vfinal" in lines and "stop when v(vout) > $level" in lines
+    assert "let level = 0.9*vfinal" in lines and "let stop_level = level + 0.001" in lines
+    assert "stop when v(vout) > $stop_level" in lines
     # 45000 periods of 900 MHz cover row t90's 50 us, and no initial condition sets an inner net
     assert "let zero_limit = 45000*period" in lines and ".ic" not in deck
     assert "print vfinal" in lines and "wrdata tran.vout v(vout)" in lines
@@ -218,11 +219,33 @@ def test_tran_on_a_small_cell(tmp_path):
     assert 0 < row.t90_us < 50 and 0.3 < row.vfinal < 4 * 0.65
     assert row.pw_fwd_mv is not None and row.pw_fwd_ua is not None
 
-    # the run from zero stopped just past the level, from 0 V
+    # the run from zero started at 0 V and stopped just past the stop level, 1 mV above the level (to the six
+    # printed digits of vfinal)
     from argrectsizer import startup
     time, vout = startup.read_wave(tmp_path / "run" / startup.WAVE_FILE)
     assert time[0] < 1 / 900e6 / 20 and abs(vout[0]) < 1e-3
-    assert vout[-1] >= 0.9 * row.vfinal > vout[-2]
+    stop = 0.9 * row.vfinal + 1e-3
+    assert vout[-1] >= stop - 1e-5 and vout[-2] < stop + 1e-5
+    assert vout[-1] > 0.9 * row.vfinal
+
+
+def test_the_stop_level_lies_past_the_level_of_the_post_script():
+    # the clean-clone run of commit 1bd7c36 at tt 27 C: vfinal 1.8715852758 V, written as 1.87159; the deck stopped
+    # at its level of 1.68443 (six digits of 1.68442675) at a last sample of 1.6844309502 V, below the post
+    # script's 0.9 * 1.87159 = 1.684431 V, so t90 failed with no crossing
+    from argrectsizer import startup
+
+    def six(value):
+        return float(f"{value:.6g}")
+
+    vfinal = 1.8715852758
+    post_level = 0.9 * six(vfinal)
+    assert six(0.9 * vfinal) < post_level
+    assert six(0.9 * vfinal + startup.STOP_PAST_MV / 1e3) > post_level
+    # and for any final value of a cell, the stop level lies past the post script's level by most of the margin
+    for vfinal in [0.3 + 0.0123457 * k for k in range(220)]:
+        past = six(0.9 * vfinal + startup.STOP_PAST_MV / 1e3) - 0.9 * six(vfinal)
+        assert 0.9 * startup.STOP_PAST_MV / 1e3 < past < 1.1 * startup.STOP_PAST_MV / 1e3
 
 
 # windows in any band

@@ -104,7 +104,8 @@ def tran(design, header=None, source=None, netlist=None):
     load that stops once VOUT crosses 90 % of it, within the periods that cover row t90's 50 us."""
     return ENVIRONMENT.get_template("tran.sp.j2").render(
         **_common(design, header, source, netlist), **_held(design), fraction=_number(startup.FRACTION), percent=f"{startup.FRACTION * 100:g}",
-        zero_periods=startup.limit_periods(Request.from_dict(design.request).freq))
+        zero_periods=startup.limit_periods(Request.from_dict(design.request).freq),
+        stop_past_mv=f"{startup.STOP_PAST_MV:g}", stop_past_v=_number(startup.STOP_PAST_MV / 1e3))
 
 
 def same_size(first, second):

@@ -18,6 +18,9 @@ FINAL_NAMES = ("vfinal", "fraction", "freq", "periods")
 # row t90: VOUT must reach 90 % of its final value within 50 us
 FRACTION = 0.9
 LIMIT_US = 50.0
+# the run from zero stops this far past the level, far more than the six printed digits of vfinal and of the
+# level can move it (5 uV at 3 V)
+STOP_PAST_MV = 1.0
 
 # the comparison with a run from zero to the end
 AGREE_MV = 5.0
