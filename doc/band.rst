@@ -28,11 +28,12 @@ clean-clone run of commit 4c6316b gave the same VOUT, PCE and input power
 at all fifteen points of ``steady``, to the printed digits (0.1 mV, 0.01
 points, 0.01 uW), as the table of the clean-clone run of commit 922338d on
 the page *Sizing study*. Magic's resistance extraction of the same layout
-gives one of two netlists from run to run (7448 or 7392 resistors, page
-*Sizing study*). The clean-clone run of commit 1bd7c36 had the other one
+differs from run to run (7448 or 7392 resistors, page *Sizing study*, and
+the terminal node that carries each net's name after the reduction). The clean-clone run of commit 1bd7c36 had the other one
 and read 26.5287 % at tt 27 C against 26.5244 %, and 9.2492 % against
 9.2436 % for row pce_24 at fs 27 C; its VOUT at fs -40 C was the same
-within 0.2 uV in both bands.
+within 0.2 uV in both bands. The clean-clone run of commit 44bbf91, with a
+third reduced netlist, read 26.5243 % and 9.2435 %.
 
 The tests hold the arithmetic at 900 MHz, 866 MHz, 2.4 GHz, 2.45 GHz and
 450 MHz, a band of zero, a negative, an infinite and a garbled band, and a

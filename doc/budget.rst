@@ -468,6 +468,11 @@ windows), ``tran`` 34 to 39 s and ``sense`` 105 s. ``steady24`` alone took
 about 520 s of the item's wall time. The faults item ran ``cap_tenth``
 (fifteen points) beside ``bulk_to_source`` (one sense run).
 
+The clean-clone run of commit 44bbf91, the same benches with the start-up
+run stopping 1 mV past its level, took 2124 s under ``taskset -c 0,1``
+(``make test`` of 1646 cases 588 s, spec 909 s, faults 433 s) and ended
+with ``SIGNOFF OPEN``.
+
 ``tran24`` and ``sense24`` are not built. Priced as ``tran`` and ``sense``
 with 2.67 times the steps, they would add about 5 x 90 s / 2 = 230 s and
 280 s, and the run would end after about 2,710 s (45.2 minutes), just past

@@ -30,7 +30,8 @@ and KLU, and with every length a count of RF periods.
    stopped at tt at 1.6844310 V, below the 1.684431 V that the post script
    takes from the six digits of ``vfinal``, so it found no crossing and
    row t90 failed. That run's reduced netlist, with the mended deck, gave
-   3.23027 us at tt (``signoff sim``).
+   3.23027 us at tt (``signoff sim``), and the clean-clone run of commit
+   44bbf91 gave 3.22917 us there.
 3. VOUT of that run goes to ``tran.vout``, ``vfinal`` and the run's bound to
    ``tran.final``, and the bias and conduction current of every well
    junction to ``tran.wells``. The bench's ``post`` script
