@@ -405,3 +405,40 @@ def test_make_test_makes_the_venv_where_it_is_missing(tmp_path):
     again = subprocess.run(["make", "--no-print-directory", "-n", "test"], cwd=tmp_path, capture_output=True,
                            text=True, env=environment)
     assert "-m venv" not in again.stdout and "pytest" in again.stdout
+
+
+def test_bench_writes_a_deck_in_each_band(tmp_path, capsys):
+    schematic = tmp_path / "rect900_gb.spice"
+    assert main(["netlist", str(ROOT / "designs" / "rect900_gb.json"), "--out", str(tmp_path / "build")]) == 0
+    shutil.copy(tmp_path / "build" / "netlist" / "rect900_gb.spice", schematic)
+    out = tmp_path / "benches"
+    assert main(["bench", str(ROOT / "designs" / "rect900_gb.json"), "--decks", str(out), "--netlist", str(schematic),
+                 "--band", "2.4e9", "--band", "2.45g"]) == 0
+    assert "let window = 720*period" in (out / "steady24.sp").read_text()
+    assert "let window = 735*period" in (out / "steady245.sp").read_text()
+    assert "let window = 270*period" in (out / "steady.sp").read_text()
+
+
+@pytest.mark.parametrize("band, words", [("-2.4e9", "above 0 Hz"), ("0", "above 0 Hz"), ("abc", "engineering unit"),
+                                         ("1e30", "no deck name")])
+def test_bench_refuses_a_band_in_one_line_before_any_deck(tmp_path, capsys, band, words):
+    out = tmp_path / "benches"
+    assert main(["bench", str(ROOT / "designs" / "rect900_trad.json"), "--decks", str(out), "--band", band]) == 2
+    error = capsys.readouterr().err
+    assert error.count("\n") == 1 and "--band" in error and words in error and not out.exists()
+
+
+def test_bench_refuses_two_bands_of_one_deck_name(tmp_path, capsys):
+    out = tmp_path / "benches"
+    assert main(["bench", str(ROOT / "designs" / "rect900_trad.json"), "--decks", str(out),
+                 "--band", "2.4e9", "--band", "2.4g"]) == 2
+    assert "steady24.sp again" in capsys.readouterr().err and not out.exists()
+
+
+@pytest.mark.parametrize("option", [["--band", "2.4e9"], ["--twin", "designs/rect900_trad.json"]])
+def test_bench_refuses_a_deck_option_without_decks(tmp_path, capsys, option):
+    # without --decks the bench would run at the design's own band alone, so the option is refused, not dropped
+    assert main(["bench", str(ROOT / "designs" / "rect900_gb.json"), "--corners", "tt", "--temps", "27",
+                 "--out", str(tmp_path / "runs"), *option]) == 2
+    error = capsys.readouterr().err
+    assert error.count("\n") == 1 and "needs --decks" in error and not (tmp_path / "runs").exists()

@@ -147,17 +147,37 @@ def temperatures(text):
 
 
 def band_design(design, text):
-    """The design with its request's band moved to text, and the suffix of its benches (24 for 2.4 GHz)."""
+    """The design with its request's band moved to text, and the suffix of its deck (24 for 2.4 GHz): the GHz in
+    digits without the point. The request's own check judges the band."""
     import copy
 
-    from .request import format_value, parse_value
+    from .request import Request, format_value, parse_value
 
-    freq = parse_value(text, "--band")
-    if not freq > 0:
-        raise Refusal(f"--band: {text!r} must be a frequency above 0 Hz")
     moved = copy.deepcopy(design)
-    moved.request = dict(moved.request, freq=format_value(freq))
-    return moved, f"{freq / 1e9:g}".replace(".", "")
+    moved.request = dict(moved.request, freq=format_value(parse_value(text, "--band")))
+    try:
+        freq = Request.from_dict(moved.request).freq
+    except RequestError as error:
+        raise Refusal(f"--band: {text!r}: {error}") from None
+    suffix = f"{freq / 1e9:g}".replace(".", "")
+    if not suffix.isdigit():
+        raise Refusal(f"--band: {text!r} gives no deck name of GHz digits (steady{suffix}.sp)")
+    return moved, suffix
+
+
+def bands(design, arguments):
+    """Each --band as its moved design by deck name, refused before any deck is written or run."""
+    texts = arguments.band or ()
+    for name in ("band", "twin"):
+        if getattr(arguments, name) and not arguments.decks:
+            raise Refusal(f"--{name}: only writes a deck, so it needs --decks")
+    moved = {}
+    for text in texts:
+        design_at, suffix = band_design(design, text)
+        if f"steady{suffix}" in moved:
+            raise Refusal(f"--band: {text!r} gives steady{suffix}.sp again")
+        moved[f"steady{suffix}"] = (text, design_at)
+    return moved
 
 
 def run_bench(arguments):
@@ -166,6 +186,7 @@ def run_bench(arguments):
     design = designs.load(arguments.design)
     names = corner_names(arguments.corners)
     temps = temperatures(arguments.temps)
+    moved = bands(design, arguments)
     if arguments.workers is not None and arguments.workers < 1:
         raise Refusal(f"workers: {arguments.workers} is below 1")
 
@@ -208,11 +229,9 @@ def run_bench(arguments):
                       file=sys.stderr)
 
         # the steady deck again in each other band, with the band as its only change
-        for text in arguments.band or ():
-            moved, suffix = band_design(design, text)
-            decks[f"steady{suffix}"] = bench.steady(moved, source=f"{arguments.design} at {text} Hz",
-                                                    netlist=wells_netlist)
-            bench.check_junctions(decks[f"steady{suffix}"], moved, netlist_path)
+        for name, (text, design_at) in moved.items():
+            decks[name] = bench.steady(design_at, source=f"{arguments.design} at {text} Hz", netlist=wells_netlist)
+            bench.check_junctions(decks[name], design_at, netlist_path)
         folder = Path(arguments.decks)
         folder.mkdir(parents=True, exist_ok=True)
         for name, deck in decks.items():
