@@ -485,3 +485,39 @@ def test_the_finalist_step_drops_a_layout_that_fails_met1_3a(tmp_path, patched):
         assert "finalist draw_t0000: dropped, fails drc met1.3a in signoff run --only drc,lvs" in done.stdout
     else:
         assert "chosen ['draw_t0000'] dropped []" in done.stdout
+
+
+# rows vout and pce at the winner's corner points
+
+
+def rows(**points):
+    return {key.replace("_", " ").replace("m", "-") + " C": {"vout": vout, "pce": pce}
+            for key, (vout, pce) in points.items()}
+
+
+def test_misses_at_the_limits_are_none_and_just_below_are_named():
+    assert optimize.misses(rows(fs_m40=(1.2, 20.0), ss_m40=(1.3, 22.0)), 1.2, 20.0, {-40.0}) == []
+    found = optimize.misses(rows(fs_m40=(1.2 - 1e-4, 20.0 - 1e-3), ss_m40=(1.3, 22.0)), 1.2, 20.0, {-40.0})
+    assert [(row, count) for row, _, count in found] == [("vout", 1), ("pce", 1)]
+    assert "1.1999 V at fs -40 C, below the 1.2 V target" in found[0][1]
+    assert "20.00 % at fs -40 C, below the 20 % of row pce" in found[1][1]
+
+
+def test_pce_is_judged_only_at_the_temperatures_of_its_row():
+    assert optimize.misses(rows(fs_m40=(1.3, 16.85), fs_27=(1.6, 21.05)), 1.2, 20.0, {27.0}) == []
+    assert optimize.misses(rows(fs_m40=(1.3, 16.85), fs_27=(1.6, 21.05)), 1.2, 20.0, {-40.0, 27.0})[0][2] == 1
+
+
+@pytest.mark.parametrize("order", [("fs_m40", "ss_m40"), ("ss_m40", "fs_m40")])
+def test_misses_name_the_least_point_in_either_order(order):
+    figures = {"fs_m40": (1.3232, 16.85), "ss_m40": (1.3729, 18.10)}
+    found = optimize.misses(rows(**{key: figures[key] for key in order}), 1.2, 20.0, {-40.0})
+    assert found == [("pce", "16.85 % at fs -40 C, below the 20 % of row pce,", 2)]
+
+
+@pytest.mark.parametrize("bad", [{"fs -40 C": {"vout": 1.3}}, {"fs -40 C": {"vout": 1.3, "pce": math.nan}},
+                                 {"fs -40 C": {"vout": None, "pce": 21.0}}, {"fs C": {"vout": 1.3, "pce": 21.0}},
+                                 {"fs -40 C": None}])
+def test_misses_refuse_a_missing_or_garbled_figure(bad):
+    with pytest.raises(StudyError):
+        optimize.misses(bad, 1.2, 20.0, {-40.0})

@@ -52,7 +52,7 @@ def test_another_request_moves_the_target_efficiency_amplitude_and_side():
     assert {corner["vdd"] for corner in written["corner"]} == {1.5}
     assert [corner["name"] for corner in written["corner"]] == list(corners.load())
     assert rows["vout"]["min"] == 1.5 and rows["vout"]["about"] == "output at 0.7 V peak input"
-    assert rows["vout"]["at"] == {"temp": [-40, 27, 85]} and rows["pce"]["at"] == {"temp": [27]}
+    assert rows["vout"]["at"] == {"temp": [-40, 27, 85]} and rows["pce"]["at"] == {"temp": [-40, 27, 85]}
     assert rows["pce"]["min"] == 15 and rows["width"]["max"] == rows["height"]["max"] == 200
     assert rows["width"]["figure"] == "r866.width_um" and rows["t90"]["max"] == 50
 

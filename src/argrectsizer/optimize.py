@@ -781,6 +781,34 @@ def verify(record, settings, corner_points, folder, workers, report=ngspice.say)
     return {point_key(point.name, point.temp): rows[point_key(point.name, point.temp)] for point in corner_points}
 
 
+def misses(rows, vout_min, pce_min, pce_temps):
+    """Rows vout and pce where they miss at the points of rows keyed as 'fs -40 C', each as (row, the least figure
+    and its point against the limit, the count of points missed); PCE is judged at the temperatures of pce_temps.
+
+    A point key or figure that can't be read fails."""
+    short = {"vout": {}, "pce": {}}
+    for key, row in rows.items():
+        parts = key.split()
+        try:
+            temp = float(parts[1])
+        except (IndexError, ValueError):
+            raise StudyError(f"point {key!r}: no temperature in its name") from None
+        for name, limit in (("vout", vout_min), ("pce", pce_min)):
+            value = row.get(name) if isinstance(row, dict) else None
+            if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+                raise StudyError(f"{name} at {key}: {value!r} is not a number")
+            if value < limit and (name == "vout" or temp in pce_temps):
+                short[name][key] = value
+    found = []
+    for name, unit, limit in (("vout", "V", vout_min), ("pce", "%", pce_min)):
+        if short[name]:
+            key, value = worst(short[name], name)
+            figure = f"{value:.4f} V" if unit == "V" else f"{value:.2f} %"
+            against = f"the {limit:g} V target" if unit == "V" else f"the {limit:g} % of row pce"
+            found.append((name, f"{figure} at {key}, below {against},", len(short[name])))
+    return found
+
+
 def refine(settings, folder, corner_points, workers=None, command="", report=ngspice.say, cache=None):
     """The study, its finalists at the junction point, the winner and its check at every corner point."""
     workers = ngspice.default_workers() if workers is None else workers
