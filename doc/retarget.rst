@@ -15,7 +15,7 @@ Beside the stem it writes:
   request: the five corners with the request's target as their vdd, row
   vout (at least the target at the request's amplitude, at -40, 27 and
   85 C at every corner), row pce (at least the request's ``--pce``, 20 %
-  by default, at 27 C), row t90 (at most 50 us) and rows width and height
+  by default, at the same points), row t90 (at most 50 us) and rows width and height
   (at most the request's ``--side``, 150 um by default). The rows and their
   temperatures come from the same code that a test holds to the locked
   ``signoff/rect900.limits.toml`` for the reference request.

@@ -49,11 +49,13 @@ on the page *Sizing study*. ``--trials 0`` stops ``size`` after the cut.
        (148 um by default)
    * - ``--pce``
      - ``20``
-     - the least power conversion efficiency in % at 27 C, row pce of the
-       design's own limits
+     - the least power conversion efficiency in %, row pce of the design's
+       own limits, which the study holds at fs and ss at every temperature
+       of row pce in ``--limits`` (-40, 27 and 85 C)
    * - ``--limits``
      - the packaged copy of ``signoff/rect900.limits.toml``
-     - limits file whose corners and row vout temperatures set the cut
+     - limits file whose corners and row vout temperatures set the cut, and
+       whose row pce temperatures set the study's PCE points
    * - ``--runs``
      - a temporary folder
      - folder that keeps the threshold runs

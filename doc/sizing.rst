@@ -51,15 +51,19 @@ is the study's first trial.
 
 Each other trial is drawn under a cell name of its own
 (``rect900_gb_t0042``), extracted with ``signoff extract``, reduced and run
-through the steady bench with the well junctions at fs and ss, -40 C for
-VOUT and 27 C for PCE, on the tool's own corner decks. The objective is the
-worst PCE of the two 27 C points. A trial is feasible when its least VOUT
-at -40 C is at least the target plus the guard band (1.22 V with the
-default 20 mV) and its core lies within the square. The constraints reach
-the TPE sampler through Optuna's constraint values, so an infeasible trial
-counts behind every feasible one. A rejected candidate is told as pruned,
-and a trial whose extraction or run fails is told as failed, so it can
-never be the best.
+through the steady bench with the well junctions at fs and ss at every
+temperature of row pce (-40, 27 and 85 C), on the tool's own corner decks.
+The objective is the worst PCE of these six points. A trial is feasible
+when its least VOUT at fs and ss -40 C is at least the target plus the
+guard band (1.22 V with the default 20 mV), its worst PCE is at least
+``--pce`` (20 %) and its core lies within the square. The constraints reach
+the TPE sampler through Optuna's constraint values, each as a fraction of
+its limit, so an infeasible trial counts behind every feasible one and a
+volt short weighs as much as the same share of a point of PCE. A rejected
+candidate is told as pruned, and a trial whose extraction or run fails is
+told as failed, so it can never be the best. Where no trial is feasible,
+``size`` writes the one whose largest shortfall is the least share of its
+limit and stops with one line that names ``--stages``.
 
 The study asks for a batch of four trials, runs them on up to four workers
 (one ngspice thread each) and tells the results in trial order. The trials
@@ -85,8 +89,10 @@ whose largest junction current over its points stays within 1 % of the
 load current (30 nA), or the one with the least junction current where none
 does. The rule is applied to ``pw_fwd_ua``, the current at the peak, as the
 page *Well junctions* applies it. The winner is then run at all fifteen
-corner points of row vout, reusing the five points that it has already
-run, before the design file is written.
+corner points of row vout, reusing the points that it has already run,
+before the design file is written. A winner that misses row vout or row pce
+at any of them stops ``size`` with one line that names the least point of
+each row, after the design file is written.
 
 Trials of the reference study
 -----------------------------

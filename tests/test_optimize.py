@@ -17,6 +17,7 @@ from argrectsizer.request import Request
 REQUEST = Request(load="400k", vout="1.2", freq="900e6")
 NEED = 1.22
 SIDE = 148.0
+PCE = 20.0
 
 # a 5-stage size in the spirit of the first cut, and one whose devices alone are wider than the square
 FITS = Candidate(5, 53.58, 0.5, 4.465, 40.0, 0.35, 5.0, 0.5, True, True)
@@ -58,9 +59,9 @@ def test_worst_refuses_a_missing_or_garbled_figure(values):
 # constraints and objective
 
 
-def judge(vouts=None, pces=None, width=147.0, height=147.0):
+def judge(vouts=None, pces=None, width=147.0, height=147.0, pce_min=PCE):
     return optimize.judge(vouts or {"fs -40 C": 1.3, "ss -40 C": 1.4}, pces or {"fs 27 C": 20.5, "ss 27 C": 21.9},
-                          NEED, width, height, SIDE)
+                          NEED, width, height, SIDE, pce_min)
 
 
 def test_objective_is_the_worst_pce():
@@ -84,6 +85,37 @@ def test_vout_at_the_guard_band_is_feasible_and_just_below_is_not():
     assert below.constraints[0] == pytest.approx(1e-4)
 
 
+def test_pce_at_the_limit_is_feasible_and_just_below_is_not():
+    assert judge(pces={"fs -40 C": PCE, "fs 27 C": 21.0}).feasible
+    below = judge(pces={"fs -40 C": PCE - 0.01, "fs 27 C": 21.0})
+    assert not below.feasible
+    assert below.constraints[1] == pytest.approx(0.01)
+    assert below.shortfall == pytest.approx(0.01 / PCE)
+
+
+@pytest.mark.parametrize("pces, point", [({"fs -40 C": 16.85, "fs 27 C": 21.05}, "fs -40 C"),
+                                         ({"fs 27 C": 21.05, "fs -40 C": 16.85}, "fs -40 C"),
+                                         ({"fs -40 C": 21.05, "fs 27 C": 16.85}, "fs 27 C")])
+def test_pce_is_held_at_the_cold_point_in_either_order(pces, point):
+    found = judge(pces=pces)
+    assert (found.objective, found.worst_pce_point, found.feasible) == (16.85, point, False)
+    assert found.constraints[1] == pytest.approx(PCE - 16.85)
+
+
+@pytest.mark.parametrize("vout, pce, short", [(1.22 - 0.0122, 20.0, "vout"), (1.3, 20.0 - 0.4, "pce")])
+def test_shortfall_weighs_each_row_against_its_own_limit(vout, pce, short):
+    # a volt short and a point of PCE short are both 1 % of their limits here
+    found = judge(vouts={"fs -40 C": vout}, pces={"fs -40 C": pce})
+    assert found.shortfall == pytest.approx(0.01 if short == "vout" else 0.02)
+
+
+def test_the_study_points_are_the_slow_corners_at_every_temperature_of_row_pce():
+    temps = corners.row_temperatures("pce", corners.LIMITS)
+    assert temps == [-40.0, 27.0, 85.0]
+    assert optimize.slow_points(temps) == optimize.PCE_POINTS
+    assert {point for point in optimize.PCE_POINTS} >= set(optimize.VOUT_POINTS)
+
+
 @pytest.mark.parametrize("side", ["width", "height"])
 def test_core_at_the_side_is_feasible_and_one_grid_step_past_is_not(side):
     assert judge(**{side: SIDE}).feasible
@@ -93,7 +125,7 @@ def test_core_at_the_side_is_feasible_and_one_grid_step_past_is_not(side):
 
 
 @pytest.mark.parametrize("bad", [{"width": math.nan}, {"height": None}, {"pces": {"fs 27 C": math.nan}},
-                                 {"vouts": {"fs -40 C": None}}])
+                                 {"vouts": {"fs -40 C": None}}, {"pce_min": None}, {"pce_min": math.inf}])
 def test_judge_refuses_garbled_figures(bad):
     with pytest.raises(StudyError):
         judge(**bad)
@@ -521,3 +553,22 @@ def test_misses_name_the_least_point_in_either_order(order):
 def test_misses_refuse_a_missing_or_garbled_figure(bad):
     with pytest.raises(StudyError):
         optimize.misses(bad, 1.2, 20.0, {-40.0})
+
+
+def test_refine_stops_where_the_winner_misses_row_pce_at_a_point_the_study_did_not_run(tmp_path, monkeypatch):
+    # every trial meets its tt points; fs -40 C, which only the check at every corner point runs, reads 19 %
+    def steady(built, netlist, corner, folder):
+        pce = 19.0 if (corner.name, corner.temp) == ("fs", -40.0) else 21.0
+        return bench.Steady(corner.name, corner.temp, 1.3, 0.1, 40.0, 40.0, pce, 1.0, 100.0, 0.01, 0.001)
+
+    monkeypatch.setattr(optimize.bench, "run_steady", steady)
+    monkeypatch.setattr(optimize, "layout_verdict", lambda built, folder: [])
+    settings = optimize.Settings("quick", REQUEST, "gb", (2, 3), SIDE, corners.LIMITS, trials=4, batch=2,
+                                 kind="schematic", vout_points=(("tt", -40.0),),
+                                 pce_points=(("tt", -40.0), ("tt", 27.0)))
+    points = [corners.corner(name, temp) for name in ("tt", "fs") for temp in (-40.0, 27.0)]
+    refined = optimize.refine(settings, tmp_path, points, workers=1, report=lambda text: None)
+    assert refined.verified and refined.stop == (
+        f"the winner, trial {refined.winner.number}, gives 19.00 % at fs -40 C, below the 20 % of row pce, at 1 of 4 "
+        f"corner points of row pce")
+    assert "Shortfall: the winner" in refined.design.notes

@@ -51,6 +51,7 @@ def at_root(monkeypatch):
     (["--side", "inf"], "side"),
     (["--name", "9cell"], "name"),
     (["--limits", "tests/cases/firstcut/nokit.toml"], "limits"),
+    (["--limits", "tests/cases/corners/no_pce.limits.toml"], "limits"),
     (["--trials", "-1"], "trials"),
     (["--batch", "0"], "batch"),
     (["--guard", "-1m"], "guard"),

@@ -281,6 +281,11 @@ def run_size(arguments):
     limits = Path(arguments.limits) if arguments.limits else corners.LIMITS
     if not limits.is_file():
         raise Refusal(f"limits: no file {limits}")
+    # the study holds --pce at every temperature of row pce
+    try:
+        pce_temps = corners.row_temperatures("pce", limits)
+    except CornerError as error:
+        raise Refusal(f"limits: {error}") from None
     if arguments.workers is not None and arguments.workers < 1:
         raise Refusal(f"workers: {arguments.workers} is below 1")
 
@@ -307,10 +312,10 @@ def run_size(arguments):
         if stop:
             raise Refusal(stop)
         return 0
-    return refine(arguments, request, made, name, limits, side, guard, study, out)
+    return refine(arguments, request, made, name, limits, side, guard, study, out, pce_temps)
 
 
-def refine(arguments, request, made, name, limits, side, guard, study, out):
+def refine(arguments, request, made, name, limits, side, guard, study, out, pce_temps):
     from . import firstcut, optimize
 
     study.mkdir(parents=True, exist_ok=True)
@@ -319,7 +324,8 @@ def refine(arguments, request, made, name, limits, side, guard, study, out):
     settings = optimize.Settings(name, request, request.short_variant,
                                  optimize.stage_range(made.n0, request.stages), side, limits,
                                  trials=arguments.trials, batch=arguments.batch, seed=arguments.seed,
-                                 guard_v=guard, first=optimize.first_candidate(made))
+                                 guard_v=guard, pce_points=optimize.slow_points(pce_temps),
+                                 first=optimize.first_candidate(made))
     print(f"study of {arguments.trials} trials in batches of {arguments.batch}, seed {arguments.seed}, stages "
           f"{settings.stages[0]} to {settings.stages[1]}, in {study}")
     refined = optimize.refine(settings, study, firstcut.corner_points(limits), arguments.workers,
@@ -430,7 +436,8 @@ def parser():
                       help=f"most width and height of the core in um, rows width and height (default "
                            f"{SIDE_LIMIT_UM:g}); the cell fills a square {SIDE_MARGIN_UM:g} um smaller")
     size.add_argument("--pce", default=f"{PCE_PCT:g}",
-                      help=f"least power conversion efficiency in %% at 27 C, row pce (default {PCE_PCT:g})")
+                      help=f"least power conversion efficiency in %% at every corner and temperature of row pce, "
+                           f"which the study holds at the slow corners (default {PCE_PCT:g})")
     size.add_argument("--limits", default=None,
                       help="limits file whose corners and row vout temperatures the cut checks "
                            "(default the packaged copy of rect900's)")

@@ -26,9 +26,11 @@ JUNCTION_SHARE = 0.01
 STAGE_REACH = 3
 STAGES_LEAST = 2
 
-# the points where the rows are worst: VOUT at -40 C, PCE at 27 C, at the two slow corners
+# the points where the rows are worst: VOUT at -40 C and PCE at every temperature of its row, at the two slow
+# corners
+SLOW_CORNERS = ("fs", "ss")
 VOUT_POINTS = (("fs", -40.0), ("ss", -40.0))
-PCE_POINTS = (("fs", 27.0), ("ss", 27.0))
+PCE_POINTS = (("fs", -40.0), ("ss", -40.0), ("fs", 27.0), ("ss", 27.0), ("fs", 85.0), ("ss", 85.0))
 # where the review study found the largest junction current; run for the finalists only
 JUNCTION_POINT = ("ff", 85.0)
 
@@ -81,7 +83,10 @@ class Candidate:
 
 @dataclass
 class Verdict:
-    """Objective and constraints of one trial; a constraint value above 0 is a violation."""
+    """Objective and constraints of one trial; a constraint value above 0 is a violation.
+
+    The constraints are in the units of their rows (V, %, um, um); shortfall is the largest of them as a fraction
+    of its limit, which ranks trials that miss different rows."""
 
     objective: float
     worst_pce_point: str
@@ -89,6 +94,7 @@ class Verdict:
     least_vout_point: str
     constraints: tuple
     feasible: bool
+    shortfall: float = 0.0
 
 
 @dataclass
@@ -133,16 +139,24 @@ def worst(values, what):
     return key, float(values[key])
 
 
-def judge(vouts, pces, need_v, width_um, height_um, side_um):
-    """Worst PCE as the objective; VOUT at least need_v and the core within side_um as the constraints."""
+def judge(vouts, pces, need_v, width_um, height_um, side_um, pce_min):
+    """Worst PCE as the objective; VOUT at least need_v, PCE at least pce_min at every point and the core within
+    side_um as the constraints."""
     pce_point, objective = worst(pces, "pce")
     vout_point, least = worst(vouts, "vout")
-    for name, value in (("width", width_um), ("height", height_um), ("side", side_um), ("need", need_v)):
+    for name, value in (("width", width_um), ("height", height_um), ("side", side_um), ("need", need_v),
+                        ("pce_min", pce_min)):
         if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
             raise StudyError(f"{name}: {value!r} is not a number")
-    constraints = (need_v - least, width_um - side_um, height_um - side_um)
+    constraints = (need_v - least, pce_min - objective, width_um - side_um, height_um - side_um)
     feasible = all(value <= 1e-9 for value in constraints)
-    return Verdict(objective, pce_point, least, vout_point, constraints, feasible)
+    return Verdict(objective, pce_point, least, vout_point, constraints, feasible,
+                   relative(constraints, (need_v, pce_min, side_um, side_um)))
+
+
+def relative(constraints, limits):
+    """The largest constraint value as a fraction of its limit; below 0 where every constraint is met."""
+    return max(value / abs(limit) if limit else value for value, limit in zip(constraints, limits, strict=True))
 
 
 def pick_winner(finalists, limit_ua):
@@ -485,12 +499,22 @@ class Settings:
     def need_v(self):
         return self.request.vout + self.guard_v
 
+    @property
+    def limit_values(self):
+        """The limits of the constraints, in the order of CONSTRAINTS."""
+        return (self.need_v, self.request.pce, self.side_um, self.side_um)
+
+
+def slow_points(temps):
+    """The slow corners at each temperature, as the study's points."""
+    return tuple((corner, float(temp)) for temp in temps for corner in SLOW_CORNERS)
+
 
 def trial_name(settings, number):
     return f"{settings.name}_t{number:04d}"
 
 
-CONSTRAINTS = ("vout", "width", "height")
+CONSTRAINTS = ("vout", "pce", "width", "height")
 
 
 def _sampler(settings):
@@ -499,10 +523,11 @@ def _sampler(settings):
     return optuna.samplers.TPESampler(seed=settings.seed, multivariate=True)
 
 
-def constrain(trial, values):
-    """Hand the constraint values to the sampler; a value above 0 is a violation."""
-    for name, value in zip(CONSTRAINTS, values, strict=True):
-        trial.set_constraint(name, value)
+def constrain(trial, values, limits):
+    """Hand the constraint values to the sampler as fractions of their limits, so that a volt short and a point
+    of PCE short weigh alike; a value above 0 is a violation."""
+    for name, value, limit in zip(CONSTRAINTS, values, limits, strict=True):
+        trial.set_constraint(name, value / abs(limit) if limit else value)
 
 
 def run_study(settings, folder, workers=None, report=ngspice.say, cache=None):
@@ -589,7 +614,7 @@ def run_study(settings, folder, workers=None, report=ngspice.say, cache=None):
         # judge and tell, in trial order
         for trial, record in zip(asked, batch):
             if record.state == "rejected" and record.number not in built:
-                constrain(trial, (1.0, 1.0, 1.0))
+                constrain(trial, (1.0,) * len(CONSTRAINTS), (1.0,) * len(CONSTRAINTS))
                 trial.set_user_attr("reason", record.reason)
                 study.tell(trial, state=TrialState.PRUNED)
                 report(progress(record, settings))
@@ -608,7 +633,7 @@ def run_study(settings, folder, workers=None, report=ngspice.say, cache=None):
                                        {point_key(*point): record.points[point_key(*point)]["pce"]
                                         for point in settings.pce_points},
                                        settings.need_v, record.sizes["width_um"], record.sizes["height_um"],
-                                       settings.side_um)
+                                       settings.side_um, settings.request.pce)
             except (StudyError, KeyError, TypeError) as error:
                 record.state, record.reason = "failed", f"figures: {error}"
                 trial.set_user_attr("reason", record.reason)
@@ -619,7 +644,7 @@ def run_study(settings, folder, workers=None, report=ngspice.say, cache=None):
             if cache is not None and not record.cached:
                 cache.mkdir(parents=True, exist_ok=True)
                 (cache / f"{keys[record.number]}.json").write_text(json.dumps(record.points, indent=1) + "\n")
-            constrain(trial, record.verdict.constraints)
+            constrain(trial, record.verdict.constraints, settings.limit_values)
             trial.set_user_attr("sizes", record.sizes)
             study.tell(trial, record.verdict.objective)
             report(progress(record, settings))
@@ -822,11 +847,11 @@ def refine(settings, folder, corner_points, workers=None, command="", report=ngs
                          + "; ".join(f"trial {record.number} {record.layout}" for record in dropped)
                          + f"; see {folder}/trials.csv")
     if winner is None:
-        # no candidate met the constraints: the best by the least shortfall of VOUT, else the first drawn
+        # no candidate met the constraints: the least short against its limits, then the best, then the first drawn
         done = [record for record in records if record.state == "complete"]
         if not done:
             raise StudyError(f"no trial of {settings.trials} ran to the end; see {folder}/trials.csv")
-        best = min(done, key=lambda record: (max(record.verdict.constraints), -record.objective, record.number))
+        best = min(done, key=lambda record: (record.verdict.shortfall, -record.objective, record.number))
         refined.winner = best
         # judge the written design in DRC and LVS too, so that its notes never hide a failing layout
         built, _, trial = trial_netlist(best, settings, folder)
@@ -834,17 +859,18 @@ def refine(settings, folder, corner_points, workers=None, command="", report=ngs
         best.layout = "fails " + ", ".join(failing) if failing else "clean"
         refined.stop = (f"no trial of {settings.trials} met the constraints; the least short, trial {best.number}, "
                         f"is written with {best.verdict.least_vout:.4f} V at {best.verdict.least_vout_point} "
-                        f"against {settings.need_v:.3f} V"
-                        + (f" and its layout {best.layout} in signoff run --only drc,lvs" if failing else "")
+                        f"against {settings.need_v:.3f} V and {best.verdict.objective:.2f} % at "
+                        f"{best.verdict.worst_pce_point} against {settings.request.pce:g} %"
+                        + (f", and its layout {best.layout} in signoff run --only drc,lvs" if failing else "")
                         + "; set --stages to try another count")
     else:
         refined.verified = verify(winner, settings, corner_points, folder, workers, report)
-        short = [(key, row["vout"]) for key, row in refined.verified.items() if row["vout"] < settings.request.vout]
-        if short:
-            key, value = min(short, key=lambda item: item[1])
-            refined.stop = (f"the winner, trial {winner.number}, gives {value:.4f} V at {key}, below the "
-                            f"{settings.request.vout:g} V target, at {len(short)} of {len(refined.verified)} corner "
-                            f"points of row vout")
+        found = misses(refined.verified, settings.request.vout, settings.request.pce,
+                       {temp for _, temp in settings.pce_points})
+        if found:
+            refined.stop = f"the winner, trial {winner.number}, gives " + " and ".join(
+                f"{text} at {count} of {len(refined.verified)} corner points of row {row}"
+                for row, text, count in found)
     refined.cpu_s, refined.wall_s = children_cpu_s() - start_cpu, time.monotonic() - start
     write_table(Path(folder) / "trials.csv", records, settings)
     refined.design, _ = build(settings.name, settings.request, settings.variant, refined.winner.candidate,
@@ -863,8 +889,9 @@ def notes(refined, command):
         f"{settings.batch}) on the {settings.kind} netlist with the well junctions, at VOUT "
         f"{', '.join(point_key(*point) for point in settings.vout_points)} and PCE "
         f"{', '.join(point_key(*point) for point in settings.pce_points)}: {len(done)} trials ran, "
-        f"{len(feasible)} met VOUT >= {settings.need_v:.3f} V ({settings.guard_v * 1e3:g} mV guard band) inside "
-        f"the {settings.side_um:g} um square, in {refined.cpu_s / 3600:.2f} CPU hours on {refined.workers} workers.",
+        f"{len(feasible)} met VOUT >= {settings.need_v:.3f} V ({settings.guard_v * 1e3:g} mV guard band) and PCE "
+        f">= {settings.request.pce:g} % inside the {settings.side_um:g} um square, in {refined.cpu_s / 3600:.2f} CPU "
+        f"hours on {refined.workers} workers.",
         f"Trial {winner.number} ({winner.name}) was chosen: {candidate.stages} stages, M1 W = {sizes['m1_w_um']:g} um "
         f"in {sizes['m1_fingers']} fingers at L = {sizes['m1_l_um']:g} um, M2 W = {sizes['m2_w_um']:g} um in "
         f"{sizes['m2_fingers']} fingers at L = {sizes['m2_l_um']:g} um, Cc = {sizes['cc_pf']:.2f} pF and "
@@ -889,10 +916,9 @@ def notes(refined, command):
                                  for record in refined.dropped) + ".")
     if refined.verified:
         key, least = worst({key: row["vout"] for key, row in refined.verified.items()}, "vout")
+        pce_key, pce_least = worst({key: row["pce"] for key, row in refined.verified.items()}, "pce")
         parts.append(f"The steady bench at all {len(refined.verified)} corner points of row vout gave at least "
-                     f"{least:.4f} V (at {key}); PCE at 27 C: "
-                     + ", ".join(f"{key.split()[0]} {row['pce']:.2f} %" for key, row in refined.verified.items()
-                                 if key.endswith(" 27 C")) + ".")
+                     f"{least:.4f} V (at {key}) and a PCE of at least {pce_least:.2f} % (at {pce_key}).")
     if refined.stop:
         parts.append(f"Shortfall: {refined.stop}.")
     return " ".join(parts)
