@@ -86,10 +86,13 @@ row, VSS over the storage row), tied to the met3 bus under it by via stacks
 along the whole bus. The VSS sheet runs on over the VSS strap to a met2 to
 met5 tower over the VSS track, where the VSS port is labelled. These paths
 carry the reactive RF current of every stage, which flows from RF through
-each Cc and the device capacitances into Cs and back to VSS. On the 2 um met3
-buses alone the extracted ``rect900_gb`` read an input power of 88 uW at tt
-27 C, and with the sheets and towers 64.7 uW (steady bench on the reduced
-netlist, of which 44.3 uW remains with every resistor scaled by 0.001).
+each Cc and the device capacitances into Cs and back to VSS. On an early
+size, seven stages of 100 um from the fourth hand pass of the page *Sizing
+study* (section Extracted pass), the 2 um met3 buses alone read an input
+power of 88 uW at tt 27 C, and the sheets and towers brought it to 64.7 uW
+(steady bench on the reduced netlist, of which 44.3 uW remains with every
+resistor scaled by 0.001). The committed 5-stage ``rect900_gb`` takes 33.02 uW at
+tt 27 C (sign-off table of the page *Sizing study*).
 Stacking costs no area, because the buses already lie a met4 plate space
 (cap2m.2b) from the plates. Where the tracks are tall enough, the met4 of
 ``a<k>`` and ``v<k>`` covers their whole span.

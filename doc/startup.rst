@@ -4,7 +4,11 @@ Start-up bench
 Row t90 asks that VOUT of ``rect900_gb`` reach 90 % of its final value
 within 50 us from zero, at the five corners at 27 C. It is measured by the
 ``tran`` bench of ``signoff/rect900.toml``, which is the only bench that
-simulates the whole charge-up from 0 V.
+simulates the whole charge-up from 0 V. RF is driven from t = 0 by an ideal
+0.65 V peak sine. Behind an antenna matched to the settled input impedance,
+with the power that gives 0.65 V at RF once settled, the charge-up fails the
+50 us of row t90, so such a source needs its match or its power chosen for
+the charge-up.
 
 Method
 ------

@@ -21,7 +21,7 @@ make signoff   # builds and reduces the rect900 layouts, then runs signoff run s
 
 Both make `.venv` where it is missing or older than `pyproject.toml`, with `python3.11 -m venv` and `pip install -e '.[test]'`, which brings Jinja2, KLayout's Python module, NumPy, Optuna and SciPy from PyPI, and both run with it. `make venv` does that step alone. To call `argrectsizer` yourself, put `.venv/bin` first on your PATH.
 
-Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending` with its reason, and the block is not signed off. The current state is `SIGNOFF OPEN`. The reference that `size` chose meets rows vout and pce at every point with the well junctions in the benches (1.3232 V at fs -40 C and 21.05 % at fs 27 C, the least points), and the fault `cap_tenth` fails row vout as it must (the page `doc/sizing.rst` gives the figures). Row t90 is met at the five corners at 27 C (3.87 us at fs, the slowest, against 50 us, page `doc/startup.rst`). Row margin is met at tt: `rect900_gb` needs 560.5 mV and `rect900_trad` 714.5 mV for 1.2 V into the load, a margin of 154.0 mV against 30 mV (page `doc/sense.rst`). The fault `bulk_to_source` leaves it at 142.0 mV, so the fault is listed as an expected miss, and the other open items are listed in `signoff/pending` too.
+Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending` with its reason, and the block is not signed off. The current state is `SIGNOFF OPEN`. With the well junctions in the benches, the reference that `size` chose meets row vout at every point (1.3232 V at fs -40 C, the least point) and row pce at every 27 C and 85 C point and at tt, ff and sf -40 C, and it fails row pce at ss and fs -40 C, with 18.10 % and 16.85 % against 20 %. The fault `cap_tenth` fails row vout as it must (the page `doc/sizing.rst` gives the figures). Row t90 is met at the five corners at 27 C (3.87 us at fs, the slowest, against 50 us, page `doc/startup.rst`). Row margin is met at tt: `rect900_gb` needs 560.5 mV and `rect900_trad` 714.5 mV for 1.2 V into the load, a margin of 154.0 mV against 30 mV (page `doc/sense.rst`). The fault `bulk_to_source` leaves it at 142.0 mV, so the fault is listed as an expected miss, and the other open items are listed in `signoff/pending` too.
 
 ## Commands
 
