@@ -102,11 +102,13 @@ def test_pce_is_held_at_the_cold_point_in_either_order(pces, point):
     assert found.constraints[1] == pytest.approx(PCE - 16.85)
 
 
-@pytest.mark.parametrize("vout, pce, short", [(1.22 - 0.0122, 20.0, "vout"), (1.3, 20.0 - 0.4, "pce")])
-def test_shortfall_weighs_each_row_against_its_own_limit(vout, pce, short):
-    # a volt short and a point of PCE short are both 1 % of their limits here
-    found = judge(vouts={"fs -40 C": vout}, pces={"fs -40 C": pce})
-    assert found.shortfall == pytest.approx(0.01 if short == "vout" else 0.02)
+def test_shortfall_weighs_each_row_against_its_own_limit():
+    # 0.1 V below 1.22 V is 8.2 % short and a point below 20 % is 5 % short, though 0.1 < 1 in the rows' units
+    vout_short = judge(vouts={"fs -40 C": NEED - 0.1}, pces={"fs -40 C": 21.0})
+    pce_short = judge(vouts={"fs -40 C": 1.3}, pces={"fs -40 C": PCE - 1.0})
+    assert vout_short.shortfall == pytest.approx(0.1 / NEED) and pce_short.shortfall == pytest.approx(1.0 / PCE)
+    assert max(vout_short.constraints) < max(pce_short.constraints)
+    assert pce_short.shortfall < vout_short.shortfall
 
 
 def test_the_study_points_are_the_slow_corners_at_every_temperature_of_row_pce():
@@ -473,6 +475,24 @@ def test_refine_without_a_feasible_trial_writes_the_least_short_and_names_stages
     assert "its layout fails drc met1.3a" in refined.stop
     assert "no trial of 4 met the constraints" in refined.stop and "--stages" in refined.stop
     assert "Shortfall: no trial of 4" in refined.design.notes
+
+
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
+def test_refine_without_a_feasible_trial_writes_the_least_short_against_each_limit(tmp_path, monkeypatch, order):
+    # one trial 0.1 V short of VOUT (8.2 %), one a point short of PCE (5 %), two further off
+    figures = [(NEED - 0.1, 21.0), (1.3, PCE - 1.0), (1.0, 21.0), (1.3, 18.0)]
+    figures[0], figures[1] = figures[order[0]], figures[order[1]]
+
+    def steady(built, netlist, corner, folder):
+        vout, pce = figures[int(built.name[-1])]
+        return bench.Steady(corner.name, corner.temp, vout, 0.1, 40.0, 40.0, pce, 1.0, 100.0, 0.01, 0.001)
+
+    monkeypatch.setattr(optimize.bench, "run_steady", steady)
+    monkeypatch.setattr(optimize, "layout_verdict", lambda built, folder: [])
+    refined = optimize.refine(quick_settings(), tmp_path, [corners.corner("tt", 27.0)], workers=1,
+                              report=lambda text: None)
+    assert refined.winner.number == order.index(1) and not refined.verified
+    assert "written with 1.3000 V at tt 27 C against 1.220 V and 19.00 % at tt 27 C against 20 %" in refined.stop
 
 
 # one real DRC run through the finalist step

@@ -85,8 +85,8 @@ class Candidate:
 class Verdict:
     """Objective and constraints of one trial; a constraint value above 0 is a violation.
 
-    The constraints are in the units of their rows (V, %, um, um); shortfall is the largest of them as a fraction
-    of its limit, which ranks trials that miss different rows."""
+    The constraints are in the units of their rows (V, %, um, um), and fractions holds each as a fraction of its
+    limit, so that trials that miss different rows can be ranked."""
 
     objective: float
     worst_pce_point: str
@@ -94,7 +94,12 @@ class Verdict:
     least_vout_point: str
     constraints: tuple
     feasible: bool
-    shortfall: float = 0.0
+    fractions: tuple = ()
+
+    @property
+    def shortfall(self):
+        """The largest constraint as a fraction of its limit; below 0 where every constraint is met."""
+        return max(self.fractions)
 
 
 @dataclass
@@ -150,13 +155,9 @@ def judge(vouts, pces, need_v, width_um, height_um, side_um, pce_min):
             raise StudyError(f"{name}: {value!r} is not a number")
     constraints = (need_v - least, pce_min - objective, width_um - side_um, height_um - side_um)
     feasible = all(value <= 1e-9 for value in constraints)
-    return Verdict(objective, pce_point, least, vout_point, constraints, feasible,
-                   relative(constraints, (need_v, pce_min, side_um, side_um)))
-
-
-def relative(constraints, limits):
-    """The largest constraint value as a fraction of its limit; below 0 where every constraint is met."""
-    return max(value / abs(limit) if limit else value for value, limit in zip(constraints, limits, strict=True))
+    limits = (need_v, pce_min, side_um, side_um)
+    fractions = tuple(value / abs(limit) if limit else value for value, limit in zip(constraints, limits, strict=True))
+    return Verdict(objective, pce_point, least, vout_point, constraints, feasible, fractions)
 
 
 def pick_winner(finalists, limit_ua):
@@ -499,11 +500,6 @@ class Settings:
     def need_v(self):
         return self.request.vout + self.guard_v
 
-    @property
-    def limit_values(self):
-        """The limits of the constraints, in the order of CONSTRAINTS."""
-        return (self.need_v, self.request.pce, self.side_um, self.side_um)
-
 
 def slow_points(temps):
     """The slow corners at each temperature, as the study's points."""
@@ -523,11 +519,11 @@ def _sampler(settings):
     return optuna.samplers.TPESampler(seed=settings.seed, multivariate=True)
 
 
-def constrain(trial, values, limits):
-    """Hand the constraint values to the sampler as fractions of their limits, so that a volt short and a point
-    of PCE short weigh alike; a value above 0 is a violation."""
-    for name, value, limit in zip(CONSTRAINTS, values, limits, strict=True):
-        trial.set_constraint(name, value / abs(limit) if limit else value)
+def constrain(trial, fractions):
+    """Hand the constraints to the sampler as fractions of their limits, so that a volt short and a point of PCE
+    short weigh alike; a value above 0 is a violation."""
+    for name, value in zip(CONSTRAINTS, fractions, strict=True):
+        trial.set_constraint(name, value)
 
 
 def run_study(settings, folder, workers=None, report=ngspice.say, cache=None):
@@ -614,7 +610,7 @@ def run_study(settings, folder, workers=None, report=ngspice.say, cache=None):
         # judge and tell, in trial order
         for trial, record in zip(asked, batch):
             if record.state == "rejected" and record.number not in built:
-                constrain(trial, (1.0,) * len(CONSTRAINTS), (1.0,) * len(CONSTRAINTS))
+                constrain(trial, (1.0,) * len(CONSTRAINTS))
                 trial.set_user_attr("reason", record.reason)
                 study.tell(trial, state=TrialState.PRUNED)
                 report(progress(record, settings))
@@ -644,7 +640,7 @@ def run_study(settings, folder, workers=None, report=ngspice.say, cache=None):
             if cache is not None and not record.cached:
                 cache.mkdir(parents=True, exist_ok=True)
                 (cache / f"{keys[record.number]}.json").write_text(json.dumps(record.points, indent=1) + "\n")
-            constrain(trial, record.verdict.constraints, settings.limit_values)
+            constrain(trial, record.verdict.fractions)
             trial.set_user_attr("sizes", record.sizes)
             study.tell(trial, record.verdict.objective)
             report(progress(record, settings))
