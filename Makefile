@@ -57,11 +57,15 @@ firstcut:
 		--stages auto --trials 0 -o designs/sizes/size_firstcut_gb.json
 
 # the reference: size's study on the extracted layout writes rect900_gb, and designs/rect900.py writes rect900_trad
-# as the same size with the traditional body nets; the study takes about an hour on four cores, outside CI
+# as the same size with the traditional body nets; the study takes about two and a half hours on four cores, outside CI.
+# size writes its least short trial before it stops on a request that it can't meet, so the design file is
+# copied into designs only when size exits 0
 reference:
 	rm -rf build/study/rect900_gb
+	mkdir -p build/reference
 	PYTHONPATH=src $(PYTHON) -m argrectsizer size --load 400k --vout 1.2 --freq 900e6 --variant gate-bulk \
-		--stages auto --trials 120 --seed 1 --batch 4 --guard 20m -o designs/rect900_gb.json
+		--stages auto --trials 120 --seed 1 --batch 4 --guard 20m -o build/reference/rect900_gb.json
+	cp build/reference/rect900_gb.json designs/rect900_gb.json
 	PYTHONPATH=src $(PYTHON) designs/rect900.py
 
 venv: $(VENV)/installed

@@ -105,8 +105,9 @@ run signoff/rect900.toml``. Its spec item printed::
     stretch row pce_24, missed: 9.24364 % (at least 20) at fs temp=27; 5 values from 9.2436 to 20.601, 4 outside
 
 The table gives each point from ``build/signoff/rect900/spec/steady24``.
-Row pce_24 takes the 27 C points only; the PCE at -40 C and 85 C is the
-bench's figure at those points. The run time is the time from the deck to
+The limits of that run held row pce_24 at the 27 C points only, as its
+printed line shows; they now hold it at all fifteen points, which the same
+runs serve. The run time is the time from the deck to
 the end of its log, with two runs at once.
 
 .. list-table:: ``steady24`` of ``rect900_gb``, ``signoff run`` of commit 4c6316b
@@ -212,8 +213,9 @@ the end of its log, with two runs at once.
 Every point settled, in 21 to 32 held windows (21 to 28 at 900 MHz in
 the same run). Row vout_24 is met at all fifteen points, least 1.3181 V
 at fs -40 C, 5.1 mV below the 1.3232 V of row vout at the same point. Row
-pce_24 is missed at four of its five points: tt 14.30 %, ss 10.46 %,
-ff 18.73 % and fs 9.24 %; sf gives 20.60 %. Row vout_24 is off
+pce_24 is met at three of its fifteen points (ff 85 C, sf 27 C and sf
+85 C) and missed at the other twelve, by most at fs -40 C (7.06 %) and
+at 27 C by most at fs (9.24 %). Row vout_24 is off
 ``signoff/pending``, and row pce_24 stays on it with its least figure. The
 900 MHz size is the cause, as the next section shows, and a size of its own
 for the band is the way to the row. Rows t90_24 and margin_24 need the

@@ -229,8 +229,9 @@ steady-bench landing.
 
 Commit cab46e2 holds the bench as it stands. Its steady bench ran each
 corner and temperature once: rows vout, pce and pce_tt now share the fifteen
-runs, because the locked limits name the corners' own 27 C for rows pce and
-pce_tt. One steady point of the spec item took 52.7 s on average (39.9 s to
+runs, because the locked limits give rows pce and pce_tt temperatures of
+row vout in ``at`` (27 C for both then, and -40, 27 and 85 C for row pce
+since), and a run is shared between rows of the same bench and conditions. One steady point of the spec item took 52.7 s on average (39.9 s to
 81.8 s) and 30.7 windows (24 to 35), against 116 s and 20 to 49 windows at
 the landing. That is 1.72 s a window, against about 3 s before, so KLU gave
 most of the gain, and the windows fell by a fifth. The spec item ran two

@@ -677,3 +677,23 @@ The refinement of ``size`` answers the cases that waited for it. The page
        ``tests/test_optimize.py`` (the stage range and a candidate beyond
        the square rejected before any run).
      - covered
+
+Cases found after the sign-off
+------------------------------
+
+.. list-table:: Cases found on the signed-off reference
+   :header-rows: 1
+   :widths: 5 30 8 27 22 8
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix in the design
+     - Test or run
+     - Status
+   * - D36
+     - Row pce binds at -40 C: 18.10 % at ss, 16.85 % at fs.
+     - high
+     - ``size`` holds ``--pce`` at fs and ss at -40, 27 and 85 C.
+     - ``tests/test_reference_rows.py``; ``doc/studies/pce-cold``
+     - open, out of reach

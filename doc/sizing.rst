@@ -98,8 +98,11 @@ Trials of the reference study
 -----------------------------
 
 ``make reference`` ran ``size --load 400k --vout 1.2 --freq 900e6 --variant
-gate-bulk --stages auto --trials 120 --seed 1 --batch 4 --guard 20m``. The
-first cut gave n0 = 5 at L = 0.5 um, so the study drew 2 to 8 stages. It
+gate-bulk --stages auto --trials 120 --seed 1 --batch 4 --guard 20m`` with
+the code of commit 5f80c36, whose study ran fs and ss at -40 C and 27 C,
+held VOUT at -40 C and scored PCE at 27 C only. Its table below and its
+finalists are judged by that rule. The first cut gave n0 = 5 at L = 0.5
+um, so the study drew 2 to 8 stages. It
 took 3.18 CPU hours of its child processes (extraction, reduction and
 ngspice) and 51.6 minutes on four workers, with the finalists and the
 check at all fifteen points included. Its table of every trial, with the
@@ -248,8 +251,9 @@ Sign-off of the reference
 -------------------------
 
 The ``signoff run signoff/rect900.toml`` of ``.ci/run`` on a clean clone of
-commit 922338d under ``taskset -c 0,1`` met rows vout and pce at every point.
-Each figure below is from the steady runs of that sign-off
+commit 922338d under ``taskset -c 0,1`` met row vout at every point. Row pce
+is met at every 27 C and 85 C point and at tt, ff and sf -40 C, and missed
+at ss and fs -40 C. Each figure below is from the steady runs of that sign-off
 (``build/signoff/rect900/spec/steady``), on the reduced netlist of
 ``rect900_gb`` with the well junctions. A sign-off run of the same tree in
 the working checkout before that commit gave the same figures to every
@@ -357,8 +361,10 @@ extraction difference that the section *The study* describes.
      - 34.64
      - 0.8406
 
-Row vout holds with 123 mV to spare at fs -40 C, the least point, and row
-pce with 1.05 points at fs 27 C (21.05 %). Row pce_tt, a stretch row, reads
+Row vout holds with 123 mV to spare at fs -40 C, the least point. Row pce
+misses by 3.15 points at fs -40 C (16.85 %) and by 1.90 points at ss -40 C
+(18.10 %), and its least point at 27 C is fs 27 C, with 1.05 points to
+spare (21.05 %). Row pce_tt, a stretch row, reads
 26.52 % against its 40 %. The junction current stays below 30 nA at every
 point at -40 C and 27 C and passes it at all five 85 C points, by most at
 fs 85 C (0.84 uA at the peak), where the last M2's p-well conducts.
@@ -405,7 +411,8 @@ reduced netlist of the reference. Each run from zero went on for at least
      - -0.010
 
 Both lie well inside 2 mV and 0.1 points, and the 1.05 points by which row
-pce is met at fs are eighty times the disagreement found there.
+pce is met at fs 27 C are eighty times the disagreement found there.
+
 The fault cap_tenth
 ~~~~~~~~~~~~~~~~~~~
 
@@ -439,6 +446,101 @@ The fault takes 171 mV at fs -40 C and 184 mV at ss -40 C, more than the
 same deck on the same reduced netlist, so they agree to 0.1 mV, and they
 show only that the fault's build step redraws and reduces the faulted cell
 as the study script does.
+
+Row pce at -40 C
+----------------
+
+Row pce holds at every corner at -40, 27 and 85 C. The reference misses it
+at ss -40 C (18.10 %) and fs -40 C (16.85 %), and no size or layout that
+has been tried meets it there, so the row stays on ``signoff/pending`` with
+its figures and the attempts.
+
+At fs -40 C the reference takes 25.98 uW from RF for 4.38 uW into the load.
+``python3 doc/studies/pce-cold/run.py`` ran the steady bench there on its
+reduced netlist with parts of the wiring resistance scaled by 0.001, with
+the junctions placed otherwise, with the layout generator changed by
+``doc/studies/pce-cold/ring_strap.patch``, and on sizes outside the study's
+ranges (``doc/studies/pce-cold/fs-40.csv``).
+
+.. list-table:: Steady bench at fs -40 C, ``doc/studies/pce-cold/run.py``
+   :header-rows: 1
+
+   * - Case
+     - VOUT (V)
+     - Pin (uW)
+     - PCE (%)
+   * - reference
+     - 1.3232
+     - 25.98
+     - 16.85
+   * - every resistor x 0.001
+     - 1.3250
+     - 20.45
+     - 21.47
+   * - resistors of the pump nets x 0.001
+     - 1.3240
+     - 22.42
+     - 19.55
+   * - resistors of the output nets x 0.001
+     - 1.3242
+     - 24.72
+     - 17.74
+   * - resistors of VSS x 0.001
+     - 1.3234
+     - 25.39
+     - 17.25
+   * - resistors of RF x 0.001
+     - 1.3232
+     - 25.88
+     - 16.91
+   * - each M2's well junction on its pump node
+     - 1.3233
+     - 23.74
+     - 18.44
+   * - every body tied to its net by 10 mOhm
+     - 1.3231
+     - 23.32
+     - 18.77
+   * - near side of each p+ ring strapped to its bus
+     - 1.3231
+     - 25.94
+     - 16.87
+
+VOUT hardly moves in any case, so the loss is input power. About 5.5 uW of
+the 25.98 uW is lost in resistance, and most of it in the pump nets. Each
+pump node swings the p-well of its M2 against the deep n-well on VOUT, and
+the RF current of that junction reaches the pump net through the well
+between the device's fingers and its p+ ring. In the reduced netlist that
+path is a resistor of 39 to 49 Ohm from the node of each coupling
+capacitor's plate to the body terminal of its M2 (stages 1 to 5), and the
+junction lines sit on the body terminal behind it. Strapping the ring to
+its bus leaves that resistor as it was (38.29 against 38.56 Ohm in stage
+1), because it lies between the ring and the body terminal that Magic's
+extraction places in the well under the fingers, and not in the metal from
+the ring to its bus. A body contact at every finger
+can do no better than the case with every body tied to its net, 18.77 %,
+which still misses the row by 1.2 points. Only a cell whose wiring
+resistance is cut to a thousandth reaches it.
+
+Sizes do not close the gap either. The table of the reference study
+(``doc/studies/sizing/study.csv``) holds PCE at fs -40 C for each of its
+103 trials that ran: the best was 17.37 % (trial 44, four stages at
+1.070 V), and 17.12 % (trial 107) among those that held VOUT. The study
+that holds ``--pce`` at every temperature (section *The study*) ran the
+reference request with the recorded arguments of ``make reference`` outside
+the checkout with the study code of commit dab25bb, on three workers (``--workers 3``), and
+took 8.75 CPU hours and 189.2 minutes. Of its 120 trials, 16 were rejected
+by the footprint and 104 ran, and none met VOUT and PCE together. Its best
+trial that held VOUT, trial 108 (5 stages, M1 47.64 um and M2 32.8 um),
+read 17.15 % at fs -40 C and 18.33 % at ss -40 C. The least short, trial 44
+(4 stages), read 17.49 % at fs -40 C at 1.0793 V, so ``size`` wrote it and
+stopped (``doc/studies/pce-cold/study.csv``). The reference stays trial 118
+of the earlier study, because no trial of the new one meets the row and the
+best of them gains 0.30 points at fs -40 C. Sizes outside its ranges, with L up to
+1 um, M1 and M2 far apart in width, and four stages, gave 15.06 % to 16.81 % at fs -40 C in the same
+run, all below the reference. Wider devices raise VOUT but take more input
+power through their larger wells and junctions, and fewer stages lower the
+input power but leave VOUT below the target.
 
 Earlier hand passes
 -------------------
@@ -675,4 +777,6 @@ junctions, which the benches simulate since, then took 3.0 to 3.4 points
 of PCE at fs 27 C, mostly through each M2's p-well capacitance, and only a
 5-stage size still met row pce, by 0.25 points. The study on this page,
 with L, W and finger width free for M1 and M2 apart and the junctions in
-every trial, met row pce at fs with 1.05 points to spare.
+every trial, met row pce at fs 27 C with 1.05 points to spare. Row pce at
+-40 C, which the limits add since, is the subject of the section *Row pce at
+-40 C*.

@@ -33,7 +33,7 @@ Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means
 | `make compare` | a 1 us transient from zero on Magic's and the reduced netlist, which fails if VOUT differs by more than 3 mV (`CELL=rect900_gb POINTS="tt:27"` by default) |
 | `make benches` | the sign-off decks of the steady, tran and sense benches (`build/benches/steady.sp`, `tran.sp` and `sense.sp`) from `designs/rect900_gb.json` and, for sense, its twin `designs/rect900_trad.json`, and `steady24.sp`, the steady deck with the request's band moved to 2.4 GHz for the stretch rows vout_24 and pce_24, with their junction lines on the body terminals of `build/reduced/rect900_gb.spice` |
 | `argrectsizer size --load 400k --vout 1.2 --freq 900e6 --variant gate-bulk --stages auto -o FILE.json` | sizes a request in two steps. The first cut comes from equations (2) and (3) of Bulk Biased RF Energy Harvesting Dedicated to 900MHz/2.4GHz ISM Bands with thresholds from the kit's operating points at every corner point of row vout, so that the worst point sets the stage count. An Optuna study then draws, extracts and reduces each trial and runs the steady bench with the well junctions at fs and ss at -40, 27 and 85 C (VOUT at -40 C, PCE at all three), and the winner is checked at all fifteen points before the design file is written. `--trials N` (default 120, 0 writes the first cut alone), `--seed`, `--batch`, `--guard` (VOUT above the target, default 20m), `--study FOLDER` (default `build/study/NAME`), `--cload`, `--amplitude`, `--stages N`, `--side` (the most width and height of the core, default 150 um, of which the cell fills a square 2 um smaller), `--pce` (the least PCE at every corner and temperature of row pce, which the study holds at fs and ss, default 20 %), `--limits`, and the variants `traditional`, `gate-bulk` and `dc-bulk`. The pages `doc/size.rst` and `doc/sizing.rst` give the method and the figures |
-| `make reference` | rewrites `designs/rect900_gb.json` with `size` and its recorded arguments (about an hour on four cores), then `designs/rect900_trad.json`, the same size with the traditional body nets |
+| `make reference` | runs `size` with the reference's recorded arguments into `build/reference/rect900_gb.json` (about two and a half hours on four cores, for the six points of each trial) and, where `size` exits 0, copies it to `designs/rect900_gb.json` and writes `designs/rect900_trad.json`, the same size with the traditional body nets. Since row pce holds at -40 C, no trial of the reference request meets it, so `size` writes its least short trial there and stops, and the committed design files stay as they are (page `doc/sizing.rst`) |
 | `make firstcut` | rewrites `designs/sizes/size_firstcut_gb.json`, the first cut of the reference request, with `size --trials 0` |
 | `make designs` | rewrites `designs/rect900_trad.json` from `designs/rect900_gb.json` with `designs/rect900.py`, and `designs/sizes/*.json` from `designs/sizes.py` |
 | `argrectsizer layout DESIGN -o FILE.gds` | one design's GDS, with its schematic (`FILE.spice`) and pin map (`FILE.pins.json`) beside it, and prints the width and height of its core; `--out FOLDER` writes `FOLDER/gds`, `FOLDER/netlist` and `FOLDER/pins` instead, as `make build` does |
@@ -55,7 +55,7 @@ argrectsizer signoff build/r900
 
 The last command judges the design against its own request, so a retarget to another load, target, amplitude or band is never judged against rect900's limits. Its limits file holds rows vout and pce at the request's target and `--pce`, row t90 and rows width and height at the request's `--side`. Row margin needs a traditional twin of equal size and the stretch rows need the 2.4 GHz benches, so both are left out, printed and named in the configuration's comments. The post scripts of the configuration call the Python that runs the tool, with the installed package, so the files work from any folder. The page `doc/retarget.rst` gives a whole run of a request of another band.
 
-`size` and `layout -o` write into a folder that exists and refuse a missing one, so the example makes `build` first. The study of `size` takes about an hour on four cores. Add `--trials 0` to stop at the first cut, which takes about a minute.
+`size` and `layout -o` write into a folder that exists and refuse a missing one, so the example makes `build` first. The study of `size` takes about two and a half hours on four cores (189 minutes on three for the reference request, page `doc/sizing.rst`). Add `--trials 0` to stop at the first cut, which takes about a minute.
 
 The study runs its trials in fixed batches of `--batch` and tells Optuna their results in trial order, so the same seed, batch and trial count give the same trials and the same winner on any number of cores. Its journal (`journal.log`), its trial table (`trials.csv`) and every trial's layout and runs lie in the study folder, and `size` refuses a folder that holds a journal already. The figures of every trial that ran to the end are kept in a folder `cache` beside the study folder (`build/study/cache` by default), keyed by the trial's design file, its points and the sources that its runs use, so a study that is run again, or stopped and run again, reuses them.
 
@@ -88,7 +88,7 @@ In `rect900_gb` the n-well strips between the p-wells form the deep n-well tap, 
 
 The benches simulate the reduced netlist, which `signoff run` finds through `extracted` in `signoff/rect900.toml`, matches against the schematic in `lvs` and checks for Magic's wiring capacitance in `pex`. It keeps every capacitor and device of Magic's netlist and reduces each net's resistors exactly at DC onto the port, the node that carries the net's name and one node for each terminal of each drawn device. Inner nets keep their schematic names (`a1`, `v1`), so a bench can probe them. The schematic writes every transistor as the extraction does, as the width of one finger with `m` equal to the finger count and one finger's areas and perimeters. The page `doc/reduced.rst` gives the method and its comparison with Magic's netlist.
 
-Rows vout and pce come from the `steady` bench. It starts with every node at 0 V, holds VOUT at DC through 1 kOhm from a source, so that the 10 pF load still sets the RF ripple on VOUT, and moves the held voltage by secant steps on the logarithm of the held current until the cell delivers VOUT / 400 kOhm. A held voltage counts as settled when two windows agree or when two successive extrapolations of its geometric approach agree. The bench then loads VOUT with the real load from that state. Its `post` scripts compute the input power as the time average of v times i at RF over 270 whole periods, checked against the FFT fundamentals (`python3 -m argrectsizer.power`), and the well figures `pw_fwd_mv`, `pw_fwd_ua` and `pw_avg_ua` (`python3 -m argrectsizer.wells`). The page `doc/steady.rst` gives the method, its checks and the figures at the fifteen points. A window is 270 RF periods at 900 MHz and as many more as the band is higher (720 at 2.4 GHz), so that a window and the bound of 100 held windows cover the same charging in every band; the stretch rows vout_24 and pce_24 come from `steady24`, the same deck at 2.4 GHz. Row vout_24 is met at all fifteen points (least 1.3181 V at fs -40 C) and row pce_24 is missed (9.24 % at fs 27 C) on the 900 MHz size, because the input power nearly doubles with the band (page `doc/band.rst`, with the clean-clone run of 4c6316b).
+Rows vout and pce come from the `steady` bench. It starts with every node at 0 V, holds VOUT at DC through 1 kOhm from a source, so that the 10 pF load still sets the RF ripple on VOUT, and moves the held voltage by secant steps on the logarithm of the held current until the cell delivers VOUT / 400 kOhm. A held voltage counts as settled when two windows agree or when two successive extrapolations of its geometric approach agree. The bench then loads VOUT with the real load from that state. Its `post` scripts compute the input power as the time average of v times i at RF over 270 whole periods, checked against the FFT fundamentals (`python3 -m argrectsizer.power`), and the well figures `pw_fwd_mv`, `pw_fwd_ua` and `pw_avg_ua` (`python3 -m argrectsizer.wells`). The page `doc/steady.rst` gives the method, its checks and the figures at the fifteen points. A window is 270 RF periods at 900 MHz and as many more as the band is higher (720 at 2.4 GHz), so that a window and the bound of 100 held windows cover the same charging in every band; the stretch rows vout_24 and pce_24 come from `steady24`, the same deck at 2.4 GHz. Row vout_24 is met at all fifteen points (least 1.3181 V at fs -40 C) and row pce_24 is missed (7.06 % at fs -40 C and 9.24 % at fs 27 C) on the 900 MHz size, because the input power nearly doubles with the band (page `doc/band.rst`, with the clean-clone run of 4c6316b).
 
 Row margin comes from the `sense` bench. Both cells sit in one transient, each with VOUT held at 1.2 V through 1 kOhm from a source 3 mV lower, so that VOUT itself sits at 1.2 V where the cell delivers the load current. Each amplitude is measured once its held current settles, the bracket of 300 to 900 mV must hold a crossing, and the search bisects to 1 mV. Its `post` script (`python3 -m argrectsizer.sense`) takes the bisection again from the recorded currents, fails where the deck searched otherwise, and prints `vin_gb_mv`, `vin_trad_mv` (the middle of each final bracket), the bracket ends and `margin_mv`. `make benches` refuses twins that differ in anything but the variant and the body nets. The page `doc/sense.rst` gives the method, steady runs at both ends of the final bracket and a hand estimate by equation (2).
 
