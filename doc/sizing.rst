@@ -450,10 +450,10 @@ as the study script does.
 Row pce at -40 C
 ----------------
 
-Row pce holds at every corner at -40, 27 and 85 C. The reference misses it
-at ss -40 C (18.10 %) and fs -40 C (16.85 %), and no size or layout that
-has been tried meets it there, so the row stays on ``signoff/pending`` with
-its figures and the attempts.
+Row pce asks for 20 % at every corner at -40, 27 and 85 C. The reference
+misses it at ss -40 C (18.10 %) and fs -40 C (16.85 %), and no size or
+layout that has been tried meets it there, so the row stays on
+``signoff/pending`` with its figures and the attempts.
 
 At fs -40 C the reference takes 25.98 uW from RF for 4.38 uW into the load.
 ``python3 doc/studies/pce-cold/run.py`` ran the steady bench there on its

@@ -33,7 +33,7 @@ Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means
 | `make compare` | a 1 us transient from zero on Magic's and the reduced netlist, which fails if VOUT differs by more than 3 mV (`CELL=rect900_gb POINTS="tt:27"` by default) |
 | `make benches` | the sign-off decks of the steady, tran and sense benches (`build/benches/steady.sp`, `tran.sp` and `sense.sp`) from `designs/rect900_gb.json` and, for sense, its twin `designs/rect900_trad.json`, and `steady24.sp`, the steady deck with the request's band moved to 2.4 GHz for the stretch rows vout_24 and pce_24, with their junction lines on the body terminals of `build/reduced/rect900_gb.spice` |
 | `argrectsizer size --load 400k --vout 1.2 --freq 900e6 --variant gate-bulk --stages auto -o FILE.json` | sizes a request in two steps. The first cut comes from equations (2) and (3) of Bulk Biased RF Energy Harvesting Dedicated to 900MHz/2.4GHz ISM Bands with thresholds from the kit's operating points at every corner point of row vout, so that the worst point sets the stage count. An Optuna study then draws, extracts and reduces each trial and runs the steady bench with the well junctions at fs and ss at -40, 27 and 85 C (VOUT at -40 C, PCE at all three), and the winner is checked at all fifteen points before the design file is written. `--trials N` (default 120, 0 writes the first cut alone), `--seed`, `--batch`, `--guard` (VOUT above the target, default 20m), `--study FOLDER` (default `build/study/NAME`), `--cload`, `--amplitude`, `--stages N`, `--side` (the most width and height of the core, default 150 um, of which the cell fills a square 2 um smaller), `--pce` (the least PCE at every corner and temperature of row pce, which the study holds at fs and ss, default 20 %), `--limits`, and the variants `traditional`, `gate-bulk` and `dc-bulk`. The pages `doc/size.rst` and `doc/sizing.rst` give the method and the figures |
-| `make reference` | runs `size` with the reference's recorded arguments into `build/reference/rect900_gb.json` (about two and a half hours on four cores, for the six points of each trial) and, where `size` exits 0, copies it to `designs/rect900_gb.json` and writes `designs/rect900_trad.json`, the same size with the traditional body nets. Since row pce holds at -40 C, no trial of the reference request meets it, so `size` writes its least short trial there and stops, and the committed design files stay as they are (page `doc/sizing.rst`) |
+| `make reference` | runs `size` with the reference's recorded arguments into `build/reference/rect900_gb.json` (about two and a half hours on four cores, for the six points of each trial) and, where `size` exits 0, copies it to `designs/rect900_gb.json` and writes `designs/rect900_trad.json`, the same size with the traditional body nets. Since row pce applies at -40 C too, no trial of the reference request meets it, so `size` writes its least short trial there and stops, and the committed design files stay as they are (page `doc/sizing.rst`) |
 | `make firstcut` | rewrites `designs/sizes/size_firstcut_gb.json`, the first cut of the reference request, with `size --trials 0` |
 | `make designs` | rewrites `designs/rect900_trad.json` from `designs/rect900_gb.json` with `designs/rect900.py`, and `designs/sizes/*.json` from `designs/sizes.py` |
 | `argrectsizer layout DESIGN -o FILE.gds` | one design's GDS, with its schematic (`FILE.spice`) and pin map (`FILE.pins.json`) beside it, and prints the width and height of its core; `--out FOLDER` writes `FOLDER/gds`, `FOLDER/netlist` and `FOLDER/pins` instead, as `make build` does |
