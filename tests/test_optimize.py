@@ -102,6 +102,13 @@ def test_pce_is_held_at_the_cold_point_in_either_order(pces, point):
     assert found.constraints[1] == pytest.approx(PCE - 16.85)
 
 
+@pytest.mark.parametrize("vout, pce, short", [(1.22 - 0.0122, 20.0, "vout"), (1.3, 20.0 - 0.4, "pce")])
+def test_shortfall_is_the_share_of_the_limit_that_is_missed(vout, pce, short):
+    # 12.2 mV below 1.22 V is 1 % of the target, 0.4 points below 20 % is 2 % of the row
+    found = judge(vouts={"fs -40 C": vout}, pces={"fs -40 C": pce})
+    assert found.shortfall == pytest.approx(0.01 if short == "vout" else 0.02)
+
+
 def test_shortfall_weighs_each_row_against_its_own_limit():
     # 0.1 V below 1.22 V is 8.2 % short and a point below 20 % is 5 % short, though 0.1 < 1 in the rows' units
     vout_short = judge(vouts={"fs -40 C": NEED - 0.1}, pces={"fs -40 C": 21.0})
